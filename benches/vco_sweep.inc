@@ -1,0 +1,467 @@
+* -------------------------------------------------------------------------
+* vco_sweep.inc  shared testbench body of the vco and vco_plain benches
+* -------------------------------------------------------------------------
+* The deck that includes this file instantiates the oscillator on tankp tankn
+* vctrl vfine band2 band1 band0 ibias vdd 0 and sets .csparam dsvar.
+
+* -------------------------------------------------------------------------
+* Supply, bias and coil
+* -------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+ibias   vdd     ibias   dc 200u
+ibdiv   vdd     ibdiv   dc 100u
+xcoil   tankp   tankn   vdd     0       qpll_coil
+
+* -------------------------------------------------------------------------
+* Divider load and its own loads
+* -------------------------------------------------------------------------
+xdiv    tankp   tankn   di      dib     dq      dqb     ibdiv   vdd 0 qpll_div2
+xcli    di      0       cap_cmim w=4u l=4u
+xclib   dib     0       cap_cmim w=4u l=4u
+xclq    dq      0       cap_cmim w=4u l=4u
+xclqb   dqb     0       cap_cmim w=4u l=4u
+
+* -------------------------------------------------------------------------
+* Codes
+* -------------------------------------------------------------------------
+* Each code bit is a 0 or 1 source scaled to the supply, with 50 ohm of
+* source resistance. Codes are static within a run.
+vsb2    sb2     0       dc 0
+vsb1    sb1     0       dc 0
+vsb0    sb0     0       dc 0
+vsc3    sc3     0       dc 0
+vsc2    sc2     0       dc 0
+vsc1    sc1     0       dc 0
+vsc0    sc0     0       dc 0
+eb2     eb2     0       sb2     0       {vdd}
+eb1     eb1     0       sb1     0       {vdd}
+eb0     eb0     0       sb0     0       {vdd}
+ec3     ec3     0       sc3     0       {vdd}
+ec2     ec2     0       sc2     0       {vdd}
+ec1     ec1     0       sc1     0       {vdd}
+ec0     ec0     0       sc0     0       {vdd}
+rb2     eb2     band2   50
+rb1     eb1     band1   50
+rb0     eb0     band0   50
+rc3     ec3     code3   50
+rc2     ec2     code2   50
+rc1     ec1     code1   50
+rc0     ec0     code0   50
+xdac    code3   code2   code1   code0   vfine   vdd     0       qpll_dac
+
+* -------------------------------------------------------------------------
+* Control voltage
+* -------------------------------------------------------------------------
+* The pump output is a current source, so 20 ohm and the filter's shunt
+* capacitor stand in for it. The levels are set per run by alter.
+vvc     vcs     0       pwl(0 0.85 1n 0.85)
+rvc     vcs     vctrl   20
+xcvc    vctrl   0       cap_cmim w=33u l=33u
+
+* -------------------------------------------------------------------------
+* Start-up kick and admittance probe
+* -------------------------------------------------------------------------
+ikick   tankp   tankn   pulse(0 1m 20p 10p 10p 30p 1)
+iprobe  tankn   tankp   dc 0 ac 1
+
+.control
+set num_threads=1
+save v(tankp) v(tankn) v(vdd)
+let ok = 1
+
+* -------------------------------------------------------------------------
+* Code sweep at both window ends
+* -------------------------------------------------------------------------
+* Every code starts from its own operating point, because the varactor bias
+* networks settle in nanoseconds and a single continued run would spend most
+* of its time settling them. The first window is at 0.85 V, the second at
+* 0.35 V, 0.5 ns after a 100 ps step. Each window is three periods long. Without drain-source varactors only
+* fine codes 0 and 15 are run.
+let flo   = vector(128)
+let fhi   = vector(128)
+alter @vvc[pwl] = [ 0 0.85 2.85n 0.85 2.95n 0.35 ]
+let k = 0
+while k < 128
+  let band = floor(k/16)
+  let fine = k - 16*band
+  if dsvar = 0 and fine > 0 and fine < 15
+    let k = k + 1
+    continue
+  end
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  alter vsb2 dc = $&bit2
+  alter vsb1 dc = $&bit1
+  alter vsb0 dc = $&bit0
+  let bit3 = floor(fine/8)
+  let bit2 = floor(fine/4) - 2*bit3
+  let bit1 = floor(fine/2) - 2*floor(fine/4)
+  let bit0 = fine - 2*floor(fine/2)
+  alter vsc3 dc = $&bit3
+  alter vsc2 dc = $&bit2
+  alter vsc1 dc = $&bit1
+  alter vsc0 dc = $&bit0
+  tran 2.1p 4.05n 0 2.1p
+  let vd = v(tankp) - v(tankn)
+  let ta = -1
+  let tb = -1
+  let tc = -1
+  let td = -1
+  meas tran ta when vd=0 rise=1 td=2.2n
+  meas tran tb when vd=0 rise=4 td=2.2n
+  meas tran tc when vd=0 rise=1 td=3.45n
+  meas tran td when vd=0 rise=4 td=3.45n
+  if ta < 0 or tb < ta or tb > 2.85n or tc < 0 or td < tc
+    let const.ok = 0
+    echo "sweep point $&k failed"
+  end
+  set run = $curplot
+  setplot const
+  let fhi[k] = 3/({$run}.tb - {$run}.ta)
+  let flo[k] = 3/({$run}.td - {$run}.tc)
+  let vh = {$run}.v(vdd)[0]
+  destroy $run
+  let k = k + 1
+end
+
+* -------------------------------------------------------------------------
+* Sweep figures
+* -------------------------------------------------------------------------
+let fmin = 1e12
+let fmax = 0
+let overlap = 1e12
+let span = 1e12
+let step = -1e12
+let finestep = 1e12
+let fstride = 1
+if dsvar = 0
+  let fstride = 15
+end
+let band = 0
+while band < 8
+  let lo = 1e12
+  let hi = 0
+  let fine = 0
+  while fine < 16
+    let k = 16*band + fine
+    let lo = min(lo, min(flo[k], fhi[k]))
+    let hi = max(hi, max(flo[k], fhi[k]))
+    if dsvar = 1 and fine < 15
+      let finestep = min(finestep, min(flo[k] - flo[k+1], fhi[k] - fhi[k+1]))
+    end
+    if band < 7
+      let step = max(step, max(flo[k] - flo[k+16], fhi[k] - fhi[k+16]))
+    end
+    let fine = fine + fstride
+  end
+  let k = 16*band
+  let span = min(span, min(flo[k] - flo[k+15], fhi[k] - fhi[k+15]))
+  if band > 0
+    let overlap = min(overlap, hi - lowprev)
+  end
+  let lowprev = lo
+  let fmin = min(fmin, lo)
+  let fmax = max(fmax, hi)
+  let band = band + 1
+end
+let range = (fmax - fmin)/((fmax + fmin)/2)*100
+
+* -------------------------------------------------------------------------
+* Locked code
+* -------------------------------------------------------------------------
+* The code nearest 8.0 GHz at vdd/2 is picked from the mean of the window
+* ends, then the three nearest codes are run at vdd/2 to confirm it.
+let vmid = vh/2
+let est = abs((flo + fhi)/2 - 8e9)
+let pick = vector(3)
+let n = 0
+while n < 3
+  let best = 1e12
+  let k = 0
+  while k < 128
+    if est[k] < best
+      let best = est[k]
+      let pick[n] = k
+    end
+    let k = k + 1
+  end
+  let kk = pick[n]
+  let est[kk] = 1e12
+  let n = n + 1
+end
+let lockk = -1
+let best = 1e12
+alter @vvc[pwl] = [ 0 $&vmid 1n $&vmid ]
+let n = 0
+while n < 3
+  let k = pick[n]
+  let band = floor(k/16)
+  let fine = k - 16*band
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  alter vsb2 dc = $&bit2
+  alter vsb1 dc = $&bit1
+  alter vsb0 dc = $&bit0
+  let bit3 = floor(fine/8)
+  let bit2 = floor(fine/4) - 2*bit3
+  let bit1 = floor(fine/2) - 2*floor(fine/4)
+  let bit0 = fine - 2*floor(fine/2)
+  alter vsc3 dc = $&bit3
+  alter vsc2 dc = $&bit2
+  alter vsc1 dc = $&bit1
+  alter vsc0 dc = $&bit0
+  tran 2.1p 2.9n 0 2.1p
+  let vd = v(tankp) - v(tankn)
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=2.2n
+  meas tran tb when vd=0 rise=4 td=2.2n
+  if ta < 0 or tb < ta
+    let const.ok = 0
+    echo "locked-code candidate $&k failed"
+  end
+  set run = $curplot
+  setplot const
+  let fm = 3/({$run}.tb - {$run}.ta)
+  destroy $run
+  if abs(fm - 8e9) < best
+    let best = abs(fm - 8e9)
+    let lockk = k
+  end
+  let n = n + 1
+end
+
+* -------------------------------------------------------------------------
+* Gain at the locked code
+* -------------------------------------------------------------------------
+* One run steps vctrl through the window edges and vdd/2 +-25 mV, and waits
+* 1.15 ns after each step.
+let band = floor(lockk/16)
+let fine = lockk - 16*band
+let bit2 = floor(band/4)
+let bit1 = floor(band/2) - 2*bit2
+let bit0 = band - 2*floor(band/2)
+alter vsb2 dc = $&bit2
+alter vsb1 dc = $&bit1
+alter vsb0 dc = $&bit0
+let bit3 = floor(fine/8)
+let bit2 = floor(fine/4) - 2*bit3
+let bit1 = floor(fine/2) - 2*floor(fine/4)
+let bit0 = fine - 2*floor(fine/2)
+alter vsc3 dc = $&bit3
+alter vsc2 dc = $&bit2
+alter vsc1 dc = $&bit1
+alter vsc0 dc = $&bit0
+let lockband = band
+let lockfine = fine
+let level = vector(7)
+let level[0] = 0.35
+let level[1] = 0.40
+let level[2] = vmid - 0.025
+let level[3] = vmid
+let level[4] = vmid + 0.025
+let level[5] = 0.80
+let level[6] = 0.85
+let l0 = level[0]
+let l1 = level[1]
+let l2 = level[2]
+let l3 = level[3]
+let l4 = level[4]
+let l5 = level[5]
+let l6 = level[6]
+alter @vvc[pwl] = [ 0 $&l0 3.6n $&l0 3.7n $&l1 5.4n $&l1 5.5n $&l2 7.2n $&l2 7.3n $&l3 9.0n $&l3 9.1n $&l4 10.8n $&l4 10.9n $&l5 12.6n $&l5 12.7n $&l6 ]
+tran 2p 14.4n 0 2p
+let vd = v(tankp) - v(tankn)
+let freq = vector(7)
+let n = 0
+while n < 7
+  let t0 = 2.85e-9 + 1.8e-9*n
+  let ta = -1
+  let tb = -1
+  meas tran ta when vd=0 rise=1 td=$&t0
+  meas tran tb when vd=0 rise=6 td=$&t0
+  if ta < 0 or tb < ta or tb > t0 + 0.75e-9
+    let const.ok = 0
+    echo "gain window $&n failed"
+  end
+  let freq[n] = 5/(tb - ta)
+  let n = n + 1
+end
+let vmax = -1
+let vmin = 1
+meas tran vmax max vd from=8.2n to=8.9n
+meas tran vmin min vd from=8.2n to=8.9n
+if vmax < 0 or vmin > 0
+  let const.ok = 0
+end
+let swing = vmax - vmin
+let kvco = (freq[4] - freq[2])/0.05
+let kvlow = (freq[1] - freq[0])/0.05
+let kvhigh = (freq[6] - freq[5])/0.05
+let flock = freq[3]
+
+* vctrl for 8.0 GHz by interpolation between bracketing levels
+let v8 = -1
+let n = 0
+while n < 6
+  if freq[n] <= 8e9 and freq[n+1] > 8e9
+    let v8 = level[n] + (8e9 - freq[n])*(level[n+1] - level[n])/(freq[n+1] - freq[n])
+  end
+  let n = n + 1
+end
+set run = $curplot
+setplot const
+let freq = {$run}.freq
+let swing = {$run}.swing
+let kvco = {$run}.kvco
+let kvlow = {$run}.kvlow
+let kvhigh = {$run}.kvhigh
+let flock = {$run}.flock
+let v8 = {$run}.v8
+destroy $run
+
+* -------------------------------------------------------------------------
+* Start-up ratio
+* -------------------------------------------------------------------------
+* The tank admittance at 8 GHz with the tails on and off. The difference is
+* the core's conductance, and the off value is the loss of the tank, its
+* varactors, the bank and the divider load.
+alter @vvc[pwl] = [ 0 $&vmid 1n $&vmid ]
+ac lin 1 8e9 8e9
+let gon = real(1/(v(tankp) - v(tankn)))
+set run = $curplot
+setplot const
+let gon = {$run}.gon
+destroy $run
+alter ibias dc = 0
+ac lin 1 8e9 8e9
+let goff = real(1/(v(tankp) - v(tankn)))
+set run = $curplot
+setplot const
+let goff = {$run}.goff
+destroy $run
+alter ibias dc = 200u
+if goff <= 0
+  let const.ok = 0
+end
+let startup = (goff - gon)/goff
+
+* -------------------------------------------------------------------------
+* Device stress
+* -------------------------------------------------------------------------
+* Peak voltage across any two terminals of a thin-oxide device, at the
+* locked code and at band 0 fine 0 (largest swing), with vctrl at 0 and at
+* vdd. stress_gate_v is the part across a gate oxide.
+save v(xdut.sp) v(xdut.sn) v(xdut.tp) v(xdut.tn) v(vctrl) v(band2) v(band1) v(band0) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n)
+if dsvar = 1
+  save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn)
+end
+let stress = 0
+let gstress = 0
+let case = 0
+while case < 4
+  if case = 2
+    alter vsb2 dc = 0
+    alter vsb1 dc = 0
+    alter vsb0 dc = 0
+    alter vsc3 dc = 0
+    alter vsc2 dc = 0
+    alter vsc1 dc = 0
+    alter vsc0 dc = 0
+  end
+  let vc = vh*(case - 2*floor(case/2))
+  alter @vvc[pwl] = [ 0 $&vc 1n $&vc ]
+  tran 2p 3.6n 0 2p
+  let gate = 0
+  let any = 0
+  foreach e v(tankp)-v(tankn) v(tankn)-v(xdut.sp) v(tankp)-v(xdut.sn) v(tankp) v(tankn) v(xdut.tp)-v(vctrl) v(xdut.tn)-v(vctrl) v(xdut.tp) v(xdut.tn) v(xdut.k2p)-v(band2) v(xdut.k2n)-v(band2) v(xdut.k1p)-v(band1) v(xdut.k1n)-v(band1) v(xdut.k0p)-v(band0) v(xdut.k0n)-v(band0)
+    let dv = abs($e)
+    let peak = -1
+    meas tran peak max dv from=1.5n to=3.6n
+    if peak < 0
+      let const.ok = 0
+    end
+    let gate = max(gate, peak)
+  end
+  if dsvar = 1
+    foreach e v(xdut.gp)-v(xdut.dp) v(xdut.gn)-v(xdut.dn) v(xdut.gp) v(xdut.gn)
+      let dv = abs($e)
+      let peak = -1
+      meas tran peak max dv from=1.5n to=3.6n
+      if peak < 0
+        let const.ok = 0
+      end
+      let gate = max(gate, peak)
+    end
+  end
+  let any = gate
+  foreach e v(tankp)-v(xdut.sp) v(tankn)-v(xdut.sn) v(xdut.sp) v(xdut.sn) v(xdut.k2p)-v(xdut.k2n) v(xdut.k1p)-v(xdut.k1n) v(xdut.k0p)-v(xdut.k0n) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n) v(vctrl)
+    let dv = abs($e)
+    let peak = -1
+    meas tran peak max dv from=1.5n to=3.6n
+    if peak < 0
+      let const.ok = 0
+    end
+    let any = max(any, peak)
+  end
+  if dsvar = 1
+    foreach e v(xdut.dp) v(xdut.dn)
+      let dv = abs($e)
+      let peak = -1
+      meas tran peak max dv from=1.5n to=3.6n
+      if peak < 0
+        let const.ok = 0
+      end
+      let any = max(any, peak)
+    end
+  end
+  set run = $curplot
+  setplot const
+  let stress = max(stress, {$run}.any)
+  let gstress = max(gstress, {$run}.gate)
+  destroy $run
+  let case = case + 1
+end
+
+* -------------------------------------------------------------------------
+* Figures
+* -------------------------------------------------------------------------
+if ok = 1
+  let out = fmin/1e9
+  echo "f_low_ghz = $&out"
+  let out = fmax/1e9
+  echo "f_high_ghz = $&out"
+  let out = overlap/1e6
+  echo "overlap_mhz = $&out"
+  echo "range_pct = $&range"
+  echo "swing_vpp = $&swing"
+  let out = span/1e6
+  echo "fine_span_mhz = $&out"
+  let out = step/1e6
+  echo "coarse_step_mhz = $&out"
+  if dsvar = 1
+    let out = finestep/1e6
+    echo "fine_min_step_mhz = $&out"
+  end
+  echo "locked_band = $&lockband"
+  echo "locked_fine = $&lockfine"
+  let out = flock/1e9
+  echo "f_locked_ghz = $&out"
+  let out = kvco/1e6
+  echo "kvco_mhz_v = $&out"
+  let out = kvlow/1e6
+  echo "kvco_low_mhz_v = $&out"
+  let out = kvhigh/1e6
+  echo "kvco_high_mhz_v = $&out"
+  if v8 > 0
+    echo "vctrl_8ghz_v = $&v8"
+  end
+  echo "startup_ratio = $&startup"
+  echo "stress_v = $&stress"
+  echo "stress_gate_v = $&gstress"
+else
+  echo "vco sweep failed, no figures"
+end
+.endc

@@ -1,0 +1,130 @@
+* -------------------------------------------------------------------------
+* qpll_pfd.sp  TSPC phase-frequency detector with lock sample
+* -------------------------------------------------------------------------
+
+* -------------------------------------------------------------------------
+* Resettable edge flip-flop
+* -------------------------------------------------------------------------
+* Data is tied high. The node a is armed while ck is low and cleared by rst.
+* The output qb is low from the ck edge to the reset, and holds its level
+* while ck is low.
+
+.subckt qpll_pfd_edge ck rst qb vdd vss
+xp1  n1 rst vdd vdd sg13_lv_pmos w=1u     l=0.13u
+xp2  a  ck  n1  vdd sg13_lv_pmos w=1u     l=0.13u
+xn1  a  rst vss vss sg13_lv_nmos w=0.8u   l=0.13u
+
+xp3  qb a   vdd vdd sg13_lv_pmos w=3u     l=0.13u
+xn2  qb ck  n2  vss sg13_lv_nmos w=2u     l=0.13u
+xn3  n2 a   vss vss sg13_lv_nmos w=2u     l=0.13u
+
+cw_a  a  vss 0.3f
+cw_qb qb vss 0.5f
+.ends qpll_pfd_edge
+
+* -------------------------------------------------------------------------
+* Sampling flip-flop
+* -------------------------------------------------------------------------
+* Rising-edge TSPC flip-flop. Its output qb is the inverted sample and
+* floats while ck is low, which is harmless for a 4 ns hold.
+
+.subckt qpll_pfd_sample d ck qb vdd vss
+xp1  n1 d   vdd vdd sg13_lv_pmos w=0.6u   l=0.13u
+xp2  x  ck  n1  vdd sg13_lv_pmos w=0.6u   l=0.13u
+xn1  x  d   vss vss sg13_lv_nmos w=0.3u   l=0.13u
+
+xp3  y  ck  vdd vdd sg13_lv_pmos w=0.6u   l=0.13u
+xn2  y  x   n2  vss sg13_lv_nmos w=0.4u   l=0.13u
+xn3  n2 ck  vss vss sg13_lv_nmos w=0.4u   l=0.13u
+
+xp4  qb y   vdd vdd sg13_lv_pmos w=0.6u   l=0.13u
+xn4  qb y   n3  vss sg13_lv_nmos w=0.4u   l=0.13u
+xn5  n3 ck  vss vss sg13_lv_nmos w=0.4u   l=0.13u
+
+cw_qb qb vss 0.3f
+.ends qpll_pfd_sample
+
+* -------------------------------------------------------------------------
+* Delay stage
+* -------------------------------------------------------------------------
+
+.subckt qpll_pfd_slow in out vdd vss lg=0.4u
+* long gates for delay without capacitors
+xp   out in vdd vdd sg13_lv_pmos w=0.6u   l={lg}
+xn   out in vss vss sg13_lv_nmos w=0.3u   l={lg}
+.ends qpll_pfd_slow
+
+* -------------------------------------------------------------------------
+* Complementary output pair
+* -------------------------------------------------------------------------
+* The transmission gate matches the delay of the first inverter, so that
+* out and outb cross together.
+
+.subckt qpll_pfd_pair in out outb vdd vss
+xp1  m1   in   vdd  vdd sg13_lv_pmos w=1u     l=0.13u
+xn1  m1   in   vss  vss sg13_lv_nmos w=0.5u   l=0.13u
+xp2  out  m1   vdd  vdd sg13_lv_pmos w=2u     l=0.13u
+xn2  out  m1   vss  vss sg13_lv_nmos w=1u     l=0.13u
+
+xpt  m2   vss  in   vdd sg13_lv_pmos w=0.6u   l=0.13u
+xnt  m2   vdd  in   vss sg13_lv_nmos w=0.4u   l=0.13u
+xp3  outb m2   vdd  vdd sg13_lv_pmos w=2u     l=0.13u
+xn3  outb m2   vss  vss sg13_lv_nmos w=1u     l=0.13u
+
+* weak cross-coupled pair pulls the two edges together
+xp4  outb out  vdd  vdd sg13_lv_pmos w=0.3u   l=0.13u
+xn4  outb out  vss  vss sg13_lv_nmos w=0.15u  l=0.13u
+xp5  out  outb vdd  vdd sg13_lv_pmos w=0.3u   l=0.13u
+xn5  out  outb vss  vss sg13_lv_nmos w=0.15u  l=0.13u
+
+cw_out  out  vss 2f
+cw_outb outb vss 2f
+.ends qpll_pfd_pair
+
+* -------------------------------------------------------------------------
+* Detector
+* -------------------------------------------------------------------------
+
+.subckt qpll_pfd ref fb en up upb dn dnb pd_err vdd vss
+
+* edge flip-flops, outputs active low
+xfup ref rst upl vdd vss qpll_pfd_edge
+xfdn fb  rst dnl vdd vss qpll_pfd_edge
+
+* reset when both outputs are high or en is low
+* The gate itself is the reset delay: its PMOS stack and the flip-flops
+* give about 100 ps of overlap, so no delay stage is added.
+xp1  rst   upl   n1   vdd sg13_lv_pmos w=3u    l=0.13u
+xp2  n1    dnl   vdd  vdd sg13_lv_pmos w=3u    l=0.13u
+xp3  rst   en    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u
+xn1  rst   upl   n2   vss sg13_lv_nmos w=0.4u  l=0.13u
+xn2  rst   dnl   n2   vss sg13_lv_nmos w=0.4u  l=0.13u
+xn3  n2    en    vss  vss sg13_lv_nmos w=1.2u  l=0.13u
+
+* pump drive
+xoup upl  upb  up   vdd vss qpll_pfd_pair
+xodn dnl  dnb  dn   vdd vss qpll_pfd_pair
+
+* lock sample: up at the delayed ref edge, dn at the delayed fb edge
+xr1  ref   r1    vdd  vss qpll_pfd_slow
+xr2  r1    r2    vdd  vss qpll_pfd_slow
+xr3  r2    r3    vdd  vss qpll_pfd_slow
+xr4  r3    refd  vdd  vss qpll_pfd_slow
+xb1  fb    b1    vdd  vss qpll_pfd_slow
+xb2  b1    b2    vdd  vss qpll_pfd_slow
+xb3  b2    b3    vdd  vss qpll_pfd_slow
+xb4  b3    fbd   vdd  vss qpll_pfd_slow
+xsup upl   refd  ups  vdd vss qpll_pfd_sample
+xsdn dnl   fbd   dns  vdd vss qpll_pfd_sample
+
+* pd_err = ups or dns
+xp4  n3     ups  vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u
+xp5  errb   dns  n3   vdd sg13_lv_pmos w=0.6u  l=0.13u
+xn4  errb   ups  vss  vss sg13_lv_nmos w=0.3u  l=0.13u
+xn5  errb   dns  vss  vss sg13_lv_nmos w=0.3u  l=0.13u
+xp6  pd_err errb vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u
+xn6  pd_err errb vss  vss sg13_lv_nmos w=0.3u  l=0.13u
+
+cw_rst    rst    vss 1f
+cw_pd_err pd_err vss 2f
+.ends qpll_pfd
