@@ -1,4 +1,7 @@
-* div16 bench: TSPC divide-by-16 range and power
+div16 testbench
+* -------------------------------------------------------------------------
+* div16.sp  divide-by-16 input range and power
+* -------------------------------------------------------------------------
 
 * -------------------------------------------------------------------------
 * Circuit
@@ -27,8 +30,8 @@ cdnb dnb 0 5f
 * -------------------------------------------------------------------------
 * Every fb rising edge is counted from the waveform before any meas is
 * issued, so each meas asks only for edges that exist and none can fail.
-* The transient starts from zero (uic) because the operating point of the
-* dynamic nodes needs source stepping and costs more than a whole point.
+* Each transient starts from zero (uic). The dividers have no defined
+* operating point, and ngspice reaches one only after gmin stepping fails.
 
 .control
 set num_threads=1

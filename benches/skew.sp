@@ -33,17 +33,20 @@ clib  ib  0  150f
 * -------------------------------------------------------------------------
 * rst falls at t_rel, with no relation to the phases. In the sweep, rst is
 * raised again at the start of each segment and released one eighth of a
-* period later than in the segment before. ck runs at 250 MHz from t_ck,
-* so the filter is free of comparator kickback before that.
+* period later than in the segment before. The first segment runs two
+* segment lengths, so the filter has settled before its first decision.
+* ck runs at 250 MHz from t_ck, so the filter is free of comparator
+* kickback before that. The decision read is the one at the second ck
+* edge, as the logic discards the first after a change of chop.
 vrst  srst  rs2 pwl(0 {vdd} {t_rel} {vdd} {t_rel+50p} 0)
 vrsw  rs2   0   pwl(0 0
-+ {1*t_seg} 0 {1*t_seg+50p} {t_sweep*vdd} {1*t_seg+t_rel+1*period/8} {t_sweep*vdd} {1*t_seg+t_rel+1*period/8+50p} 0
-+ {2*t_seg} 0 {2*t_seg+50p} {t_sweep*vdd} {2*t_seg+t_rel+2*period/8} {t_sweep*vdd} {2*t_seg+t_rel+2*period/8+50p} 0
-+ {3*t_seg} 0 {3*t_seg+50p} {t_sweep*vdd} {3*t_seg+t_rel+3*period/8} {t_sweep*vdd} {3*t_seg+t_rel+3*period/8+50p} 0
-+ {4*t_seg} 0 {4*t_seg+50p} {t_sweep*vdd} {4*t_seg+t_rel+4*period/8} {t_sweep*vdd} {4*t_seg+t_rel+4*period/8+50p} 0
-+ {5*t_seg} 0 {5*t_seg+50p} {t_sweep*vdd} {5*t_seg+t_rel+5*period/8} {t_sweep*vdd} {5*t_seg+t_rel+5*period/8+50p} 0
-+ {6*t_seg} 0 {6*t_seg+50p} {t_sweep*vdd} {6*t_seg+t_rel+6*period/8} {t_sweep*vdd} {6*t_seg+t_rel+6*period/8+50p} 0
-+ {7*t_seg} 0 {7*t_seg+50p} {t_sweep*vdd} {7*t_seg+t_rel+7*period/8} {t_sweep*vdd} {7*t_seg+t_rel+7*period/8+50p} 0)
++ {2*t_seg} 0 {2*t_seg+50p} {t_sweep*vdd} {2*t_seg+t_rel+1*period/8} {t_sweep*vdd} {2*t_seg+t_rel+1*period/8+50p} 0
++ {3*t_seg} 0 {3*t_seg+50p} {t_sweep*vdd} {3*t_seg+t_rel+2*period/8} {t_sweep*vdd} {3*t_seg+t_rel+2*period/8+50p} 0
++ {4*t_seg} 0 {4*t_seg+50p} {t_sweep*vdd} {4*t_seg+t_rel+3*period/8} {t_sweep*vdd} {4*t_seg+t_rel+3*period/8+50p} 0
++ {5*t_seg} 0 {5*t_seg+50p} {t_sweep*vdd} {5*t_seg+t_rel+4*period/8} {t_sweep*vdd} {5*t_seg+t_rel+4*period/8+50p} 0
++ {6*t_seg} 0 {6*t_seg+50p} {t_sweep*vdd} {6*t_seg+t_rel+5*period/8} {t_sweep*vdd} {6*t_seg+t_rel+5*period/8+50p} 0
++ {7*t_seg} 0 {7*t_seg+50p} {t_sweep*vdd} {7*t_seg+t_rel+6*period/8} {t_sweep*vdd} {7*t_seg+t_rel+6*period/8+50p} 0
++ {8*t_seg} 0 {8*t_seg+50p} {t_sweep*vdd} {8*t_seg+t_rel+7*period/8} {t_sweep*vdd} {8*t_seg+t_rel+7*period/8+50p} 0)
 vchop schop 0 {chop_lvl*vdd}
 vck   sck   0 pulse(0 {vdd} {t_ck} 50p 50p 1.95n 4n)
 rrst  srst  rst  50
@@ -68,7 +71,7 @@ foreach ch 0 1
     alterparam skew_deg = $sk
     alterparam chop_lvl = $ch
     alterparam t_rel    = 1.1n
-    alterparam t_ck     = 40n
+    alterparam t_ck     = 36n
     alterparam t_sweep  = 0
     reset
     tran 1.25p 44n
@@ -77,10 +80,10 @@ foreach ch 0 1
     let dm  = -99
     let hn  = -99
     let hm  = -99
-    meas tran sup avg v(vdd) from=35n to=40n
-    meas tran dm  avg dd from=35n to=40n
-    meas tran hn  min v(skew_hi) from=41n to=44n
-    meas tran hm  max v(skew_hi) from=41n to=44n
+    meas tran sup avg v(vdd) from=31n to=36n
+    meas tran dm  avg dd from=31n to=36n
+    meas tran hn  min v(skew_hi) from=42n to=44n
+    meas tran hm  max v(skew_hi) from=42n to=44n
     if sup < 0 or dm < -9 or hn < -9 or hm < -9
       set ok = 0
     end
@@ -102,7 +105,7 @@ foreach ch 0 1
       let band  = 0.25*abs(slope)
       let err   = abs(dd - dm)
       let t_set = -99
-      meas tran t_set when err=$&band cross=last from=1.2n to=39.9n
+      meas tran t_set when err=$&band cross=last from=1.2n to=35.9n
       if t_set < 0
         set ok = 0
       end
@@ -124,16 +127,16 @@ alterparam t_rel    = 1.1n
 alterparam t_ck     = 2n
 alterparam t_sweep  = 1
 reset
-tran 1.25p 160n
+tran 1.25p 180n
 let dd    = v(xdut.filt) - v(xdut.ref)
 let n_one = 0
 let d_max = -1
 let d_min = 1
 foreach seg 0 1 2 3 4 5 6 7
-  let t_a = $seg*20n + 18.6n
-  let t_b = $seg*20n + 20n
-  let t_c = $seg*20n + 16.2n
-  let t_d = $seg*20n + 17.8n
+  let t_a = $seg*20n + 39.5n
+  let t_b = $seg*20n + 40n
+  let t_c = $seg*20n + 36.2n
+  let t_d = $seg*20n + 37.8n
   let hn = -99
   let hm = -99
   let dm = -99

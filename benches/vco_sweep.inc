@@ -75,8 +75,8 @@ let ok = 1
 * Every code starts from its own operating point, because the varactor bias
 * networks settle in nanoseconds and a single continued run would spend most
 * of its time settling them. The first window is at 0.85 V, the second at
-* 0.35 V, 0.5 ns after a 100 ps step. Each window is three periods long. Without drain-source varactors only
-* fine codes 0 and 15 are run.
+* 0.35 V, 0.5 ns after a 100 ps step, and each is three periods long.
+* Without drain-source varactors only fine codes 0 and 15 are run.
 let flo   = vector(128)
 let fhi   = vector(128)
 alter @vvc[pwl] = [ 0 0.85 2.85n 0.85 2.95n 0.35 ]
@@ -281,12 +281,12 @@ while n < 7
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 td=$&t0
-  meas tran tb when vd=0 rise=6 td=$&t0
-  if ta < 0 or tb < ta or tb > t0 + 0.75e-9
+  meas tran tb when vd=0 rise=5 td=$&t0
+  if ta < 0 or tb < ta or tb > t0 + 0.72e-9
     let const.ok = 0
     echo "gain window $&n failed"
   end
-  let freq[n] = 5/(tb - ta)
+  let freq[n] = 4/(tb - ta)
   let n = n + 1
 end
 let vmax = -1
@@ -353,7 +353,9 @@ let startup = (goff - gon)/goff
 * -------------------------------------------------------------------------
 * Peak voltage across any two terminals of a thin-oxide device, at the
 * locked code and at band 0 fine 0 (largest swing), with vctrl at 0 and at
-* vdd. stress_gate_v is the part across a gate oxide.
+* vdd. stress_oxide_v counts only gate to source or drain, the oxide
+* stress while a channel is formed. The core's drains and gates ride on vdd,
+* so drain to bulk and gate to bulk exceed it by the peak swing.
 save v(xdut.sp) v(xdut.sn) v(xdut.tp) v(xdut.tn) v(vctrl) v(band2) v(band1) v(band0) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n)
 if dsvar = 1
   save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn)
@@ -376,7 +378,7 @@ while case < 4
   tran 2p 3.6n 0 2p
   let gate = 0
   let any = 0
-  foreach e v(tankp)-v(tankn) v(tankn)-v(xdut.sp) v(tankp)-v(xdut.sn) v(tankp) v(tankn) v(xdut.tp)-v(vctrl) v(xdut.tn)-v(vctrl) v(xdut.tp) v(xdut.tn) v(xdut.k2p)-v(band2) v(xdut.k2n)-v(band2) v(xdut.k1p)-v(band1) v(xdut.k1n)-v(band1) v(xdut.k0p)-v(band0) v(xdut.k0n)-v(band0)
+  foreach e v(tankp)-v(tankn) v(tankn)-v(xdut.sp) v(tankp)-v(xdut.sn) v(xdut.tp)-v(vctrl) v(xdut.tn)-v(vctrl) v(xdut.k2p)-v(band2) v(xdut.k2n)-v(band2) v(xdut.k1p)-v(band1) v(xdut.k1n)-v(band1) v(xdut.k0p)-v(band0) v(xdut.k0n)-v(band0)
     let dv = abs($e)
     let peak = -1
     meas tran peak max dv from=1.5n to=3.6n
@@ -386,7 +388,7 @@ while case < 4
     let gate = max(gate, peak)
   end
   if dsvar = 1
-    foreach e v(xdut.gp)-v(xdut.dp) v(xdut.gn)-v(xdut.dn) v(xdut.gp) v(xdut.gn)
+    foreach e v(xdut.gp)-v(xdut.dp) v(xdut.gn)-v(xdut.dn)
       let dv = abs($e)
       let peak = -1
       meas tran peak max dv from=1.5n to=3.6n
@@ -397,7 +399,7 @@ while case < 4
     end
   end
   let any = gate
-  foreach e v(tankp)-v(xdut.sp) v(tankn)-v(xdut.sn) v(xdut.sp) v(xdut.sn) v(xdut.k2p)-v(xdut.k2n) v(xdut.k1p)-v(xdut.k1n) v(xdut.k0p)-v(xdut.k0n) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n) v(vctrl)
+  foreach e v(tankp) v(tankn) v(xdut.tp) v(xdut.tn) v(tankp)-v(xdut.sp) v(tankn)-v(xdut.sn) v(xdut.sp) v(xdut.sn) v(xdut.k2p)-v(xdut.k2n) v(xdut.k1p)-v(xdut.k1n) v(xdut.k0p)-v(xdut.k0n) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n) v(vctrl)
     let dv = abs($e)
     let peak = -1
     meas tran peak max dv from=1.5n to=3.6n
@@ -407,7 +409,7 @@ while case < 4
     let any = max(any, peak)
   end
   if dsvar = 1
-    foreach e v(xdut.dp) v(xdut.dn)
+    foreach e v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn)
       let dv = abs($e)
       let peak = -1
       meas tran peak max dv from=1.5n to=3.6n
@@ -460,7 +462,7 @@ if ok = 1
   end
   echo "startup_ratio = $&startup"
   echo "stress_v = $&stress"
-  echo "stress_gate_v = $&gstress"
+  echo "stress_oxide_v = $&gstress"
 else
   echo "vco sweep failed, no figures"
 end

@@ -103,3 +103,64 @@ or part that does not exist in this revision. Such items are listed in
      - minor
      - Budget revised to 22.6 mW.
      - power bench, *not built yet*; the loop bench prints the analog power.
+
+2. Second review of the plan
+============================
+
+A second reading of the plan and the specification found the cases below. The
+table gives the state of each in this revision.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - S1
+     - The skew sensor's toggles start in an order set by when their reset is
+       released. Released just before I rises, the XOR is high 25% of the
+       time, and released 30 ps later it is high 75%. The trim pass then ends
+       at a rail.
+     - major
+     - The reset release is retimed inside qpll_skew by a flop clocked by ib,
+       so the toggles always leave reset between the rising edges of Ib and I.
+     - skew bench ``reset_phase_spread_mv`` over a release sweep of one 250 ps
+       period (about 1 mV of filter level at tt, slow and fast, against some
+       150 mV for toggles started in the wrong order).
+   * - S2
+     - A pd_err that samples up or dn at the delayed reference edge does not
+       see an early fb, so a VCO running 0.25% fast with vctrl railed keeps
+       ``locked`` asserted.
+     - major
+     - qpll_pfd samples up at the reference edge delayed by about 300 ps and
+       dn at the fb edge delayed likewise, and ORs the two.
+     - Hand runs of the detector with fb 1 ns early and 1 ns late gave pd_err
+       high at tt, slow and fast; no committed bench repeats them yet. The
+       logic bench cases, fb early and the VCO 0.25% fast, are *not built
+       yet*.
+   * - S3
+     - After calibration at one temperature end, drift to the other end can
+       use most of the 0.25 V on each side of vmid, because the fine varactors
+       follow the threshold voltage.
+     - major
+     - Drift after calibration belongs in the range budget, and vfine may need
+       temperature compensation.
+     - *Still open*. The run that measures the vctrl needed by a code kept at
+       one end at the other end is not built yet.
+   * - S4
+     - With the reference lost, the logic clock stops, so ``locked`` stays
+       asserted and ``lol`` low while the outputs drift far from 4.0 GHz.
+     - major
+     - A watchdog clocked by fb clears ``locked`` and sets ``lol``
+       asynchronously when clk has not toggled for 16 fb cycles.
+     - Logic and its stopped-reference case *not built yet*.
+   * - S5
+     - The fine search never tries code 0, so a target in band 0 ends at code
+       1 and the repeat in the neighbouring band never starts.
+     - major
+     - The repeat starts when every fine decision went the same way and the
+       smallest error exceeds one fine step, whichever code was kept.
+     - Logic and its band-0 case *not built yet*.

@@ -31,16 +31,18 @@ WINDOW = (0.35, 0.85)
 # Codes nearest 8.0 GHz at vctrl = vdd/2 and the vctrl of 8.0 GHz there, from
 # the vco bench at each corner; the secant starts from that vctrl
 PRESETS = {
-    "tt":   {"band": 3, "fine": 8, "vctrl": 0.60},
+    "tt":   {"band": 4, "fine": 4, "vctrl": 0.61},
     "slow": {"band": 3, "fine": 8, "vctrl": 0.60},
-    "fast": {"band": 3, "fine": 8, "vctrl": 0.60},
+    "fast": {"band": 2, "fine": 11, "vctrl": 0.64},
 }
 
-START_NS = 16.0          # pump enabled near here, VCO and dividers settled
+START_NS = 30.0          # pump enabled near here, after the fast part of the
+                         # oscillator's bias settling
 STEP_PS = 2.5            # 50 points a VCO cycle
-OPEN_FROM_NS = 6.0       # open-loop frequency measured after this
+OPEN_FROM_NS = 14.0      # open-loop frequency measured after this
 SECANT_FIRST_STEP_V = 0.02
 SECANT_STEPS = 8
+KICK_V = 0.05            # the coil carries this over its series R at t = 0
 LAST_CYCLES = 20
 
 
@@ -102,7 +104,7 @@ def top_deck(header, netlist, codes, vdd, vctrl, stop_ns, ref_delay_ns,
         "",
         "* preset control voltage and a differential kick to the tank",
         f".ic v(xtop.vctrl)={vctrl:.6f} v(xtop.xlpf.c1top)={vctrl:.6f}",
-        f".ic v(xtop.tankp)={vdd + 0.2:.4f} v(xtop.tankn)={vdd - 0.2:.4f}",
+        f".ic v(xtop.tankp)={vdd + KICK_V:.4f} v(xtop.tankn)={vdd - KICK_V:.4f}",
         "",
         "* KLU is about a quarter faster here and no .noise runs in this deck",
         ".option klu",
@@ -168,9 +170,14 @@ class Runner:
             raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode})")
         if not output.is_file():
             raise BenchError(f"ngspice wrote no waveform for {deck.name}")
+        if "simulation(s) aborted" in (self.folder / f"{stem}.log").read_text():
+            raise BenchError(f"the transient of {deck.name} was aborted")
+        wave = measure.read_wrdata(output)
+        if wave["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
+            raise BenchError(f"{deck.name} stopped at {wave['time'][-1]:.4g} s")
         print(f"# {stem}: vctrl {vctrl:.5f} V, {time.time() - wall:.0f} s",
               file=sys.stderr)
-        return measure.read_wrdata(output)
+        return wave
 
 
 def vco_frequency(wave, start_ns):
@@ -187,41 +194,67 @@ def clock_edges(wave, name, vdd, start_ns=0.0):
 
 
 def open_run(runner, vctrl):
-    """Pump off from a preset vctrl, up to just past the enable time."""
+    """Pump off from a preset vctrl, up to just past the enable time.
+
+    The tank's start-up pushes charge onto C2, so vctrl sits a few millivolts
+    off its preset while the frequency is measured. Each point is therefore
+    the measured mean vctrl against the frequency, not the preset.
+    """
     wave = runner.run("open", vctrl, START_NS + 2.0, 0.0, None)
-    return wave, vco_frequency(wave, OPEN_FROM_NS)
+    mean = measure.settled_value(wave["time"], wave["v(xtop.vctrl)"], OPEN_FROM_NS * 1e-9)
+    return wave, mean, vco_frequency(wave, OPEN_FROM_NS)
 
 
 def find_lock_point(runner, tolerance):
-    """Secant on the preset control voltage for exactly N times the reference."""
+    """Secant on vctrl for exactly N times the reference."""
     points = []
     start = runner.codes["vctrl"]
-    for vctrl in (start, start + SECANT_FIRST_STEP_V):
-        wave, frequency = open_run(runner, vctrl)
+    for preset in (start, start + SECANT_FIRST_STEP_V):
+        wave, vctrl, frequency = open_run(runner, preset)
         points.append((vctrl, frequency))
 
+    target = None
     for _ in range(SECANT_STEPS):
         (v0, f0), (v1, f1) = points[-2], points[-1]
+        previous = target
         target = measure.secant(v0, f0, v1, f1, VCO_HZ)
         target = min(max(target, 0.1), runner.vdd - 0.1)
-        wave, frequency = open_run(runner, target)
-        points.append((target, frequency))
-        if abs(points[-1][0] - points[-2][0]) < tolerance:
+        wave, vctrl, frequency = open_run(runner, target)
+        points.append((vctrl, frequency))
+        if previous is not None and abs(target - previous) < tolerance:
             break
     else:
         raise BenchError("the secant on vctrl did not converge")
 
     voltages = np.array([p[0] for p in points])
     frequencies = np.array([p[1] for p in points])
-    nearest = np.argsort(np.abs(voltages - points[-1][0]))[:3]
-    kvco, _ = measure.linear_fit(voltages[nearest], frequencies[nearest])
-    if abs(points[-1][1] - VCO_HZ) > abs(kvco) * 2e-3:
-        raise BenchError("the preset misses 8.0 GHz by more than 2 mV of vctrl")
-    return points[-1][0], kvco, wave
+    nearest = np.argsort(np.abs(voltages - target))[:3]
+    kvco, intercept = measure.linear_fit(voltages[nearest], frequencies[nearest])
+    lock = (VCO_HZ - intercept) / kvco
+    if abs(lock - target) > 2e-3:
+        raise BenchError("the preset misses the lock point by more than 2 mV")
+    return target, kvco, wave
+
+
+def reference_timing(fb, ref, refo, offset_s, period):
+    """Reference delay and enable time that start refo offset_s ahead of fb.
+
+    fb are the divided clock's edges before the enable, ref and refo the
+    reference edges at the buffer's input and output in the same run.
+    """
+    if len(fb) < 2 or len(ref) < 1 or len(refo) < 1:
+        raise BenchError("no divided or reference clock in the open run")
+    later = refo[refo > ref[0]]
+    if len(later) == 0:
+        raise BenchError("no reference buffer output after the reference edge")
+    buffer_delay = later[0] - ref[0]
+    delay = (fb[0] - offset_s - buffer_delay) % period
+    enable = fb[-1] - period / 2
+    return delay, enable
 
 
 def phase_timing(wave, vdd, offset_ps):
-    """Reference delay and pump enable time for a given starting phase error.
+    """Reference delay and pump enable time (ns) for a starting phase error.
 
     The open run at the lock point has the same divider phase as the closed
     run, because the reference reaches the oscillator and dividers only
@@ -230,15 +263,7 @@ def phase_timing(wave, vdd, offset_ps):
     fb = clock_edges(wave, "v(fb)", vdd, START_NS - 8.0)
     ref = clock_edges(wave, "v(ref)", vdd, 5.0)
     refo = clock_edges(wave, "v(xtop.refo)", vdd, 5.0)
-    if len(fb) < 2 or len(ref) < 1 or len(refo) < 1:
-        raise BenchError("no divided or reference clock in the open run")
-    later = refo[refo > ref[0]]
-    if len(later) == 0:
-        raise BenchError("no reference buffer output after the reference edge")
-    buffer_delay = later[0] - ref[0]
-    period = 1.0 / REF_HZ
-    delay = (fb[0] - offset_ps * 1e-12 - buffer_delay) % period
-    enable = fb[-1] - period / 2
+    delay, enable = reference_timing(fb, ref, refo, offset_ps * 1e-12, 1.0 / REF_HZ)
     return delay * 1e9, enable * 1e9
 
 
@@ -281,31 +306,54 @@ def loop_bench(runner, args):
     return figures
 
 
+def count_errors(vco, fb, refo, cycles=10):
+    """VCO cycles per divided and per reference cycle, less N."""
+    if len(fb) < cycles + 1 or len(refo) < cycles + 1:
+        raise BenchError(f"fewer than {cycles} clock cycles in the run")
+    per_fb = measure.cycles_between(vco, fb[:cycles + 1])
+    per_ref = measure.cycles_between(vco, refo[:cycles + 1] + 0.5 / VCO_HZ)
+    counts = list(per_fb - DIVIDE)
+    counts.append(int(round(np.mean(per_ref))) - DIVIDE)
+    _, worst = measure.worst(np.array(counts, dtype=float), "max", key=abs)
+    return worst
+
+
+def correction_sign(late, early, offset_s):
+    """+1 when the phase error shrank in both runs by 5% of the offset, else -1.
+
+    late and early are the phase errors (fb minus ref) of the runs that start
+    with fb late and fb early.
+    """
+    moved_late = late[0] - late[-1]
+    moved_early = early[-1] - early[0]
+    if late[0] <= 0 or early[0] >= 0:
+        raise BenchError("the runs did not start with fb late and early")
+    threshold = 0.05 * offset_s
+    sign = 1 if moved_late > threshold and moved_early > threshold else -1
+    return sign, moved_late, moved_early
+
+
 def ten_bench(runner, args):
     vctrl, kvco, open_wave = find_lock_point(runner, 2e-3)
     stop = START_NS + 11 / REF_HZ * 1e9 + 1.0
-    moved = []
+    errors = {}
     counts = []
     for sign, tag in ((+1, "late"), (-1, "early")):
         wave, refo, fb = closed_run(runner, vctrl, open_wave, sign * args.offset_ps,
                                     stop, tag)
-        errors = measure.phase_error(refo[:11], fb)
-        moved.append(sign * (errors[0] - errors[-1]))
+        errors[tag] = measure.phase_error(refo[:11], fb)
         tank = wave["v(xtop.tankp)"] - wave["v(xtop.tankn)"]
         vco = measure.crossings(wave["time"], tank, 0.0, "rise")
-        per_fb = measure.cycles_between(vco, fb[:11])
-        per_ref = measure.cycles_between(vco, refo[:11] + 0.5 / VCO_HZ)
-        counts.extend(per_fb - DIVIDE)
-        counts.append(int(round(np.mean(per_ref))) - DIVIDE)
+        counts.append(count_errors(vco, fb, refo))
 
     _, count_error = measure.worst(np.array(counts, dtype=float), "max", key=abs)
-    threshold = 0.05 * args.offset_ps * 1e-12
-    correct = all(m > threshold for m in moved)
+    sign, moved_late, moved_early = correction_sign(errors["late"], errors["early"],
+                                                    args.offset_ps * 1e-12)
     return {
         "count_error": count_error,
-        "correction_sign": 1 if correct else -1,
-        "late_moved_ps": moved[0] * 1e12,
-        "early_moved_ps": moved[1] * 1e12,
+        "correction_sign": sign,
+        "late_moved_ps": moved_late * 1e12,
+        "early_moved_ps": moved_early * 1e12,
         "vctrl_preset_v": vctrl,
         "kvco_mhz_v": kvco / 1e6,
     }

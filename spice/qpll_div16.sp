@@ -6,11 +6,11 @@
 * TSPC toggle stage
 * -------------------------------------------------------------------------
 * Rising-edge TSPC flip-flop with its inverted output fed back to its
-* input, and an inverter that clocks the next stage. The node qb floats
-* while ck is low, so it is buffered before it leaves the stage.
+* input. The node qb floats while ck is low, so an inverter buffers it
+* before it clocks the next stage.
 
 .subckt qpll_div16_tff ck q vdd vss wn=1u wp=2u ws=2u wo=0.5u
-* precharge stage, PMOS stack widened because it sets the low-phase limit
+* precharge stage, PMOS stack wide because it limits speed in the low phase
 xp1  n1 qb vdd vdd sg13_lv_pmos w={ws}    l=0.13u
 xp2  x  ck n1  vdd sg13_lv_pmos w={ws}    l=0.13u
 xn1  x  qb vss vss sg13_lv_nmos w={wn/2}  l=0.13u
@@ -40,11 +40,11 @@ cw_q  q  vss 0.5f
 * -------------------------------------------------------------------------
 
 .subckt qpll_div16 in fb vdd vss
-* first stage sized to divide at 6 GHz at the slow corner, later ones scaled
+* first stage divides to 6 GHz at the slow corner, later ones scaled down
 x1 in  d2 vdd vss qpll_div16_tff wn=1.5u  wp=2u    ws=3u    wo=0.6u
 x2 d2  d4 vdd vss qpll_div16_tff wn=0.8u  wp=1u    ws=1.6u  wo=0.3u
 x3 d4  d8 vdd vss qpll_div16_tff wn=0.4u  wp=0.5u  ws=0.8u  wo=0.2u
-x4 d8  fb vdd vss qpll_div16_tff wn=0.4u  wp=0.5u  ws=0.8u  wo=0.4u
+x4 d8  fb vdd vss qpll_div16_tff wn=0.4u  wp=0.5u  ws=0.8u  wo=0.4u   $ wo drives the detector's fb
 
 cw_in in vss 2f
 cw_fb fb vss 3f

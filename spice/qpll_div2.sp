@@ -22,7 +22,7 @@ xccn    ckn    ckng   cap_cmim w=12u l=12u
 xm1ck   tm1    ckpg   vss    vss  sg13_lv_nmos w=14u l=0.13u ng=7   $ 0.7 mA at rest
 xm1hd   hm1    ckng   vss    vss  sg13_lv_nmos w=14u l=0.13u ng=7
 xm1dp   ib     qb     tm1    vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ wide for gm/I, i follows qb
-xm1dn   i      q      tm1    vss  sg13_lv_nmos w=14u l=0.13u ng=7
+xm1dn   i      q      tm1    vss  sg13_lv_nmos w=16u l=0.13u ng=8
 xm1xp   ib     i      hm1    vss  sg13_lv_nmos w=12u l=0.13u ng=6   $ loop gain above 2 at slow
 xm1xn   i      ib     hm1    vss  sg13_lv_nmos w=12u l=0.13u ng=6
 xr1p    vdd    i      vss         rppd w=2u l=3.4u                 $ 450 ohm
@@ -34,7 +34,7 @@ xr1n    vdd    ib     vss         rppd w=2u l=3.4u
 xm2ck   tm2    ckng   vss    vss  sg13_lv_nmos w=14u l=0.13u ng=7
 xm2hd   hm2    ckpg   vss    vss  sg13_lv_nmos w=14u l=0.13u ng=7
 xm2dp   qb     i      tm2    vss  sg13_lv_nmos w=16u l=0.13u ng=8   $ q follows i
-xm2dn   q      ib     tm2    vss  sg13_lv_nmos w=14u l=0.13u ng=7
+xm2dn   q      ib     tm2    vss  sg13_lv_nmos w=16u l=0.13u ng=8
 xm2xp   qb     q      hm2    vss  sg13_lv_nmos w=12u l=0.13u ng=6
 xm2xn   q      qb     hm2    vss  sg13_lv_nmos w=12u l=0.13u ng=6
 xr2p    vdd    q      vss         rppd w=2u l=3.4u

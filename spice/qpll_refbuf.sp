@@ -5,7 +5,8 @@
 * -------------------------------------------------------------------------
 * TSPC toggle stage
 * -------------------------------------------------------------------------
-* Same rising-edge toggle as the feedback divider, sized for 250 MHz.
+* Same rising-edge toggle as the feedback divider, near minimum size
+* because its clock is only 250 MHz.
 
 .subckt qpll_refbuf_tff ck q vdd vss
 xp1  n1 qb vdd vdd sg13_lv_pmos w=0.6u   l=0.13u
@@ -37,7 +38,7 @@ cw_q  q  vss 0.5f
 xp1  sq   ref  vdd  vdd sg13_lv_pmos w=2u    l=0.13u
 xn1  sq   ref  vss  vss sg13_lv_nmos w=1u    l=0.13u
 
-* detector drive
+* detector drive, for the detector's ref input and wire
 xp2  refo sq   vdd  vdd sg13_lv_pmos w=3u    l=0.13u
 xn2  refo sq   vss  vss sg13_lv_nmos w=1.5u  l=0.13u
 
@@ -49,7 +50,7 @@ xn3  ckd  sq   vss  vss sg13_lv_nmos w=0.5u  l=0.13u
 x1   ckd  d2   vdd  vss qpll_refbuf_tff
 x2   d2   d4   vdd  vss qpll_refbuf_tff
 
-* logic clock drive
+* logic clock drive, for about 20 fF of clock-tree input
 xp4  clkb d4   vdd  vdd sg13_lv_pmos w=1u    l=0.13u
 xn4  clkb d4   vss  vss sg13_lv_nmos w=0.5u  l=0.13u
 xp5  clk  clkb vdd  vdd sg13_lv_pmos w=3u    l=0.13u

@@ -1,0 +1,76 @@
+# qpll: 4.0 GHz quadrature clock generator
+
+qpll is transistor-level clocking IP on IHP SG13G2 for the PHY of a wide
+stacked-memory interface. An integer-N charge-pump PLL locks an 8 GHz NMOS LC
+VCO to a 250 MHz reference (N = 32). The VCO carries inversion-mode MOS
+varactors between drain and source of each cross-coupled device, which add a
+second tuning path and Colpitts-like feedback. A CML divide-by-2 makes I, Q,
+Ib and Qb at 4.0 GHz, and CML-to-CMOS buffers drive each into a 150 fF clock
+spine. The supply is 1.2 V ± 5% and the temperature range is −40 to 125 °C.
+
+## 1. Block diagram
+
+```
+ref 250M ─► refbuf ─┬─► pfd ─► cp ─► lpf ─vctrl─► vco ══► div2 ══► obuf ×4 ─► out_i out_q out_ib out_qb
+                    │    ▲  └pd_err              ▲ ▲      ║          ▲ trim
+                    │    │              band[2:0]│ │fine  ║          │
+                    │    └── div16 ◄── fbbuf ◄───┼─┼──────╝   skew ◄─┘
+                    │       fb 250M              │ dac           │ skew_hi
+                    └─/4─► clk 62.5M ─► logic ◄──┴───────────────┘
+bias ─► every block            coil: external pi model on the VCO tank
+```
+
+Every block is one hand-written SPICE subcircuit in `spice/`. The blocks and
+their ports are listed below.
+
+| Block | Ports | Function |
+|---|---|---|
+| qpll_vco | outp outn vctrl vfine band2 band1 band0 ibias vdd vss | NMOS cross-coupled LC VCO, drain-source varactors on vfine, tank varactors on vctrl, 3-bit cap_cmim bank |
+| qpll_vco_plain | as qpll_vco | The same oscillator without drain-source varactors, for comparison |
+| qpll_coil | outp outn ct vss | External coil, pi model whose series R follows `coil_q` |
+| qpll_dac | code3 code2 code1 code0 vfine vdd vss | 4-bit rppd string with a switch tree |
+| qpll_div2 | ckp ckn i ib q qb ibias vdd vss | CML divide-by-2, quadrature outputs |
+| qpll_obuf | inp inn out trim3 trim2 trim1 trim0 vdd vss | CML-to-CMOS buffer with switched skew load |
+| qpll_skew | i q ib rst chop ck skew_hi vdd vss | Rising-edge skew sensor with chopping and a StrongARM comparator |
+| qpll_div16 | in fb vdd vss | TSPC divide-by-16 |
+| qpll_refbuf | ref refo clk vdd vss | Reference squarer and divide-by-4 logic clock |
+| qpll_pfd | ref fb en up upb dn dnb pd_err vdd vss | TSPC phase-frequency detector with lock sample |
+| qpll_cp | up upb dn dnb vctrl ibias vdd vss | Current-steering charge pump |
+| qpll_lpf | vctrl hold vmid vdd vss | Second-order rppd and cap_cmim filter with hold switch |
+| qpll_bias | en ibias_vco ibias_div ibias_cp vmid vdd vss | vmid, pump current tracking the filter R, block currents |
+| qpll_top | ref out_i out_q out_ib out_qb, logic nets, vdd vss | Analog top level |
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Use
+
+The main job closes the transistor loop at the typical corner, prints its lock
+figures and writes the lock-transient plot to `doc/plots/lock_tt.png`:
+
+    make loop
+
+The tests run the measurement library's unit tests, then `signoff run` on
+every configuration in `signoff/`, then print `signoff/pending`:
+
+    make test
+
+One bench runs at one corner with `make BENCH CORNER=tt` (vco, vco_plain,
+div2, div16, cp, skew, ten). CI runs `bash .ci/run`, which installs the Python
+packages that the project imports and calls `make test`.
+
+## 4. Tools
+
+The project needs the EDA tools of its machine on PATH: ngspice 45 with the
+IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, and the sign-off command
+`signoff`. `signoff` is the project's sign-off. Its last line gives the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is listed in `signoff/pending`, which CI prints.
+Python 3.11 with numpy, matplotlib and pytest runs the measurement code.
+
+## 5. Documents
+
+- `doc/design_review.rst` holds the review findings and the run that covers each.
+- `doc/failures.rst` holds the design failures met, with cause and fix.
+- `signoff/qpll.limits.toml` is the locked copy of the specification's limits.
