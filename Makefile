@@ -10,7 +10,7 @@ SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
 BENCHES := vco vco_plain div2 div16 cp skew ten
 
-.PHONY: all loop test pytest signoff pending clean $(BENCHES)
+.PHONY: all loop plots test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -21,6 +21,11 @@ all: loop
 loop:
 	$(call SIM,loop)
 	cp build/sim/loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+
+# Datasheet plots, generated here and committed under doc/plots
+plots: vco
+	$(PYTHON) -m qpll.plots tuning build/sim/vco/spec/vco/$(CORNER)/run.log \
+	  doc/plots/vco_tuning_$(CORNER).png
 
 # ---------------------------------------------------------------------------
 # Benches at one corner

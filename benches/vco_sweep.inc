@@ -122,6 +122,9 @@ while k < 128
   let flo[k] = 3/({$run}.td - {$run}.tc)
   let vh = {$run}.v(vdd)[0]
   destroy $run
+  let fl = flo[k]
+  let fh = fhi[k]
+  echo "tuning band $&band fine $&fine low $&fl high $&fh"
   let k = k + 1
 end
 

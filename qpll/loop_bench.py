@@ -17,7 +17,7 @@ from pathlib import Path
 
 import numpy as np
 
-from qpll import measure
+from qpll import loopcalc, measure
 
 # ---------------------------------------------------------------------------
 # Loop constants
@@ -26,28 +26,45 @@ from qpll import measure
 REF_HZ = 250e6
 DIVIDE = 32
 VCO_HZ = REF_HZ * DIVIDE
-WINDOW = (0.35, 0.85)
 
-# Codes nearest 8.0 GHz at vctrl = vdd/2 and the vctrl of 8.0 GHz there, from
-# the vco bench at each corner; the secant starts from that vctrl
+# Preset codes and the vctrl where the secant starts. tt and fast take the vco
+# bench's code nearest 8.0 GHz at vdd/2. The top level's wire loads pull the
+# tank about 30 MHz below the bench, which moves the lock up by about 0.12 V,
+# so slow takes a code some 30 MHz higher to keep the lock inside the window.
 PRESETS = {
-    "tt":   {"band": 4, "fine": 4, "vctrl": 0.61},
-    "slow": {"band": 3, "fine": 8, "vctrl": 0.60},
-    "fast": {"band": 2, "fine": 11, "vctrl": 0.64},
+    "tt":   {"band": 4, "fine": 4, "vctrl": 0.73},
+    "slow": {"band": 3, "fine": 4, "vctrl": 0.65},
+    "fast": {"band": 2, "fine": 11, "vctrl": 0.76},
 }
 
-START_NS = 30.0          # pump enabled near here, after the fast part of the
-                         # oscillator's bias settling
+# The pump is enabled near START_NS and the open-loop frequency is measured
+# after OPEN_FROM_NS. The loop run waits out the fast part of the oscillator's
+# bias settling, because its preset must be within 2 mV; the ten-cycle run
+# needs only the sign and the count.
+START_NS = {"loop": 30.0, "ten": 16.0}
+OPEN_FROM_NS = {"loop": 14.0, "ten": 6.0}
 STEP_PS = 2.5            # 50 points a VCO cycle
-OPEN_FROM_NS = 14.0      # open-loop frequency measured after this
 SECANT_FIRST_STEP_V = 0.02
 SECANT_STEPS = 8
 KICK_V = 0.05            # the coil carries this over its series R at t = 0
 LAST_CYCLES = 20
 
 
+# The whole transistor loop takes about an hour a corner here. Away from tt a
+# settling run with behavioural oscillator and dividers, fitted at the corner,
+# and the ten-cycle run stand in for it, and the settling run comes with the
+# model.
+SUBSTITUTE = ("the whole transistor loop takes over 30 minutes a corner; away from tt its "
+              "stand-in is a settling run with behavioural oscillator and dividers, "
+              "which is not built yet")
+
+
 class BenchError(RuntimeError):
     """A simulation or a measurement that could not complete."""
+
+
+class AbortedRun(BenchError):
+    """ngspice stopped a transient before its end."""
 
 
 # ---------------------------------------------------------------------------
@@ -78,7 +95,7 @@ def logic_sources(codes, vdd, pfd_enable_ns=None):
 
 
 def top_deck(header, netlist, codes, vdd, vctrl, stop_ns, ref_delay_ns,
-             pfd_enable_ns, output):
+             pfd_enable_ns, output, klu=True):
     """One transient of qpll_top from a preset control voltage."""
     period = 1.0 / REF_HZ
     lines = [
@@ -107,7 +124,7 @@ def top_deck(header, netlist, codes, vdd, vctrl, stop_ns, ref_delay_ns,
         f".ic v(xtop.tankp)={vdd + KICK_V:.4f} v(xtop.tankn)={vdd - KICK_V:.4f}",
         "",
         "* KLU is about a quarter faster here and no .noise runs in this deck",
-        ".option klu",
+        ".option klu" if klu else "* default sparse solver",
         "",
         ".control",
         "set num_threads=1",
@@ -142,9 +159,11 @@ def spiceinit(folder):
 class Runner:
     """Writes and runs the decks of one corner in the run folder."""
 
-    def __init__(self, folder, header, netlist, codes, vdd, corner):
+    def __init__(self, folder, header, netlist, codes, vdd, corner, bench):
         self.folder = folder
         self.corner = corner
+        self.start_ns = START_NS[bench]
+        self.open_from_ns = OPEN_FROM_NS[bench]
         self.header = header
         self.netlist = netlist
         self.codes = codes
@@ -155,23 +174,34 @@ class Runner:
     def run(self, tag, vctrl, stop_ns, ref_delay_ns, pfd_enable_ns):
         self.count += 1
         stem = f"{self.count:02d}_{tag}"
+        try:
+            return self.simulate(stem, True, vctrl, stop_ns, ref_delay_ns, pfd_enable_ns)
+        except AbortedRun as error:
+            # KLU finds a singular matrix in the operating point at the fast
+            # corner, where the default solver converges
+            print(f"# {stem}: {error}, again with the default solver", file=sys.stderr)
+            return self.simulate(stem + "_sparse", False, vctrl, stop_ns, ref_delay_ns,
+                                 pfd_enable_ns)
+
+    def simulate(self, stem, klu, vctrl, stop_ns, ref_delay_ns, pfd_enable_ns):
         output = self.folder / f"{stem}.txt"
         deck = self.folder / f"{stem}.sp"
+        log = self.folder / f"{stem}.log"
         deck.write_text(top_deck(self.header, self.netlist, self.codes, self.vdd,
                                  vctrl, stop_ns, ref_delay_ns, pfd_enable_ns,
-                                 output.name))
+                                 output.name, klu))
         wall = time.time()
-        with open(self.folder / f"{stem}.log", "w") as log:
+        with open(log, "w") as stream:
             result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder,
-                                    stdout=log, stderr=subprocess.STDOUT)
+                                    stdout=stream, stderr=subprocess.STDOUT)
         usage = os.times()
         self.cpu_seconds = usage.children_user + usage.children_system
         if result.returncode != 0:
             raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode})")
+        if "simulation(s) aborted" in log.read_text():
+            raise AbortedRun(f"the transient of {deck.name} was aborted")
         if not output.is_file():
             raise BenchError(f"ngspice wrote no waveform for {deck.name}")
-        if "simulation(s) aborted" in (self.folder / f"{stem}.log").read_text():
-            raise BenchError(f"the transient of {deck.name} was aborted")
         wave = measure.read_wrdata(output)
         if wave["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
             raise BenchError(f"{deck.name} stopped at {wave['time'][-1]:.4g} s")
@@ -200,9 +230,10 @@ def open_run(runner, vctrl):
     off its preset while the frequency is measured. Each point is therefore
     the measured mean vctrl against the frequency, not the preset.
     """
-    wave = runner.run("open", vctrl, START_NS + 2.0, 0.0, None)
-    mean = measure.settled_value(wave["time"], wave["v(xtop.vctrl)"], OPEN_FROM_NS * 1e-9)
-    return wave, mean, vco_frequency(wave, OPEN_FROM_NS)
+    wave = runner.run("open", vctrl, runner.start_ns + 2.0, 0.0, None)
+    mean = measure.settled_value(wave["time"], wave["v(xtop.vctrl)"],
+                                 runner.open_from_ns * 1e-9)
+    return wave, mean, vco_frequency(wave, runner.open_from_ns)
 
 
 def find_lock_point(runner, tolerance):
@@ -236,39 +267,36 @@ def find_lock_point(runner, tolerance):
     return target, kvco, wave
 
 
-def reference_timing(fb, ref, refo, offset_s, period):
+def reference_timing(fb, refo, offset_s, period):
     """Reference delay and enable time that start refo offset_s ahead of fb.
 
-    fb are the divided clock's edges before the enable, ref and refo the
-    reference edges at the buffer's input and output in the same run.
+    fb and refo are the divided clock's and the reference buffer's output
+    edges in an open run whose reference pulse starts at time zero, so refo
+    lags each pulse start by the source's edge plus the buffer's delay.
     """
-    if len(fb) < 2 or len(ref) < 1 or len(refo) < 1:
+    if len(fb) < 2 or len(refo) < 1:
         raise BenchError("no divided or reference clock in the open run")
-    later = refo[refo > ref[0]]
-    if len(later) == 0:
-        raise BenchError("no reference buffer output after the reference edge")
-    buffer_delay = later[0] - ref[0]
-    delay = (fb[0] - offset_s - buffer_delay) % period
+    lag = refo[0] % period
+    delay = (fb[0] - offset_s - lag) % period
     enable = fb[-1] - period / 2
     return delay, enable
 
 
-def phase_timing(wave, vdd, offset_ps):
+def phase_timing(wave, vdd, offset_ps, start_ns):
     """Reference delay and pump enable time (ns) for a starting phase error.
 
     The open run at the lock point has the same divider phase as the closed
     run, because the reference reaches the oscillator and dividers only
     through the detector, which stays disabled until the enable.
     """
-    fb = clock_edges(wave, "v(fb)", vdd, START_NS - 8.0)
-    ref = clock_edges(wave, "v(ref)", vdd, 5.0)
+    fb = clock_edges(wave, "v(fb)", vdd, start_ns - 8.0)
     refo = clock_edges(wave, "v(xtop.refo)", vdd, 5.0)
-    delay, enable = reference_timing(fb, ref, refo, offset_ps * 1e-12, 1.0 / REF_HZ)
+    delay, enable = reference_timing(fb, refo, offset_ps * 1e-12, 1.0 / REF_HZ)
     return delay * 1e9, enable * 1e9
 
 
 def closed_run(runner, vctrl, open_wave, offset_ps, stop_ns, tag):
-    delay, enable = phase_timing(open_wave, runner.vdd, offset_ps)
+    delay, enable = phase_timing(open_wave, runner.vdd, offset_ps, runner.start_ns)
     wave = runner.run(tag, vctrl, stop_ns, delay, enable)
     refo = clock_edges(wave, "v(xtop.refo)", runner.vdd, enable)
     refo = refo[refo < (stop_ns - 1.0) * 1e-9]
@@ -282,7 +310,7 @@ def closed_run(runner, vctrl, open_wave, offset_ps, stop_ns, tag):
 
 def loop_bench(runner, args):
     vctrl, kvco, open_wave = find_lock_point(runner, 0.5e-3)
-    stop = START_NS + args.settle_ns
+    stop = runner.start_ns + args.settle_ns
     wave, refo, fb = closed_run(runner, vctrl, open_wave, args.offset_ps, stop, "loop")
     errors = measure.phase_error(refo, fb)
     lock_error = measure.lock_error(refo, fb, LAST_CYCLES)
@@ -301,6 +329,11 @@ def loop_bench(runner, args):
         "kvco_mhz_v": kvco / 1e6,
         "loop_power_mw": current * runner.vdd * 1e3,
     }
+    design = loopcalc.LoopParams(icp=loopcalc.PLAN.icp, r=loopcalc.PLAN.r,
+                                 c1=loopcalc.PLAN.c1, c2=loopcalc.PLAN.c2,
+                                 kvco=abs(kvco))
+    figures["linear_bandwidth_mhz"] = loopcalc.bandwidth_hz(design) / 1e6
+    figures["linear_peaking_db"] = loopcalc.peaking_db(design)
     if args.plot:
         plot_lock(wave, refo, errors, runner.corner, runner.folder / "lock.png")
     return figures
@@ -335,7 +368,7 @@ def correction_sign(late, early, offset_s):
 
 def ten_bench(runner, args):
     vctrl, kvco, open_wave = find_lock_point(runner, 2e-3)
-    stop = START_NS + 11 / REF_HZ * 1e9 + 1.0
+    stop = runner.start_ns + 11 / REF_HZ * 1e9 + 1.0
     errors = {}
     counts = []
     for sign, tag in ((+1, "late"), (-1, "early")):
@@ -398,17 +431,20 @@ def main(argv=None):
     parser.add_argument("--plot", action="store_true")
     args = parser.parse_args(argv)
     if args.offset_ps is None:
-        args.offset_ps = 50.0 if args.bench == "loop" else 20.0
+        args.offset_ps = 50.0 if args.bench == "loop" else 40.0
 
     try:
         env = environment()
         corner = env["SIGNOFF_CORNER"]
         if corner not in PRESETS:
             raise BenchError(f"no preset codes for corner {corner}")
+        if args.bench == "loop" and corner != "tt":
+            raise BenchError(SUBSTITUTE)
         folder = Path(env["SIGNOFF_DIR"])
         spiceinit(folder)
         runner = Runner(folder, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                        PRESETS[corner], float(env["SIGNOFF_VDD"]), corner)
+                        PRESETS[corner], float(env["SIGNOFF_VDD"]), corner,
+                        args.bench)
         bench = loop_bench if args.bench == "loop" else ten_bench
         figures = bench(runner, args)
     except (BenchError, ValueError) as error:

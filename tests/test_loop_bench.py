@@ -15,33 +15,30 @@ PERIOD = 4 * NS
 
 def test_reference_timing_puts_refo_ahead_of_fb():
     fb = np.array([10.3, 14.3]) * NS
-    ref = np.array([8.0, 12.0]) * NS
-    refo = ref + 86 * PS
-    delay, enable = loop_bench.reference_timing(fb, ref, refo, 50 * PS, PERIOD)
-    assert delay == pytest.approx(2.164 * NS, abs=0.01 * PS)
+    refo = np.array([8.144, 12.144]) * NS
+    delay, enable = loop_bench.reference_timing(fb, refo, 50 * PS, PERIOD)
+    assert delay == pytest.approx(2.106 * NS, abs=0.01 * PS)
     assert enable == pytest.approx(12.3 * NS, abs=0.01 * PS)
 
     # the new refo edge falls 50 ps before fb, not after
-    refo_edge = delay + 2 * PERIOD + 86 * PS
+    refo_edge = delay + 2 * PERIOD + 0.144 * NS
     assert fb[0] - refo_edge == pytest.approx(50 * PS, abs=0.01 * PS)
 
 
 def test_reference_timing_late_offset_has_other_sign():
     fb = np.array([10.3, 14.3]) * NS
-    ref = np.array([8.0]) * NS
-    refo = ref + 86 * PS
-    early, _ = loop_bench.reference_timing(fb, ref, refo, 50 * PS, PERIOD)
-    late, _ = loop_bench.reference_timing(fb, ref, refo, -50 * PS, PERIOD)
+    refo = np.array([8.144]) * NS
+    early, _ = loop_bench.reference_timing(fb, refo, 50 * PS, PERIOD)
+    late, _ = loop_bench.reference_timing(fb, refo, -50 * PS, PERIOD)
     assert late - early == pytest.approx(100 * PS, abs=0.01 * PS)
 
 
 def test_reference_timing_needs_clocks():
     with pytest.raises(BenchError):
-        loop_bench.reference_timing(np.array([1.0]) * NS, np.array([0.5]) * NS,
-                                    np.array([0.6]) * NS, 0.0, PERIOD)
+        loop_bench.reference_timing(np.array([1.0]) * NS, np.array([0.6]) * NS,
+                                    0.0, PERIOD)
     with pytest.raises(BenchError):
-        loop_bench.reference_timing(np.array([1.0, 5.0]) * NS, np.array([3.0]) * NS,
-                                    np.array([2.0]) * NS, 0.0, PERIOD)
+        loop_bench.reference_timing(np.array([1.0, 5.0]) * NS, np.array([]), 0.0, PERIOD)
 
 
 def clocks(divide, cycles=12):
@@ -101,6 +98,16 @@ def test_environment_outside_signoff(monkeypatch):
                  "SIGNOFF_CORNER", "SIGNOFF_VDD"):
         monkeypatch.delenv(name, raising=False)
     assert loop_bench.main(["ten"]) == 1
+
+
+def test_loop_away_from_tt_fails(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    assert loop_bench.main(["loop"]) == 1
+    assert "not built yet" in capsys.readouterr().err
 
 
 def test_unknown_corner(monkeypatch, tmp_path):

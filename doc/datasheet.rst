@@ -1,0 +1,113 @@
+.. -------------------------------------------------------------------------
+.. datasheet.rst  qpll quadrature clock generator datasheet
+.. -------------------------------------------------------------------------
+
+==========================================
+qpll 4.0 GHz quadrature clock generator
+==========================================
+
+1. Design
+=========
+
+qpll locks an 8 GHz NMOS LC oscillator to a 250 MHz reference with an
+integer-N charge-pump loop (N = 32) and divides it by two in a CML latch pair
+to give I, Q, Ib and Qb at 4.0 GHz. Each phase is buffered to CMOS levels and
+drives a 150 fF clock spine. A TSPC divide-by-16 on a fifth buffer closes the
+loop through a TSPC phase-frequency detector, a current-steering pump and a
+passive second-order filter. The process is IHP SG13G2 with its thin-oxide
+sg13_lv devices, rppd resistors and cap_cmim capacitors.
+
+The loop values are those of the table below. The pump current is vmid across
+an rppd resistor matched to the filter's R, so Icp·R follows the supply and
+not the resistor corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Pump current Icp
+     - 120 µA at tt
+   * - Filter R, C1, C2
+     - 15 kΩ, 50 pF, 1.7 pF
+   * - Kvco at the locked code (design range)
+     - 250 MHz/V (175 to 375 MHz/V)
+   * - Bandwidth and peaking, linear loop at 250 MHz/V
+     - 3.15 MHz, 0.71 dB
+   * - Phase margin
+     - 66°
+   * - Control window
+     - 0.35 to 0.85 V
+
+The linear figures come from ``python3 -m qpll.loopcalc``, the loop formula
+with the plan's values, and agree within 2% with the behavioural loop deck
+``model/loop_beh.sp`` (phase step of 50 ps: settling to 1 ps in 1.29 µs
+against 1.27 µs, overshoot 9.4% against 9.2%).
+
+2. Oscillator
+=============
+
+2.1 Topology
+------------
+
+The core is an NMOS cross-coupled pair with a tail source on each side and a
+2 pF cap_cmim Cs from each source to vss. Inversion-mode sg13_lv_nmos
+varactors (rfmode=1) sit between drain and source of each core device,
+coupled through 2 pF on both sides, so that vfine alone sets their bias. They
+set the fine bands inside the coarse bands of a 3-bit binary cap_cmim bank,
+while AC-coupled tank varactors take vctrl. The coil is an external pi model
+(``qpll_coil``) of 0.8 nH differential, whose series R follows its Q.
+
+2.2 Changes from the published K-band design
+--------------------------------------------
+
+The oscillator follows "A low-phase-noise wide-tuning-range K-band VCO"
+(0.18 µm CMOS, MOS varactors between drain and source of the cross-coupled
+pair), section "Proposed VCO". The changes are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Published design
+     - qpll
+     - Reason
+   * - Supply
+     - 0.6 V
+     - 1.2 V ± 5%
+     - The PHY's supply. The tank swings about vdd, so a tail source fits
+       under each side and the bias can set the current.
+   * - Frequency
+     - 20.53 to 24.68 GHz
+     - 7.3 to 8.7 GHz over the bands
+     - An 8 GHz tank divided by two gives 4 GHz quadrature.
+   * - Varactors
+     - accumulation MOS (ratio 3.3)
+     - inversion-mode sg13_lv_nmos with rfmode=1
+     - The kit's MOS varactor stops a transient above 50 °C, so the thin-oxide
+       transistor serves as the varactor.
+   * - Drain-source varactor drive
+     - control voltage on the varactor directly
+     - vfine from a 4-bit rppd DAC, AC-coupled on both sides
+     - vfine sets the fine band while the pump moves only vctrl.
+   * - Source node
+     - source inductor
+     - 2 pF Cs to vss with a tail source per side
+     - Without Cs the source is a small parasitic and the pair does not start
+       at coil Q of 10.
+   * - Coil
+     - on-chip, Q 18.6 at 24 GHz
+     - external pi model, Q 10 to 12 at 8 GHz
+     - The kit has no inductor model, and the coil sits outside the drawn
+       block.
+
+2.3 Swing and the drain-source varactors
+----------------------------------------
+
+In the published design the drain-source varactors enlarge the swing. Here
+they reduce it (vco bench, tt, schematic: 1.88 V against 2.26 V
+peak-to-peak differential without them, vco_plain before its last stress
+change). The rfmode=1 model gives each finger a fixed gate resistance of about
+40 Ω, so each varactor's Q is only 8 to 20 at 8 GHz and the extra loss
+outweighs the Colpitts-like feedback. The varactors still add the fine tuning
+path (fine span 311 MHz at tt).

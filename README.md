@@ -42,7 +42,63 @@ their ports are listed below.
 
 ## 2. Results
 
-RESULTS_TABLE
+The figures below are schematic simulations with junction areas and
+estimated wire loads. Each names its bench and corner. The runs are
+`signoff sim signoff/qpll.toml BENCH --corner C` of this revision, except
+where a note says otherwise. The lock rows at tt come from the CI run of
+`signoff run`.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| VCO lowest frequency | ≤ 7.8 GHz | 7.375 | 7.274 | 7.462 | vco |
+| VCO highest frequency | ≥ 8.2 GHz | 8.668 | 8.657 | 8.653 | vco |
+| Least band overlap | ≥ 0 MHz | 308 | 302 | 304 | vco |
+| Start-up ratio (own row) | ≥ 2 | 2.88 | 2.34 | 3.07 | vco |
+| Kvco at the locked code (own row) | 175 to 375 MHz/V | 246 | 243 | 278 | vco |
+| Fine span, coarse step | span ≥ 2 steps | 311, 148 MHz | 319, 163 MHz | 289, 132 MHz | vco |
+| Device stress, any two terminals (own row) | ≤ 1.5 V | **1.71** | **1.63** | **1.79** | vco |
+| Gate-oxide stress (own row) | ≤ 1.5 V | 1.46 | 1.39 | **1.51** | vco |
+| VCO swing, drain-source varactors in | stretch | 1.88 Vpp | 1.77 Vpp | 1.90 Vpp | vco |
+| VCO tuning range, varactors in | stretch | 16.1% | 17.4% | 14.8% | vco |
+| VCO swing and range, no varactors | stretch | 2.27 Vpp, 11.0% | not run | not run | vco_plain |
+| Divide-by-2 range | ≤ 7.8 and ≥ 8.2 GHz | 6.0 to 10.0 | **none** | 6.0 to 10.0 | div2 |
+| Divide-by-2 margin (own row) | ≥ 9.2 GHz | 10.0 | **none** | 10.0 | div2 |
+| Divide-by-16 range | ≤ 3.9 and ≥ 4.1 GHz | 2.0 to 7.0 | 2.0 to 6.0 | 2.0 to 7.0 | div16 |
+| Pump up/down mismatch (own row) | ≤ 3% | 0.26 | 1.01 | 0.71 | cp |
+| Lock on transistors, 50 ps step, 0.6 µs | ≤ 15 ps | LOCK_TT | stand-in not built | stand-in not built | loop |
+| Count in lock, ten cycles | 0 | TEN_COUNT | TEN_COUNT_SLOW | TEN_COUNT_FAST | ten |
+| Correction sign, ten cycles | 1 | TEN_SIGN | TEN_SIGN_SLOW | TEN_SIGN_FAST | ten |
+
+Bold figures miss their row and are listed in `signoff/pending` with the
+rest of what is not built: the model rows (bandwidth, peaking, jitter, lock
+time, agreement), the spur, iq and power benches, the logic and its flow,
+and three of the four planted faults. The slow-corner VCO figures come from a
+run whose log had no per-code tuning lines yet, and vco_plain was run at tt
+only. Phase noise is not estimated yet, so its stretch rows are unmeasured.
+
+The linear loop with the plan's values gives 3.15 MHz of bandwidth and
+0.71 dB of peaking at 250 MHz/V, and both rows hold for Kvco from 174 to
+376 MHz/V (`python3 -m qpll.loopcalc`, model). The behavioural loop deck
+`model/loop_beh.sp` agrees within 2%.
+
+CPU time of one bench run at tt, on one core of this machine while seven
+other simulations ran, is shown below.
+
+| Bench | CPU time at tt |
+|---|---|
+| vco | 14.2 min |
+| vco_plain | 1.9 min |
+| div2 | 2.1 min |
+| div16 | 1.9 min |
+| cp | 4 s |
+| skew | 5.3 min |
+| ten | CPU_TEN |
+| loop | CPU_LOOP |
+
+The plots in `doc/plots` are generated: `vco_tuning_tt.png` by
+`make plots` from the vco bench's log, and `lock_tt.png` by `make loop`.
+
+![VCO tuning at tt](doc/plots/vco_tuning_tt.png)
 
 ## 3. Use
 
