@@ -32,7 +32,7 @@ VCO_HZ = REF_HZ * DIVIDE
 # tank about 30 MHz below the bench, which moves the lock up by about 0.12 V,
 # so slow takes a code some 30 MHz higher to keep the lock inside the window.
 PRESETS = {
-    "tt":   {"band": 4, "fine": 4, "vctrl": 0.73},
+    "tt":   {"band": 4, "fine": 4, "vctrl": 0.74},
     "slow": {"band": 3, "fine": 4, "vctrl": 0.65},
     "fast": {"band": 2, "fine": 11, "vctrl": 0.76},
 }
