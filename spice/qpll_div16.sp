@@ -44,8 +44,18 @@ cw_q  q  vss 0.5f
 x1 in  d2 vdd vss qpll_div16_tff wn=1.5u  wp=2u    ws=3u    wo=0.6u
 x2 d2  d4 vdd vss qpll_div16_tff wn=0.8u  wp=1u    ws=1.6u  wo=0.3u
 x3 d4  d8 vdd vss qpll_div16_tff wn=0.4u  wp=0.5u  ws=0.8u  wo=0.2u
-x4 d8  fb vdd vss qpll_div16_tff wn=0.4u  wp=0.5u  ws=0.8u  wo=0.4u   $ wo drives the detector's fb
+x4 d8  d16 vdd vss qpll_div16_tff wn=0.4u  wp=0.5u  ws=0.8u  wo=0.4u
 
-cw_in in vss 2f
-cw_fb fb vss 3f
+* fb driver, the same two inverters as the reference buffer's refo driver
+* The bare TSPC stage gave fb a 200 ps rise against 60 ps on refo, so the
+* detector's fb flip-flop fired 25 ps late and the loop settled with fb
+* early by about that much.
+xpa fbn d16 vdd vdd sg13_lv_pmos w=1u    l=0.13u
+xna fbn d16 vss vss sg13_lv_nmos w=0.5u  l=0.13u
+xpb fb  fbn vdd vdd sg13_lv_pmos w=3u    l=0.13u
+xnb fb  fbn vss vss sg13_lv_nmos w=1.5u  l=0.13u
+
+cw_in  in  vss 2f
+cw_d16 d16 vss 1f
+cw_fb  fb  vss 3f
 .ends qpll_div16
