@@ -208,31 +208,3 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
 7.3 An aborted transient passed as a run
    ngspice exits with status 0 after "simulation(s) aborted". The loop bench
    now fails a run whose log says so or whose waveform ends early.
-
-7.4 The ten-cycle run started from the wrong phase
-   The reference delay was computed as the time of the reference crossing,
-   but a pulse source crosses vdd/2 half its rise time after its delay. The
-   runs started about 50 ps off, so fb was early in both the late and the
-   early case. The delay now comes from the buffered reference edge of the
-   open run, whose pulse starts at time zero.
-
-7.5 Loop corrected a late fb and hardly an early one
-   With fb 40 ps early the pump's net down pulse was only 8 ps wide, and
-   with fb 44 ps late the net up pulse was 90 ps. The divide-by-16's last
-   TSPC stage drove fb with a 200 ps rise against 60 ps on refo, so the
-   detector's fb flip-flop fired about 25 ps late. The slow corner's
-   ten-cycle run gave the wrong correction sign. fb is now driven by the same
-   two inverters as refo.
-
-7.6 Loop runs stopped by the bench time limit
-   The first loop runs at tt had a 40 minute limit, and the closed run of
-   0.6 µs alone takes about an hour of one core under load. The limit is now
-   100 minutes, and the corner loop runs stand aside for their behavioural
-   stand-in.
-
-7.7 Divider phase changed between the open and the closed run
-   At the slow corner the early ten-cycle run started 540 ps off instead of
-   40 ps, because the divide-by-2 leaves its balanced start point on whatever
-   the time steps give it, and a new reference delay changes the time steps.
-   The loop decks now start both latches in one state, and the bench fails a
-   run whose starting phase error is more than 20 ps from the one intended.

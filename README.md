@@ -43,10 +43,10 @@ their ports are listed below.
 ## 2. Results
 
 The figures below are schematic simulations with junction areas and
-estimated wire loads. Each names its bench and corner. They come from
-`signoff run signoff/qpll.toml` in CI (`bash .ci/run` on a clean clone), whose
-figures the benches of this revision print again under
-`signoff sim signoff/qpll.toml BENCH --corner C`.
+estimated wire loads. Each names its bench and corner. The runs are
+`signoff sim signoff/qpll.toml BENCH --corner C` of this revision, except
+where a note says otherwise. The lock rows at tt come from the CI run of
+`signoff run`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ figures the benches of this revision print again under
 | Gate-oxide stress (own row) | ≤ 1.5 V | 1.46 | 1.39 | **1.51** | vco |
 | VCO swing, drain-source varactors in | stretch | 1.88 Vpp | 1.77 Vpp | 1.90 Vpp | vco |
 | VCO tuning range, varactors in | stretch | 16.1% | 17.4% | 14.8% | vco |
-| VCO swing and range, no varactors | stretch | 2.27 Vpp, 11.0% | 2.11 Vpp, 12.0% | 2.38 Vpp, 10.1% | vco_plain |
+| VCO swing and range, no varactors | stretch | 2.27 Vpp, 11.0% | not run | not run | vco_plain |
 | Divide-by-2 range | ≤ 7.8 and ≥ 8.2 GHz | 6.0 to 10.0 | **none** | 6.0 to 10.0 | div2 |
 | Divide-by-2 margin (own row) | ≥ 9.2 GHz | 10.0 | **none** | 10.0 | div2 |
 | Divide-by-16 range | ≤ 3.9 and ≥ 4.1 GHz | 2.0 to 7.0 | 2.0 to 6.0 | 2.0 to 7.0 | div16 |
@@ -72,7 +72,9 @@ figures the benches of this revision print again under
 Bold figures miss their row and are listed in `signoff/pending` with the
 rest of what is not built: the model rows (bandwidth, peaking, jitter, lock
 time, agreement), the spur, iq and power benches, the logic and its flow,
-and three of the four planted faults. Phase noise is not estimated yet, so its stretch rows are unmeasured.
+and three of the four planted faults. The slow-corner VCO figures come from a
+run whose log had no per-code tuning lines yet, and vco_plain was run at tt
+only. Phase noise is not estimated yet, so its stretch rows are unmeasured.
 
 The linear loop with the plan's values gives 3.15 MHz of bandwidth and
 0.71 dB of peaking at 250 MHz/V, and both rows hold for Kvco from 174 to
