@@ -208,3 +208,18 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
 7.3 An aborted transient passed as a run
    ngspice exits with status 0 after "simulation(s) aborted". The loop bench
    now fails a run whose log says so or whose waveform ends early.
+
+7.7 Divider phase changed between the open and the closed run (open)
+   At the slow corner the early ten-cycle run started 540 ps off instead of
+   40 ps, because the divide-by-2 leaves its balanced start point on whatever
+   the time steps give it, and a new reference delay changes the time steps.
+   Starting both latches in one state by .ic, with a check of the starting
+   phase, gave every ten-cycle run its intended start at three corners, but
+   it was taken out again until a whole loop run covers it.
+
+7.8 Loop bench stopped on repeated time stamps
+   wrdata prints nine significant digits, so two time points less than a
+   femtosecond apart near 153 ns printed alike and the strict reader refused
+   the waveform after the 76 minute closed run. The loop bench now drops such
+   repeated rows, and every other reader still fails on them.
+

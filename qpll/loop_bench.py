@@ -202,7 +202,7 @@ class Runner:
             raise AbortedRun(f"the transient of {deck.name} was aborted")
         if not output.is_file():
             raise BenchError(f"ngspice wrote no waveform for {deck.name}")
-        wave = measure.read_wrdata(output)
+        wave = measure.read_wrdata(output, drop_repeated_times=True)
         if wave["time"][-1] < stop_ns * 1e-9 * (1 - 1e-6):
             raise BenchError(f"{deck.name} stopped at {wave['time'][-1]:.4g} s")
         print(f"# {stem}: vctrl {vctrl:.5f} V, {time.time() - wall:.0f} s",

@@ -66,10 +66,13 @@ def _pair(time, value):
 # waveform file
 # ---------------------------------------------------------------------------
 
-def read_wrdata(path):
+def read_wrdata(path, drop_repeated_times=False):
     """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns a dict from vector name to array, the scale under "time".
+    Returns a dict from vector name to array, the scale under "time". wrdata
+    prints nine significant digits, so two time points less than a
+    femtosecond apart in a long run print alike; drop_repeated_times keeps
+    the first of such rows instead of failing.
     """
     path = Path(path)
     with path.open() as stream:
@@ -100,6 +103,8 @@ def read_wrdata(path):
     if bad.size:
         row, column = bad[0]
         raise ValueError(f"{path}: non-finite {names[column]} in data row {row + 1}")
+    if drop_repeated_times:
+        table = table[np.concatenate([[True], np.diff(table[:, 0]) != 0])]
     _increasing(f"{path}: time", table[:, 0])
     return {name: table[:, column].copy() for column, name in enumerate(names)}
 

@@ -182,3 +182,18 @@ def test_settled_value():
     assert measure.settled_value([0, 1, 3], [2, 2, 2], 0.5) == pytest.approx(2)
     with pytest.raises(ValueError):
         measure.settled_value(waves["time"], waves["v(ramp)"], 9e-9)
+
+
+def test_read_wrdata_repeated_time_fails_unless_dropped():
+    path = Path(__file__).parent / "cases" / "repeated_time.txt"
+    with pytest.raises(ValueError, match="increasing"):
+        measure.read_wrdata(path)
+    wave = measure.read_wrdata(path, drop_repeated_times=True)
+    assert wave["time"].tolist() == [0.0, 1.0e-9, 2.0e-9]
+    assert wave["v(a)"].tolist() == [0.0, 0.5, 1.0]
+
+
+def test_read_wrdata_backward_time_fails_even_when_dropping():
+    path = Path(__file__).parent / "cases" / "backward_time.txt"
+    with pytest.raises(ValueError):
+        measure.read_wrdata(path, drop_repeated_times=True)

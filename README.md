@@ -65,16 +65,26 @@ where a note says otherwise. The lock rows at tt come from the CI run of
 | Divide-by-2 margin (own row) | ≥ 9.2 GHz | 10.0 | **none** | 10.0 | div2 |
 | Divide-by-16 range | ≤ 3.9 and ≥ 4.1 GHz | 2.0 to 7.0 | 2.0 to 6.0 | 2.0 to 7.0 | div16 |
 | Pump up/down mismatch (own row) | ≤ 3% | 0.26 | 1.01 | 0.71 | cp |
-| Lock on transistors, 50 ps step, 0.6 µs | ≤ 15 ps | LOCK_TT | stand-in not built | stand-in not built | loop |
-| Count in lock, ten cycles | 0 | TEN_COUNT | TEN_COUNT_SLOW | TEN_COUNT_FAST | ten |
-| Correction sign, ten cycles | 1 | TEN_SIGN | TEN_SIGN_SLOW | TEN_SIGN_FAST | ten |
+| Lock on transistors, 50 ps step, 0.6 µs | ≤ 15 ps | 4.1 ps | stand-in not built | stand-in not built | loop |
+| Start error, settled vctrl, analog power | | 50.1 ps, 0.752 V, 23.3 mW | | | loop |
+| Count in lock, ten cycles | 0 | 0 | 0 | 0 | ten |
+| Correction sign, ten cycles | 1 | 1 | 1 | 1 | ten |
+| Phase error removed in ten cycles from 40 ps late, early | | 9.2, 12.7 ps | 7.7, 102.7 ps | 17.6, 16.5 ps | ten |
+| Kvco in the top level at the lock point | | 201 MHz/V | 214 MHz/V | 257 MHz/V | ten |
 
 Bold figures miss their row and are listed in `signoff/pending` with the
 rest of what is not built: the model rows (bandwidth, peaking, jitter, lock
 time, agreement), the spur, iq and power benches, the logic and its flow,
 and three of the four planted faults. The slow-corner VCO figures come from a
 run whose log had no per-code tuning lines yet, and vco_plain was run at tt
-only. Phase noise is not estimated yet, so its stretch rows are unmeasured.
+only. Phase noise is not estimated yet, so its stretch rows are unmeasured. The
+slow corner's early ten-cycle run started 540 ps off instead of 40 ps,
+because the divide-by-2 left its balanced start differently from the open
+run. Its sign and count still hold, and the mend is listed. The analog power
+of 23.3 mW is the whole top level in lock at tt without the logic, from the
+loop run; the locked power row waits for the power bench.
+
+![Lock at tt](doc/plots/lock_tt.png)
 
 The linear loop with the plan's values gives 3.15 MHz of bandwidth and
 0.71 dB of peaking at 250 MHz/V, and both rows hold for Kvco from 174 to
@@ -92,8 +102,8 @@ other simulations ran, is shown below.
 | div16 | 1.9 min |
 | cp | 4 s |
 | skew | 5.3 min |
-| ten | CPU_TEN |
-| loop | CPU_LOOP |
+| ten | 22.5 min |
+| loop | about 90 min (13 min of secant runs, 76 min closed) |
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by
 `make plots` from the vco bench's log, and `lock_tt.png` by `make loop`.
