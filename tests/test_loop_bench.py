@@ -100,20 +100,20 @@ def test_environment_outside_signoff(monkeypatch):
     assert loop_bench.main(["ten"]) == 1
 
 
+def signoff_environment(monkeypatch, folder, corner, vdd):
+    monkeypatch.setenv("SIGNOFF_HEADER", str(folder / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(folder / "cells.spice"))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+
+
 def test_loop_away_from_tt_fails(monkeypatch, tmp_path, capsys):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "slow")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.14")
+    signoff_environment(monkeypatch, tmp_path, "slow", "1.14")
     assert loop_bench.main(["loop"]) == 1
     assert "not built yet" in capsys.readouterr().err
 
 
 def test_unknown_corner(monkeypatch, tmp_path):
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "cells.spice"))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    monkeypatch.setenv("SIGNOFF_CORNER", "nocorner")
-    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+    signoff_environment(monkeypatch, tmp_path, "nocorner", "1.2")
     assert loop_bench.main(["loop"]) == 1

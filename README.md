@@ -106,7 +106,8 @@ other simulations ran, is shown below.
 | loop | about 90 min (13 min of secant runs, 76 min closed) |
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by
-`make plots` from the vco bench's log, and `lock_tt.png` by `make loop`.
+`make plots` from the vco bench's log, and `lock_tt.png` by the loop bench's
+plot code (`make loop`), here from the tt waveform of the whole run above.
 
 ![VCO tuning at tt](doc/plots/vco_tuning_tt.png)
 
