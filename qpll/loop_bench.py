@@ -46,7 +46,8 @@ OPEN_FROM_NS = {"loop": 14.0, "ten": 6.0}
 STEP_PS = 2.5            # 50 points a VCO cycle
 SECANT_FIRST_STEP_V = 0.02
 SECANT_STEPS = 8
-KICK_V = 0.05            # the coil carries this over its series R at t = 0
+KICK_V = 0.05            # tank start offset, small because the operating
+                         # point shorts the coil and turns it into current
 LAST_CYCLES = 20
 
 
