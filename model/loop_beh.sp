@@ -55,10 +55,12 @@ cw_ref ref   0     20f
 * Loop
 * ---------------------------------------------------------------------------
 * The oscillator starts in lock, with its fb edge on the first reference edge.
-.model osc qpll_osc f0={f0} kvco={kvco} v0={v0} n={n} phase={-tdelay/tref} sharpness={sharpness}
+.model osc qpll_osc f_nominal={f0} n={n} phase={-tdelay/tref} sharpness={sharpness}
 .model pfd qpll_pfd
 
-nosc   vctrl fb vdd 0 osc
+* tuning law, frequency in GHz
+bfreq  freq  0     v = ({f0} + {kvco} * (v(vctrl) - {v0})) / 1e9
+nosc   freq  fb vdd 0 osc
 npfd   ref fb up dn vdd 0 pfd
 cw_fb  fb    0     5f
 

@@ -5,16 +5,16 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module qpll_osc(vctrl, fb, vdd, vss);
-    inout vctrl, fb, vdd, vss;
-    electrical vctrl, fb, vdd, vss;
+// freq carries the oscillator frequency in GHz, so that the deck sets the
+// tuning law (codes, vctrl, Kvco) and this block only integrates it.
+module qpll_osc(freq, fb, vdd, vss);
+    inout freq, fb, vdd, vss;
+    electrical freq, fb, vdd, vss;
     electrical x, y;
 
-    parameter real f0        = 8e9   from (0:inf);  // VCO frequency at v0, Hz
-    parameter real kvco      = 250e6 from [0:inf);  // VCO gain, Hz/V
-    parameter real v0        = 0.6;                 // control voltage at f0
+    parameter real f_nominal = 8e9   from (0:inf);  // scale of the residuals, Hz
     parameter real n         = 32    from (0:inf);  // feedback division
-    parameter real f_min     = 1e9   from (0:inf);  // VCO floor, railed vctrl
+    parameter real f_min     = 1e9   from (0:inf);  // floor, Hz
     parameter real phase     = 0;                   // fb phase at t = 0, cycles
     parameter real sharpness = 20    from (0:inf);  // fb edge steepness
     parameter real pull      = 0.02  from (0:1);    // amplitude pull per radian
@@ -22,8 +22,8 @@ module qpll_osc(vctrl, fb, vdd, vss);
     real w_nominal, w, radius2, growth;
 
     analog begin
-        w_nominal = 2 * `M_PI * f0 / n;
-        w = 2 * `M_PI * max(f0 + kvco * (V(vctrl, vss) - v0), f_min) / n;
+        w_nominal = 2 * `M_PI * f_nominal / n;
+        w = 2 * `M_PI * max(V(freq, vss) * 1e9, f_min) / n;
 
         // The radial term only restores the amplitude to 1 and leaves the
         // angle untouched, so the phase of fb is exactly the integral of w.
