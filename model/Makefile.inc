@@ -17,3 +17,9 @@ build/model/%.osdi: model/%.va
 model-loop: $(MODEL_OSDI)
 	ngspice -b model/loop_beh.sp > build/model/loop_beh.log 2>&1; \
 	status=$$?; grep -E '^[a-z0-9_]+ = ' build/model/loop_beh.log; exit $$status
+
+# Logic bench around the behavioural loop, two cases at a time
+.PHONY: logic-bench
+
+logic-bench:
+	python3 -m qpll.logic_bench --out build/logic/bench

@@ -61,7 +61,8 @@ cw_ref ref   0     20f
 * tuning law, frequency in GHz
 bfreq  freq  0     v = ({f0} + {kvco} * (v(vctrl) - {v0})) / 1e9
 nosc   freq  fb vdd 0 osc
-npfd   ref fb up dn vdd 0 pfd
+* detector enabled throughout
+npfd   ref fb vdd up dn vdd 0 pfd
 cw_fb  fb    0     5f
 
 * Pump current, positive while up is asserted

@@ -48,6 +48,9 @@ class ModelParams:
     skew_deg: float = 0.0           # untrimmed I/Q error, deg
     trim_lsb_deg: float = 0.5       # trim step, deg
     sensor_offset_deg: float = 0.0  # skew sensor offset at chop 0, deg
+    sensor_tau: float = 10e-9       # skew sensor filter time constant, s
+    dac_settle: float = 420e-9      # fine DAC full-scale step into vfine to half a code, s
+    cp_headroom: float = 0.1        # pump output voltage from a rail where the current falls off, V
     n: int = 32
     f_ref: float = 250e6
     runs: dict = dataclasses.field(default_factory=dict)
@@ -58,7 +61,8 @@ class ModelParams:
         _positive("n", self.n)
         for name in ("skew_deg", "sensor_offset_deg"):
             _finite(name, getattr(self, name))
-        for name in ("reset_overlap", "divider_delay", "pd_err_window", "trim_lsb_deg"):
+        for name in ("reset_overlap", "divider_delay", "pd_err_window", "trim_lsb_deg",
+                     "sensor_tau", "dac_settle", "cp_headroom"):
             _finite(name, getattr(self, name))
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative, got {getattr(self, name)!r}")

@@ -1,0 +1,660 @@
+# ---------------------------------------------------------------------------
+# logic_bench.py  self-checking bench of qpll_ctrl around the model
+# ---------------------------------------------------------------------------
+"""Self-checking bench of the logic, closed around the behavioural loop.
+
+    python3 -m qpll.logic_bench [--only CASE,...] [--out FOLDER] [--jobs N]
+
+Runs the Icarus reset test, then each case below with the logic in Icarus
+through d_cosim (qpll.model_loop), two at a time, and prints ``failures``,
+``cases`` and ``unknown_outputs``. Every case starts from the tuning table
+of a recorded vco bench run in tests/cases and counts one failure for each
+check it fails. The command works in $SIGNOFF_DIR when signoff runs it, and
+exits non-zero when a tool or a simulation fails.
+"""
+
+import argparse
+import concurrent.futures
+import dataclasses
+import math
+import multiprocessing
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from qpll import model_loop, plots
+from qpll.model_params import BANDS, FINE_CODES, ModelParams
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+RESET_TEST = ROOT / "tests" / "logic" / "tb_reset.sv"
+
+# ---------------------------------------------------------------------------
+# Loop and logic constants
+# ---------------------------------------------------------------------------
+
+TARGET_HZ = 8.0e9
+WINDOW_V = (0.35, 0.85)
+CLK_S = 16e-9
+FB_S = 4e-9
+COUNT_HZ = TARGET_HZ / 384      # one count of the fine window
+LOCK_BUDGET_S = 30e-6
+ACQUIRE_S = 8e-6                # lock after hold is released
+WATCHDOG_S = 16 * FB_S + 4 * CLK_S
+REACTION_S = 3e-6               # loss of lock after a fault
+
+# Registers
+CONTROL, STATUS, BAND_OVR, FINE_OVR = 0x0, 0x1, 0x2, 0x3
+RESTART, OVERRIDE, TRIM = 1 << 0, 1 << 2, 1 << 3
+RAIL0, RAIL1 = 1 << 4, 1 << 5
+
+# Skew seen by the trim: untrimmed skew, step and sensor offset, away from
+# any decision threshold
+SKEW_DEG, TRIM_LSB_DEG, OFFSET_DEG = 2.0, 0.5, 1.3
+
+DISTURB_S = 3.5e-6              # faults applied after an override start
+JOBS = 2                        # cases run at once, one ngspice thread each
+
+
+class BenchError(RuntimeError):
+    """A tool, a simulation or an input that the bench could not use."""
+
+
+# ---------------------------------------------------------------------------
+# Tables and parameters
+# ---------------------------------------------------------------------------
+
+def read_table(corner):
+    """Frequency at vmid of every code and the mean gain, from a vco run."""
+    path = CASES / f"vco_tuning_{corner}.log"
+    rows = plots.read_tuning(path)
+    if rows.shape[0] != BANDS * FINE_CODES:
+        raise BenchError(f"{path}: {rows.shape[0]} tuning lines, not {BANDS * FINE_CODES}")
+    table = np.full((BANDS, FINE_CODES), np.nan)
+    for band, fine, low, high in rows:
+        table[int(band), int(fine)] = 0.5 * (low + high)
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path}: codes missing from the tuning lines")
+    gain = float(np.median((rows[:, 3] - rows[:, 2]) / (WINDOW_V[1] - WINDOW_V[0])))
+    if gain <= 0:
+        raise BenchError(f"{path}: frequency does not rise with vctrl")
+    return table, gain
+
+
+def table_source(corner):
+    """The recorded run that a tuning table was copied from, as its header names it."""
+    path = CASES / f"vco_tuning_{corner}.log"
+    header = " ".join(line.lstrip("* ").strip() for line in path.read_text().splitlines()
+                      if line.startswith("*"))
+    commit = re.search(r"of commit (\w+)", header)
+    folder = re.search(r"run folder (\S+?)[;)]", header)
+    if not (commit and folder):
+        raise BenchError(f"{path}: the header names no commit and run folder")
+    return f"{path.relative_to(ROOT)}, vco bench at {corner}, commit {commit.group(1)}, run {folder.group(1)}"
+
+
+def loop_params(corner, **changes):
+    table, gain = read_table(corner)
+    half = 0.5 * (WINDOW_V[1] - WINDOW_V[0])
+    values = dict(corner=corner, vdd=1.2, vmid=0.6, tuning_hz=table.tolist(),
+                  law_v=[WINDOW_V[0], 0.6, WINDOW_V[1]], law_hz=[-gain * half, 0.0, gain * half],
+                  icp_up=120e-6, icp_dn=120e-6, r=15e3, c1=50e-12, c2=1.7e-12,
+                  reset_overlap=130e-12, divider_delay=0.0, pd_err_window=250e-12,
+                  skew_deg=SKEW_DEG, trim_lsb_deg=TRIM_LSB_DEG, sensor_offset_deg=OFFSET_DEG)
+    values.update(changes)
+    return ModelParams(**values)
+
+
+def nearest_code(params, shift_hz=0.0):
+    table = np.asarray(params.tuning_hz) + shift_hz
+    index = int(np.argmin(np.abs(table - TARGET_HZ)))
+    return divmod(index, FINE_CODES)
+
+
+def override_writes(band, fine, control):
+    return ((0.1e-6, BAND_OVR, band), (0.1e-6, FINE_OVR, fine), (0.1e-6, CONTROL, control))
+
+
+# ---------------------------------------------------------------------------
+# Reference of the trim
+# ---------------------------------------------------------------------------
+
+def trim_reference(skew_deg, lsb_deg, offset_deg):
+    """Codes of the two passes and the applied mean, as the logic runs them."""
+    def effective(code):
+        return code if code >= 0 else code + 1
+
+    def search(chop):
+        decided = 0
+        for bit in range(4, -1, -1):
+            trial = decided | 1 << bit
+            residual = skew_deg - lsb_deg * effective(trial - 16)
+            sensed = (-residual if chop else residual) + offset_deg
+            if (sensed > 0) != bool(chop):
+                decided = trial
+        result = max(decided, 1)
+        return result - 16, result in (1, 31)
+
+    first, first_rail = search(0)
+    second, second_rail = search(1)
+    return first, second, (first + second + 1) >> 1, first_rail, second_rail
+
+
+# ---------------------------------------------------------------------------
+# Checks
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class Check:
+    name: str
+    passed: bool
+    detail: str = ""
+
+
+def first(times, after=0.0):
+    later = [when for when in times if when >= after]
+    return later[0] if later else None
+
+
+def never(result, name, value, after=0.0, before=math.inf):
+    return not [when for when in result.times_of(name, value, after) if when < before]
+
+
+def code_at(result, time_s):
+    return result.value_at("band", time_s), result.value_at("fine", time_s)
+
+
+def visited(result, until):
+    """(band, fine) codes that the outputs held after reset and before `until`."""
+    times = sorted({when for name in ("band", "fine") for when, _ in result.changes(name)})
+    return {code_at(result, when) for when in times if model_loop.RELEASE_S <= when < until}
+
+
+def lock_checks(result, params, release, stop_s):
+    """Lock after release, vctrl inside the window, phase settled."""
+    checks = []
+    locked = first(result.times_of("locked", 1), release)
+    checks.append(Check("locks", locked is not None and locked - release <= ACQUIRE_S,
+                        f"locked {_us(locked)} after release {_us(release)}"))
+    checks.append(Check("no loss of lock", never(result, "lol", 1), ""))
+    if locked is not None:
+        vctrl = result.vctrl_at(locked)
+        checks.append(Check("vctrl in window at lock", WINDOW_V[0] <= vctrl <= WINDOW_V[1],
+                            f"{vctrl:.3f} V"))
+    tail = result.phase_error[result.ref_edges > stop_s - 0.2e-6]
+    worst = float(np.max(np.abs(tail))) if tail.size and np.all(np.isfinite(tail)) else math.inf
+    checks.append(Check("phase settled", worst < 15e-12, f"{worst * 1e12:.2f} ps"))
+    return checks
+
+
+def residual_deg(params, code):
+    """Skew left after the trim applies code (code -1 acts as 0, as in qpll_top)."""
+    effective = code if code >= 0 else code + 1
+    return params.skew_deg - params.trim_lsb_deg * effective
+
+
+def trim_checks(result, params, rail_expected=(False, False)):
+    first_code, second_code, mean, *_ = trim_reference(params.skew_deg, params.trim_lsb_deg,
+                                                       params.sensor_offset_deg)
+    checks = [Check("trim done", result.trim_done is not None, f"at {_us(result.trim_done)}")]
+    if result.trim_done is None:
+        return checks
+    applied = result.value_at("trim", result.trim_done + CLK_S)
+    checks.append(Check("mean of the passes applied", applied == mean,
+                        f"{applied}, expected {mean} from passes {first_code} and {second_code}"))
+    if not any(rail_expected) and applied is not None:
+        left = residual_deg(params, applied)
+        checks.append(Check("skew within one step after trim", abs(left) <= params.trim_lsb_deg,
+                            f"{left:+.2f} deg left of {params.skew_deg:.2f} deg"))
+    checks.append(Check("chop back to 0", result.value_at("chop", result.trim_done + CLK_S) == 0))
+    status = result.value_at("status", result.trim_done + 4 * CLK_S) or 0
+    flags = (bool(status & RAIL0), bool(status & RAIL1))
+    checks.append(Check("rail flags", flags == tuple(rail_expected), f"{flags}"))
+    return checks
+
+
+def search_checks(result, params, shift_hz, release):
+    """Kept code among the best, no extreme band visited to bracket."""
+    table = np.asarray(params.tuning_hz) + shift_hz
+    band, fine = code_at(result, release)
+    checks = []
+    if band is None or fine is None:
+        return [Check("kept code known", False, "unknown code at release")]
+    error = abs(table[band, fine] - TARGET_HZ)
+    best = float(np.min(np.abs(table - TARGET_HZ)))
+    checks.append(Check("kept code near the best", error <= best + COUNT_HZ,
+                        f"({band}, {fine}) {error / 1e6:.1f} MHz off, best {best / 1e6:.1f} MHz"))
+    extremes = {code[0] for code in visited(result, release)} & {0, BANDS - 1}
+    checks.append(Check("no extreme band only to bracket", extremes <= {band},
+                        f"visited bands {sorted({code[0] for code in visited(result, release)})}"))
+    return checks
+
+
+def _us(value):
+    return "never" if value is None else f"{value * 1e6:.3f} us"
+
+
+# ---------------------------------------------------------------------------
+# Cases
+# ---------------------------------------------------------------------------
+
+@dataclasses.dataclass
+class BenchCase:
+    name: str
+    about: str
+    corner: str          # tuning table the case starts from
+    run: object          # function (folder) -> list of Check
+
+
+def run_case(params, folder, stop_s, case):
+    return model_loop.run_loop(params, folder, stop_s, logic=True, case=case)
+
+
+def release_time(result, after=0.0):
+    return first(result.times_of("hold", 0), max(after, model_loop.RELEASE_S))
+
+
+def nominal(corner):
+    def run(folder):
+        params = loop_params(corner)
+        stop = 19e-6
+        result = run_case(params, folder, stop, model_loop.Case(name=f"nominal_{corner}"))
+        release = release_time(result)
+        checks = [Check("hold released", release is not None, _us(release)),
+                  Check("no failed calibration", never(result, "cal_fail", 1))]
+        if release is None:
+            return checks
+        bias = first(result.times_of("bias_en", 1))
+        moved = first([when for when, _ in result.changes("band")], (bias or 0.0) + CLK_S)
+        checks.append(Check("bias waits 64 clk", bias is not None and moved is not None
+                            and moved - bias >= 64 * CLK_S,
+                            f"bias_en {_us(bias)}, first code change {_us(moved)}"))
+        checks += search_checks(result, params, 0.0, release)
+        checks += lock_checks(result, params, release, stop)
+        checks += trim_checks(result, params)
+        if result.trim_done is not None:
+            try:
+                lock_time = result.lock_time()
+            except ValueError as error:
+                checks.append(Check("lock time within 30 us", False, str(error)))
+            else:
+                checks.append(Check("lock time within 30 us", lock_time <= LOCK_BUDGET_S,
+                                    _us(lock_time)))
+        return checks
+    return BenchCase(f"nominal_{corner}",
+                     f"cold start at the {corner} table: bias wait, search, lock, trim",
+                     corner, run)
+
+
+def band_zero(folder):
+    params = loop_params("slow")
+    table = np.asarray(params.tuning_hz)
+    shift = TARGET_HZ - table[0, 0]
+    result = run_case(params, folder, 19.5e-6,
+                      model_loop.Case(name="band_zero", table_shift_hz=shift))
+    release = release_time(result)
+    checks = [Check("hold released", release is not None, _us(release)),
+              Check("no failed calibration", never(result, "cal_fail", 1))]
+    if release is not None:
+        code = code_at(result, release)
+        checks.append(Check("band 0 fine 0 kept", code == (0, 0), f"{code}"))
+        locked = first(result.times_of("locked", 1), release)
+        checks.append(Check("locks", locked is not None and locked - release <= ACQUIRE_S,
+                            _us(locked)))
+    return checks
+
+
+def range_miss(folder):
+    params = loop_params("slow")
+    shift = TARGET_HZ - 150e6 - float(np.max(params.tuning_hz))
+    result = run_case(params, folder, 18.5e-6,
+                      model_loop.Case(name="range_miss", table_shift_hz=shift))
+    failed = first(result.times_of("cal_fail", 1))
+    checks = [Check("cal_fail set", failed is not None, _us(failed)),
+              Check("hold never released", never(result, "hold", 0, model_loop.RELEASE_S)),
+              Check("detector never enabled", never(result, "pfd_en", 1)),
+              Check("never locked", never(result, "locked", 1))]
+    if failed is not None:
+        moved = [when for name in ("band", "fine") for when, _ in result.changes(name)
+                 if when > failed + CLK_S]
+        checks.append(Check("sequencer stopped", not moved,
+                            f"{len(moved)} code changes after cal_fail"))
+    return checks
+
+
+def _override_case(name, corner, control, **deviation):
+    params = loop_params(corner, **deviation.pop("params", {}))
+    band, fine = nearest_code(params)
+    writes = override_writes(band, fine, control) + deviation.pop("writes", ())
+    case = model_loop.Case(name=name, writes=writes, **deviation)
+    return params, case
+
+
+def locked_before(result, time_s):
+    return Check("locked before the fault", result.value_at("locked", time_s) == 1,
+                 f"locked {_us(first(result.times_of('locked', 1)))}")
+
+
+def loss_checks(result, time_s, stay_low_until=None):
+    lol = first(result.times_of("lol", 1), time_s)
+    fall = first(result.times_of("locked", 0), time_s)
+    checks = [Check("lol rises", lol is not None and lol - time_s <= REACTION_S, _us(lol)),
+              Check("locked falls", fall is not None and fall - time_s <= REACTION_S, _us(fall))]
+    if stay_low_until is not None and fall is not None:
+        checks.append(Check("locked stays low", never(result, "locked", 1, fall, stay_low_until)))
+    return checks
+
+
+def mean_error(result, start, end):
+    errors = result.phase_error[(result.ref_edges >= start) & (result.ref_edges < end)]
+    if not errors.size or not np.all(np.isfinite(errors)):
+        return math.nan
+    return float(np.mean(errors))
+
+
+def fb_early(folder):
+    # A leak into the filter, ramped in over 2 us so that the loop follows it
+    # without a transient, is paid back by 1 ns of pump current each cycle:
+    # fb settles 1 ns early at the exact frequency, which only pd_err sees.
+    leak = 120e-6 * 1e-9 / FB_S
+    stop = DISTURB_S + 4e-6
+    params, case = _override_case("fb_early", "tt", OVERRIDE, after_s=DISTURB_S,
+                                  leak_a=leak, leak_ramp_s=2e-6)
+    result = run_case(params, folder, stop, case)
+    checks = [locked_before(result, DISTURB_S)]
+    checks += loss_checks(result, DISTURB_S, stay_low_until=stop)
+    lol = first(result.times_of("lol", 1), DISTURB_S)
+    if lol is not None:
+        before = mean_error(result, lol - 0.1e-6, lol)
+        checks.append(Check("fb early by less than 1 ns at the loss",
+                            -1.0e-9 <= before < -params.pd_err_window,
+                            f"{before * 1e12:.0f} ps"))
+    held = mean_error(result, stop - 0.5e-6, stop)
+    checks.append(Check("fb held 1 ns early", abs(held + 1e-9) < 0.1e-9, f"{held * 1e12:.0f} ps"))
+    return checks
+
+
+def vco_fast(folder):
+    params, case = _override_case("vco_fast", "tt", RESTART | OVERRIDE,
+                                  after_s=DISTURB_S, floor_hz=TARGET_HZ * 1.0025)
+    result = run_case(params, folder, DISTURB_S + 2.5e-6, case)
+    checks = [locked_before(result, DISTURB_S)] + loss_checks(result, DISTURB_S)
+    lol = first(result.times_of("lol", 1), DISTURB_S)
+    if lol is not None:
+        checks.append(Check("vctrl railed low", result.vctrl_at(lol) < WINDOW_V[0],
+                            f"{result.vctrl_at(lol):.3f} V"))
+    return checks
+
+
+def ref_stop(folder):
+    # the reference stops in the middle of a low half
+    stop = model_loop.REF_DELAY + (round((DISTURB_S - model_loop.REF_DELAY) / FB_S) + 0.75) * FB_S
+    params, case = _override_case("ref_stop", "tt", RESTART | OVERRIDE, ref_stop_s=stop)
+    result = run_case(params, folder, stop + 1e-6, case)
+    checks = [locked_before(result, stop)]
+    lol = first(result.times_of("lol", 1), stop)
+    fall = first(result.times_of("locked", 0), stop)
+    checks.append(Check("watchdog sets lol", lol is not None and lol - stop <= WATCHDOG_S, _us(lol)))
+    checks.append(Check("watchdog clears locked", fall is not None and fall - stop <= WATCHDOG_S,
+                        _us(fall)))
+    return checks
+
+
+def dead_pump(folder):
+    # an override code 8 to 30 MHz off, so that a dead pump leaves fb drifting
+    params = loop_params("tt")
+    table = np.asarray(params.tuning_hz)
+    off = np.abs(table - TARGET_HZ)
+    candidates = np.argwhere((off >= 8e6) & (off <= 30e6))
+    if not candidates.size:
+        raise BenchError("no code 8 to 30 MHz from the target in the tt table")
+    band, fine = (int(value) for value in candidates[np.argmin(off[tuple(candidates.T)])])
+    case = model_loop.Case(name="dead_pump", pump_scale=0.0,
+                           writes=override_writes(band, fine, RESTART | OVERRIDE))
+    result = run_case(params, folder, 10e-6, case)
+    release = release_time(result)
+    lol = first(result.times_of("lol", 1))
+    return [Check("detector enabled", release is not None, _us(release)),
+            Check("locked never rises", never(result, "locked", 1)),
+            Check("lol on the lock timeout", lol is not None, _us(lol)),
+            Check("restart after the timeout", lol is not None
+                  and first(result.times_of("hold", 1), lol) is not None, "")]
+
+
+def railed(offset_hz, restart):
+    def run(folder):
+        stop = DISTURB_S + (22.5e-6 if restart else 3.5e-6)
+        control = OVERRIDE | (RESTART if restart else 0)
+        writes = ((DISTURB_S, CONTROL, RESTART),) if restart else ()
+        params, case = _override_case(f"railed_{offset_hz / 1e6:.0f}", "tt", control,
+                                      after_s=DISTURB_S, cap_hz=TARGET_HZ - offset_hz,
+                                      writes=writes)
+        result = run_case(params, folder, stop, case)
+        checks = [locked_before(result, DISTURB_S)]
+        checks += loss_checks(result, DISTURB_S, stay_low_until=stop)
+        lol = first(result.times_of("lol", 1), DISTURB_S)
+        if restart:
+            failed = first(result.times_of("cal_fail", 1), DISTURB_S)
+            checks.append(Check("restarted with hold", lol is not None
+                                and first(result.times_of("hold", 1), lol) is not None))
+            checks.append(Check("recalibration fails", failed is not None, _us(failed)))
+        else:
+            checks.append(Check("no restart", never(result, "hold", 1, DISTURB_S)))
+            checks.append(Check("vctrl railed high", result.vctrl_at(stop) > WINDOW_V[1],
+                                f"{result.vctrl_at(stop):.3f} V"))
+        return checks
+    name = f"railed_{offset_hz / 1e6:.0f}mhz"
+    about = (f"loop railed {offset_hz / 1e6:.0f} MHz slow after lock, "
+             + ("restart allowed, recalibration fails" if restart else "restart disabled"))
+    return BenchCase(name, about, "tt", run)
+
+
+def divider_stop(folder):
+    # The table is raised by three coarse steps, so that the first coarse
+    # trial (band 4) lies above the stop and must count as fast.
+    params = loop_params("slow")
+    shift = 450e6
+    stop_hz = TARGET_HZ + 150e6
+    result = run_case(params, folder, 13.5e-6, model_loop.Case(name="divider_stop",
+                                                               table_shift_hz=shift,
+                                                               divider_stop_hz=stop_hz))
+    release = release_time(result)
+    checks = [Check("hold released", release is not None, _us(release)),
+              Check("no failed calibration", never(result, "cal_fail", 1))]
+    if release is None:
+        return checks
+    table = np.asarray(params.tuning_hz) + shift
+    above = sorted(code for code in visited(result, release) | {(4, 8)} if table[code] > stop_hz)
+    checks.append(Check("a visited code stopped fb", bool(above), f"{above}"))
+    checks += search_checks(result, params, shift, release)
+    return checks
+
+
+def trim_rail(folder):
+    changes = dict(skew_deg=10.0, sensor_offset_deg=3.0)
+    params, case = _override_case("trim_rail", "tt", RESTART | OVERRIDE | TRIM, params=changes)
+    result = run_case(params, folder, 5e-6, case)
+    _, _, _, rail0, rail1 = trim_reference(params.skew_deg, params.trim_lsb_deg,
+                                           params.sensor_offset_deg)
+    if not (rail0 or rail1):
+        raise BenchError("the trim rail case does not rail")
+    return trim_checks(result, params, rail_expected=(rail0, rail1))
+
+
+def reset_in_search(folder):
+    when = 6e-6
+    params = loop_params("tt")
+    result = run_case(params, folder, 19.5e-6,
+                      model_loop.Case(name="reset_in_search", reset_s=when))
+    settle = when + 2 * CLK_S
+    checks = [Check("search running at reset", result.value_at("hold", when) == 1)]
+    values = {name: result.value_at(name, settle) for name in
+              ("band", "fine", "hold", "pfd_en", "bias_en", "locked", "lol", "cal_fail", "trim")}
+    expected = dict(band=4, fine=8, hold=1, pfd_en=0, bias_en=0, locked=0, lol=0, cal_fail=0,
+                    trim=0)
+    checks.append(Check("outputs back to reset values", values == expected, f"{values}"))
+    bias = first(result.times_of("bias_en", 1), when)
+    moved = first([w for w, _ in result.changes("band")], when + model_loop.RELEASE_S)
+    checks.append(Check("search restarts after the bias wait", bias is not None and moved is not None
+                        and moved - bias >= 64 * CLK_S, f"bias {_us(bias)}, first code {_us(moved)}"))
+    release = release_time(result, when)
+    checks.append(Check("search completes", release is not None, _us(release)))
+    if release is not None:
+        checks += search_checks(result, params, 0.0, release)
+    return checks
+
+
+# The longest runs come first, so that the two workers end together.
+CASE_LIST = [
+    railed(60e6, restart=True),
+    nominal("tt"),
+    nominal("slow"),
+    nominal("fast"),
+    BenchCase("reset_in_search", "reset in the middle of the search", "tt", reset_in_search),
+    BenchCase("band_zero", "target at band 0, fine 0, the corner of the code space", "slow",
+              band_zero),
+    BenchCase("dead_pump", "pump dead, code 8 to 30 MHz off: locked never rises", "tt",
+              dead_pump),
+    railed(20e6, restart=False),
+    BenchCase("divider_stop", "fb stops above 8.15 GHz during the search", "slow",
+              divider_stop),
+    BenchCase("fb_early", "a filter leak holds fb 1 ns early after lock: pd_err, loss of lock",
+              "tt", fb_early),
+    BenchCase("range_miss", "VCO range ends 150 MHz below 8.0 GHz: cal_fail, stop with hold",
+              "slow", range_miss),
+    BenchCase("vco_fast", "VCO held 0.25% fast with vctrl railed: pd_err, loss of lock", "tt",
+              vco_fast),
+    BenchCase("trim_rail", "skew and offset beyond the trim range: rail flagged", "tt",
+              trim_rail),
+    BenchCase("ref_stop", "reference stops while locked: watchdog on fb", "tt", ref_stop),
+]
+CASES_BY_NAME = {case.name: case for case in CASE_LIST}
+
+
+# ---------------------------------------------------------------------------
+# Reset test
+# ---------------------------------------------------------------------------
+
+def reset_test(folder, rtl=ROOT / "rtl"):
+    """Run the Icarus reset test and return its count of unknown outputs."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    sources = sorted(str(path) for path in Path(rtl).glob("*.sv"))
+    if not sources or not RESET_TEST.is_file():
+        raise BenchError("RTL or reset test missing")
+    binary = folder / "tb_reset"
+    for command in (["iverilog", "-g2012", "-o", str(binary), str(RESET_TEST), *sources],
+                    ["vvp", "-n", str(binary)]):
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=300)
+        except FileNotFoundError:
+            raise BenchError(f"{command[0]} is not installed") from None
+        if done.returncode != 0:
+            raise BenchError(f"{' '.join(command[:2])} failed: {done.stderr.strip()[-1000:]}")
+    found = re.findall(r"^unknown_outputs = (\d+)$", done.stdout, re.M)
+    if len(found) != 1:
+        raise BenchError(f"reset test printed no count: {done.stdout[-500:]}")
+    return int(found[0])
+
+
+# ---------------------------------------------------------------------------
+# Main
+# ---------------------------------------------------------------------------
+
+def _cpu():
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+@dataclasses.dataclass
+class CaseOutcome:
+    name: str
+    checks: list
+    cpu_s: float
+    error: str = ""
+
+
+def run_named(name, folder):
+    """Run one case in this process; errors come back as text."""
+    start = _cpu()
+    try:
+        checks = CASES_BY_NAME[name].run(Path(folder))
+    except (BenchError, model_loop.SimulationError, ValueError, OSError) as error:
+        return CaseOutcome(name, [], _cpu() - start, f"{type(error).__name__}: {error}")
+    return CaseOutcome(name, checks, _cpu() - start)
+
+
+def run_cases(cases, out, jobs=JOBS):
+    """Outcomes of the cases in list order, jobs at a time."""
+    context = multiprocessing.get_context("fork")
+    with concurrent.futures.ProcessPoolExecutor(max_workers=jobs, mp_context=context) as pool:
+        futures = [pool.submit(run_named, case.name, out / case.name) for case in cases]
+        return [future.result() for future in futures]
+
+
+def report(case, outcome):
+    missed = [check for check in outcome.checks if not check.passed]
+    lines = [f"case {case.name}: {case.about}", f"  table {table_source(case.corner)}"]
+    for check in outcome.checks:
+        lines.append(f"  {'pass' if check.passed else 'FAIL'}  {check.name}  {check.detail}".rstrip())
+    verdict = "FAIL" if missed else "pass"
+    lines.append(f"  {verdict}: {len(missed)} of {len(outcome.checks)} checks failed,"
+                 f" {outcome.cpu_s:.0f} s of CPU")
+    return "\n".join(lines), len(missed)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Logic bench around the behavioural loop")
+    parser.add_argument("--only", help="comma-separated case names")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR", "build/logic/bench"))
+    parser.add_argument("--jobs", type=int, default=JOBS, choices=range(1, JOBS + 1))
+    args = parser.parse_args(argv)
+
+    cases = CASE_LIST
+    if args.only:
+        names = args.only.split(",")
+        unknown = sorted(set(names) - set(CASES_BY_NAME))
+        if unknown:
+            parser.error(f"unknown cases {unknown}")
+        cases = [case for case in CASE_LIST if case.name in names]
+    out = Path(args.out).resolve()
+
+    try:
+        for corner in sorted({case.corner for case in cases}):
+            table_source(corner)
+        unknown_outputs = reset_test(out / "reset")
+        outcomes = run_cases(cases, out, args.jobs)
+    except (BenchError, model_loop.SimulationError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    failures = 0
+    broken = []
+    for case, outcome in zip(cases, outcomes):
+        if outcome.error:
+            broken.append(f"{case.name}: {outcome.error}")
+            continue
+        text, missed = report(case, outcome)
+        failures += missed
+        print(text)
+    print(f"CPU {_cpu():.0f} s for the reset test and {len(cases)} cases, {args.jobs} at a time")
+    sys.stdout.flush()
+    if broken:
+        for line in broken:
+            print(f"error: {line}", file=sys.stderr)
+        return 1
+
+    print(f"failures = {failures}")
+    print(f"cases = {len(cases)}")
+    print(f"unknown_outputs = {unknown_outputs}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
