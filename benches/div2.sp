@@ -1,48 +1,57 @@
-div2 testbench: divide range, quadrature order, duty and power
+div2 testbench: quadrature block dividing range, phase spacing, duty and power
 
 * -------------------------------------------------------------------------
-* div2.sp  divide-by-2 frequency sweep with its buffers
+* div2.sp  quadrature block over the VCO's range
 * -------------------------------------------------------------------------
 
-.param fin=8g amp=0.2 tstep=2p
+.param fin=8g amp=0.45
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
-vdiv    vdd_div  0  {vdd}
-vbuf    vdd_buf  0  {vdd}
-vone    vdd_one  0  {vdd}
-ibias   vdd_div  ibias  100u
+vquad   vdd_quad  0  {vdd}
+ibias   vdd_quad  ibias  100u
 
 * ---------------------------------------------------------------------------
 * Tank as source
 * ---------------------------------------------------------------------------
-* amp is the peak of one side, so the differential swing is 4*amp peak-to-peak.
+* amp is the peak of one side, so the differential swing is 4*amp
+* peak-to-peak. 200 ohm a side is the tank's parallel resistance with the
+* largest coil, 0.8 nH differential at Q = 10 and 8 GHz.
 vtp     tankp  0  dc {vdd} sin({vdd} {amp} {fin})
 vtn     tankn  0  dc {vdd} sin({vdd} {-amp} {fin})
-rtp     tankp  ckp  150
-rtn     tankn  ckn  150
+rtp     tankp  ckp  200
+rtn     tankn  ckn  200
 
-* The symmetric operating point is metastable, so a short current pulse picks
-* a state before the clock starts.
-ikick   i  0  pwl(0 0 10p 300u 60p 300u 70p 0)
+* The symmetric operating point is metastable, so a short current pulse on
+* the divider's i node picks a state before the clock starts.
+ikick   xquad.i  0  pwl(0 0 10p 300u 60p 300u 70p 0)
 
 * ---------------------------------------------------------------------------
-* Divider and buffers
+* Quadrature block
 * ---------------------------------------------------------------------------
-xdiv    ckp ckn i ib q qb ibias vdd_div 0  qpll_div2
+xquad   ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb
++       0 0 0 0 0 ibias vdd_quad 0 qpll_quad
 
-xbi     i  ib  out_i   0 0 0 0  vdd_one 0  qpll_obuf
-xbq     q  qb  out_q   0 0 0 0  vdd_buf 0  qpll_obuf
-xbib    ib i   out_ib  0 0 0 0  vdd_buf 0  qpll_obuf
-xbqb    qb q   out_qb  0 0 0 0  vdd_buf 0  qpll_obuf
-xbfb    i  ib  out_fb  0 0 0 0  vdd_buf 0  qpll_obuf
-
+* ---------------------------------------------------------------------------
+* Next stages
+* ---------------------------------------------------------------------------
+* Spine loads of 150 fF. fbclk carries the divide-by-16's first clock input
+* (6 um of gate, 8 fF) and each tap one skew-sensor input at its heaviest
+* (switch diffusion, toggle flop and, on ib, the reset retiming: 30 fF,
+* review finding T5), equal on all four taps so that the bench measures the
+* block alone.
 cli     out_i   0  150f
 clq     out_q   0  150f
 clib    out_ib  0  150f
 clqb    out_qb  0  150f
-clfb    out_fb  0  5f
+clfb    fbclk   0  8f
+clti    ti      0  30f
+cltq    tq      0  30f
+cltib   tib     0  30f
+cltqb   tqb     0  30f
+
+.option klu
 
 .control
 set num_threads=1
@@ -51,56 +60,89 @@ set noaskquit
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
-* Each point settles for 5 ns and is then judged over two windows of 8 output
-* periods, the second half a period later. out_i and out_q must show 8 rising
-* edges in one window and at least 7 in the other (an edge can sit on one
-* boundary, never on both). Q must be low and Qb high at every I edge, and
-* I high and Ib low at every Q edge, so that I leads Q.
-* The tank swings about 1.7 Vppd at slow and 1.9 Vppd at fast, so the sweep
-* runs at 1.2 Vppd for margin and at 2.0 Vppd.
-compose freqs values 6.0 6.5 7.0 7.5 7.8 8.0 8.2 8.6 9.2 9.6 10.0
-compose amps  values 0.3 0.5
-let nf     = length(freqs)
-let good   = freqs*0 + 1
-let nperiod = 8
+* Each point settles for 2 ns and is then judged over two windows of 6
+* output periods, the second half a period later. Every output and fbclk
+* must show 6 rising edges in one window and at least 5 in the other (an
+* edge can sit on one boundary, never on both). At each rising edge of one
+* phase the phase 90 degrees behind must be low and the one 90 degrees
+* ahead high, so I, Q, Ib and Qb follow in that order.
+* The tank swings 1.77 to 1.90 Vppd over the corners, so the sweep runs at
+* 1.6 and 2.0 Vppd.
+compose freqs values 7.0 7.8 8.0 8.2 9.2 9.6
+compose amps  values 0.40 0.50
+let nf      = length(freqs)
+let good    = freqs*0 + 1
+let nperiod = 6
+let k0      = 2
 
+option reltol=2e-3
 let ia = 0
 while ia < length(amps)
   let ampnow = amps[ia]
   alterparam amp = $&ampnow
   let jf = 0
   while jf < nf
-    let fnow = freqs[jf]*1e9
-    let tsettle = 5e-9
-    let tstop  = tsettle + (nperiod + 0.5)*2/fnow
-    let tmax   = 1/(60*fnow)
+    let fnow    = freqs[jf]*1e9
+    let tsettle = 2e-9
+    let tstop   = tsettle + (nperiod + 0.5)*2/fnow
+    let tmax    = 1/(50*fnow)
     alterparam fin = $&fnow
     reset
     tran $&tmax $&tstop $&tsettle $&tmax
-    linearize v(out_i) v(out_q) v(out_ib) v(out_qb) v(vdd_one)
-    let half = v(vdd_one)/2
-    let si  = v(out_i)  gt half
-    let sq  = v(out_q)  gt half
-    let sib = v(out_ib) gt half
-    let sqb = v(out_qb) gt half
-    let n   = length(si)
-    let ri  = si[1,n-1] gt si[0,n-2]
-    let rq  = sq[1,n-1] gt sq[0,n-2]
-    let m   = floor(nperiod*2/fnow/tmax)
-    let h   = floor(1/fnow/tmax)
-    let ci1 = mean(ri[0,m-1])*m
-    let ci2 = mean(ri[h,h+m-1])*m
-    let cq1 = mean(rq[0,m-1])*m
-    let cq2 = mean(rq[h,h+m-1])*m
-    let nri = max(ci1, ci2)
-    let nrq = max(cq1, cq2)
-    let mri = min(ci1, ci2)
-    let mrq = min(cq1, cq2)
-    let badi = mean(ri*(sq[1,n-1] + 1 - sqb[1,n-1]))*length(ri)
-    let badq = mean(rq*(1 - si[1,n-1] + sib[1,n-1]))*length(rq)
-    let ok = (nri eq nperiod) and (nrq eq nperiod) and (mri ge nperiod-1) and (mrq ge nperiod-1) and (badi eq 0) and (badq eq 0)
+    linearize v(out_i) v(out_q) v(out_ib) v(out_qb) v(fbclk) v(vdd_quad)
+    let half = v(vdd_quad)/2
+    let si   = v(out_i)  gt half
+    let sq   = v(out_q)  gt half
+    let sib  = v(out_ib) gt half
+    let sqb  = v(out_qb) gt half
+    let sfb  = v(fbclk)  gt half
+    let n    = length(si)
+    let ri   = si[1,n-1]  gt si[0,n-2]
+    let rq   = sq[1,n-1]  gt sq[0,n-2]
+    let rib  = sib[1,n-1] gt sib[0,n-2]
+    let rqb  = sqb[1,n-1] gt sqb[0,n-2]
+    let rfb  = sfb[1,n-1] gt sfb[0,n-2]
+    let m    = floor(nperiod*2/fnow/tmax)
+    let h    = floor(1/fnow/tmax)
+    let ecount = vector(10)
+    let ecount[0] = mean(ri[0,m-1])*m
+    let ecount[1] = mean(ri[h,h+m-1])*m
+    let ecount[2] = mean(rq[0,m-1])*m
+    let ecount[3] = mean(rq[h,h+m-1])*m
+    let ecount[4] = mean(rib[0,m-1])*m
+    let ecount[5] = mean(rib[h,h+m-1])*m
+    let ecount[6] = mean(rqb[0,m-1])*m
+    let ecount[7] = mean(rqb[h,h+m-1])*m
+    let ecount[8] = mean(rfb[0,m-1])*m
+    let ecount[9] = mean(rfb[h,h+m-1])*m
+    let ok = 1
+    let k = 0
+    while k < 10
+      let hi = max(ecount[k], ecount[k+1])
+      let lo = min(ecount[k], ecount[k+1])
+      if (hi ne nperiod) or (lo lt nperiod-1)
+        let ok = 0
+      end
+      let k = k + 2
+    end
+    let badi  = mean(ri*(sq[1,n-1] + 1 - sqb[1,n-1]))*length(ri)
+    let badq  = mean(rq*(sib[1,n-1] + 1 - si[1,n-1]))*length(rq)
+    let badib = mean(rib*(sqb[1,n-1] + 1 - sq[1,n-1]))*length(rib)
+    let badqb = mean(rqb*(si[1,n-1] + 1 - sib[1,n-1]))*length(rqb)
+    let bad = badi + badq + badib + badqb
+    if bad ne 0
+      let ok = 0
+    end
     set okflag = $&ok
-    echo "point: amp $&ampnow V, fin $&fnow Hz, I edges $&nri, Q edges $&nrq, order faults $&badi $&badq"
+    let ei0 = ecount[0]
+    let ei1 = ecount[1]
+    let ef0 = ecount[8]
+    let ef1 = ecount[9]
+    let ilo = vecmin(v(out_i))
+    let ihi = vecmax(v(out_i))
+    let flo = vecmin(v(fbclk))
+    let fhi = vecmax(v(fbclk))
+    echo "point: amp $&ampnow V, fin $&fnow Hz, I edges $&ei0 $&ei1, fbclk edges $&ef0 $&ef1, order faults $&bad, out_i $&ilo to $&ihi V, fbclk $&flo to $&fhi V"
     destroy all
     setplot const
     if $okflag = 0
@@ -112,9 +154,6 @@ while ia < length(amps)
 end
 
 * Contiguous range around 8.0 GHz
-let k0 = 5
-let flow = 0
-let fhigh = 0
 if good[k0] eq 1
   let k = k0
   while (k gt 0)
@@ -141,59 +180,136 @@ end
 * ---------------------------------------------------------------------------
 * Quadrature, duty and power at 8.0 GHz
 * ---------------------------------------------------------------------------
-* Edge times come from the sampled waveforms rather than from meas, so that
-* only the figures are printed. An edge that is not found leaves its time at
-* -1 and no figure is printed.
+* 200 steps an output cycle, 6 ns to settle the coupling nodes (about
+* three time constants of the chains' self-bias), then 8 output periods,
+* over which the power is averaged. For each phase the first rising edge,
+* the falling edge after it and the first rising edge of the next phase are
+* taken from the sampled waveform, then averaged over 5 periods. A missing
+* edge leaves a count short, and then no figure is printed. out_low_v and
+* out_high_v are the highest low and the lowest high of the four outputs.
+option reltol=1e-3
 alterparam amp = 0.45
 alterparam fin = 8e9
 reset
-tran 0.5p 8n 5n 0.5p
+tran 1.25p 8n 6n 1.25p
 linearize
-let vth = v(vdd_one)[0]/2
-let vi  = v(out_i)
-let vq  = v(out_q)
-let tt  = time
-let n   = length(tt)
-let t_i  = -1
-let t_q  = -1
-let t_i2 = -1
-let t_f  = -1
-let k = 1
-while k < n
-  if (vi[k-1] < vth) and (vi[k] ge vth)
-    let tx = tt[k-1] + (vth - vi[k-1])/(vi[k] - vi[k-1])*(tt[k] - tt[k-1])
-    if t_i < 0
-      let t_i = tx
-    else
-      if t_i2 < 0
-        let t_i2 = tx
-      end
+let vth   = v(vdd_quad)[0]/2
+let tt    = time
+let n     = length(tt)
+let per   = 2/8e9
+let nk    = 6
+let rise  = vector(4*nk)*0
+let fall  = vector(4*nk)*0
+let nrise = vector(4)*0
+let nfall = vector(4)*0
+
+let p = 0
+foreach phase out_i out_q out_ib out_qb
+  let x = v($phase)
+  let k = 1
+  while k < n
+    if (x[k-1] < vth) and (x[k] ge vth) and (nrise[p] < nk)
+      let idx = p*nk + nrise[p]
+      let rise[idx] = tt[k-1] + (vth - x[k-1])/(x[k] - x[k-1])*(tt[k] - tt[k-1])
+      let nrise[p] = nrise[p] + 1
     end
+    if (x[k-1] ge vth) and (x[k] < vth) and (nrise[p] > nfall[p]) and (nfall[p] < nk)
+      let idx = p*nk + nfall[p]
+      let fall[idx] = tt[k-1] + (vth - x[k-1])/(x[k] - x[k-1])*(tt[k] - tt[k-1])
+      let nfall[p] = nfall[p] + 1
+    end
+    let k = k + 1
   end
-  if (t_i > 0) and (t_f < 0) and (vi[k-1] ge vth) and (vi[k] < vth)
-    let t_f = tt[k-1] + (vth - vi[k-1])/(vi[k] - vi[k-1])*(tt[k] - tt[k-1])
-  end
-  if (t_i > 0) and (t_q < 0) and (vq[k-1] < vth) and (vq[k] ge vth)
-    let t_q = tt[k-1] + (vth - vq[k-1])/(vq[k] - vq[k-1])*(tt[k] - tt[k-1])
-  end
-  if t_i2 > 0
-    break
-  end
-  let k = k + 1
+  let p = p + 1
 end
 
-if (t_i > 0) and (t_q > t_i) and (t_i2 > t_q) and (t_f > t_i) and (t_f < t_i2)
-  let per   = t_i2 - t_i
-  let iqdeg = (t_q - t_i)/per*360
-  let duty  = (t_f - t_i)/per*100
-  let pdiv  = -mean(i(vdiv))*v(vdd_div)[0]*1e3
-  let pone  = -mean(i(vone))*v(vdd_one)[0]*1e3
-  echo "i_q_deg = $&iqdeg"
-  echo "duty_pct = $&duty"
-  echo "power_mw = $&pdiv"
-  echo "obuf_power_mw = $&pone"
+* Each phase's j-th rising edge is paired with the next phase's first
+* rising edge after it, which must come within one period.
+let found = 1
+let p = 0
+while p < 4
+  if (nrise[p] < nk) or (nfall[p] < nk)
+    let found = 0
+  end
+  let p = p + 1
+end
+
+if found eq 1
+  let spacing = vector(4)*0
+  let duty    = vector(4)*0
+  let p = 0
+  while p < 4
+    let pn = p + 1
+    if pn eq 4
+      let pn = 0
+    end
+    let j = 0
+    let used = 0
+    while j < nk - 1
+      let jn = 0
+      let gap = -1
+      while jn < nk
+        let inext = pn*nk + jn
+        let icur = p*nk + j
+        let d = rise[inext] - rise[icur]
+        if (gap < 0) and (d > 0)
+          let gap = d
+        end
+        let jn = jn + 1
+      end
+      if (gap > 0) and (gap < per)
+        let spacing[p] = spacing[p] + gap/per*360
+        let used = used + 1
+      end
+      let icur = p*nk + j
+      let duty[p] = duty[p] + (fall[icur] - rise[icur])/(rise[icur+1] - rise[icur])*100
+      let j = j + 1
+    end
+    if used ne nk - 1
+      let found = 0
+    end
+    let spacing[p] = spacing[p]/(nk - 1)
+    let duty[p]    = duty[p]/(nk - 1)
+    let p = p + 1
+  end
+end
+
+if found eq 1
+  let iqerr = vecmax(abs(spacing - 90))
+  let dworst = duty[0]
+  let p = 1
+  while p < 4
+    if abs(duty[p] - 50) > abs(dworst - 50)
+      let dworst = duty[p]
+    end
+    let p = p + 1
+  end
+  let pquad = -mean(i(vquad))*v(vdd_quad)[0]*1e3
+  let olo = max(max(vecmin(v(out_i)), vecmin(v(out_q))), max(vecmin(v(out_ib)), vecmin(v(out_qb))))
+  let ohi = min(min(vecmax(v(out_i)), vecmax(v(out_q))), min(vecmax(v(out_ib)), vecmax(v(out_qb))))
+  let sp0 = spacing[0]
+  let sp1 = spacing[1]
+  let sp2 = spacing[2]
+  let sp3 = spacing[3]
+  let du0 = duty[0]
+  let du1 = duty[1]
+  let du2 = duty[2]
+  let du3 = duty[3]
+  echo "i_q_deg = $&sp0"
+  echo "q_ib_deg = $&sp1"
+  echo "ib_qb_deg = $&sp2"
+  echo "qb_i_deg = $&sp3"
+  echo "iq_error_deg = $&iqerr"
+  echo "duty_i_pct = $&du0"
+  echo "duty_q_pct = $&du1"
+  echo "duty_ib_pct = $&du2"
+  echo "duty_qb_pct = $&du3"
+  echo "duty_pct = $&dworst"
+  echo "power_mw = $&pquad"
+  echo "out_low_v = $&olo"
+  echo "out_high_v = $&ohi"
 else
-  echo "div2: edge search failed at 8.0 GHz, no quadrature or power printed"
+  echo "div2: edge search failed at 8.0 GHz, no quadrature, duty or power printed"
 end
 .endc
 

@@ -1,47 +1,60 @@
 * -------------------------------------------------------------------------
-* qpll_obuf.sp  CML-to-CMOS clock buffer with skew trim
+* qpll_obuf.sp  CMOS clock chain with skew trim, sensor tap and fb buffer
 * -------------------------------------------------------------------------
+* One chain for each phase, all four identical. in comes from one output of
+* a CML stage (qpll_cml), so in swings about 0.45 to 0.55 V around 0.95 V.
+*
+* At slow (ss, 1.14 V, 125 C) an FO4 inverter takes 93 ps and an inverter
+* biased at its trip point has a small-signal gain of about 1 at 4.6 GHz,
+* even at a fan-out of 1, so no stage can restore a lost swing there. The
+* chain therefore keeps every stage centred on its own trip point instead:
+* the first two stages and the driver are AC-coupled and self-biased, so a
+* partial swing still crosses mid-rail at the right time and the duty stays
+* near 50%. A DC-coupled chain lets its mean drift off the next trip point
+* and turns a partial swing into a 30% duty (review finding T3).
+*
+* Every inverter is built from 1 um NMOS and 2 um PMOS fingers, so all
+* stages share one trip point (about 0.6 V at tt). A coupling capacitor's
+* bottom plate (second terminal, Metal5) faces the driving node.
 
-.subckt qpll_obuf inp inn out trim3 trim2 trim1 trim0 vdd vss
-
-* ---------------------------------------------------------------------------
-* Differential preamplifier
-* ---------------------------------------------------------------------------
-* Both divider phases drive one pair, so each CML output sees the same gate
-* load whichever way the five buffers are wired, and the full differential
-* swing is used. The tail is a resistor because the buffer has no bias pin.
-xm1     pa     inp    tail   vss  sg13_lv_nmos w=6u   l=0.13u ng=3
-xm2     pb     inn    tail   vss  sg13_lv_nmos w=6u   l=0.13u ng=3
-xr1     vdd    pa     vss         rppd w=1u l=4u                   $ 1 kohm, 0.5 V swing
-xr2     vdd    pb     vss         rppd w=1u l=4u
-xrt     tail   vss    vss         rppd w=1u l=1.6u                 $ 0.6 mA at tt
-
-* ---------------------------------------------------------------------------
-* Self-biased gain stages
-* ---------------------------------------------------------------------------
-* Every inverter uses 1 um NMOS and 2 um PMOS per finger, so all stages share
-* one trip point and the DC-coupled chain stays centred.
-xca     pa     a      cap_cmim w=6u l=6u
-xrfa    a      s1     vss         rppd w=0.5u l=80u                $ 40 kohm
-xm3n    s1     a      vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
-xm3p    s1     a      vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
-xm4n    s2     s1     vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
-xm4p    s2     s1     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
-xm5n    s3     s2     vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1
-xm5p    s3     s2     vdd    vdd  sg13_lv_pmos w=4u   l=0.13u ng=1
+.subckt qpll_obuf in out tap fb trim3 trim2 trim1 trim0 vdd vss
 
 * ---------------------------------------------------------------------------
-* Recentred driver
+* Input stage, AC-coupled and self-biased
 * ---------------------------------------------------------------------------
-* The mid-chain swing drifts off the trip point as the stages clip unevenly.
-* A second coupling cap with its own feedback resistor restores the mean
-* before the last two stages, which sets the duty cycle.
-xcg     s3     g      cap_cmim w=5u l=5u
-xrfg    g      s4     vss         rppd w=0.5u l=30u                $ 15 kohm, settles in about 1 ns
-xm6n    s4     g      vss    vss  sg13_lv_nmos w=4u   l=0.13u ng=2
-xm6p    s4     g      vdd    vdd  sg13_lv_pmos w=8u   l=0.13u ng=2
-xm7n    out    s4     vss    vss  sg13_lv_nmos w=12u  l=0.13u ng=6  $ 150 fF spine load
-xm7p    out    s4     vdd    vdd  sg13_lv_pmos w=24u  l=0.13u ng=6
+* 6/12 um gives a gain near 2 at 4 GHz, because its load is only the
+* coupling capacitor into the next small stage; a smaller first stage has a
+* gain near 1 and loses the CML swing at slow.
+xc1     g1     in     cap_cmim w=10u l=10u                           $ 150 fF, 5x the stage's gate
+xr1     g1     s1     vss         rppd w=0.5u l=15u                  $ 7.8 kohm, 1.2 ns with xc1
+xm1n    s1     g1     vss    vss  sg13_lv_nmos w=6u  l=0.13u ng=6
+xm1p    s1     g1     vdd    vdd  sg13_lv_pmos w=12u l=0.13u ng=6
+
+* ---------------------------------------------------------------------------
+* Second stage, recentred
+* ---------------------------------------------------------------------------
+xc2     g2     s1     cap_cmim w=8u l=8u                             $ 96 fF, 4x the stage's gate
+xr2     g2     s2     vss         rppd w=0.5u l=15u                  $ 7.8 kohm
+xm2n    s2     g2     vss    vss  sg13_lv_nmos w=4u  l=0.13u ng=4
+xm2p    s2     g2     vdd    vdd  sg13_lv_pmos w=8u  l=0.13u ng=4
+
+* ---------------------------------------------------------------------------
+* Predriver
+* ---------------------------------------------------------------------------
+xm3n    s3     s2     vss    vss  sg13_lv_nmos w=8u  l=0.13u ng=8   $ fan-out 2 from s2
+xm3p    s3     s2     vdd    vdd  sg13_lv_pmos w=16u l=0.13u ng=8
+
+* ---------------------------------------------------------------------------
+* Driver, recentred from its own output
+* ---------------------------------------------------------------------------
+* The feedback resistor holds the driver's gate at the mean of out, so the
+* output stays centred on mid-rail even where the predriver's swing is
+* partial (slow, above 8.7 GHz input). 14/28 um swings the 150 fF spine
+* from 0.18 to 0.97 V at slow and rail to rail at tt.
+xc4     g4     s3     cap_cmim w=15u l=15u                           $ 338 fF, 4x the driver's gate
+xr4     g4     out    vss         rppd w=0.5u l=12u                  $ 6.2 kohm, 2.1 ns with xc4
+xm4n    out    g4     vss    vss  sg13_lv_nmos w=14u l=0.13u ng=14
+xm4p    out    g4     vdd    vdd  sg13_lv_pmos w=28u l=0.13u ng=14
 
 * ---------------------------------------------------------------------------
 * Skew trim
@@ -56,16 +69,49 @@ xms2    t2     trim2  vss    vss  sg13_lv_nmos w=2.4u l=0.13u ng=1
 xms3    t3     trim3  vss    vss  sg13_lv_nmos w=4.8u l=0.13u ng=2
 
 * ---------------------------------------------------------------------------
+* Sensor tap
+* ---------------------------------------------------------------------------
+* Two stages, so the sensor sees the rising edge of out behind a fixed
+* load; the second stage drives the sensor's input, about 30 fF. Under the
+* kit's mismatch at tt (10 seeds, taps alone) the out-to-tap rising delay
+* spreads 1.09 ps (1 sigma), 0.55 ps of it from threshold and current
+* factor; the rest is the kit's draw of L (2 nm a device, whatever its
+* area). Doubling both stages gives 0.62 ps for about 1.2 mW more over the
+* four taps, so they stay at this size (review finding U3 asked 0.2 ps).
+xmtan   ta     out    vss    vss  sg13_lv_nmos w=3u  l=0.13u ng=3
+xmtap   ta     out    vdd    vdd  sg13_lv_pmos w=6u  l=0.13u ng=3
+xmtbn   tap    ta     vss    vss  sg13_lv_nmos w=2u  l=0.13u ng=2
+xmtbp   tap    ta     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u ng=2
+
+* ---------------------------------------------------------------------------
+* Feedback buffer
+* ---------------------------------------------------------------------------
+* Every chain carries it, so the four phases load their CML stages and
+* predrivers alike (review finding T4); only the I chain's fb is used. It
+* hangs on s3 through its own recentring, so fb stays centred at slow up
+* to 9.2 GHz input, and it drives the divide-by-16's clock input.
+xcf     fg     s3     cap_cmim w=4u l=4u                             $ 24 fF
+xrf     fg     fa     vss         rppd w=0.5u l=40u                  $ 21 kohm
+xmfan   fa     fg     vss    vss  sg13_lv_nmos w=2u  l=0.13u ng=2
+xmfap   fa     fg     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u ng=2
+xmfbn   fb     fa     vss    vss  sg13_lv_nmos w=2u  l=0.13u ng=2
+xmfbp   fb     fa     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u ng=2
+
+* ---------------------------------------------------------------------------
 * Wire loads
 * ---------------------------------------------------------------------------
-cw_pa   pa     vss    2f
-cw_pb   pb     vss    2f
-cw_a    a      vss    1f
-cw_s1   s1     vss    2f
-cw_s2   s2     vss    2f
-cw_s3   s3     vss    2f
-cw_g    g      vss    1f
-cw_s4   s4     vss    2f
+* Short local wires, plus each coupling capacitor's bottom plate on its
+* driving node (about 0.02 fF/um2).
+cw_in   in     vss    3f
+cw_g1   g1     vss    1f
+cw_s1   s1     vss    3f
+cw_g2   g2     vss    1f
+cw_s2   s2     vss    1f
+cw_s3   s3     vss    7f
+cw_g4   g4     vss    2f
 cw_out  out    vss    5f
+cw_ta   ta     vss    1f
+cw_fg   fg     vss    1f
+cw_fa   fa     vss    1f
 
 .ends qpll_obuf

@@ -1,10 +1,7 @@
 * -------------------------------------------------------------------------
 * qpll_top.sp  quadrature clock generator, analog top level
 * -------------------------------------------------------------------------
-* The Q pair's skew load takes the trim sign on all four bits, so the pair
-* difference is trim[3:0] - 15*trim[4]. Code -1 then acts as 0 and each
-* negative code sits one step nearer zero, which keeps the trim monotonic
-* without a decoder in the 4 GHz path. The blocks are not included here,
+* The trim code's use is in qpll_quad. The blocks are not included here,
 * because the benches and signoff supply every cell once.
 
 
@@ -21,13 +18,9 @@ xdac    fine3 fine2 fine1 fine0 vfine vdd vss qpll_dac
 xcoil   tankp tankn vdd vss qpll_coil
 xvco    tankp tankn vctrl vfine band2 band1 band0 ibias_vco vdd vss qpll_vco
 
-* quadrature divider and buffers
-xdiv2   tankp tankn i ib q qb ibias_div vdd vss qpll_div2
-xbuf_i  i  ib out_i  trim3 trim2 trim1 trim0 vdd vss qpll_obuf
-xbuf_q  q  qb out_q  trim4 trim4 trim4 trim4 vdd vss qpll_obuf
-xbuf_ib ib i  out_ib trim3 trim2 trim1 trim0 vdd vss qpll_obuf
-xbuf_qb qb q  out_qb trim4 trim4 trim4 trim4 vdd vss qpll_obuf
-xbuf_fb i  ib fbclk  vss   vss   vss   vss   vdd vss qpll_obuf
+* quadrature block (drawn): divide-by-2, CML stages, chains, fb and taps
+xquad   tankp tankn out_i out_q out_ib out_qb fbclk ti tq tib tqb
++       trim4 trim3 trim2 trim1 trim0 ibias_div vdd vss qpll_quad
 
 * feedback and reference
 xdiv16  fbclk fb vdd vss qpll_div16
@@ -38,17 +31,18 @@ xpfd    refo fb pfd_en up upb dn dnb pd_err vdd vss qpll_pfd
 xcp     up upb dn dnb vctrl ibias_cp vdd vss qpll_cp
 xlpf    vctrl hold vmid vdd vss qpll_lpf
 
-* skew sensor
-xskew   out_i out_q out_ib skew_rst chop clk skew_hi vdd vss qpll_skew
+* skew sensor on the block's taps; tqb drives only its wire until the
+* sensor takes it as a load
+xskew   ti tq tib skew_rst chop clk skew_hi vdd vss qpll_skew
 
 * wire loads
 cw_tankp  tankp  vss 8f
 cw_tankn  tankn  vss 8f
-cw_i      i      vss 6f
-cw_ib     ib     vss 6f
-cw_q      q      vss 6f
-cw_qb     qb     vss 6f
 cw_fbclk  fbclk  vss 4f
+cw_ti     ti     vss 4f
+cw_tq     tq     vss 4f
+cw_tib    tib    vss 4f
+cw_tqb    tqb    vss 4f
 cw_fb     fb     vss 6f
 cw_refo   refo   vss 6f
 cw_up     up     vss 3f
