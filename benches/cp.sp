@@ -1,13 +1,17 @@
-* cp testbench: charge pump with its bias, and the fine DAC
+* cp testbench: charge pump with its bias, and the fine DAC into the VCO
+* ---------------------------------------------------------------------------
+* cp.sp  pump, bias and fine DAC testbench
+* ---------------------------------------------------------------------------
 
 * ---------------------------------------------------------------------------
 * Supplies
 * ---------------------------------------------------------------------------
 * The blocks under test have their own supply so that power_uw excludes the
-* drivers and the DAC.
+* drivers, the DAC and the oscillator.
 vdut vdd  0 {vdd}
 vdrv vdrv 0 {vdd}
 vdac vdac 0 {vdd}
+vvco vvco 0 {vdd}
 ven  en   0 {vdd}
 
 * ---------------------------------------------------------------------------
@@ -17,7 +21,6 @@ xbias en ibias_vco ibias_div ibias_cpo vmid vdd 0 qpll_bias
 vmcp  ibias_cpo ibias_cp 0
 vmvco ibias_vco nvco 0
 vmdiv ibias_div ndiv 0
-xlvco nvco nvco 0 0 sg13_lv_nmos w=12u l=1u ng=4          $ diode like the VCO's
 xldiv ndiv ndiv 0 0 sg13_lv_nmos w=6u  l=1u ng=2          $ diode like the divider's
 
 * ---------------------------------------------------------------------------
@@ -49,24 +52,54 @@ xrf2 rf12 rf23 0 rppd w=1u l=19.19u
 xrf3 rf23 0    0 rppd w=1u l=19.19u
 
 * ---------------------------------------------------------------------------
-* Fine DAC into 1 pF
+* Oscillator as the DAC's load
 * ---------------------------------------------------------------------------
-* Codes 0, 15, 7, 8 in turn, each 225 ns, through 1 kohm. Settling is the
-* slower of the steps 0 to 15 and 15 to 7, to a quarter LSB.
-vk3 k3 0 pwl(0 0 225n 0 225.1n {vdd} 450n {vdd} 450.1n 0 675n 0 675.1n {vdd})
-vk2 k2 0 pwl(0 0 225n 0 225.1n {vdd} 675n {vdd} 675.1n 0)
-vk1 k1 0 pwl(0 0 225n 0 225.1n {vdd} 675n {vdd} 675.1n 0)
-vk0 k0 0 pwl(0 0 225n 0 225.1n {vdd} 675n {vdd} 675.1n 0)
+* The VCO is biased and wired as in qpll_top, with vctrl held at vmid as
+* during the band search. Its two tank nodes are joined into one net, so the
+* tank stays still. A DAC step is common mode and sees the vfine network of
+* the top, while a running tank would cost the run in 2.5 ps steps. The
+* varactors then show their capacitance at the bias point, not the average
+* over a swing.
+xcoil tank tank vvco 0 qpll_coil
+xvco  tank tank vmid vfine band2 band1 band0 nvco vvco 0 qpll_vco
+vb2   sb2 0 {vdd}
+vb1   sb1 0 0
+vb0   sb0 0 0
+rb2   sb2 band2 1k
+rb1   sb1 band1 1k
+rb0   sb0 band0 1k
+cw_tank  tank  0 16f
+cw_vfine vfine 0 10f
+
+* ---------------------------------------------------------------------------
+* Fine DAC
+* ---------------------------------------------------------------------------
+* Codes 0, 15, 0, 8, 15, 8 and 7, changing at 100 ns and then every 1000 ns,
+* through 1 kohm. Besides the full-scale steps, the steps into mid-code are
+* judged, because the string's output resistance peaks there and the band
+* search returns to code 8 before each fine search. 8 to 7 is the major carry.
+vk3 k3 0 pwl(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0 2100n 0 2100.1n {vdd}
++ 5100n {vdd} 5100.1n 0)
+vk2 k2 0 pwl(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0 3100n 0 3100.1n {vdd}
++ 4100n {vdd} 4100.1n 0 5100n 0 5100.1n {vdd})
+vk1 k1 0 pwl(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0 3100n 0 3100.1n {vdd}
++ 4100n {vdd} 4100.1n 0 5100n 0 5100.1n {vdd})
+vk0 k0 0 pwl(0 0 100n 0 100.1n {vdd} 1100n {vdd} 1100.1n 0 3100n 0 3100.1n {vdd}
++ 4100n {vdd} 4100.1n 0 5100n 0 5100.1n {vdd})
 rk3 k3 code3 1k
 rk2 k2 code2 1k
 rk1 k1 code1 1k
 rk0 k0 code0 1k
 xdac code3 code2 code1 code0 vfine vdac 0 qpll_dac
-cload vfine 0 1p
+
+* second DAC into 1 pF, the figure before the VCO load
+vdac1 vdac1 0 {vdd}
+xdac1 code3 code2 code1 code0 vfine1 vdac1 0 qpll_dac
+cload vfine1 0 1p
 
 .control
 set num_threads=1
-tran 50p 1200n 0 0.5n
+tran 50p 5700n 0 1n
 
 * ---------------------------------------------------------------------------
 * Measures
@@ -85,12 +118,22 @@ let ir  = bad
 let ivco = bad
 let idiv = bad
 let d0  = bad
+let d8  = bad
 let d15 = bad
 let d7  = bad
-let d8  = bad
-let tset = bad
+let tap0 = bad
+let tap8 = bad
+let tap15 = bad
+let trise = bad
 let tfall = bad
-let tap7 = bad
+let tmrise = bad
+let tmfall = bad
+let erise = bad
+let efall = bad
+let emrise = bad
+let emfall = bad
+let trise1 = bad
+let tfall1 = bad
 meas tran up1 avg i(vc) from=200n  to=245n
 meas tran dn1 avg i(vc) from=320n  to=365n
 meas tran up2 avg i(vc) from=600n  to=645n
@@ -102,29 +145,62 @@ meas tran idd avg i(vdut) from=780n  to=795n
 meas tran ir  avg i(vr) from=780n  to=795n
 meas tran ivco avg i(vmvco) from=780n to=795n
 meas tran idiv avg i(vmdiv) from=780n to=795n
-meas tran d0  avg v(vfine) from=215n to=224n
-meas tran d15 avg v(vfine) from=440n to=449n
-meas tran d7  avg v(vfine) from=665n to=674n
-meas tran d8  avg v(vfine) from=890n to=899n
+meas tran d0  avg v(vfine) from=80n   to=99n
+meas tran d15 avg v(vfine) from=1080n to=1099n
+meas tran d8  avg v(vfine) from=3080n to=3099n
+meas tran d7  avg v(vfine) from=5680n to=5699n
+meas tran tap15 avg v(xdac.t15) from=1080n to=1099n
+meas tran tap0  avg v(xdac.t0)  from=2080n to=2099n
+meas tran tap8  avg v(xdac.t8)  from=3080n to=3099n
+
+* DAC settling
+* Each step must come within half a code of the tap voltage, which the
+* output reaches exactly because nothing loads vfine at DC. The VCO is
+* judged on the drain-source varactors' gate (gp), the slowest node, which
+* follows vfine through 2.6 kohm.
 let lsb = (d15 - d0) / 15
-let target = d15 - lsb / 4
-meas tran tset when v(vfine)=target rise=1 from=225n
-meas tran tap7 avg v(xdac.t7) from=665n to=674n
-let target = tap7 + lsb / 4
-meas tran tfall when v(vfine)=target fall=1 from=450n
+let tol = lsb / 2
+let grise = abs(v(xvco.gp) - tap15)
+let gfall = abs(v(xvco.gp) - tap0)
+let gmid = abs(v(xvco.gp) - tap8)
+let prise = abs(v(vfine1) - tap15)
+let pfall = abs(v(vfine1) - tap0)
+meas tran erise find grise at=1099n
+meas tran efall find gfall at=2099n
+meas tran trise when grise=tol cross=last from=100n  to=1100n
+meas tran tfall when gfall=tol cross=last from=1100n to=2100n
+meas tran emrise find gmid at=3099n
+meas tran emfall find gmid at=5099n
+meas tran tmrise when gmid=tol cross=last from=2100n to=3100n
+meas tran tmfall when gmid=tol cross=last from=4100n to=5100n
+meas tran trise1 when prise=tol cross=last from=100n  to=1100n
+meas tran tfall1 when pfall=tol cross=last from=1100n to=2100n
 
 let worst = 0
 if up1 > 1e29 | dn1 > 1e29 | up2 > 1e29 | dn2 > 1e29 | up3 > 1e29 | dn3 > 1e29
   let worst = 1
 end
-if vm > 1e29 | idd > 1e29 | ir > 1e29 | tset > 1e29 | ivco > 1e29 | idiv > 1e29 | tfall > 1e29 | tap7 > 1e29
+if vm > 1e29 | idd > 1e29 | ir > 1e29 | ivco > 1e29 | idiv > 1e29
   let worst = 1
 end
 if d0 > 1e29 | d15 > 1e29 | d7 > 1e29 | d8 > 1e29
   let worst = 1
 end
+if tap0 > 1e29 | tap15 > 1e29 | trise > 1e29 | tfall > 1e29 | erise > 1e29 | efall > 1e29
+  let worst = 1
+end
+if tap8 > 1e29 | tmrise > 1e29 | tmfall > 1e29 | emrise > 1e29 | emfall > 1e29
+  let worst = 1
+end
+if trise1 > 1e29 | tfall1 > 1e29
+  let worst = 1
+end
 if worst > 0
   echo "cp bench: a measure failed, no figures printed"
+  quit 1
+end
+if erise > tol | efall > tol | emrise > tol | emfall > tol
+  echo "cp bench: the DAC did not settle within its 1000 ns step"
   quit 1
 end
 
@@ -149,11 +225,13 @@ let icprvdd = icpr / v(vdd)[0]
 let ivcoua = ivco * 1e6
 let idivua = idiv * 1e6
 let pwr = -idd * 1e6 * v(vdd)[0]
-let settle = (tset - 225n) * 1e9
-let settlefall = (tfall - 450n) * 1e9
-if settlefall > settle
-  let settle = settlefall
-end
+let settlerise = (trise - 100n) * 1e9
+let settlefall = (tfall - 1100n) * 1e9
+let settlemidrise = (tmrise - 2100n) * 1e9
+let settlemidfall = (tmfall - 4100n) * 1e9
+let settle = max(max(settlerise, settlefall), max(settlemidrise, settlemidfall))
+let settle1 = max(trise1 - 100n, tfall1 - 1100n) * 1e9
+let tolmv = tol * 1000
 
 let iuvmid = iu[1]
 let idvmid = id[1]
@@ -174,6 +252,12 @@ echo "dac_code0_v = $&d0"
 echo "dac_code7_v = $&d7"
 echo "dac_code8_v = $&d8"
 echo "dac_code15_v = $&d15"
+echo "dac_settle_rise_ns = $&settlerise"
+echo "dac_settle_fall_ns = $&settlefall"
+echo "dac_settle_mid_rise_ns = $&settlemidrise"
+echo "dac_settle_mid_fall_ns = $&settlemidfall"
+echo "dac_settle_band_mv = $&tolmv"
 echo "dac_settle_ns = $&settle"
+echo "dac_settle_1pf_ns = $&settle1"
 .endc
 .end
