@@ -1,0 +1,244 @@
+# ---------------------------------------------------------------------------
+# test_characterise.py  block characterisation fits and measurements
+# ---------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from qpll import characterise
+from qpll.loop_bench import BenchError
+from qpll.model_params import BANDS, FINE_CODES
+
+# ---------------------------------------------------------------------------
+# Result lines
+# ---------------------------------------------------------------------------
+
+
+def test_read_results_by_name():
+    text = "noise\n@ vmid 0.6\n@ up 1e-4 1.2e-4\nother\n"
+    results = characterise.read_results(text, "deck")
+    assert results["vmid"].tolist() == [0.6]
+    assert results["up"].tolist() == [1e-4, 1.2e-4]
+
+
+@pytest.mark.parametrize("text", ["@ up 1e-4 abc\n", "@ up 1e-4\n@ up 2e-4\n", "@ up nan\n"])
+def test_read_results_garbled_fails(text):
+    with pytest.raises(BenchError):
+        characterise.read_results(text, "deck")
+
+
+def test_missing_result_fails():
+    with pytest.raises(BenchError, match="no result for dn"):
+        characterise.need({"up": np.array([1.0])}, ("up", "dn"), "deck")
+
+
+# ---------------------------------------------------------------------------
+# Pump
+# ---------------------------------------------------------------------------
+
+def test_pump_interpolates_and_keeps_up_and_down_apart():
+    pump = characterise.PumpCurrents(np.array([0.35, 0.85]), np.array([100e-6, 140e-6]),
+                                     np.array([120e-6, 120e-6]), 0.6)
+    up, dn = pump.at(0.6)
+    assert up == pytest.approx(120e-6)
+    assert dn == pytest.approx(120e-6)
+    assert pump.at(0.35) == (100e-6, 120e-6)
+    assert pump.mismatch_pct() == pytest.approx(100 * 20 / 110)
+
+
+def test_pump_outside_sweep_fails():
+    pump = characterise.PumpCurrents(np.array([0.35, 0.85]), np.ones(2), np.ones(2), 0.6)
+    with pytest.raises(ValueError, match="outside"):
+        pump.at(0.9)
+
+
+def test_pump_wrong_sign_fails():
+    with pytest.raises(BenchError, match="wrong sign"):
+        characterise.check_pump([0.35, 0.6], [1e-4, 1e-4], [1e-4, -1e-4])
+
+
+# ---------------------------------------------------------------------------
+# Filter
+# ---------------------------------------------------------------------------
+
+def admittance(freqs, r, c1, c2):
+    w = 2j * np.pi * freqs
+    return w * c2 + w * c1 / (1 + w * r * c1)
+
+
+def test_fit_filter_known_values():
+    freqs = np.logspace(3, 8, 26)
+    values = characterise.fit_filter(freqs, admittance(freqs, 15e3, 50e-12, 1.7e-12))
+    assert values.r == pytest.approx(15e3, rel=1e-6)
+    assert values.c1 == pytest.approx(50e-12, rel=1e-6)
+    assert values.c2 == pytest.approx(1.7e-12, rel=1e-6)
+    assert values.residual < 1e-6
+
+
+def test_fit_filter_tells_c1_from_c2():
+    freqs = np.logspace(3, 8, 26)
+    values = characterise.fit_filter(freqs, admittance(freqs, 15e3, 25e-12, 3.4e-12))
+    assert values.c1 == pytest.approx(25e-12, rel=1e-6)
+    assert values.c2 == pytest.approx(3.4e-12, rel=1e-6)
+
+
+def test_fit_filter_garbled_fails():
+    freqs = np.logspace(3, 8, 6)
+    with pytest.raises(ValueError):
+        characterise.fit_filter(freqs, -admittance(freqs, 15e3, 50e-12, 1.7e-12))
+    with pytest.raises(ValueError):
+        characterise.fit_filter(freqs[:3], admittance(freqs, 15e3, 50e-12, 1.7e-12))
+
+
+# ---------------------------------------------------------------------------
+# Detector
+# ---------------------------------------------------------------------------
+
+def pulse(time, start, stop):
+    return np.where((time >= start) & (time < stop), 1.2, 0.0)
+
+
+def test_both_on_is_the_overlap():
+    time = np.linspace(0, 4e-9, 40001)
+    up = pulse(time, 1.0e-9, 1.3e-9)
+    dn = pulse(time, 1.1e-9, 1.25e-9)
+    overlap = characterise.both_on(time, up, dn, 0.6, 0.5e-9, 3e-9)
+    assert overlap == pytest.approx(0.15e-9, abs=0.2e-12)
+    # the same in the other order
+    assert characterise.both_on(time, dn, up, 0.6, 0.5e-9, 3e-9) == pytest.approx(overlap)
+
+
+def test_both_on_two_pulses_fails():
+    time = np.linspace(0, 4e-9, 4001)
+    up = pulse(time, 1e-9, 1.2e-9) + pulse(time, 2e-9, 2.2e-9)
+    with pytest.raises(ValueError, match="not one pulse"):
+        characterise.both_on(time, up, pulse(time, 1e-9, 1.2e-9), 0.6, 0.5e-9, 3e-9)
+
+
+def test_error_threshold_midway_either_sign():
+    offsets = np.arange(100, 461, 20) * 1e-12
+    flags = offsets > 250e-12
+    assert characterise.error_threshold(offsets, flags) == pytest.approx(250e-12)
+    assert characterise.error_threshold(-offsets, flags) == pytest.approx(250e-12)
+
+
+@pytest.mark.parametrize("flags", [[0, 0, 0, 0], [1, 1, 1, 1], [0, 1, 0, 1]])
+def test_error_threshold_bad_flags_fail(flags):
+    with pytest.raises(ValueError):
+        characterise.error_threshold([1e-10, 2e-10, 3e-10, 4e-10], flags)
+
+
+# ---------------------------------------------------------------------------
+# Divider delay
+# ---------------------------------------------------------------------------
+
+def test_trace_delay_follows_each_stage_back():
+    period = 125e-12
+    tank = np.arange(0, 80) * period
+    half = tank[::2] + 30e-12
+    out = half[::4] + 40e-12
+    total, stages = characterise.trace_delay([tank, half, out], [period, 2 * period])
+    assert stages == pytest.approx([30e-12, 40e-12])
+    assert total == pytest.approx(70e-12)
+
+
+def test_trace_delay_near_period_fails():
+    period = 125e-12
+    tank = np.arange(0, 20) * period
+    late = tank[::2] + 120e-12
+    with pytest.raises(ValueError, match="near its input period"):
+        characterise.trace_delay([tank, late], [period])
+
+
+# ---------------------------------------------------------------------------
+# Tuning table
+# ---------------------------------------------------------------------------
+
+def synthetic_table():
+    """1/f^2 linear in the bank bits and the fine code."""
+    inverse = np.array([[1 / 8.7e9 ** 2 + band * 2.2e-22 + fine * 0.4e-22
+                         for fine in range(FINE_CODES)] for band in range(BANDS)])
+    return 1 / np.sqrt(inverse)
+
+
+def test_fit_table_recovers_every_code():
+    table = synthetic_table()
+    points = {(band, 0): table[band][0] for band in characterise.FIT_BANDS}
+    points.update({(band, 15): table[band][15] for band in characterise.SPAN_BANDS})
+    points.update({(3, fine): table[3][fine] for fine in characterise.SWEEP_CODES})
+    points[(3, 0)] = table[3][0]
+    fitted, sweep, misfit = characterise.fit_table(points)
+    assert sweep == 3
+    assert misfit < 1e3
+    assert np.max(np.abs(fitted - table)) < 1e5
+
+
+def test_fit_table_without_band_four_fails():
+    table = synthetic_table()
+    points = {(band, 0): table[band][0] for band in (0, 1, 2)}
+    with pytest.raises(ValueError, match="band 4"):
+        characterise.fit_table(points)
+
+
+def test_nearest_code_and_code_bits():
+    table = synthetic_table()
+    band, fine = characterise.nearest_code(table, table[5][9])
+    assert (band, fine) == (5, 9)
+    bits = characterise.code_bits(5, 9)
+    assert (bits["band2"], bits["band1"], bits["band0"]) == (1, 0, 1)
+    assert (bits["code3"], bits["code2"], bits["code1"], bits["code0"]) == (1, 0, 0, 1)
+    with pytest.raises(ValueError):
+        characterise.code_bits(8, 0)
+
+
+def test_window_frequency_of_a_sine():
+    time = np.linspace(0, 2e-9, 20001)
+    frequency = characterise.window_frequency(time, np.sin(2 * np.pi * 8.1e9 * time))
+    assert frequency == pytest.approx(8.1e9, rel=1e-4)
+    with pytest.raises(ValueError, match="tank edges"):
+        characterise.window_frequency(time[:1000], np.sin(2 * np.pi * 8.1e9 * time[:1000]))
+
+
+# ---------------------------------------------------------------------------
+# Corner set-up
+# ---------------------------------------------------------------------------
+
+def test_corner_without_signoff_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(BenchError, match="not run under signoff"):
+        characterise.Corner.from_environment()
+
+
+def test_corner_missing_header_fails(tmp_path):
+    with pytest.raises(BenchError, match="missing"):
+        characterise.Corner(tmp_path, tmp_path / "absent.spice", tmp_path / "absent.spice",
+                            1.2, "tt")
+
+
+def test_pump_gain_known_line():
+    offsets = np.array([0, 0, 20, -20, 40, -40, 60, -60]) * 1e-12
+    charges = 0.7e-15 + 140e-6 * offsets
+    gain, zero = characterise.pump_gain(offsets, charges)
+    assert gain == pytest.approx(140e-6, rel=1e-9)
+    assert zero == pytest.approx(0.7e-15, rel=1e-9)
+
+
+def test_pump_gain_refuses_a_swapped_pump_and_garbled_input():
+    offsets = np.array([0, 20, -20, 40]) * 1e-12
+    with pytest.raises(ValueError):
+        characterise.pump_gain(offsets, -140e-6 * offsets)
+    with pytest.raises(ValueError):
+        characterise.pump_gain(offsets, [1e-15, np.nan, 0.0, 2e-15])
+    with pytest.raises(ValueError):
+        characterise.pump_gain(offsets, [1e-15, 0.0])
+
+
+def test_detector_currents_carry_the_charge_at_zero():
+    timing = characterise.DetectorTiming(overlap=140e-12, window_late=280e-12,
+                                         window_early=280e-12, gain=140e-6,
+                                         charge_zero=0.7e-15)
+    up, dn = timing.currents()
+    assert 0.5 * (up + dn) == pytest.approx(140e-6)
+    assert (up - dn) * 140e-12 == pytest.approx(0.7e-15)
+    with pytest.raises(ValueError):
+        characterise.DetectorTiming(0.0, 280e-12, 280e-12, 140e-6, 0.0).currents()
