@@ -11,34 +11,52 @@ from qpll.loop_bench import BenchError
 PS = 1e-12
 NS = 1e-9
 PERIOD = 4 * NS
+DIVIDE_PERIOD = 32 / 8e9
 
 
-def test_reference_timing_puts_refo_ahead_of_fb():
-    fb = np.array([10.3, 14.3]) * NS
-    refo = np.array([8.144, 12.144]) * NS
-    delay, enable = loop_bench.reference_timing(fb, refo, 50 * PS, PERIOD)
+def test_reference_delay_puts_refo_ahead_of_fb():
+    # refo lags its pulse start by 0.144 ns, so the new pulse starts 50 ps
+    # plus that lag ahead of the fb edge
+    delay = loop_bench.reference_delay(10.3 * NS, 8.144 * NS, 0.0, 50 * PS, PERIOD)
     assert delay == pytest.approx(2.106 * NS, abs=0.01 * PS)
-    assert enable == pytest.approx(12.3 * NS, abs=0.01 * PS)
-
-    # the new refo edge falls 50 ps before fb, not after
     refo_edge = delay + 2 * PERIOD + 0.144 * NS
-    assert fb[0] - refo_edge == pytest.approx(50 * PS, abs=0.01 * PS)
+    assert 10.3 * NS - refo_edge == pytest.approx(50 * PS, abs=0.01 * PS)
 
 
-def test_reference_timing_late_offset_has_other_sign():
-    fb = np.array([10.3, 14.3]) * NS
-    refo = np.array([8.144]) * NS
-    early, _ = loop_bench.reference_timing(fb, refo, 50 * PS, PERIOD)
-    late, _ = loop_bench.reference_timing(fb, refo, -50 * PS, PERIOD)
+def test_reference_delay_keeps_the_present_delay_out():
+    moved = loop_bench.reference_delay(10.3 * NS, 9.144 * NS, 1.0 * NS, 50 * PS, PERIOD)
+    assert moved == pytest.approx(2.106 * NS, abs=0.01 * PS)
+
+
+def test_reference_delay_late_offset_has_other_sign():
+    early = loop_bench.reference_delay(10.3 * NS, 8.144 * NS, 0.0, 50 * PS, PERIOD)
+    late = loop_bench.reference_delay(10.3 * NS, 8.144 * NS, 0.0, -50 * PS, PERIOD)
     assert late - early == pytest.approx(100 * PS, abs=0.01 * PS)
 
 
-def test_reference_timing_needs_clocks():
-    with pytest.raises(BenchError):
-        loop_bench.reference_timing(np.array([1.0]) * NS, np.array([0.6]) * NS,
-                                    0.0, PERIOD)
-    with pytest.raises(BenchError):
-        loop_bench.reference_timing(np.array([1.0, 5.0]) * NS, np.array([]), 0.0, PERIOD)
+def test_lock_point_with_drift():
+    fit = loop_bench.TuningFit(a=8.002e9, kvco=200e6, drift=-0.02e15, v0=0.74, t0=30 * NS,
+                               residual=0.0)
+    # 2 MHz fast at 30 ns, 1.6 MHz fast at 50 ns: 8 mV below the preset
+    assert fit.lock_point(50 * NS) == pytest.approx(0.74 - 0.008, abs=1e-6)
+    assert fit.frequency(0.732, 50 * NS) == pytest.approx(8e9, rel=1e-12)
+
+
+def test_cycle_tuning_known_line():
+    time_s = np.linspace(0, 40 * NS, 4001)
+    vctrl = 0.74 + 0.004 * np.sin(2 * np.pi * time_s / (13 * NS))
+    # fb periods follow the mean vctrl over each, at 250 MHz/V and 1 MHz slow
+    fb = [0.0]
+    while fb[-1] < 36 * NS:
+        period = DIVIDE_PERIOD
+        for _ in range(3):
+            inside = (time_s >= fb[-1]) & (time_s <= fb[-1] + period)
+            frequency = 8e9 - 1e6 + 250e6 * (np.mean(vctrl[inside]) - 0.74)
+            period = 32 / frequency
+        fb.append(fb[-1] + period)
+    kvco, error = loop_bench.cycle_tuning(time_s, vctrl, np.array(fb), 0.74)
+    assert kvco == pytest.approx(250e6, rel=0.05)
+    assert error == pytest.approx(-1e6, abs=0.1e6)
 
 
 def clocks(divide, cycles=12):
@@ -108,10 +126,9 @@ def signoff_environment(monkeypatch, folder, corner, vdd):
     monkeypatch.setenv("SIGNOFF_VDD", vdd)
 
 
-def test_loop_away_from_tt_fails(monkeypatch, tmp_path, capsys):
+def test_loop_without_netlist_fails(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, "slow", "1.14")
     assert loop_bench.main(["loop"]) == 1
-    assert "not built yet" in capsys.readouterr().err
 
 
 def test_unknown_corner(monkeypatch, tmp_path):
