@@ -145,12 +145,16 @@ def logic_level(net, level, vdd):
     return [f"v_{net} s_{net} 0 dc {level * vdd:.4f}", f"r_{net} s_{net} {net} 1k"]
 
 
-def bias_lines():
-    return [
+def bias_lines(divider_load=True):
+    """qpll_bias with diodes like the VCO's and the divider's mirrors; the
+    divider's is left out where the deck holds qpll_quad itself."""
+    lines = [
         "xbias   en ibias_vco ibias_div ibias_cp vmid vdd 0 qpll_bias",
         "xlvco   ibias_vco ibias_vco 0 0 sg13_lv_nmos w=12u l=1u ng=4",
-        "xldiv   ibias_div ibias_div 0 0 sg13_lv_nmos w=6u  l=1u ng=2",
     ]
+    if divider_load:
+        lines.append("xldiv   ibias_div ibias_div 0 0 sg13_lv_nmos w=6u  l=1u ng=2")
+    return lines
 
 
 def driver_lines(source, node, out):
@@ -366,6 +370,10 @@ class DetectorTiming:
         skew = self.charge_zero / (2 * self.overlap)
         return self.gain + skew, self.gain - skew
 
+    @property
+    def window(self):
+        return min(self.window_late, self.window_early)
+
 
 def pump_gain(offsets, charges):
     """Least-squares line through (offset, charge a cycle): (gain, charge at 0)."""
@@ -379,10 +387,6 @@ def pump_gain(offsets, charges):
     if gain <= 0:
         raise ValueError(f"the pump's charge falls as fb lags ({gain * 1e6:.1f} uA)")
     return float(gain), float(zero)
-
-    @property
-    def window(self):
-        return min(self.window_late, self.window_early)
 
 
 def both_on(time, up, dn, level, start, stop):
@@ -559,7 +563,7 @@ def divider_delay(corner, frequency=TARGET_HZ, amplitude=0.45, stop=14e-9, extra
     body = [
         "vdd     vdd  0 {vdd}",
         *logic_level("en", 1, vdd),
-        *bias_lines(),
+        *bias_lines(divider_load=False),
         "xlcp    ibias_cp ibias_cp 0 0 sg13_lv_nmos w=40u l=2u ng=4",
         "",
         "* tank as source, one side each, through the tank's own impedance",
@@ -654,7 +658,7 @@ def oscillator_lines(vdd):
     return [
         "vdd     vdd  0 {vdd}",
         *logic_level("en", 1, vdd),
-        *bias_lines(),
+        *bias_lines(divider_load=False),
         "xlcp    ibias_cp ibias_cp 0 0 sg13_lv_nmos w=40u l=2u ng=4",
         "",
         "xvco    tankp tankn vctrl vfine band2 band1 band0 ibias_vco vdd 0 qpll_vco",

@@ -657,7 +657,7 @@ def stage_noise(corner, levels, stages):
         "vdrv    vdrv 0 {vdd}",
         *characterise.logic_level("en", 1, vdd),
         *characterise.logic_level("pfd_en", 1, vdd),
-        *characterise.bias_lines(),
+        *characterise.bias_lines(divider_load=False),
         "vtp     tankp 0 dc {vdd}",
         "vtn     tankn 0 dc {vdd}",
         "xquad   tankp tankn out_i out_q out_ib out_qb fbclk ti tq tib tqb 0 0 0 0 0",

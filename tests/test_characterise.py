@@ -240,5 +240,6 @@ def test_detector_currents_carry_the_charge_at_zero():
     up, dn = timing.currents()
     assert 0.5 * (up + dn) == pytest.approx(140e-6)
     assert (up - dn) * 140e-12 == pytest.approx(0.7e-15)
+    assert timing.window == pytest.approx(280e-12)
     with pytest.raises(ValueError):
         characterise.DetectorTiming(0.0, 280e-12, 280e-12, 140e-6, 0.0).currents()
