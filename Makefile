@@ -8,9 +8,9 @@ JOBS    ?= 8
 PYTHON  ?= python3
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
-BENCHES := vco vco_plain div2 div16 cp skew ten
+BENCHES := vco vco_plain div2 div16 cp skew spur ten model logic
 
-.PHONY: all loop plots test pytest signoff pending clean $(BENCHES)
+.PHONY: all loop loop-preset-error plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -19,13 +19,24 @@ all: loop
 # ---------------------------------------------------------------------------
 
 loop:
-	$(call SIM,loop)
-	cp build/sim/loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_$(CORNER).png
+	$(call SIM,whole)
+	cp build/sim/whole/spec/whole/$(CORNER)/lock_whole.png doc/plots/lock_whole_$(CORNER).png
+
+loop-preset-error:
+	$(call SIM,whole_preset_error)
 
 # Datasheet plots, generated here and committed under doc/plots
-plots: vco
+plots: vco settling-plot noise-plot
 	$(PYTHON) -m qpll.plots tuning build/sim/vco/spec/vco/$(CORNER)/run.log \
 	  doc/plots/vco_tuning_$(CORNER).png
+
+settling-plot:
+	$(call SIM,loop)
+	cp build/sim/loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_settling_$(CORNER).png
+
+noise-plot:
+	$(call SIM,model)
+	cp build/sim/model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
 
 # ---------------------------------------------------------------------------
 # Benches at one corner

@@ -111,3 +111,27 @@ change). The rfmode=1 model gives each finger a fixed gate resistance of about
 40 Ω, so each varactor's Q is only 8 to 20 at 8 GHz and the extra loss
 outweighs the Colpitts-like feedback. The varactors still add the fine tuning
 path (fine span 311 MHz at tt).
+
+3. Jitter estimate
+==================
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the integrated jitter is an estimate, and the model bench
+prints it as one. It is made at each corner from the schematic as follows.
+
+- The VCO's impulse sensitivity comes from 20 charge kicks of 7.5 fC spread
+  over one cycle of a running qpll_vco at the locked code, each in its own
+  stretch of one transient. Its noise sources come from ``.noise`` at eight
+  bias points of the cycle, plus the coil's loss.
+- The pump's noise comes from ``.noise`` of qpll_cp with both switches on,
+  counted only for the reset overlap of each reference cycle.
+- The filter resistor's thermal noise uses the fitted R.
+- The dividers, buffers and detector edges contribute the noise of each
+  switching node, found by ``.noise`` with the node and its input held at
+  mid-swing, divided by the edge's slope.
+
+Each source is taken through its own transfer function of the linear loop
+fitted at the corner and integrated from 10 kHz to 100 MHz at the outputs.
+The reference is taken as noiseless, and its contribution at an assumed
+floor of −150 dBc/Hz is printed beside the total. The figures by source are
+in the README's results.

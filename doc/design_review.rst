@@ -137,10 +137,9 @@ table gives the state of each in this revision.
      - major
      - qpll_pfd samples up at the reference edge delayed by about 300 ps and
        dn at the fb edge delayed likewise, and ORs the two.
-     - Hand runs of the detector with fb 1 ns early and 1 ns late gave pd_err
-       high at tt, slow and fast; no committed bench repeats them yet. The
-       logic bench cases, fb early and the VCO 0.25% fast, are *not built
-       yet*.
+     - Logic bench cases ``fb_early`` and ``vco_fast``, which pass with the
+       detector's Verilog-A model. The transistor detector is not rerun with
+       fb 1 ns early by a committed bench.
    * - S3
      - After calibration at one temperature end, drift to the other end can
        use most of the 0.25 V on each side of vmid, because the fine varactors
@@ -156,11 +155,150 @@ table gives the state of each in this revision.
      - major
      - A watchdog clocked by fb clears ``locked`` and sets ``lol``
        asynchronously when clk has not toggled for 16 fb cycles.
-     - Logic and its stopped-reference case *not built yet*.
+     - Logic bench case ``ref_stop``, which passes.
    * - S5
      - The fine search never tries code 0, so a target in band 0 ends at code
        1 and the repeat in the neighbouring band never starts.
      - major
      - The repeat starts when every fine decision went the same way and the
        smallest error exceeds one fine step, whichever code was kept.
-     - Logic and its band-0 case *not built yet*.
+     - Logic bench case ``band_zero``, which keeps band 0, fine 0.
+
+3. Review of the first loop
+===========================
+
+The first loop on transistors was reviewed after it landed, from its netlists,
+benches, waveforms and a repeat of the whole CI run. The table gives the
+state of each finding in this revision. *Not built yet* marks a cover that
+belongs to later work and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - T1
+     - Cs of 2 pF leaves the source swinging about 14% of the drain, so the
+       drain-source varactors lower the swing (1.88 against 2.27 Vppd at tt).
+     - major
+     - Cs sized for a source swing of a quarter to a third of the drain's,
+       with a larger drain-source varactor.
+     - *Not built yet*. The vco and vco_plain benches still print the first
+       cut's figures.
+   * - T2
+     - Kvco at the upper window edge is 107 MHz/V at slow, so bandwidth falls
+       below 2 MHz after drift.
+     - major
+     - Tank varactor bias on the steep part of the C-V curve.
+     - *Not built yet*. The spur bench's open runs at the window edges print
+       Kvco of 32 to 39 MHz/V at 0.85 V at every corner, which confirms the
+       finding.
+   * - T3
+     - The divide-by-2 with its buffers does not divide at 8.0 GHz at slow.
+     - blocker
+     - qpll_quad with one CML gain stage and tail for each pair ahead of
+       shorter inverter chains.
+     - div2 bench rows div2_low, div2_high and div2_margin at every corner
+       (section 2 of the README gives the figures).
+   * - T4
+     - The feedback buffer loads only I and Ib, so I to Q is 87.1° at tt
+       without mismatch.
+     - major
+     - The Q pair's CML stage drives a dummy chain equal to the I pair's
+       feedback chain.
+     - div2 bench prints the four rising-edge spacings without mismatch. The
+       iq bench and the drawn block's row are *not built yet*.
+   * - T5
+     - The skew sensor loads the outputs unequally and by chop state.
+     - major
+     - Each chain gives an equal tap output, and the sensor hangs on the taps.
+     - The taps are in qpll_quad. The sensor on the taps and the iq bench are
+       *not built yet*.
+   * - T6
+     - The comparator's offset (about 6.5° of skew, 1σ) can rail a trim pass.
+     - major
+     - Input offset of at most 2° (1σ), and a flag for a pass that rails.
+     - The flag is in qpll_trim and the logic bench's ``trim_rail`` case. The
+       comparator's new input pair is *not built yet*.
+   * - T7
+     - The toggle reset is released inside the window where one chop state
+       starts the toggles in the wrong order.
+     - major
+     - Release retimed on the second selected input's rising edge, with a
+       keeper.
+     - *Not built yet*. ``skew_sensor`` stays listed.
+   * - T8
+     - The DAC's settling was measured into 1 pF, not into the VCO's vfine
+       network.
+     - minor
+     - The cp bench loads the DAC with the VCO itself and the search wait
+       follows from its figure.
+     - cp bench ``dac_settle_ns``: 319, 420 and 242 ns at tt, slow and fast,
+       half a code, worst of four steps. The search waits 40 clk periods
+       (640 ns).
+   * - T9
+     - The whole transistor loop took 90 of CI's 107 minutes, and a rerun
+       passed the 120-minute limit.
+     - blocker
+     - The settling run with the fitted oscillator model and the ten-cycle
+       runs stand in at every corner, and the whole loop is a make target.
+     - loop and ten benches at every corner; the README's CPU table from the
+       last whole CI run.
+   * - T10
+     - Fine codes 10 to 15 hardly move the frequency.
+     - minor
+     - DAC end voltages across the varactors' steep region.
+     - *Not built yet*.
+
+4. Review of the amended plan
+=============================
+
+The amended plan was read once more against the findings above and the
+locked limits, by hand calculation. The table gives the state of each case.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - U1
+     - A transistor comparison short enough for CI hardly moves when C1 is
+       halved, so the agreement figure passes a model 2× wrong.
+     - major
+     - agreement_pct is the worse of the model against twelve transistor
+       cycles and against the whole settling run, which starts 6 MHz off so
+       that its tail holds C1.
+     - ``tests/test_agreement.py`` fails models with Icp, Kvco or C1 off by a
+       factor of 2; loop bench at every corner.
+   * - U2
+     - Cs sized for the feedback weakens the fine varactor, so the fine span
+       falls below twice the coarse step and start-up at slow falls to 2.
+     - major
+     - Cs as small as start-up allows, with a larger drain-source varactor.
+     - *Not built yet*.
+   * - U3
+     - Tap inverters outside the chop leave 0.88° (1σ) after trim.
+     - major
+     - Taps sized to the buffers' matching and driven from inside each chain.
+     - Taps in qpll_quad. The iq bench with 8 mismatch samples is *not built
+       yet*.
+   * - U4
+     - Four CML stages at 1 mA and a dummy chain push power over 36 mW.
+     - major
+     - One CML stage for each pair drives both chains of the pair.
+     - div2 bench ``power_mw``. The power bench is *not built yet*.
+   * - U5
+     - With only the cells drawn, the phase wiring is never extracted.
+     - major
+     - One drawn cell, qpll_quad, with its wiring.
+     - qpll_quad is one block in ``qpll_top``. Its layout, configuration and
+       the layout fault are *not built yet* (``qpll_quad_drawn``,
+       ``fault_layout``).

@@ -74,6 +74,48 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    A 40 kΩ feedback resistor took over 6 ns to settle, so a 3 ns bench settle
    read 70% duty. The resistor is 15 kΩ and the bench settles for 5 ns.
 
+2.8 Buffer chain at the slow corner, attempt four
+   The first quadrature block, with a differential stage ahead of each
+   self-biased chain, divided to 9.6 GHz at tt and fast but only to 8.2 GHz
+   at slow, at 18.2 mW. At 9.2 GHz and slow the output swung 0.14 to 0.70 V
+   with its mean below the driver's trip point, the duty was 31% and fbclk
+   stuck. At ss, 1.14 V and 125 °C an inverter's FO4 delay is 93 ps against
+   a 109 ps half period, so an inverter held at its trip point gains about 1
+   at 4.6 GHz and no stage restores a partial swing, while every DC-coupled
+   stage turns the offset between its input's mean and its own trip point
+   into duty error.
+
+2.9 Lean chains, attempt five
+   Chains tapering at fan-out 2 from 1/2 µm to 12/24 µm failed even at tt
+   (duty 15%), because the small stages gained about 1 and the mixed finger
+   widths moved the trip point from stage to stage.
+
+2.10 More swing ahead of the chain, attempt six
+   A heavier CML stage, and a resistor-loaded stage without a tail, raised
+   the swing at slow and 9.2 GHz from 0.45 to 0.55 to 0.65 V, but the chain
+   still drifted (duty 64%).
+
+2.11 Re-centred driver, attempt seven (taken)
+   The driver is AC-coupled and re-centred from its own output, the feedback
+   buffer is re-centred too, and every stage has the same finger widths. The
+   block divides from 7.0 to 9.6 GHz, the ends of the sweep, at tt, slow and
+   fast, with the worst spacing 0.15° off 90° and the duty within 50.3 to
+   50.8% (div2 bench, schematic). At slow and 8 GHz the outputs reach only
+   0.22 to 0.94 V. The block draws 17.3 mW at tt, of which the four chains
+   take 8.9 mW, over the 6.0 mW of the power table, because the 150 fF loads
+   alone take 3.5 mW at 4 GHz.
+
+2.12 Chain matching (open)
+   Under the kit's mismatch models each chain's rising-edge delay spreads
+   about 1.2 ps (1σ) and each tap 1.1 ps, against 0.2 ps planned, and over
+   8 seeds at tt the worst untrimmed spacing was 2.2 to 6.9° off (scratch
+   runs with the div2 deck, not a committed bench). With the kit's fixed
+   2 nm length spread per device switched off the chain gives 0.29 ps, so
+   the spread is set by the device count, not the area. Splitting devices
+   into separate instances, longer channels or fewer stages are the options.
+   This will be judged by the iq bench, which is later work, and stands in
+   ``signoff/pending`` as ``quad_matching``.
+
 3. Behavioural loop
 ===================
 
@@ -223,3 +265,86 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    the waveform after the 76 minute closed run. The loop bench now drops such
    repeated rows, and every other reader still fails on them.
 
+7.9 One transient a bench, and presets that did not settle
+   The loop and ten benches now run the top level as one transient in the
+   ngspice shared library, stopped and altered between the open preset and
+   the closed windows, so the divide-by-2 keeps its phase from the preset
+   into the loop (7.7). The first version stepped the preset once a fb
+   period and fitted Kvco and a drift to every period. Its lock point
+   wandered by up to 20 mV and never settled in six steps, because a step on
+   vctrl also moves the tank varactors' AC-coupled gates, which relax through
+   their bias resistors for tens of nanoseconds, and the drift term fitted
+   that relaxation. The preset is now stepped at the top level's known Kvco
+   in small steps, only the fb periods that begin after a step are used, and
+   the drift comes from two periods at one preset. An open run at a fixed
+   preset (tt, 70 ns) showed the frequency falling by 0.8 MHz over the first
+   period after 8 ns and then by about 0.02 MHz/ns to 70 ns, so the first
+   period used now begins after 20 ns.
+
+7.10 A gmin-stepping warning taken as a failure
+   The shared-library runs took any "singular matrix" message as fatal, so
+   every KLU start fell back to the slower default solver, although gmin
+   stepping had completed. The warning is now ignored, and a run fails only
+   when its transient stops short of the requested time or ngspice reports
+   an error.
+
+8. Spur bench and DAC settling
+==============================
+
+8.1 Lock runs too slow for the spur bench
+   With qpll_vco loading vctrl, each 34 ns lock run took about 20 s, and a
+   tight secant on the reference delay needed four to five runs (197 s at
+   tt). The bench now analyses two cycles after one skipped cycle, stops
+   within 2 ps of zero net charge and interpolates the offset and ripple to
+   zero charge, for 72 to 89 s a corner.
+
+8.2 Secant chasing solver scatter
+   At a 20 ps time step the net charge a cycle scattered by about 0.1 fC and
+   the edge times by about 0.2 ps, which a 0.2 ps secant chased without end.
+   ``reltol=1e-4`` in the lock deck removed the scatter at the same cost.
+
+8.3 DAC settling judged on the wrong step
+   The first DAC settling figure timed the step from code 0 to code 8 to a
+   tenth of a code into 1 pF. The cp bench now loads the DAC with the VCO's
+   own vfine network and judges four steps to half a code at the varactor
+   gate. Steps into mid-code are about 1.6 times slower than full-scale
+   steps, because the string's output resistance peaks there.
+
+
+
+9. Model bench
+==============
+
+9.1 Kicks too large for the impulse sensitivity
+   20 fC kicks were about 10% of the tank's charge at its 0.36 V swing and
+   moved the edges by 2.8 ps, outside the linear range. They are 7.5 fC, and
+   the edge fit's residual is 43 fs.
+
+9.2 Stage noise with free inputs
+   Holding the switching nodes at mid-swing one at a time forced source
+   stepping at every operating point (about 15 s each), and a stage whose
+   input was left free carried the amplified noise of the stage before it
+   (2.3 ps on the feedback buffer). Every counted node and its input are now
+   held at once.
+
+9.3 Divider run too short for the quadrature block
+   qpll_quad takes about 2.2 ns to start dividing, and an 11 ns divider run
+   counted the wrong number of tank cycles between fb edges. The run is
+   14 ns.
+
+9.4 Model slower than the transistor pump
+   The first settling comparison at tt gave 84% against the 20% row: the
+   transistor detector and pump settled twice as fast as the model with the
+   pump's DC current (123 µA). A run of the detector into the pump with vctrl
+   held showed 140 µA of charge a cycle against phase error within ±100 ps,
+   and 0.69 fC a cycle at zero error, against 122 µA for offsets of 100 to
+   460 ps. The model now takes the pump's gain and its charge at zero error
+   from small offsets of ±20 to ±60 ps in the detector run.
+
+9.5 Quadrature block starved in the characterisation decks
+   The divider-delay and stage-noise decks held qpll_quad together with the
+   diode that stands in for the divider's mirror where no divider is
+   present, so the two shared the bias block's current. At slow the CML
+   stages then swung 0.23 V, fbclk 0.24 to 0.83 V, and the divide-by-16
+   miscounted. Without the stand-in diode fbclk swings 0.01 to 1.13 V at
+   slow and fb divides.

@@ -38,15 +38,16 @@ VCO_HZ = REF_HZ * DIVIDE
 PERIOD = 1.0 / REF_HZ
 
 # Preset codes and the vctrl where the search for the lock point starts.
-# tt and fast take the vco bench's code nearest 8.0 GHz at vdd/2. The top
-# level's wire loads pull the tank about 30 MHz below the bench, which moves
-# the lock up by about 0.12 V, so slow takes a code some 30 MHz higher.
+# tt and fast take the vco bench's code nearest 8.0 GHz at vdd/2, and slow a
+# code some 30 MHz higher, because the top level's wire loads pull the tank
+# below the bench. The vctrl presets are the lock points that open runs of
+# the top level with qpll_quad found, so that few preset steps are needed.
 # Kvco is the top level's own, from the ten-cycle runs of the first loop, and
 # only sizes the small preset steps.
 PRESETS = {
-    "tt":   {"band": 4, "fine": 4,  "vctrl": 0.74, "kvco": 201e6},
-    "slow": {"band": 3, "fine": 4,  "vctrl": 0.65, "kvco": 214e6},
-    "fast": {"band": 2, "fine": 11, "vctrl": 0.76, "kvco": 257e6},
+    "tt":   {"band": 4, "fine": 4,  "vctrl": 0.742, "kvco": 201e6},
+    "slow": {"band": 3, "fine": 4,  "vctrl": 0.614, "kvco": 214e6},
+    "fast": {"band": 2, "fine": 11, "vctrl": 0.735, "kvco": 257e6},
 }
 
 STEP_PS = 2.5             # 50 points a VCO cycle

@@ -1,0 +1,49 @@
+.. -------------------------------------------------------------------------
+.. runs.rst  recorded runs outside CI
+.. -------------------------------------------------------------------------
+
+=============
+Recorded runs
+=============
+
+1. Runs
+=======
+
+Runs that CI does not repeat are recorded here with their revision, corner,
+CPU time and result, failures too. Every figure below is from the schematic
+unless it says model. A revision marked *working tree* is the named commit
+with the changes that the next commit holds.
+
+1.1 Oscillator tuning tables
+   ``signoff sim signoff/qpll.toml vco --corner C`` at tt, slow and fast,
+   commit c42574f, schematic. Each log has 128 lines of frequency against
+   band and fine code at both window ends, kept in
+   ``tests/cases/vco_tuning_{tt,slow,fast}.log`` for the logic bench. The tt
+   and fast runs passed the bench's 30-minute limit on a loaded machine and
+   were repeated with a 90-minute limit. At tt the range is 7.375 to
+   8.668 GHz, the least overlap 308 MHz and Kvco 246 MHz/V.
+
+1.2 Open-loop drift of the top level
+   qpll_top at tt, preset 0.74 V, band 4, fine 4, 70 ns open with the pump
+   off, commit 32a698a (working tree), schematic, 714 s CPU. The frequency
+   fell from 8001.6 MHz over the first period after 8 ns to 8000.0 MHz at
+   27 ns and then by about 0.02 MHz/ns to 7999.1 MHz at 67 ns. This set the
+   ten and loop benches' first used period at 20 ns (failure note 7.9).
+
+1.3 Ten cycles at tt
+   ``signoff sim`` of bench ten at tt on the first loop's quadrature path,
+   commit 7e24536 (working tree, before the preset tolerance of 3 mV),
+   schematic, 1907 s CPU. Count error 0, correction sign 1. From 40 ps late
+   the loop removed 12.5 ps in ten cycles, from 40 ps early 8.5 ps. The
+   closed loop carried 0.34 and 0.60 MHz of frequency error from its
+   presets (VCO fast), which moves fb 1.7 and 3.0 ps earlier over ten cycles.
+   Without that drift both directions remove about 11 ps, so the asymmetry
+   is the preset's frequency error, not the detector or pump. The earlier
+   9.2 and 12.7 ps of the first loop fit an error of the other sign.
+
+1.4 Planted faults
+   The logic fault (trim chop not inverted), applied to a copy, gave
+   ``failures = 11`` against 0 without it (working tree of 32a698a). The
+   model fault (ripple capacitor four times its area) gave 4.05 dB of
+   peaking at tt against 0.59 dB without it (model bench, working tree of
+   7e24536).
