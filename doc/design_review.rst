@@ -246,8 +246,9 @@ belongs to later work and is listed in ``signoff/pending``.
      - blocker
      - The settling run with the fitted oscillator model and the ten-cycle
        runs stand in at every corner, and the whole loop is a make target.
-     - loop and ten benches at every corner; the README's CPU table from the
-       last whole CI run.
+     - loop and ten benches at every corner. The last whole CI run took 89
+       minutes on 8 cores, still over the 60 aimed at, because ten and loop
+       take 22 to 29 CPU minutes a corner (``ci_wall_time`` stays listed).
    * - T10
      - Fine codes 10 to 15 hardly move the frequency.
      - minor

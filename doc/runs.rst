@@ -47,3 +47,33 @@ with the changes that the next commit holds.
    model fault (ripple capacitor four times its area) gave 4.05 dB of
    peaking at tt against 0.59 dB without it (model bench, working tree of
    7e24536).
+
+1.5 Whole transistor loop on the quadrature block (not finished)
+   ``make loop`` and ``make loop-preset-error`` at tt, commit 63d4c3e
+   (working tree), schematic, were started together with the stand-in
+   runs. Both found the preset (0.74218 V, from 7999.92 MHz at 0.74 V) and
+   reached the enable at 31 ns after 34 CPU minutes, on a machine running
+   ten simulations on eight cores. They were stopped there, because the
+   600 ns closed run needs about two more CPU hours at the measured 10 to
+   13 CPU seconds a nanosecond and would have slowed the CI run. Neither
+   gives a lock figure, and the recorded whole loop is still the first
+   loop's (4.1 ps after 0.6 µs at tt, before the quadrature block).
+
+1.6 Stand-in runs before CI
+   ``signoff sim`` of loop, ten and model at the three corners, commit
+   63d4c3e (working tree), schematic, about ten simulations on eight cores.
+   loop took 1553, 1598 and 1511 s CPU at tt, slow and fast, ten 1437 and
+   1456 s at slow and fast, and model about 480 s at each corner. The lock
+   errors were 7.2, 11.7 and 0.7 ps and the agreement 13.6, 16.0 and 37.7%.
+   The CI run differs slightly because the vctrl presets were moved to these
+   runs' lock points before it.
+
+1.7 CI run
+   ``bash .ci/run`` on a clean clone of commit e491843 with the kit and
+   tools of this machine: 280 tests passed, ``signoff run`` gave SIGNOFF OPEN
+   with every failing row on the pending list, and all three planted faults
+   were caught (ten's correction sign -1 at tt and slow with the pump
+   inputs swapped, peaking 5.76 dB at tt with C2 four times its area, 11
+   logic bench failures with the trim chop not inverted). It took 89
+   minutes of wall time, 49 for the rows and 39 for the faults. The README
+   takes its results and time table from this run.
