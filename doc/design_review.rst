@@ -237,8 +237,8 @@ belongs to later work and is listed in ``signoff/pending``.
      - minor
      - The cp bench loads the DAC with the VCO itself and the search wait
        follows from its figure.
-     - cp bench ``dac_settle_ns``: 319, 420 and 242 ns at tt, slow and fast,
-       half a code, worst of four steps. The search waits 40 clk periods
+     - cp bench ``dac_settle_ns`` (schematic, CI run of e491843): 319, 420
+       and 242 ns at tt, slow and fast, half a code, worst of four steps. The search waits 40 clk periods
        (640 ns).
    * - T9
      - The whole transistor loop took 90 of CI's 107 minutes, and a rerun

@@ -348,3 +348,16 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    stages then swung 0.23 V, fbclk 0.24 to 0.83 V, and the divide-by-16
    miscounted. Without the stand-in diode fbclk swings 0.01 to 1.13 V at
    slow and fb divides.
+
+10. Logic
+=========
+
+10.1 A VCO 60 MHz short of 8 GHz passed calibration
+   The fb counts are ±1 off and the search keeps the smallest error it saw,
+   so a VCO whose top lay 60 MHz (2.9 fine steps) below 8.0 GHz read as two
+   steps off, and cal_fail stayed low (logic bench case ``railed_60mhz``).
+   When the best error is ambiguous (one coarse count or two fine counts),
+   qpll_search now counts the kept code once more over 192 clk periods
+   before it decides cal_fail. This costs 3.8 µs, and only when that count
+   runs.
+

@@ -647,8 +647,8 @@ class TopRun:
 # ---------------------------------------------------------------------------
 # The top level's detector, pump, filter, bias and reference buffer as
 # transistors, with the oscillator and dividers as the Verilog-A block
-# model/qpll_osc.va. Its tuning law is the line fitted to the top level's
-# own open-loop periods. The divider delay after the tank is a fixed phase
+# model/qpll_osc.va. Its tuning law is the line fitted to the fb periods of
+# the top level's twelve closed cycles. The divider delay after the tank is a fixed phase
 # offset for this block, which the start timing absorbs, so only the fb
 # driver that the divider has in the top level is kept, with its wire load.
 
@@ -1109,7 +1109,7 @@ RUNS = {
         "twelve": "{top}: twelve closed cycles from a 50 ps step, same transient",
         "blocks": "pump, filter and detector block runs (qpll.characterise, schematic)",
         "settling": "settling run, transistor detector, pump, filter, bias and reference "
-                    "buffer with the oscillator model fitted to run open (schematic and model)",
+                    "buffer with the oscillator model fitted to run twelve (schematic and model)",
         "model_twelve": "behavioural loop (qpll.model_loop, model) from the start of twelve",
         "model_settling": "behavioural loop (qpll.model_loop, model) from the start of "
                           "settling",
