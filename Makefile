@@ -10,7 +10,7 @@ SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
 BENCHES := vco vco_plain div2 div16 cp skew spur ten model logic
 
-.PHONY: all loop loop-preset-error plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
+.PHONY: all loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -25,9 +25,19 @@ loop:
 loop-preset-error:
 	$(call SIM,whole_preset_error)
 
+# The model, as the loop bench at this corner fitted it, against the whole
+# loop from the same start (run make loop and make settling-plot first)
+loop-compare:
+	$(PYTHON) -m qpll.whole_compare build/sim/whole/spec/whole/$(CORNER) \
+	  build/sim/loop/spec/loop/$(CORNER) build/sim/whole_compare/$(CORNER)
+
+# The full tuning table of the oscillator, whose log gives the logic's cases
+vco-table:
+	$(call SIM,vco_table)
+
 # Datasheet plots, generated here and committed under doc/plots
-plots: vco settling-plot noise-plot
-	$(PYTHON) -m qpll.plots tuning build/sim/vco/spec/vco/$(CORNER)/run.log \
+plots: vco-table settling-plot noise-plot
+	$(PYTHON) -m qpll.plots tuning build/sim/vco_table/spec/vco_table/$(CORNER)/run.log \
 	  doc/plots/vco_tuning_$(CORNER).png
 
 settling-plot:

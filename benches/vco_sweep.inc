@@ -77,55 +77,122 @@ let ok = 1
 * of its time settling them. The first window is at 0.85 V, the second at
 * 0.35 V, 0.5 ns after a 100 ps step, and each is three periods long.
 * Without drain-source varactors only fine codes 0 and 15 are run.
+*
+* With fullsweep = 0 the first pass runs fine codes 0 and 15 of every band,
+* and each later pass one code in each band whose ends straddle 8.0 GHz at
+* vdd/2 (the mean of the window ends), until the two codes either side of
+* 8.0 GHz are measured. The frequency falls with the fine code at every
+* band and corner in the full sweeps (fullsweep = 1, bench vco_table), so
+* the band ends hold the range, the overlap and the fine span, and the code
+* nearest 8.0 GHz is among those measured. fine_min_step_mhz covers only
+* the adjacent codes measured; the full sweep gives it for every band.
 let flo   = vector(128)
 let fhi   = vector(128)
-alter @vvc[pwl] = [ 0 0.85 2.85n 0.85 2.95n 0.35 ]
+let todo  = vector(128)
 let k = 0
 while k < 128
-  let band = floor(k/16)
-  let fine = k - 16*band
-  if dsvar = 0 and fine > 0 and fine < 15
-    let k = k + 1
-    continue
+  let fine = k - 16*floor(k/16)
+  let todo[k] = 0
+  if fullsweep = 1 or fine = 0 or fine = 15
+    if dsvar = 1 or fine = 0 or fine = 15
+      let todo[k] = 1
+    end
   end
-  let bit2 = floor(band/4)
-  let bit1 = floor(band/2) - 2*bit2
-  let bit0 = band - 2*floor(band/2)
-  alter vsb2 dc = $&bit2
-  alter vsb1 dc = $&bit1
-  alter vsb0 dc = $&bit0
-  let bit3 = floor(fine/8)
-  let bit2 = floor(fine/4) - 2*bit3
-  let bit1 = floor(fine/2) - 2*floor(fine/4)
-  let bit0 = fine - 2*floor(fine/2)
-  alter vsc3 dc = $&bit3
-  alter vsc2 dc = $&bit2
-  alter vsc1 dc = $&bit1
-  alter vsc0 dc = $&bit0
-  tran 2.1p 4.05n 0 2.1p
-  let vd = v(tankp) - v(tankn)
-  let ta = -1
-  let tb = -1
-  let tc = -1
-  let td = -1
-  meas tran ta when vd=0 rise=1 td=2.2n
-  meas tran tb when vd=0 rise=4 td=2.2n
-  meas tran tc when vd=0 rise=1 td=3.45n
-  meas tran td when vd=0 rise=4 td=3.45n
-  if ta < 0 or tb < ta or tb > 2.85n or tc < 0 or td < tc
-    let const.ok = 0
-    echo "sweep point $&k failed"
-  end
-  set run = $curplot
-  setplot const
-  let fhi[k] = 3/({$run}.tb - {$run}.ta)
-  let flo[k] = 3/({$run}.td - {$run}.tc)
-  let vh = {$run}.v(vdd)[0]
-  destroy $run
-  let fl = flo[k]
-  let fh = fhi[k]
-  echo "tuning band $&band fine $&fine low $&fl high $&fh"
   let k = k + 1
+end
+alter @vvc[pwl] = [ 0 0.85 2.85n 0.85 2.95n 0.35 ]
+let pass = 1
+let more = 1
+while more = 1
+  let k = 0
+  while k < 128
+    * no continue here: inside two loops ngspice's continue restarts the outer one
+    if todo[k] = pass
+      let band = floor(k/16)
+      let fine = k - 16*band
+      let bit2 = floor(band/4)
+      let bit1 = floor(band/2) - 2*bit2
+      let bit0 = band - 2*floor(band/2)
+      alter vsb2 dc = $&bit2
+      alter vsb1 dc = $&bit1
+      alter vsb0 dc = $&bit0
+      let bit3 = floor(fine/8)
+      let bit2 = floor(fine/4) - 2*bit3
+      let bit1 = floor(fine/2) - 2*floor(fine/4)
+      let bit0 = fine - 2*floor(fine/2)
+      alter vsc3 dc = $&bit3
+      alter vsc2 dc = $&bit2
+      alter vsc1 dc = $&bit1
+      alter vsc0 dc = $&bit0
+      tran 2.1p 4.05n 0 2.1p
+      let vd = v(tankp) - v(tankn)
+      let ta = -1
+      let tb = -1
+      let tc = -1
+      let td = -1
+      meas tran ta when vd=0 rise=1 td=2.2n
+      meas tran tb when vd=0 rise=4 td=2.2n
+      meas tran tc when vd=0 rise=1 td=3.45n
+      meas tran td when vd=0 rise=4 td=3.45n
+      if ta < 0 or tb < ta or tb > 2.85n or tc < 0 or td < tc
+        let const.ok = 0
+        echo "sweep point $&k failed"
+      end
+      set run = $curplot
+      setplot const
+      let fhi[k] = 3/({$run}.tb - {$run}.ta)
+      let flo[k] = 3/({$run}.td - {$run}.tc)
+      let vh = {$run}.v(vdd)[0]
+      destroy $run
+      let fl = flo[k]
+      let fh = fhi[k]
+      echo "tuning band $&band fine $&fine low $&fl high $&fh"
+    end
+    let k = k + 1
+  end
+  * In each band whose ends straddle 8.0 GHz, the next code lies between
+  * the measured codes nearest 8.0 GHz on either side, placed by linear
+  * interpolation, until those two are adjacent codes.
+  let more = 0
+  if dsvar = 1 and fullsweep = 0
+    let band = 0
+    while band < 8
+      let k = 16*band
+      let top = (flo[k] + fhi[k])/2
+      let bottom = (flo[k+15] + fhi[k+15])/2
+      if top >= 8e9 and bottom <= 8e9
+        let fa = 0
+        let fb = 15
+        let fine = 1
+        while fine < 15
+          let kk = k + fine
+          if todo[kk] > 0
+            let mean = (flo[kk] + fhi[kk])/2
+            if mean >= 8e9
+              let fa = fine
+            end
+            if mean < 8e9 and fine < fb
+              let fb = fine
+            end
+          end
+          let fine = fine + 1
+        end
+        if fb - fa > 1
+          let ka = k + fa
+          let kb = k + fb
+          let ma = (flo[ka] + fhi[ka])/2
+          let mb = (flo[kb] + fhi[kb])/2
+          let next = fa + floor((fb - fa)*(ma - 8e9)/(ma - mb) + 0.5)
+          let next = max(fa + 1, min(fb - 1, next))
+          let kk = k + next
+          let todo[kk] = pass + 1
+          let more = 1
+        end
+      end
+      let band = band + 1
+    end
+  end
+  let pass = pass + 1
 end
 
 * -------------------------------------------------------------------------
@@ -148,13 +215,19 @@ while band < 8
   let fine = 0
   while fine < 16
     let k = 16*band + fine
-    let lo = min(lo, min(flo[k], fhi[k]))
-    let hi = max(hi, max(flo[k], fhi[k]))
-    if dsvar = 1 and fine < 15
-      let finestep = min(finestep, min(flo[k] - flo[k+1], fhi[k] - fhi[k+1]))
-    end
-    if band < 7
-      let step = max(step, max(flo[k] - flo[k+16], fhi[k] - fhi[k+16]))
+    if todo[k] > 0
+      let lo = min(lo, min(flo[k], fhi[k]))
+      let hi = max(hi, max(flo[k], fhi[k]))
+      if dsvar = 1 and fine < 15
+        if todo[k+1] > 0
+          let finestep = min(finestep, min(flo[k] - flo[k+1], fhi[k] - fhi[k+1]))
+        end
+      end
+      if band < 7
+        if todo[k+16] > 0
+          let step = max(step, max(flo[k] - flo[k+16], fhi[k] - fhi[k+16]))
+        end
+      end
     end
     let fine = fine + fstride
   end
@@ -177,6 +250,13 @@ let range = (fmax - fmin)/((fmax + fmin)/2)*100
 * ends, then the three nearest codes are run at vdd/2 to confirm it.
 let vmid = vh/2
 let est = abs((flo + fhi)/2 - 8e9)
+let k = 0
+while k < 128
+  if todo[k] = 0
+    let est[k] = 1e12
+  end
+  let k = k + 1
+end
 let pick = vector(3)
 let n = 0
 while n < 3

@@ -288,6 +288,17 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    when its transient stops short of the requested time or ngspice reports
    an error.
 
+7.11 First window at 8 ns aimed 20 mV off
+   To cut the stand-in runs' start, the first fb period used was moved from
+   20 ns to 8 ns. At tt the drift then read -0.084 MHz/ns between the
+   periods at 11 and 15 ns, where the tank's bias networks still settle
+   fast, and the preset aimed at the middle of the closed window stepped
+   25 mV, then 30 mV back. The first period now begins after 16 ns, where
+   the drift is about -0.04 MHz/ns and changes slowly; it saves one fb
+   period against 20 ns. A run with ``reltol=2e-3`` was 10% cheaper a
+   nanosecond but moved the open-loop frequency by -1.7 MHz, so the
+   default tolerance stays.
+
 8. Spur bench and DAC settling
 ==============================
 
@@ -349,6 +360,29 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    miscounted. Without the stand-in diode fbclk swings 0.01 to 1.13 V at
    slow and fb divides.
 
+9.6 Model agreement at the fast corner (open), three attempts
+   The settling comparison at fast read 37.7% against the 20% row (stand-in
+   run of commit 63d4c3e): the transistor run's phase error fell from 46 to
+   21 ps between cycles 20 and 40, the model's from 45 to 30 ps, and both
+   then decayed with the same 130-cycle tail. Each attempt below reran the
+   model from that run's start with the run's own block folder (scratch
+   runs, working tree of 876632b), then the loop bench confirmed it.
+
+   1. Detector and pump run with vctrl held at the lock point (0.733 V)
+      instead of vmid (0.60 V). The pump's charge at zero error rose from
+      0.73 to 0.96 fC a cycle, and the agreement went to 27.3% at fast
+      (tt 14.0%, slow 10.0%). Taken.
+   2. The varactors' 444 fF and the top level's 15 fF wire on the model's
+      vctrl, as the settling run has them: 26.3% at fast, 14.1% at tt.
+      Taken, because the two runs then hold the same circuit.
+   3. The filter's R, C1 and C2 measured at the lock point: no change, as
+      the filter is linear there.
+
+   The loop bench with attempts 1 and 2 gave 26.5% at fast (settling run;
+   9.3% for the twelve cycles), run 1.11 of the recorded runs. What remains
+   is faster transistor settling between cycles 20 and 40, which neither
+   the pump's gain nor its charge at zero error explains.
+
 10. Logic
 =========
 
@@ -361,3 +395,11 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    before it decides cal_fail. This costs 3.8 µs, and only when that count
    runs.
 
+11. CI time
+===========
+
+11.1 The vco bench swept one code forever
+   The two-pass sweep skipped codes with ``continue`` inside an ``if``. In
+   ngspice's control language, ``continue`` inside the inner of two
+   ``while`` loops restarted the outer one, so the first code ran again and
+   again. The inner loop now runs a code only inside ``if todo[k] = pass``.

@@ -77,3 +77,29 @@ with the changes that the next commit holds.
    logic bench failures with the trim chop not inverted). It took 89
    minutes of wall time, 49 for the rows and 39 for the faults. The README
    takes its results and time table from this run.
+
+1.8 Cost of the top-level transient
+   qpll_top at tt from the preset of the ten bench, commit 876632b,
+   schematic, four runs of ``qpll.loop_bench``'s top deck side by side with
+   two whole-loop runs on eight cores (scratch script, not kept). To 24.5 ns
+   open, the default tolerances took 10.2 CPU s a simulated nanosecond with
+   595 accepted time points a nanosecond, ``reltol=2e-3`` 9.2 s (490 points),
+   ``reltol=2e-3 trtol=10`` 9.3 s, and ``reltol=3e-3 vntol=3e-6`` 8.0 s.
+   The 2.5 ps step bound alone sets 400 points a nanosecond, and each point
+   cost about 16 ms. A closed 8 ns window cost no more than an open one.
+   The tank's frequency, read from its zero crossings in 1 ns windows, fell
+   from 8002.4 MHz at 1 ns to 8001.0 MHz at 8 ns, 8000.8 MHz at 12 ns and
+   8000.4 MHz at 22 ns. ``reltol=2e-3`` moved it by -1.7 MHz and was not
+   taken (failure note 7.11).
+
+1.9 The vco bench in its CI form
+   ``signoff sim signoff/qpll.toml vco --corner tt``, working tree of
+   876632b with the two-pass sweep, schematic: 27 of the 128 codes (the
+   band ends and the codes either side of 8.0 GHz in bands 2, 3 and 4),
+   5 minutes 51 s of wall time on a machine running five other
+   simulations. Every printed figure equals the full sweep of 1.1 and the CI
+   run of 1.7 (range 7.3749 to 8.6681 GHz, overlap 308.24 MHz, locked code
+   band 4 fine 4, Kvco 245.98 MHz/V, stress 1.7111 V) except the least fine
+   step, 12.61 MHz over the adjacent codes measured, which the full sweep
+   (``make vco-table``) gives for every band (3.31 MHz at tt in 1.1). The
+   first form of the sweep ran code 0 again and again (failure note 11.1).

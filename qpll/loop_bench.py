@@ -42,12 +42,12 @@ PERIOD = 1.0 / REF_HZ
 # code some 30 MHz higher, because the top level's wire loads pull the tank
 # below the bench. The vctrl presets are the lock points that open runs of
 # the top level with qpll_quad found, so that few preset steps are needed.
-# Kvco is the top level's own, from the ten-cycle runs of the first loop, and
-# only sizes the small preset steps.
+# Kvco sizes the preset steps only: it is the top level's own, from the
+# twelve closed cycles of the loop bench on qpll_quad (commit 63d4c3e).
 PRESETS = {
-    "tt":   {"band": 4, "fine": 4,  "vctrl": 0.742, "kvco": 201e6},
-    "slow": {"band": 3, "fine": 4,  "vctrl": 0.614, "kvco": 214e6},
-    "fast": {"band": 2, "fine": 11, "vctrl": 0.735, "kvco": 257e6},
+    "tt":   {"band": 4, "fine": 4,  "vctrl": 0.742, "kvco": 154e6},
+    "slow": {"band": 3, "fine": 4,  "vctrl": 0.614, "kvco": 167e6},
+    "fast": {"band": 2, "fine": 11, "vctrl": 0.735, "kvco": 232e6},
 }
 
 STEP_PS = 2.5             # 50 points a VCO cycle
@@ -65,17 +65,24 @@ MODEL_OSC = Path(__file__).resolve().parent.parent / "model" / "qpll_osc.va"
 
 PRESET_OHM = {"vctrl": 100.0, "c1": 20.0}
 RELEASED_OHM = 1e15
-FIRST_WINDOW_S = 20e-9    # start-up transient before the first fb period used
+FIRST_WINDOW_S = 16e-9    # start-up transient before the first fb period used
 PRESET_ITERATIONS = 8
 DRIFT_LIMIT = 0.1e15      # Hz/s; a faster drift means the start-up is not over
-PRESET_TOLERANCE_V = 3e-3  # left to the last step at the enable, where a 20%
-                           # error in Kvco leaves under 0.6 mV
+PRESET_TRUST_V = 10e-3    # a step this small is taken at the enable unchecked:
+                          # a 20% error in Kvco leaves under 2 mV, 0.3 MHz
 
-# The tank varactor bias networks and vfine settle for hundreds of
-# nanoseconds after start-up, which moves the open-loop frequency by about
-# 0.02 MHz/ns at 30 to 70 ns at tt. The drift is taken from two fb periods
-# at one preset, and the preset is aimed at 8 GHz at the middle of the closed
-# window that follows, not at the present.
+# The oscillator reaches its amplitude within 3 ns of the kick, and the fb
+# divider's first edge comes at about 5 ns. The tank varactor bias networks
+# and vfine settle for hundreds of nanoseconds after that: at tt the open-loop
+# frequency falls 0.1 MHz/ns at 8 ns, 0.05 at 12 ns and 0.035 at 20 ns
+# (profile of commit 876632b). A drift taken before about 16 ns falls so fast
+# that aiming with it overshoots by over 10 mV (failure note 7.11). The drift
+# is taken from two fb periods at one preset, and the preset is aimed at
+# 8 GHz at the middle of the closed window that follows, not at the present.
+
+# A closed window stops this long after its last fb edge is due, which keeps
+# that edge and the reference edge 50 ps either side of it.
+CLOSE_MARGIN_S = 0.5e-9
 
 # ---------------------------------------------------------------------------
 # Benches
@@ -413,18 +420,29 @@ def count_errors(vco, fb, refo, cycles=TEN_CYCLES):
     return worst
 
 
+def late_corrected(late, offset_s):
+    """(True when the late run's error shrank by 5% of the offset, the move).
+
+    late holds the phase errors (fb minus ref) of the run that starts with
+    fb late. A late run that fails this decides the correction sign alone.
+    """
+    if late[0] <= 0:
+        raise BenchError("the late run did not start with fb late")
+    moved = late[0] - late[-1]
+    return bool(moved > 0.05 * offset_s), moved
+
+
 def correction_sign(late, early, offset_s):
     """+1 when the phase error shrank in both runs by 5% of the offset, else -1.
 
     late and early are the phase errors (fb minus ref) of the runs that start
     with fb late and fb early.
     """
-    moved_late = late[0] - late[-1]
-    moved_early = early[-1] - early[0]
     if late[0] <= 0 or early[0] >= 0:
         raise BenchError("the runs did not start with fb late and early")
-    threshold = 0.05 * offset_s
-    sign = 1 if moved_late > threshold and moved_early > threshold else -1
+    late_ok, moved_late = late_corrected(late, offset_s)
+    moved_early = early[-1] - early[0]
+    sign = 1 if late_ok and moved_early > 0.05 * offset_s else -1
     return sign, moved_late, moved_early
 
 
@@ -555,36 +573,45 @@ class TopRun:
         """Open-loop fb periods that began after the last preset step."""
         return [row for row in self.points if row[0] - PERIOD / 2 > self.step_s]
 
-    def find_lock(self, aim_s, kvco, drift=None):
-        """Preset steps at a known Kvco until the lock point aim_s from now holds.
+    def find_lock(self, aim_s, kvco, anchor=None):
+        """The tuning fit at the preset, for a lock point aim_s from now.
 
         A step on vctrl moves the tank varactors' AC-coupled gates, which
-        relax for tens of nanoseconds, so every step is kept small and only
-        the fb periods that began after it are used. The drift comes from two
-        such periods unless it is given.
+        relax for tens of nanoseconds, so only the fb periods that began
+        after the last step are used. The drift comes from two such periods,
+        or, given an anchor (an open-loop period before the last closed
+        window), from one period and the anchor corrected by Kvco for the
+        step between them; after a step of the search it is kept. A lock
+        point within PRESET_TRUST_V of the preset is returned for the enable
+        to step to; a larger step is taken and measured again.
         """
-        need = 2 if drift is None else 1
+        need = 2 if anchor is None else 1
         for _ in range(need + 2):
             if len(self.clean_points()) >= need:
                 break
             self.advance_one_period()
         else:
             raise BenchError("no whole fb period at the preset")
+        drift = None
         for _ in range(PRESET_ITERATIONS):
             clean = self.clean_points()
+            time_s, vctrl, frequency = clean[-1]
             if len(clean) >= 2:
-                (t_first, _, f_first), (t_last, _, f_last) = clean[-2], clean[-1]
-                drift = (f_last - f_first) / (t_last - t_first)
-            time_s, _, frequency = clean[-1]
+                (t_first, _, f_first) = clean[-2]
+                drift = (frequency - f_first) / (time_s - t_first)
+            elif drift is None:
+                t_first, v_first, f_first = anchor
+                drift = (frequency - kvco * (vctrl - v_first) - f_first) / (time_s - t_first)
             fit = TuningFit(a=frequency, kvco=kvco, drift=drift, v0=self.preset, t0=time_s,
                             residual=0.0)
             target = fit.lock_point(self.now + aim_s)
-            self.note(f"preset {self.preset:.5f} V gives {frequency / 1e6:.3f} MHz, lock point "
-                      f"{target:.5f} V, drift {drift / 1e15:.4f} MHz/ns")
+            self.note(f"preset {self.preset:.5f} V gives {frequency / 1e6:.3f} MHz at "
+                      f"{time_s * 1e9:.1f} ns, lock point {target:.5f} V, "
+                      f"drift {drift / 1e15:.4f} MHz/ns")
             if abs(drift) > DRIFT_LIMIT:
                 self.advance_one_period()
                 continue
-            if abs(target - self.preset) < PRESET_TOLERANCE_V:
+            if abs(target - self.preset) < PRESET_TRUST_V:
                 return fit
             self.set_preset(target)
             self.advance_one_period()
@@ -621,11 +648,11 @@ class TopRun:
         self.enable(True)
         self.open_spans[-1] = (self.open_spans[-1][0], self.now)
 
-        stop = target + cycles * PERIOD + PERIOD / 2
+        stop = target + cycles * PERIOD + CLOSE_MARGIN_S
         self.transient.run_to(stop)
         wave = self.wave()
         refo = self.edges(wave, "xtop.refo", target - offset_s - PERIOD / 4)
-        refo = refo[refo < stop - PERIOD / 4]
+        refo = refo[refo < stop - CLOSE_MARGIN_S / 5]
         fb = self.edges(wave, "fb", enable)
         if refo.size < cycles + 1:
             raise BenchError(f"{refo.size} reference edges after the enable, not {cycles + 1}")
@@ -634,12 +661,17 @@ class TopRun:
                             stop_s=stop, v_preset=self.preset, v_lock=v_lock, fit=fit)
 
     def reopen(self, vctrl):
-        """Detector off and the preset back on, for another closed window."""
+        """Detector off and the preset back on, for another closed window;
+        returns the last open-loop fb period before it as the next search's anchor."""
+        if not self.points:
+            raise BenchError("no open-loop fb period before the closed window")
+        anchor = self.points[-1]
         self.enable(False)
         self.set_preset(vctrl)
         self.open_spans.append((self.now, np.inf))
         self.advance_one_period()
         self.advance_one_period()
+        return anchor
 
 
 # ---------------------------------------------------------------------------
@@ -799,7 +831,10 @@ def model_parameters(corner, folder, header, netlist, vdd, codes, law, runs):
     """ModelParams of the loop at the corner, for the runs without the logic.
 
     Pump, filter, detector and divider delay come from their block runs at
-    the corner, the tuning law from the top level's closed cycles.
+    the corner, the tuning law from the top level's closed cycles. The
+    detector and pump run with vctrl held at the law's lock point, where the
+    runs settle: at fast their charge at zero error there is 0.96 fC a cycle
+    against 0.73 fC at vmid (failure note 9.6).
     Only the preset code's entry of the tuning table is measured here, and
     the runs without the logic use no other, so every entry holds it.
     """
@@ -810,7 +845,7 @@ def model_parameters(corner, folder, header, netlist, vdd, codes, law, runs):
     pump = characterise.pump_currents(blocks)
     vmid = pump.value.vmid
     lpf = characterise.filter_values(blocks, vmid)
-    detector = characterise.detector_timing(blocks, vmid)
+    detector = characterise.detector_timing(blocks, law.v_lock)
     divider = characterise.divider_delay(blocks)
     up, dn = detector.value.currents()
     at_vmid = law.frequency(vmid)
@@ -891,8 +926,21 @@ def ten_bench(context, args, report):
     run.start()
     fit = run.find_lock(aim, context.codes["kvco"])
     late = run.close(fit, offset, TEN_CYCLES)
-    run.reopen(late.v_lock)
-    early = run.close(run.find_lock(aim, context.codes["kvco"], drift=fit.drift), -offset,
+    late_ok, moved_late = late_corrected(late.errors, offset)
+    if not late_ok:
+        # the sign is decided; the count row gets no figure and so fails
+        run.note(f"the late window moved {moved_late * 1e12:.2f} ps the wrong way or too "
+                 "little, so the early window is not run and count_error is not printed")
+        report.cpu["ten"] = run.transient.cpu_s
+        report.add("correction_sign", -1, "ten")
+        report.add("late_moved_ps", moved_late * 1e12, "ten")
+        report.add("late_start_ps", late.errors[0] * 1e12, "ten")
+        report.add("vctrl_preset_v", late.v_preset, "ten")
+        return
+    # the late window's lock point, not the fit carried 50 ns on: the drift
+    # slows, and the search measures the rest from the anchor
+    anchor = run.reopen(late.v_lock)
+    early = run.close(run.find_lock(aim, context.codes["kvco"], anchor=anchor), -offset,
                       TEN_CYCLES)
     wave = run.wave()
     report.cpu["ten"] = run.transient.cpu_s
@@ -933,6 +981,15 @@ def ten_bench(context, args, report):
                                        wave["xtop.xlpf.c1top"]))) / np.mean(window.errors[:-1])
              for window in (late, early)]
     report.add("pump_gain_early_over_late", gains[1] / gains[0], "ten")
+    rows = []
+    for tag, window in ((1, late), (-1, early)):
+        at = window.refo + PERIOD / 2
+        rows.append(np.column_stack([np.full(window.refo.size, tag), window.refo, window.errors,
+                                     np.interp(at, wave["time"], wave["xtop.xlpf.c1top"]),
+                                     np.interp(at, wave["time"], wave["xtop.vctrl"])]))
+    np.savetxt(context.folder / "ten_windows.txt", np.vstack(rows),
+               header="window(1 late, -1 early) refo_s error_s c1top_v vctrl_v, "
+                      "c1top and vctrl half a period after each refo edge")
 
 
 def loop_bench(context, args, report):
@@ -976,6 +1033,11 @@ def loop_bench(context, args, report):
     report.add("divider_delay_ps", params.divider_delay * 1e12, "blocks")
     varactors = max(total_load - params.c2 - 35e-15, 0.0)
     report.add("vctrl_varactor_ff", varactors * 1e15, "open")
+    # the model's vctrl carries what the settling run's does: C2, the top
+    # level's wire and the varactors
+    params = dataclasses.replace(params, c2=params.c2 + float(TOP_WIRES["vctrl"][:-1]) * 1e-15
+                                 + varactors)
+    params.to_json(blocks / "model_params.json")
 
     # settling run from a 50 ps step and a set frequency error
     v_start = law.v_lock + SETTLE_FREQ_ERROR_HZ / law.kvco

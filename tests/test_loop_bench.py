@@ -134,3 +134,16 @@ def test_loop_without_netlist_fails(monkeypatch, tmp_path):
 def test_unknown_corner(monkeypatch, tmp_path):
     signoff_environment(monkeypatch, tmp_path, "nocorner", "1.2")
     assert loop_bench.main(["loop"]) == 1
+
+
+def test_late_corrected_needs_five_percent_the_right_way():
+    offset = 40 * PS
+    assert loop_bench.late_corrected(np.array([40, 37, 35]) * PS, offset) == (True, pytest.approx(5 * PS))
+    # 1 ps is under 5% of 40 ps, and a growing error is the wrong way
+    assert loop_bench.late_corrected(np.array([40, 39.5, 39]) * PS, offset)[0] is False
+    assert loop_bench.late_corrected(np.array([40, 43, 47]) * PS, offset) == (False, pytest.approx(-7 * PS))
+
+
+def test_late_corrected_needs_a_late_start():
+    with pytest.raises(loop_bench.BenchError):
+        loop_bench.late_corrected(np.array([-40, -37]) * PS, 40 * PS)

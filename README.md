@@ -183,6 +183,14 @@ runs it with the preset 10 mV off:
 
     make loop
 
+`make loop-compare` then runs the model, as the loop bench at the same
+corner fitted it (`make settling-plot`), from the whole run's start and
+prints its agreement over the whole settling. `make vco-table` sweeps all
+128 codes of the oscillator; its log gives the logic bench's tuning tables
+and the least fine step of every band. The vco bench in CI runs the band
+ends and the codes either side of 8.0 GHz only, which hold every vco row
+because the fine tuning falls monotonically in each recorded full sweep.
+
 The tests run the measurement library's unit tests, then `signoff run` on
 every configuration in `signoff/`, then print `signoff/pending`:
 
