@@ -403,3 +403,10 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    ngspice's control language, ``continue`` inside the inner of two
    ``while`` loops restarted the outer one, so the first code ran again and
    again. The inner loop now runs a code only inside ``if todo[k] = pass``.
+
+11.2 The pump diagnostics of ten read a preset step
+   With the closed windows stopped 0.5 ns after their last fb edge, the C1
+   sample half a period after the last reference edge fell in the reopened
+   preset, so the early-over-late pump gain read -20 at slow (run 1.10's
+   form, working tree of db12c0a). C1 is now sampled a quarter period
+   before each reference edge, inside the window.

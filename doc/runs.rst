@@ -103,3 +103,24 @@ with the changes that the next commit holds.
    step, 12.61 MHz over the adjacent codes measured, which the full sweep
    (``make vco-table``) gives for every band (3.31 MHz at tt in 1.1). The
    first form of the sweep ran code 0 again and again (failure note 11.1).
+
+1.10 ten after the shorter start
+   ``signoff sim signoff/qpll.toml ten`` at tt, schematic, five to seven
+   simulations on eight cores. The first form (working tree of 876632b),
+   which reopened the early window at the fit carried 50 ns on, took
+   1213 s CPU and stepped 13 mV at the reopen; it gave 13.2 and 10.0 ps
+   moved late and early. The committed form (db12c0a), which reopens at
+   the late window's lock point, took 1416 s CPU: count 0, sign 1, 13.2
+   and 8.8 ps moved, 0.79 and 0.73 MHz carried by the late and early
+   windows, pump gain early over late 0.92. With the pump inputs swapped
+   (tests/faults/swapped_pump_inputs.patch applied to a copy) the late
+   window moved 10.1 ps the wrong way, the bench printed a sign of -1
+   without an early window or a count, and took 759 s CPU.
+
+1.11 loop after the model's fit at the lock point
+   ``signoff sim signoff/qpll.toml loop`` at fast and tt, loop bench code of
+   db12c0a, schematic, five to seven simulations on eight cores. fast:
+   lock error 0.75 ps, agreement 26.5% (settling run) and 9.3% (twelve
+   cycles), 1369 s CPU. tt: lock error 7.52 ps, agreement 13.5% and 7.2%,
+   Kvco 149 MHz/V over the twelve cycles, 1488 s CPU. The settling plot
+   ``doc/plots/lock_settling_tt.png`` is the tt run's.

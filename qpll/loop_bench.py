@@ -971,25 +971,27 @@ def ten_bench(context, args, report):
                                    window.v_lock)
         report.add(f"{tag}_freq_error_mhz", error / 1e6, "ten")
         report.add(f"{tag}_closed_kvco_mhz_v", kvco / 1e6, "ten")
+    # C1 a quarter period before each reference edge, so that a step holds
+    # the pump's charge of one cycle and every sample lies inside the window
+    def c1_steps(window):
+        return np.diff(np.interp(window.refo - PERIOD / 4, wave["time"],
+                                 wave["xtop.xlpf.c1top"]))
+
     errors = np.concatenate([late.errors[:-1], early.errors[:-1]])
-    steps = np.concatenate([np.diff(np.interp(window.refo + PERIOD / 2, wave["time"],
-                                              wave["xtop.xlpf.c1top"]))
-                            for window in (late, early)])
+    steps = np.concatenate([c1_steps(window) for window in (late, early)])
     slope, zero = measure.linear_fit(errors, steps)
     report.add("pump_zero_ps", -zero / slope * 1e12, "ten")
-    gains = [np.mean(np.diff(np.interp(window.refo + PERIOD / 2, wave["time"],
-                                       wave["xtop.xlpf.c1top"]))) / np.mean(window.errors[:-1])
-             for window in (late, early)]
+    gains = [np.mean(c1_steps(window)) / np.mean(window.errors[:-1]) for window in (late, early)]
     report.add("pump_gain_early_over_late", gains[1] / gains[0], "ten")
     rows = []
     for tag, window in ((1, late), (-1, early)):
-        at = window.refo + PERIOD / 2
+        at = window.refo - PERIOD / 4
         rows.append(np.column_stack([np.full(window.refo.size, tag), window.refo, window.errors,
                                      np.interp(at, wave["time"], wave["xtop.xlpf.c1top"]),
                                      np.interp(at, wave["time"], wave["xtop.vctrl"])]))
     np.savetxt(context.folder / "ten_windows.txt", np.vstack(rows),
                header="window(1 late, -1 early) refo_s error_s c1top_v vctrl_v, "
-                      "c1top and vctrl half a period after each refo edge")
+                      "c1top and vctrl a quarter period before each refo edge")
 
 
 def loop_bench(context, args, report):
