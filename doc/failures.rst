@@ -407,6 +407,6 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
 11.2 The pump diagnostics of ten read a preset step
    With the closed windows stopped 0.5 ns after their last fb edge, the C1
    sample half a period after the last reference edge fell in the reopened
-   preset, so the early-over-late pump gain read -20 at slow (run 1.10's
-   form, working tree of db12c0a). C1 is now sampled a quarter period
+   preset, so the early-over-late pump gain read -20 at slow (commit
+   db12c0a, recorded run 1.10). C1 is now sampled a quarter period
    before each reference edge, inside the window.

@@ -115,7 +115,11 @@ with the changes that the next commit holds.
    windows, pump gain early over late 0.92. With the pump inputs swapped
    (tests/faults/swapped_pump_inputs.patch applied to a copy) the late
    window moved 10.1 ps the wrong way, the bench printed a sign of -1
-   without an early window or a count, and took 759 s CPU.
+   without an early window or a count, and took 759 s CPU. At slow and
+   fast the committed form gave count 0 and sign 1, 10.2 and 7.1 ps moved
+   at slow and 21.2 and 16.2 ps at fast, in 1225 and 1213 s CPU; its pump
+   gain early over late read -20 and 2.1, because the last C1 sample fell
+   in the reopened preset (failure note 11.2, mended in a9c03c2).
 
 1.11 loop after the model's fit at the lock point
    ``signoff sim signoff/qpll.toml loop`` at fast and tt, loop bench code of
