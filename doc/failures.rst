@@ -381,7 +381,12 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    The loop bench with attempts 1 and 2 gave 26.5% at fast (settling run;
    9.3% for the twelve cycles), run 1.11 of the recorded runs. What remains
    is faster transistor settling between cycles 20 and 40, which neither
-   the pump's gain nor its charge at zero error explains.
+   the pump's gain nor its charge at zero error explains. The whole loop at
+   tt (recorded run 1.14) points at the model's Kvco: the twelve closed
+   cycles give 149 MHz/V, the whole run's open-loop preset step 206 MHz/V,
+   so the next attempt fits the oscillator's fast and slow response to a
+   vctrl step (its varactor gates relax for tens of nanoseconds) in place
+   of one Kvco.
 
 10. Logic
 =========

@@ -128,3 +128,36 @@ with the changes that the next commit holds.
    cycles), 1369 s CPU. tt: lock error 7.52 ps, agreement 13.5% and 7.2%,
    Kvco 149 MHz/V over the twelve cycles, 1488 s CPU. The settling plot
    ``doc/plots/lock_settling_tt.png`` is the tt run's.
+
+1.12 Whole transistor loop at tt
+   ``make loop`` (bench whole) at tt, commit 876632b, schematic, with one
+   other whole run and, later, up to six more simulations on eight cores:
+   6809 s CPU. The preset search found 0.74684 V (two steps, from
+   8000.251 MHz at 0.742 V), and the loop closed 50.1 ps late at 39 ns.
+   The phase error crossed zero near cycle 29, undershot to -6.2 ps at
+   cycle 40 and was within 1.7 ps from cycle 80; the lock error over the
+   last 20 of 150 cycles is 1.66 ps. vctrl peaked near 0.773 V and settled
+   at 0.7523 V, 5.5 mV above the preset, as the open-loop drift asks. The
+   analog power in lock is 25.7 mW. Plot ``doc/plots/lock_whole_tt.png``.
+
+1.13 Whole loop with the preset 10 mV off
+   ``make loop-preset-error`` at tt, commit 876632b, schematic, run beside
+   1.12: 6654 s CPU. From a 49.5 ps step with the preset at 0.75684 V the
+   lock error over the last 20 cycles is 7.53 ps, and vctrl settled at
+   0.7520 V.
+
+1.14 The model against the whole loop
+   ``python3 -m qpll.whole_compare`` (``make loop-compare``) on runs 1.12
+   and 1.13 with the model that the loop bench at tt fitted (run 1.11):
+   the model starts at the fitted lock point (0.7389 V, plus 10 mV for
+   1.13) with the runs' first phase errors. The agreement over the whole
+   settling is 125.5% for 1.12 and 93.6% for 1.13, against the 20% that the
+   specification asks of the loop bench's two comparisons. At cycle 20
+   the model is at 23.3 ps against 12.1 ps, and from cycle 60 it stays near
+   -10 ps while the whole loop is back within 1.7 ps. The model's Kvco,
+   149 MHz/V from the twelve closed cycles of the loop bench, is below the
+   206 MHz/V that the whole run's own preset step shows (0.646 MHz for
+   4.64 mV, plus the 0.31 MHz that the drift took over the 8 ns between the
+   two periods). With 206 MHz/V the model is at 15.1 ps at cycle 20 and the
+   agreement is 92.8% (scratch run); the rest is the tail, where the whole
+   run also tracks the open-loop drift. Listed as ``whole_loop_agreement``.

@@ -115,13 +115,20 @@ and fast.
 
 ![Settling run at tt](doc/plots/lock_settling_tt.png)
 
-The last whole transistor loop that finished is the first loop's, before the
-quadrature block: 4.1 ps of lock error after 0.6 µs at tt from a 50 ps step
-(loop bench of that revision, schematic, about 90 CPU minutes). Its plot is
-kept below. The whole loop on this revision was started and stopped
-unfinished, as `doc/runs.rst` records, and stands in `signoff/pending`.
+The whole transistor loop at tt (`make loop`, commit 876632b, schematic,
+6809 s CPU) settled from a 50 ps step to 1.66 ps over the last 20 of 150
+reference cycles, and to 7.53 ps with the preset 10 mV off
+(`make loop-preset-error`, 6654 s CPU). Its phase error crossed zero after
+about 28 cycles, undershot to -6 ps and was back within 1.7 ps by cycle 80.
+The model from the same start (`make loop-compare`) falls more slowly and
+stays near -10 ps, 125% apart over the whole settling: its Kvco of
+149 MHz/V from the loop bench's twelve closed cycles is below the 206 MHz/V
+of the whole run's own open-loop preset step, and the whole run also tracks
+the open-loop drift (vctrl settled 5.5 mV above its preset). This stands in
+`signoff/pending` as `whole_loop_agreement`, and `doc/runs.rst` holds the
+runs.
 
-![Whole loop at tt, first loop](doc/plots/lock_whole_first_loop_tt.png)
+![Whole loop at tt](doc/plots/lock_whole_tt.png)
 
 The whole IP drew 25.7 mW of analog power in lock at tt (ten bench), within
 the 36 mW row but over the 24 mW stretch row. The power by block at tt is
@@ -170,8 +177,7 @@ bench spends about 28 ns before its first closed window finding the preset.
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
 from the vco bench's log, `lock_settling_tt.png` by the loop bench
 (`make settling-plot`), `phase_noise_tt.png` by the model bench
-(`make noise-plot`) and the whole-loop plot by the first loop's loop bench
-(now `make loop`).
+(`make noise-plot`) and `lock_whole_tt.png` by the whole loop (`make loop`).
 
 ## 3. Use
 
