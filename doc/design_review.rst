@@ -246,9 +246,10 @@ belongs to later work and is listed in ``signoff/pending``.
      - blocker
      - The settling run with the fitted oscillator model and the ten-cycle
        runs stand in at every corner, and the whole loop is a make target.
-     - loop and ten benches at every corner. The last whole CI run took 89
-       minutes on 8 cores, still over the 60 aimed at, because ten and loop
-       take 22 to 29 CPU minutes a corner (``ci_wall_time`` stays listed).
+     - loop and ten benches at every corner, the whole loop at tt recorded
+       (``doc/runs.rst`` 1.12). The CI run of 7c650da took 53 minutes on 8
+       cores: ten 19 to 22 and loop 22 to 23 CPU minutes a corner, the vco
+       bench 6 to 8 minutes with its band ends and the codes around 8 GHz.
    * - T10
      - Fine codes 10 to 15 hardly move the frequency.
      - minor

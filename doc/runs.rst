@@ -161,3 +161,15 @@ with the changes that the next commit holds.
    two periods). With 206 MHz/V the model is at 15.1 ps at cycle 20 and the
    agreement is 92.8% (scratch run); the rest is the tail, where the whole
    run also tracks the open-loop drift. Listed as ``whole_loop_agreement``.
+
+1.15 CI run
+   ``bash .ci/run`` on a clean clone of commit 7c650da, with ``../shared``
+   beside it and an empty HOME, on this machine: 294 tests passed,
+   ``signoff run`` gave SIGNOFF OPEN with every failing row on the pending
+   list, and the three planted faults were caught (ten's correction sign -1
+   at all three corners with the pump inputs swapped, peaking 5.77, 4.31
+   and 5.76 dB with C2 four times its area, 11 logic bench failures with the
+   trim chop not inverted). It took 53 minutes of wall time: 30 for the
+   rows and 21 for the faults, which signoff reran two corners at a time.
+   The README takes its results and time table from this run. The landing
+   CI run of the commit before this work (876632b) took 96 minutes.

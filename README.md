@@ -56,7 +56,7 @@ the whole top level for ten reference cycles each way, started in lock.
 The table below gives every row at every corner. Unless a cell says model,
 the figure is a schematic simulation with junction areas and estimated wire
 loads. Every figure comes from the CI run of `signoff run` on commit
-e491843 (bench named in the last column), except where a note says
+7c650da (bench named in the last column), except where a note says
 otherwise. Bold figures miss their row and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -75,8 +75,8 @@ otherwise. Bold figures miss their row and stand in `signoff/pending`.
 | Pump up/down mismatch (own row) | ≤ 3% | 0.26 | 0.99 | 0.71 | cp |
 | DAC settling into vfine, half a code | | 319 ns | 420 ns | 242 ns | cp |
 | Reference spur at the outputs | ≤ −42 dBc | −94.5 | −89.4 | −103.5 | spur |
-| Lock on the settling run, 50 ps and 6 MHz step | ≤ 15 ps | 6.9 | 10.8 | 0.8 | loop |
-| Model agreement, worse of two | ≤ 20% | 14.0 | 10.1 | **38.7** | loop |
+| Lock on the settling run, 50 ps and 6 MHz step | ≤ 15 ps | 7.5 | 11.4 | 0.8 | loop |
+| Model agreement, worse of two | ≤ 20% | 13.5 | 10.2 | **26.5** | loop |
 | Count in lock, ten cycles | 0 | 0 | 0 | 0 | ten |
 | Correction sign, ten cycles | 1 | 1 | 1 | 1 | ten |
 | Bandwidth | 2 to 5 MHz | **6.79** | 3.90 | **8.44** | model |
@@ -90,11 +90,14 @@ The model's bandwidth misses at tt and fast because Kvco at the code that
 the search keeps is 452 and 521 MHz/V, over the 375 MHz/V of the loop design,
 and the pump's gain near lock (153 and 184 µA, from the detector run) is
 above its DC current. The tank varactors' slope is the cause, and the second
-cut of the VCO is later work. The agreement at fast misses because the
-transistor detector and pump settle the tail of the settling run faster than
-the fitted model. The iq, power and flow rows have no bench yet and are
+cut of the VCO is later work. The agreement at fast misses after three
+recorded attempts (26.5%, from 38.7% before the pump was characterised at
+the lock point; `doc/failures.rst` 9.6): the transistor loop settles faster
+than the fitted model between cycles 20 and 40. The iq, power and flow rows have no bench yet and are
 listed, as are the drawn quadrature block and its layout fault. The vco
-figures come from the vco bench, which this revision does not change.
+figures come from the vco bench in its CI form, the band ends and the codes
+around 8.0 GHz, which gave the full sweep's figures at tt (`doc/runs.rst`
+1.9).
 
 The jitter estimate by source at tt is VCO 0.120 ps, pump and detector
 0.132 ps, filter resistor 0.078 ps and dividers and buffers 0.061 ps, with
@@ -104,14 +107,16 @@ the reference at a −150 dBc/Hz floor adding 0.083 ps beside the total
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The ten-cycle runs correct both ways at every corner. From 40 ps late and
-40 ps early the loop removes 14.2 and 6.3 ps at tt, 10.1 and 7.6 ps at slow
-and FASTTEN at fast. The two directions differ mainly by the frequency
-error that each window carries from its open preset (at tt 0.84 and
-1.16 MHz fast, printed by the bench), which moves fb earlier by 4.2 and
-5.8 ps over ten cycles. Without it the loop removes about 10 and 12 ps at
-tt, against 8.8 ps for the linear loop at 201 MHz/V. The twelve closed
-cycles of the loop bench see a Kvco of 157, 178 and 239 MHz/V at tt, slow
-and fast.
+40 ps early the loop removes 13.2 and 8.8 ps at tt, 10.2 and 7.1 ps at slow
+and 21.2 and 16.2 ps at fast. The two directions differ mainly by the
+frequency error that each window carries from its open preset (at tt 0.79
+and 0.73 MHz fast, printed by the bench), which moves fb earlier by 3.9 and
+3.7 ps over ten cycles. Without it the loop removes about 9.2 and 12.5 ps
+at tt, against 8.8 ps for a linear loop with the first loop's 123 µA and
+201 MHz/V. The twelve closed cycles of the loop bench see a Kvco of 149, 171
+and 236 MHz/V at tt, slow and fast. Where the late window moves the wrong
+way, as with the planted swap of the pump's inputs, the bench prints a sign
+of -1 and stops: the count row then has no figure and fails too.
 
 ![Settling run at tt](doc/plots/lock_settling_tt.png)
 
@@ -149,30 +154,32 @@ bench's total.
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The CI run of commit e491843 took 89 minutes of wall time on 8 cores
-(49 minutes for the rows, then 39 for the three planted faults), over the
-60 minutes that the project aims at. It stands in `signoff/pending` as
-`ci_wall_time`. Each run's time in that CI run is shown below: CPU time as
-the command benches print it, and wall time for the decks, with eight
+The CI run of commit 7c650da took 53 minutes of wall time on 8 cores
+(1 minute of unit tests, 30 for the rows, then 21 for the three planted
+faults, each of which signoff reruns two corners at a time). Each run's
+time in that CI run is shown below: CPU time as the command benches print
+it, and wall time for the decks and the logic bench, with up to eight
 simulations sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 29.5 min | 26.5 min | 27.8 min | wall |
-| vco_plain | 4.1 min | 3.5 min | 3.8 min | wall |
-| div2 | 1.8 min | 2.0 min | 1.9 min | wall |
-| div16 | 4.0 min | 3.6 min | 3.5 min | wall |
-| cp | 1.1 min | 0.9 min | 1.1 min | wall |
-| spur | 1.5 min | 1.2 min | 1.6 min | CPU |
-| ten | 29.3 min | 24.6 min | 22.0 min | CPU |
-| loop | 29.4 min | 25.9 min | 25.9 min | CPU |
-| model | 7.2 min | 6.4 min | 6.8 min | CPU |
-| logic | 4.9 min wall, once | | | wall |
-| Fault reruns: ten, model, logic | 23.9, 7.0, 4.0 min | 21.3, 7.1 min | 17.6, 7.0 min | CPU, wall for logic |
+| vco | 7.6 min | 6.3 min | 6.8 min | wall |
+| vco_plain | 3.9 min | 3.3 min | 3.4 min | wall |
+| div2 | 1.4 min | 2.5 min | 1.9 min | wall |
+| div16 | 3.4 min | 3.2 min | 3.4 min | wall |
+| cp | 0.9 min | 0.7 min | 0.7 min | wall |
+| spur | 1.4 min | 1.2 min | 1.6 min | CPU |
+| ten | 21.6 min | 19.2 min | 18.8 min | CPU |
+| loop | 23.2 min | 22.4 min | 21.7 min | CPU |
+| model | 6.5 min | 6.5 min | 7.0 min | CPU |
+| logic | 3.7 min wall, once | | | wall |
+| Fault reruns: ten, model, logic | 12.2, 7.3, 3.9 min | 11.6, 7.2 min | 9.8, 6.4 min | CPU, wall for logic |
 
-ten and loop miss their plan targets of 20 and 25 CPU minutes at tt. The
-top level costs 10 to 14 CPU seconds a simulated nanosecond here, and each
-bench spends about 28 ns before its first closed window finding the preset.
+ten at tt is over its plan target of 20 CPU minutes, within the 35 allowed
+under load; loop is within its 25. The top level costs about 10 CPU seconds
+a simulated nanosecond, with a 2.5 ps step bound, so ten's two windows of
+ten cycles and their presets, about 120 ns, set its time (`doc/runs.rst`
+1.8 and 1.10).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
 from the vco bench's log, `lock_settling_tt.png` by the loop bench
