@@ -93,8 +93,9 @@ above its DC current. The tank varactors' slope is the cause, and the second
 cut of the VCO is later work. The agreement at fast misses after three
 recorded attempts (26.5%, from 38.7% before the pump was characterised at
 the lock point; `doc/failures.rst` 9.6): the transistor loop settles faster
-than the fitted model between cycles 20 and 40. The iq, power and flow rows have no bench yet and are
-listed, as are the drawn quadrature block and its layout fault. The vco
+than the fitted model between cycles 20 and 40. The iq, power and flow rows
+have no bench yet and are listed, as are the drawn quadrature block and its
+layout fault. The vco
 figures come from the vco bench in its CI form, the band ends and the codes
 around 8.0 GHz, which gave the full sweep's figures at tt (`doc/runs.rst`
 1.9).
@@ -124,7 +125,7 @@ The whole transistor loop at tt (`make loop`, commit 876632b, schematic,
 6809 s CPU) settled from a 50 ps step to 1.66 ps over the last 20 of 150
 reference cycles, and to 7.53 ps with the preset 10 mV off
 (`make loop-preset-error`, 6654 s CPU). Its phase error crossed zero after
-about 28 cycles, undershot to -6 ps and was back within 1.7 ps by cycle 80.
+about 29 cycles, undershot to -6 ps and was back within 1.7 ps by cycle 80.
 The model from the same start (`make loop-compare`) falls more slowly and
 stays near -10 ps, 125% apart over the whole settling: its Kvco of
 149 MHz/V from the loop bench's twelve closed cycles is below the 206 MHz/V
@@ -182,7 +183,7 @@ ten cycles and their presets, about 120 ns, set its time (`doc/runs.rst`
 1.8 and 1.10).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
-from the vco bench's log, `lock_settling_tt.png` by the loop bench
+from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
 (`make settling-plot`), `phase_noise_tt.png` by the model bench
 (`make noise-plot`) and `lock_whole_tt.png` by the whole loop (`make loop`).
 
