@@ -173,3 +173,12 @@ with the changes that the next commit holds.
    rows and 21 for the faults, which signoff reran two corners at a time.
    The README takes its results and time table from this run. The landing
    CI run of the commit before this work (876632b) took 96 minutes.
+
+1.16 CI run of the final commit
+   ``bash .ci/run`` on a clean clone of commit becf734, as 1.15: 294 tests
+   passed, SIGNOFF OPEN, the same row figures, and the three faults caught
+   with the same figures. It took 55 minutes of wall time, 33 for the rows
+   and 20 for the faults; loop took 25.0, 24.1 and 23.0 and ten 23.1, 20.1
+   and 19.4 CPU minutes at tt, slow and fast. The README's time table is
+   this run's. The next commit changed only this record, the README's time
+   table and an import in ``qpll/whole_compare.py``.

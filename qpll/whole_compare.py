@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from qpll import agreement
-from qpll.loop_bench import VCO_HZ, BenchError, model_errors
+from qpll.loop_bench import PRESETS, VCO_HZ, BenchError, model_errors
 from qpll.model_params import ModelParams
 
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
@@ -69,8 +69,6 @@ def read_transient(path):
 
 
 def compare(whole_run, loop_run, out):
-    from qpll.loop_bench import PRESETS
-
     whole_run, loop_run = Path(whole_run), Path(loop_run)
     corner = whole_run.name
     if loop_run.name != corner or corner not in PRESETS:

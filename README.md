@@ -155,29 +155,30 @@ bench's total.
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The CI run of commit 7c650da took 53 minutes of wall time on 8 cores
-(1 minute of unit tests, 30 for the rows, then 21 for the three planted
-faults, each of which signoff reruns two corners at a time). Each run's
-time in that CI run is shown below: CPU time as the command benches print
-it, and wall time for the decks and the logic bench, with up to eight
+The last CI run, on commit becf734, took 55 minutes of wall time on 8
+cores (1 minute of unit tests, 33 for the rows, then 20 for the three
+planted faults, each of which signoff reruns two corners at a time); the
+run of 7c650da that the results table names took 53. Each run's time in
+the becf734 run is shown below: CPU time as the command benches print it,
+and wall time for the decks and the logic bench, with up to eight
 simulations sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 7.6 min | 6.3 min | 6.8 min | wall |
-| vco_plain | 3.9 min | 3.3 min | 3.4 min | wall |
-| div2 | 1.4 min | 2.5 min | 1.9 min | wall |
-| div16 | 3.4 min | 3.2 min | 3.4 min | wall |
-| cp | 0.9 min | 0.7 min | 0.7 min | wall |
-| spur | 1.4 min | 1.2 min | 1.6 min | CPU |
-| ten | 21.6 min | 19.2 min | 18.8 min | CPU |
-| loop | 23.2 min | 22.4 min | 21.7 min | CPU |
-| model | 6.5 min | 6.5 min | 7.0 min | CPU |
-| logic | 3.7 min wall, once | | | wall |
-| Fault reruns: ten, model, logic | 12.2, 7.3, 3.9 min | 11.6, 7.2 min | 9.8, 6.4 min | CPU, wall for logic |
+| vco | 7.8 min | 6.2 min | 8.2 min | wall |
+| vco_plain | 4.2 min | 3.8 min | 4.0 min | wall |
+| div2 | 1.8 min | 1.6 min | 1.7 min | wall |
+| div16 | 4.0 min | 3.8 min | 4.1 min | wall |
+| cp | 1.0 min | 1.0 min | 0.9 min | wall |
+| spur | 1.5 min | 1.2 min | 1.8 min | CPU |
+| ten | 23.1 min | 20.1 min | 19.4 min | CPU |
+| loop | 25.0 min | 24.1 min | 23.0 min | CPU |
+| model | 7.1 min | 6.8 min | 7.3 min | CPU |
+| logic | 4.3 min wall, once | | | wall |
+| Fault reruns: ten, model, logic | 11.3, 6.4, 3.4 min | 10.4, 6.2 min | 9.9, 6.0 min | CPU, wall for logic |
 
-ten at tt is over its plan target of 20 CPU minutes, within the 35 allowed
-under load; loop is within its 25. The top level costs about 10 CPU seconds
+ten at tt and slow is over its plan target of 20 CPU minutes, within the 35
+allowed under load; loop at tt is at its 25. The top level costs about 10 CPU seconds
 a simulated nanosecond, with a 2.5 ps step bound, so ten's two windows of
 ten cycles and their presets, about 120 ns, set its time (`doc/runs.rst`
 1.8 and 1.10).
