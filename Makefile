@@ -6,11 +6,12 @@ CONFIG  := signoff/qpll.toml
 CORNER  ?= tt
 JOBS    ?= 8
 PYTHON  ?= python3
+KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
-BENCHES := vco vco_plain div2 div16 cp skew spur ten model logic
+BENCHES := vco vco_plain div2 div16 cp skew iq spur ten model logic
 
-.PHONY: all loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
+.PHONY: all layout layout-plot iq-logic iq-duty-case quad loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -31,6 +32,18 @@ loop-compare:
 	$(PYTHON) -m qpll.whole_compare build/sim/whole/spec/whole/$(CORNER) \
 	  build/sim/loop/spec/loop/$(CORNER) build/sim/whole_compare/$(CORNER)
 
+# The skew trim at the logic's own 62.5 MHz timing, and the duty case of
+# review finding R7, both at tt
+iq-logic: layout
+	signoff sim $(CONFIG) iq_logic --corner tt --samples 0 --out build/sim/iq_logic
+
+iq-duty-case: layout
+	signoff sim $(CONFIG) iq_duty_case --corner tt --samples 0 --out build/sim/iq_duty_case
+
+# The drawn block's own bench, on its extracted netlist
+quad: layout
+	signoff sim signoff/qpll_quad.toml quad --corner $(CORNER) --out build/sim/quad
+
 # The full tuning table of the oscillator, whose log gives the logic's cases
 vco-table:
 	$(call SIM,vco_table)
@@ -49,10 +62,27 @@ noise-plot:
 	cp build/sim/model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
 
 # ---------------------------------------------------------------------------
+# Drawn quadrature block
+# ---------------------------------------------------------------------------
+# Magic writes every finger as a transistor of its own, which makes the block
+# simulate five times slower and changes its mismatch draws. The netlist that
+# the benches use has the fingers gathered back into the schematic's devices.
+QUAD_SCHEMATIC := spice/qpll_quad.sp spice/qpll_div2.sp spice/qpll_cml.sp spice/qpll_obuf.sp
+
+layout:
+	$(KLAYOUT) -r layout/qpll_quad.py
+	signoff extract signoff/qpll_quad.toml qpll_quad -D quad_netlist= --out build/logs/extract
+	$(PYTHON) -m qpll.merge_fingers build/extracted/qpll_quad.spice build/layout/qpll_quad.spice \
+	  $(QUAD_SCHEMATIC)
+
+layout-plot: layout
+	$(PYTHON_EXE) layout/qpll_quad.py --plot
+
+# ---------------------------------------------------------------------------
 # Benches at one corner
 # ---------------------------------------------------------------------------
 
-$(BENCHES):
+$(BENCHES): layout
 	$(call SIM,$@)
 
 # ---------------------------------------------------------------------------
@@ -64,11 +94,19 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	@set -e; for config in signoff/*.toml; do \
+# The configurations run side by side, each into its own log, printed after.
+signoff: layout
+	@mkdir -p build/logs; status=0; pids=""; \
+	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  signoff run $$config -j $(JOBS); \
-	done
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) > build/logs/$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	  wait $${entry%%:*} || status=1; \
+	  cat build/logs/$${entry#*:}.log; \
+	done; \
+	exit $$status
 
 pending:
 	@echo "signoff/pending:"

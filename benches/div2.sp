@@ -60,7 +60,7 @@ set noaskquit
 * ---------------------------------------------------------------------------
 * Sweep
 * ---------------------------------------------------------------------------
-* Each point settles for 2 ns and is then judged over two windows of 6
+* Each point settles for 4 ns and is then judged over two windows of 6
 * output periods, the second half a period later. Every output and fbclk
 * must show 6 rising edges in one window and at least 5 in the other (an
 * edge can sit on one boundary, never on both). At each rising edge of one
@@ -83,7 +83,7 @@ while ia < length(amps)
   let jf = 0
   while jf < nf
     let fnow    = freqs[jf]*1e9
-    let tsettle = 2e-9
+    let tsettle = 4e-9
     let tstop   = tsettle + (nperiod + 0.5)*2/fnow
     let tmax    = 1/(50*fnow)
     alterparam fin = $&fnow

@@ -135,3 +135,78 @@ fitted at the corner and integrated from 10 kHz to 100 MHz at the outputs.
 The reference is taken as noiseless, and its contribution at an assumed
 floor of −150 dBc/Hz is printed beside the total. The figures by source are
 in the README's results.
+
+4. Quadrature
+=============
+
+4.1 Block and trim
+------------------
+
+The drawn block qpll_quad holds the divide-by-2, one CML stage for each
+pair, four equal inverter chains and their feedback buffers and taps. Every
+chain carries the same feedback buffer, and only the I chain's drives the
+divide-by-16. The trim switches cap_cmim loads on the chains' outputs. It
+moves the I pair against the Q pair in steps of about 0.5°, with a signed
+code from −15 to +15, so the skew between I and Ib and between Q and Qb is
+set by matching alone.
+
+The skew sensor qpll_skew compares two spacings: I to Q in one path and Q to
+Ib in the other, each a NAND window from the first input's rising edge to
+the second input's rising edge, averaged by an rppd and cap_cmim filter.
+A StrongARM comparator with a 5 by 0.8 µm input pair decides between the two
+filters. Chop swaps the inputs of the two paths, and the trim takes the mean
+of one binary search in each chop state. The release of the windows is
+retimed while Q and Ib are both high, so both paths start on whole windows.
+
+The figures below come from the schematic sensor on the extracted block
+(``make layout``), iq, quad and skew benches at each corner, with 8.0 GHz
+from the tank's 200 Ω a side and 150 fF on each output.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - I/Q error, untrimmed, drawn block alone (quad)
+     - 0.33°
+     - 0.42°
+     - 0.34°
+   * - I/Q error after trim, no mismatch (iq)
+     - 0.32°
+     - 0.34°
+     - 0.36°
+   * - Duty, worst output, untrimmed (iq)
+     - 50.28%
+     - 50.91%
+     - 50.33%
+   * - Sensor slope (skew)
+     - 5.0 mV/°
+     - 3.8 mV/°
+     - 6.4 mV/°
+   * - Sensor settling to 0.25° (skew)
+     - 12.5 ns
+     - 15.8 ns
+     - 7.2 ns
+   * - Sensor power (skew)
+     - 775 µW
+     - 616 µW
+     - 943 µW
+
+At tt both trim passes rail on the block's real taps and their mean lands
+at code 0, so the trim does not work there yet (``doc/failures.rst`` 6.10).
+
+The block measures 247.9 by 82.5 µm and carries 804 fF of extracted wiring.
+
+.. image:: plots/quad_layout.png
+
+4.2 Mismatch
+------------
+
+Under the kit's mismatch the trimmed error misses the specification's
+1.5°. The chains' rising-edge delay is set mostly by the kit's length
+draw of 2 nm on each device, and the I-to-Ib and Q-to-Qb skew spreads 2.21
+and 1.58 ps rms at tt (schematic, 16 seeds), which no code of the trim
+moves. The duty cycle meets its row in every sample. Section 13 of
+``doc/failures.rst`` holds the attempts.

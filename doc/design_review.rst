@@ -73,8 +73,13 @@ or part that does not exist in this revision. Such items are listed in
      - An XOR on the raw phases nulls rising- and falling-edge skew together,
        leaving 1.8° of rising-edge error for each 1% of duty difference.
      - major
-     - Rising-edge toggles ahead of the XOR, chopped offsets.
-     - skew bench; the iq bench is *not built yet*.
+     - Rising-edge toggles ahead of the XOR, chopped offsets. The sensor
+       now measures each spacing with a NAND window from one rising edge to
+       the next, which ignores falling edges while the duty stays within
+       25% of half.
+     - iq bench prints the rising-edge and fundamental error, trimmed and
+       untrimmed. The listed case with one chain's duty 1% long leaves
+       5.88° after trim at tt and stays listed (``iq_duty_case``).
    * - R8
      - The iq trim at the logic's own timing and a 256-point VCO sweep blow the
        CI time budget.
@@ -210,27 +215,35 @@ belongs to later work and is listed in ``signoff/pending``.
      - major
      - The Q pair's CML stage drives a dummy chain equal to the I pair's
        feedback chain.
-     - div2 bench prints the four rising-edge spacings without mismatch. The
-       iq bench and the drawn block's row are *not built yet*.
+     - div2 and iq benches print the untrimmed error without mismatch
+       (0.37° at tt on the extracted block). ``quad_layout_skew`` on the
+       drawn block: 0.33° at tt.
    * - T5
      - The skew sensor loads the outputs unequally and by chop state.
      - major
      - Each chain gives an equal tap output, and the sensor hangs on the taps.
-     - The taps are in qpll_quad. The sensor on the taps and the iq bench are
-       *not built yet*.
+     - The sensor takes ti, tq and tib, and tqb drives gate capacitance of
+       equal area. Each tap drives one first and one second window input in
+       both chop states. iq bench at every corner.
    * - T6
      - The comparator's offset (about 6.5° of skew, 1σ) can rail a trim pass.
      - major
      - Input offset of at most 2° (1σ), and a flag for a pass that rails.
-     - The flag is in qpll_trim and the logic bench's ``trim_rail`` case. The
-       comparator's new input pair is *not built yet*.
+     - The comparator's pair is 5 by 0.8 µm (4 µm² a device), 0.56° of
+       skew (1σ) at tt by the kit's figures. Under mismatch the whole
+       sensor's offset before chop was 1.23° rms over eight hand-run seeds.
+       The flag is in qpll_trim and the logic bench's ``trim_rail`` case.
    * - T7
      - The toggle reset is released inside the window where one chop state
        starts the toggles in the wrong order.
      - major
      - Release retimed on the second selected input's rising edge, with a
        keeper.
-     - *Not built yet*. ``skew_sensor`` stays listed.
+     - The toggles are gone: each path is a NAND window with no state, and
+       its enable follows rst only while Q and Ib are both high, behind a
+       keeper. skew bench sweeps the release over one period at every
+       corner, with one decision throughout (own row
+       ``skew_release_sweep``).
    * - T8
      - The DAC's settling was measured into 1 pF, not into the VCO's vfine
        network.
@@ -290,8 +303,10 @@ locked limits, by hand calculation. The table gives the state of each case.
      - Tap inverters outside the chop leave 0.88° (1σ) after trim.
      - major
      - Taps sized to the buffers' matching and driven from inside each chain.
-     - Taps in qpll_quad. The iq bench with 8 mismatch samples is *not built
-       yet*.
+     - Taps in qpll_quad. The iq bench with 8 mismatch samples misses
+       1.5° because the chains' I-to-Ib and Q-to-Qb skew, which no trim
+       moves, spreads 2.21 and 1.58 ps rms (``quad_matching``, failure note
+       13.1).
    * - U4
      - Four CML stages at 1 mA and a dummy chain push power over 36 mW.
      - major
@@ -301,6 +316,7 @@ locked limits, by hand calculation. The table gives the state of each case.
      - With only the cells drawn, the phase wiring is never extracted.
      - major
      - One drawn cell, qpll_quad, with its wiring.
-     - qpll_quad is one block in ``qpll_top``. Its layout, configuration and
-       the layout fault are *not built yet* (``qpll_quad_drawn``,
-       ``fault_layout``).
+     - ``layout/qpll_quad.py`` draws the block, and ``signoff/qpll_quad.toml``
+       holds DRC, LVS and ``quad_layout_skew`` at every corner. Every bench
+       and loop run simulates its extraction. The fault
+       ``quad_long_q_wire`` draws q 200 µm longer and fails the row.

@@ -226,13 +226,51 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    A plain divider reference recovered from each clock kick at another rate
    than the filter. The reference is now a replica of the filter's impedance.
 
-6.6 Gate pulse stretch of about 5° (open at the fast corner)
+6.6 Gate pulse stretch of about 5°
    The split XOR stretches its pulses by about 3.6 ps. The reference was
-   raised to 63.1%, which holds at tt only.
+   raised to 63.1%, which held at tt only. The sensor now compares two
+   equal paths in place of a divider reference (6.9), so the stretch
+   cancels at every corner.
 
-6.7 Toggles too slow at the slow corner (open)
+6.7 Toggles too slow at the slow corner
    The toggle's rising output lags its clock by 74 ps at tt against a 125 ps
    half period, and at slow the filter sits 45 mV low whatever the skew.
+   The toggles are gone (6.9).
+
+6.8 Two-path rework too large for the top level (open, first attempt)
+   A rework that compares the I-to-Q path with the Q-to-Ib path in the
+   comparator, with no divider reference, cancels gate stretch at every
+   corner and decided right at tt and fast (slope 3.1 mV/°, offset 0.03°,
+   757 µW). At slow its transmission-gate-driven clock nodes swing only
+   0.1 to 1.0 V with 100 ps edges, the first toggle after release is
+   partial and one chop state starts in the wrong order. Under the kit's
+   mismatch (four seeds at tt) its offset before chop was about 4.6° rms,
+   mostly between the two paths' toggles. Its 357 transistors made the
+   ten bench take 36 CPU minutes at tt against 26, and the iq bench
+   1084 s against 345 s, so it was not taken.
+
+6.9 Toggles replaced by NAND windows
+   Each path is now a NAND of its first input and its inverted second
+   input, low from one rising edge to the next, so it holds no state and
+   cannot start in the wrong order. Its first cut gave runt pulses at slow
+   (0.6 V low) and a -12.5° offset, because the NANDs were small against the
+   switched nodes; the timing gates are now larger, matched and repeated.
+   The enable sat at 0.37 to 0.5 V at slow, a three-PMOS stack fighting its
+   keeper on a heavy node, and was pushed 0.19 V above vdd by the NANDs: it
+   is now a light hold node with a long keeper, buffered to the gates. The
+   inverted second input reached only 0.86 V within a quarter period at
+   slow until its pull-up went to 8 µm. Unequal tap loads left a chop
+   residual of 0.5° at tt and up to -1.6° at slow, until each tap drove one
+   first and one second input, real or dummy, in both chop states. The
+   block has 110 transistors and decides right at every corner in the
+   skew bench.
+
+6.10 Both trim passes rail on the real taps at tt (open)
+   In the iq bench at tt without mismatch the first pass ran to -15 and the
+   second to +15, so skew_hi did not change with chop and the mean landed
+   at 0 by cancellation (trimmed error 0.32°). At slow and fast the passes
+   kept -5 and -1, and -2 and 1. The skew bench's 300 Ω sources and the
+   block's tap inverters differ, and the cause is not found yet.
 
 7. Closed-loop runs
 ===================
@@ -415,3 +453,98 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    preset, so the early-over-late pump gain read -20 at slow (commit
    db12c0a, recorded run 1.10). C1 is now sampled a quarter period
    before each reference edge, inside the window.
+
+12. Drawn quadrature block
+==========================
+
+12.1 Small MIM capacitors failed TM1.a
+   For small values the kit's cmim cell draws TopMetal1 only over its via
+   array (1.26 µm on a 1.9 µm capacitor), so a 1.64 µm tab left a notch.
+   The tab now covers the whole plate.
+
+12.2 Shorts found by LVS
+   The Metal4 pad of one trim capacitor's via stack touched the next
+   capacitor's spine, and a supply via stack on the CML stage's vdd rail
+   overlapped the Metal3 jog carrying ci and cq. Both were moved clear.
+
+12.3 Via stacks and straps below minimum area
+   Isolated via stacks failed the minimum area of the metals between
+   (M2.d, M3.d, M4.d), and one-finger drain straps failed M2's. Each stacked
+   metal gets a 0.4 µm pad, and the straps extend away from the gate tabs.
+
+12.4 Off-grid shapes
+   Tap pitches and some pin centres fell off the 5 nm grid. Both are now
+   snapped.
+
+12.5 Divider tracks loaded unequally
+   With the divider's outputs on the outer tracks, i carried 20.6 fF and ib
+   18.6 fF, and the block's I/Q error at slow was 0.56°. The outputs now run
+   on the inner tracks (order g1, o1, o2, g2), giving 19.1 to 19.5 fF and
+   0.38°.
+
+12.6 Extracted block five times slower than its schematic
+   Magic writes each finger as its own transistor, 536 of them in place of
+   the schematic's 103. A 10 ns run of the block took 110 s against 18 s,
+   and each finger drew its own mismatch. ``qpll.merge_fingers`` hands the
+   fingers back to the schematic's devices (same nets, ng fingers each),
+   keeping every extracted capacitor, and the configurations simulate that
+   netlist (``make layout``); the run then took 23 s.
+
+12.7 Noise budget probes lost in the extracted block
+   The noise budget held and read the chains' inner nodes by their
+   hierarchical names (xquad.xbuf_q.s1), which the flat extracted block
+   does not have. It now names them as the extraction does (xbuf_q_s1).
+
+12.8 Divide-by-2 bench settled too briefly for the extracted block
+   At 9.2 GHz input the extracted block showed one extra edge on Qb in the
+   first window after 2 ns, while its self-biased chains were still
+   settling, and div2_margin read 8.2 GHz at tt. Each point now settles for
+   4 ns; the block then divides to 9.6 GHz at tt and slow.
+
+12.9 First layout fault too weak
+   100 µm more wire on q added 6.8 fF and moved the block's error by only
+   1.57° at tt. The planted fault draws 200 µm more.
+
+13. Quadrature matching
+=======================
+
+13.1 Chains matched a factor of five short (open, first attempt)
+   Under the kit's mismatch at tt (schematic, 8.0 GHz input, trim code 0,
+   seeds 1 to 16) the I-to-Ib and Q-to-Qb rising-edge skews spread 2.21 and
+   1.58 ps rms, which the trim cannot move, against about 0.25 ps needed
+   for 1.5° in every one of eight samples. Switching the mismatch on one
+   group at a time showed the four chain stages adding about equally, and
+   the kit's length draw (2 nm once an instance, whatever its finger count)
+   giving 70 to 80% of the skew variance; the divider and CML stage alone
+   leave about 0.5 ps rms. Building every inverter from repeated 2-finger
+   units (NMOS 2/0.16 µm, PMOS 4/0.13 µm) brought the skews to 1.18 and
+   1.42 ps rms and the tap delay spread from 0.91 to 0.55 ps, with 6 of 16
+   samples within 1.5° after an ideal trim, for 1.2 mW more and 50
+   transistors a chain in place of 20. That is not enough to meet the row
+   and was not taken. Longer channels everywhere (0.2 µm) gave 0.58 and
+   0.77 ps but slowed the chain from 153 to 220 ps and left out swinging
+   0.29 to 0.90 V at tt. Cross-coupled inverters between the spines and an
+   AC-coupled predriver did not help. The next attempts change the
+   structure: a first stage that switches at the crossing of the CML pair's
+   outputs, and a better-matched divider and CML stage.
+
+14. Quadrature bench
+====================
+
+14.1 The iq run over its CPU time
+   With a 1.25 ps step bound the first run at tt took 751 s, because the
+   bound set the point count. A 2.5 ps bound (50 steps an input cycle),
+   1 kΩ logic drivers, KLU and reltol 2e-3 bring it to 320 to 410 s, and
+   against 1.25 ps no spacing moved by more than 0.002°. The trim's 44 clk
+   cycles (176 ns) set the rest.
+
+14.2 Decisions taken on an unsettled filter
+   With the comparator deciding half a clk cycle ahead of each edge,
+   10 ns after a code change, the sensor's filter was 12% short of a 4°
+   step. The comparator now decides 0.5 ns ahead of the edge, 11.5 ns after
+   the change, which leaves about 6%.
+
+14.3 Duty case pull slowed the driver
+   A 600 µm rppd pull on the I driver's self-biased gate gave +0.7% duty
+   but delayed out_i by 7 ps (10°). A 0.15/4 µm NMOS pull gives +1.01% duty
+   and moves the rising edge by 0.97°.

@@ -182,3 +182,47 @@ with the changes that the next commit holds.
    and 19.4 CPU minutes at tt, slow and fast. The README's time table is
    this run's. The next commit changed only this record, the README's time
    table and an import in ``qpll/whole_compare.py``.
+
+1.17 Drawn quadrature block
+   ``make layout`` then ``signoff run signoff/qpll_quad.toml -j 2``, commit
+   cf25321 (working tree): SIGNOFF PASS in 97 s of wall time. DRC found no
+   violation, LVS matched 163 devices and 19 ports, and the extraction holds
+   804 fF of wiring on a 247.9 by 82.5 µm block. ``quad_layout_skew`` read
+   0.33, 0.42 and 0.34° at tt, slow and fast (extracted), and the planted
+   fault ``quad_long_q_wire`` failed it. Magic's netlist has 536 transistors,
+   one a finger. A 10 ns run of the block at tt took 110 s with them, 23 s
+   with the fingers merged and 18 s for the schematic, which is why the
+   benches simulate the merged netlist (``qpll.merge_fingers``).
+
+1.18 Top level with the drawn block
+   ``signoff sim signoff/qpll.toml ten --corner tt``, same revision, with
+   the extracted block: count 0, sign 1, late and early windows moved by
+   12.2 and 8.5 ps, 26.1 minutes of wall time under a load of seven runs.
+   With the 357-transistor sensor of failure note 6.8 in place of the first
+   cut the same bench took 36.0 minutes. The div2 bench on the extracted
+   block divided from 7.0 to 9.6 GHz at tt, slow and fast once each point
+   settled for 4 ns (failure note 12.8). The model bench at tt first read
+   1.44 ps of jitter, 1.42 ps of it in the dividers and buffers, because the
+   free chains amplified their noise into fbclk through the extracted
+   coupling; with every chain node held it read 0.200 ps (0.055 ps in the
+   dividers and buffers), bandwidth 5.69 MHz and Kvco 362 MHz/V, in 7.3 CPU
+   minutes.
+
+1.19 Quadrature trim on the extracted block
+   ``signoff sim signoff/qpll.toml iq --corner C --samples 0``, same
+   revision, with the sensor of this revision (110 transistors): trimmed
+   error 0.32, 0.34 and 0.36°, untrimmed 0.37° at tt, duty 50.28, 50.91 and
+   50.33% at tt, slow and fast, 7.5 to 7.8 CPU minutes each under a load of
+   eight runs. At tt both passes railed (-15 and +15) and their mean landed
+   at 0, so the trim did not work there (failure note 6.10); at slow and fast
+   the passes kept -5 and -1, and -2 and 1. Over eight mismatch samples at
+   tt (``--samples 8``, 81 CPU minutes in all) the trimmed error was 2.36 to
+   9.75°, the untrimmed 1.86 to 6.08° and the duty 50.25 to 50.69%. With the first-cut sensor on the taps the tt run read 4.06°,
+   its first pass railed at +15. The skew bench decided right at every
+   corner, with one decision over the whole release sweep, in 1.3 to 1.5
+   CPU minutes.
+
+1.20 Duty case of review item R7
+   ``make iq-duty-case``, same revision, tt: one chain's duty 1% long
+   (51.26%, untrimmed error 0.83°) left 5.88° after trim. The first pass
+   kept code 6 and the second railed at +15. Listed as ``iq_duty_case``.

@@ -615,25 +615,54 @@ class Stages:
         return [node for node in self.every() if node not in self.detector]
 
 
+def chain_node(netlist, chain, node):
+    """Name of a node inside one of qpll_quad's chains.
+
+    The extracted block is flat, and its inner nets carry the instance's
+    name joined by an underscore (xbuf_q_s1 for the schematic's xbuf_q.s1).
+    """
+    flat = not any(line.split()[-1] == "qpll_obuf"
+                   for line in subcircuit_lines(netlist, "qpll_quad"))
+    return f"xquad.{chain}_{node}" if flat else f"xquad.{chain}.{node}"
+
+
+CHAIN_PORTS = {
+    "xbuf_i":  {"in": "xquad.ci",  "out": "out_i",  "tap": "ti",  "fb": "fbclk"},
+    "xbuf_ib": {"in": "xquad.cib", "out": "out_ib", "tap": "tib", "fb": "xquad.fbd_ib"},
+    "xbuf_q":  {"in": "xquad.cq",  "out": "out_q",  "tap": "tq",  "fb": "xquad.fbd_q"},
+    "xbuf_qb": {"in": "xquad.cqb", "out": "out_qb", "tap": "tqb", "fb": "xquad.fbd_qb"},
+}
+
+
 def stages_from(netlist):
     """The stage nodes, with the buffer chains read from qpll_obuf.
 
     The Q chain stands for the outputs, because the loop does not see it,
-    and the I chain's feedback branch leads the divider's nodes.
+    and the I chain's feedback branch leads the divider's nodes. Every other
+    node of the four chains is held as well. Left free, a chain sits at its
+    trip points with a large gain, and the drawn block's coupling capacitors
+    (out_i and ti each couple 2.5 fF to fbclk) then bring its amplified
+    noise into the counted nodes, which no switching chain would do.
     """
     lines = subcircuit_lines(netlist, "qpll_obuf")
     main = inverter_chain(lines, "in", "out")
     branch = inverter_chain(lines, "in", "fb")
+    tap = inverter_chain(lines, "out", "tap")
     shared = {drain for _, drain in main}
     feedback = [(gate, drain) for gate, drain in branch if drain not in shared]
-    gates = {gate for gate, _ in main} - {"in"}
-    output = [f"xquad.xbuf_q.{drain}" if drain != "out" else "out_q" for _, drain in main]
-    held = list(HELD_INPUTS) + [f"xquad.xbuf_q.{gate}" for gate in sorted(gates)
-                                if gate not in shared]
-    held += [f"xquad.xbuf_i.{gate}" for gate, _ in feedback if gate != "in"]
-    divider = [f"xquad.xbuf_i.{drain}" for _, drain in feedback if drain != "fb"]
-    counted = set(output) | set(divider)
-    held = [node for node in dict.fromkeys(held) if node not in counted]
+
+    def name(chain, node):
+        return CHAIN_PORTS[chain].get(node) or chain_node(netlist, chain, node)
+
+    output = [name("xbuf_q", drain) for _, drain in main]
+    divider = [name("xbuf_i", drain) for _, drain in feedback if drain != "fb"]
+    held = list(HELD_INPUTS)
+    for chain in CHAIN_PORTS:
+        for gate, drain in main + branch + tap:
+            held += [name(chain, gate), name(chain, drain)]
+    counted = set(output) | set(divider) | set(DIVIDER_NODES)
+    pairs = {node for pair in OUTPUT_PAIRS for node in pair}
+    held = [node for node in dict.fromkeys(held) if node not in counted and node not in pairs]
     return Stages(tuple(output), OUTPUT_PAIRS, tuple(divider) + DIVIDER_NODES, DETECTOR_NODES,
                   tuple(held))
 

@@ -29,11 +29,4 @@ xmt     tail   nbias  vss    vss  sg13_lv_nmos w=120u l=0.13u ng=30   $ 1 mA, 10
 xrp     vdd    outp   vss         rppd w=2u l=3.9u                    $ 510 ohm
 xrn     vdd    outn   vss         rppd w=2u l=3.9u
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-cw_tail tail   vss    2f
-cw_outp outp   vss    2f
-cw_outn outn   vss    2f
-
 .ends qpll_cml

@@ -40,14 +40,4 @@ xm2xn   q      qb     hm2    vss  sg13_lv_nmos w=12u l=0.13u ng=6
 xr2p    vdd    q      vss         rppd w=2u l=3.4u
 xr2n    vdd    qb     vss         rppd w=2u l=3.4u
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-cw_ckp  ckpg   vss    4f
-cw_ckn  ckng   vss    4f
-cw_i    i      vss    6f
-cw_ib   ib     vss    6f
-cw_q    q      vss    6f
-cw_qb   qb     vss    6f
-
 .ends qpll_div2

@@ -97,21 +97,4 @@ xmfap   fa     fg     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u ng=2
 xmfbn   fb     fa     vss    vss  sg13_lv_nmos w=2u  l=0.13u ng=2
 xmfbp   fb     fa     vdd    vdd  sg13_lv_pmos w=4u  l=0.13u ng=2
 
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-* Short local wires, plus each coupling capacitor's bottom plate on its
-* driving node (about 0.02 fF/um2).
-cw_in   in     vss    3f
-cw_g1   g1     vss    1f
-cw_s1   s1     vss    3f
-cw_g2   g2     vss    1f
-cw_s2   s2     vss    1f
-cw_s3   s3     vss    7f
-cw_g4   g4     vss    2f
-cw_out  out    vss    5f
-cw_ta   ta     vss    1f
-cw_fg   fg     vss    1f
-cw_fa   fa     vss    1f
-
 .ends qpll_obuf

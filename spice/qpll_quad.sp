@@ -11,6 +11,9 @@
 * four bits, so the pair difference is trim[3:0] - 15*trim4. Code -1 then
 * acts as 0 and each negative code sits one step nearer zero, which keeps the
 * signed code monotonic without a decoder in the 4 GHz path.
+*
+* The block is drawn (layout/qpll_quad.py), so its wire loads come from the
+* extracted layout and none are estimated here.
 
 .subckt qpll_quad ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb
 + trim4 trim3 trim2 trim1 trim0 ibias vdd vss
@@ -44,32 +47,5 @@ xbuf_i  ci   out_i   ti   fbclk  trim3 trim2 trim1 trim0 vdd vss qpll_obuf
 xbuf_ib cib  out_ib  tib  fbd_ib trim3 trim2 trim1 trim0 vdd vss qpll_obuf
 xbuf_q  cq   out_q   tq   fbd_q  trim4 trim4 trim4 trim4 vdd vss qpll_obuf
 xbuf_qb cqb  out_qb  tqb  fbd_qb trim4 trim4 trim4 trim4 vdd vss qpll_obuf
-
-* ---------------------------------------------------------------------------
-* Wire loads
-* ---------------------------------------------------------------------------
-* Estimated for a mirror-symmetric floor plan about 60 um on a side, at
-* about 0.1 fF/um: divider to CML stages 40 to 60 um, CML stage to each of
-* its two chains 60 to 80 um, taps and fb to the block's edge 30 to 40 um.
-* Each group carries one value; the dummies' fb wires match fbclk's.
-cw_i      i       vss 6f
-cw_ib     ib      vss 6f
-cw_q      q       vss 6f
-cw_qb     qb      vss 6f
-cw_ci     ci      vss 8f
-cw_cib    cib     vss 8f
-cw_cq     cq      vss 8f
-cw_cqb    cqb     vss 8f
-cw_ti     ti      vss 4f
-cw_tq     tq      vss 4f
-cw_tib    tib     vss 4f
-cw_tqb    tqb     vss 4f
-cw_fbclk  fbclk   vss 4f
-cw_fbd_ib fbd_ib  vss 4f
-cw_fbd_q  fbd_q   vss 4f
-cw_fbd_qb fbd_qb  vss 4f
-cw_ibias  ibias   vss 4f
-cw_pb     pb      vss 4f
-cw_nb     nb      vss 6f
 
 .ends qpll_quad

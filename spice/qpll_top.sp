@@ -31,9 +31,8 @@ xpfd    refo fb pfd_en up upb dn dnb pd_err vdd vss qpll_pfd
 xcp     up upb dn dnb vctrl ibias_cp vdd vss qpll_cp
 xlpf    vctrl hold vmid vdd vss qpll_lpf
 
-* skew sensor on the block's taps; tqb drives only its wire until the
-* sensor takes it as a load
-xskew   ti tq tib skew_rst chop clk skew_hi vdd vss qpll_skew
+* skew sensor on the block's taps
+xskew   ti tq tib tqb skew_rst chop clk skew_hi vdd vss qpll_skew
 
 * wire loads
 cw_tankp  tankp  vss 8f

@@ -187,6 +187,16 @@ def test_stages_follow_the_buffer_chain():
     assert "up" not in stages.transient()
 
 
+def test_stages_inside_the_extracted_block():
+    stages = noise.stages_from(CASES / "obuf_chain_flat.sp")
+    assert stages.output == ("xquad.xbuf_q_s1", "out_q")
+    assert stages.divider[:2] == ("xquad.xbuf_i_fa", "fbclk")
+    assert "xquad.xbuf_q_g1" in stages.held
+    # the other chains are held, never counted
+    assert {"out_i", "ti", "xquad.xbuf_ib_s1", "xquad.fbd_qb"} <= set(stages.held)
+    assert set(stages.counted()).isdisjoint(stages.held)
+
+
 def test_stages_of_a_missing_or_broken_chain_fail(tmp_path):
     with pytest.raises(ValueError, match="no subcircuit"):
         noise.stages_from(CASES / "vco_tuning.log")

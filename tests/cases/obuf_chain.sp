@@ -19,3 +19,7 @@ xmfp fa  fg  vdd vdd sg13_lv_pmos w=2u l=0.13u
 xmgn fb  fa  vss vss sg13_lv_nmos w=2u l=0.13u
 xmgp fb  fa  vdd vdd sg13_lv_pmos w=4u l=0.13u
 .ends qpll_obuf
+.subckt qpll_quad ckp ckn out_i out_q fbclk vdd vss
+xbuf_i ci out_i ti fbclk vss vdd vss qpll_obuf
+xbuf_q cq out_q tq fbd_q vss vdd vss qpll_obuf
+.ends qpll_quad

@@ -30,11 +30,11 @@ below.
 | qpll_vco_plain | as qpll_vco | The same oscillator without drain-source varactors, for comparison |
 | qpll_coil | outp outn ct vss | External coil, pi model whose series R follows `coil_q` |
 | qpll_dac | code3 code2 code1 code0 vfine vdd vss | 4-bit rppd string with a switch tree |
-| qpll_quad | ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb trim4..trim0 ibias vdd vss | Quadrature block, the cell to be drawn: divide-by-2, two CML stages, four chains, taps |
+| qpll_quad | ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb trim4..trim0 ibias vdd vss | Quadrature block, drawn by `layout/qpll_quad.py`: divide-by-2, two CML stages, four chains, taps |
 | qpll_div2 | ckp ckn i ib q qb ibias vdd vss | CML divide-by-2, quadrature outputs |
 | qpll_cml | inp inn outp outn nbias vdd vss | CML gain stage, one for each pair, with its own tail |
 | qpll_obuf | in out tap fb trim3 trim2 trim1 trim0 vdd vss | AC-coupled inverter chain with switched skew load, tap and feedback buffer |
-| qpll_skew | i q ib rst chop ck skew_hi vdd vss | Rising-edge skew sensor with chopping and a StrongARM comparator |
+| qpll_skew | ti tq tib tqb rst chop ck skew_hi vdd vss | Rising-edge skew sensor on the taps: two NAND windows, chopping and a StrongARM comparator |
 | qpll_div16 | in fb vdd vss | TSPC divide-by-16 |
 | qpll_refbuf | ref refo clk vdd vss | Reference squarer and divide-by-4 logic clock |
 | qpll_pfd | ref fb en up upb dn dnb pd_err vdd vss | TSPC phase-frequency detector with lock sample |
@@ -212,14 +212,20 @@ every configuration in `signoff/`, then print `signoff/pending`:
     make test
 
 One bench runs at one corner with `make BENCH CORNER=tt` (vco, vco_plain,
-div2, div16, cp, skew, spur, ten, model, logic). CI runs `bash .ci/run`, which installs the Python
+div2, div16, cp, skew, iq, spur, ten, model, logic, and quad for the drawn
+block). `make layout` draws the quadrature block, extracts it and gathers
+its fingers back into the schematic's devices, and every bench that holds
+the block simulates that netlist. `make iq-logic` runs the trim at the
+logic's own 62.5 MHz timing and `make iq-duty-case` the duty case of review
+item R7, both at tt, and `make layout-plot` redraws
+`doc/plots/quad_layout.png`. CI runs `bash .ci/run`, which installs the Python
 packages that the project imports and calls `make test`.
 
 ## 4. Tools
 
 The project needs the EDA tools of its machine on PATH: ngspice 45 with the
-IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, and the sign-off command
-`signoff`. `signoff` is the project's sign-off. Its last line gives the
+IHP SG13G2 kit under `$PDK_ROOT`, OpenVAF, KLayout with its Python module,
+Magic and netgen, and the sign-off command `signoff`. `signoff` is the project's sign-off. Its last line gives the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 Python 3.11 with numpy, matplotlib and pytest runs the measurement code.
