@@ -269,8 +269,15 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    In the iq bench at tt without mismatch the first pass ran to -15 and the
    second to +15, so skew_hi did not change with chop and the mean landed
    at 0 by cancellation (trimmed error 0.32°). At slow and fast the passes
-   kept -5 and -1, and -2 and 1. The skew bench's 300 Ω sources and the
-   block's tap inverters differ, and the cause is not found yet.
+   kept -5 and -1, and -2 and 1. A rerun of that deck with the sensor's
+   nodes saved shows the windows' enable held at 0 V through both passes,
+   so both filters sat near 1.04 V and skew_hi stayed low. Loaded by the
+   sensor, the block's taps swing only 0.17 to 0.97 V with edges of about
+   100 ps, where the skew bench drives rail to rail with 30 ps edges, and
+   Q and Ib are both above mid-rail for only 23% of the period. The
+   enable's three-PMOS stack then never charges hold against its keeper.
+   The fix is a tap stage sized for the sensor's load, or an enable that
+   needs no full swing, with a skew bench driven like the taps.
 
 7. Closed-loop runs
 ===================

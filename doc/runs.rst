@@ -226,3 +226,27 @@ with the changes that the next commit holds.
    ``make iq-duty-case``, same revision, tt: one chain's duty 1% long
    (51.26%, untrimmed error 0.83°) left 5.88° after trim. The first pass
    kept code 6 and the second railed at +15. Listed as ``iq_duty_case``.
+
+1.21 Trim at the logic's own timing
+   ``make iq-logic`` at tt. On the schematic block with the first-cut
+   sensor on the taps (commit cf25321, working tree) it ran 2362 CPU
+   seconds: its first pass railed at +15, the second kept -5, and the
+   trimmed error was 2.66°. On commit 1e755ec's drawn block and sensor it
+   was stopped by the bench's 60-minute limit after 45 CPU minutes, while
+   the CI run of 1.22 loaded the machine, and gave no figure.
+
+1.22 CI run
+   ``bash .ci/run`` on a clean clone of commit 1e755ec, with ``../shared``
+   beside it and an empty HOME, on this machine: 341 tests passed,
+   ``signoff run`` gave SIGNOFF PASS on the qpll_quad configuration (DRC,
+   LVS, ``quad_layout_skew`` 0.33, 0.42 and 0.34° extracted, the layout
+   fault caught) and SIGNOFF OPEN on qpll with every failing row on the pending list and its three planted faults caught. It took 84 minutes of
+   wall time: 56 for the rows and 26 for the faults. The README takes
+   its results and time table from this run.
+
+1.23 Sensor nodes in the iq deck at tt
+   The deck of run 1.19's iq bench at tt, rerun by hand with the sensor's
+   filters, enable, chop, reset and the taps saved (commit 1e755ec, about
+   8 CPU minutes). The enable stayed at 0 to 0.01 V through both passes,
+   the filters sat at 1.041 to 1.044 V, and the taps swung 0.17 to 0.97 V
+   (failure note 6.10).

@@ -4,14 +4,12 @@
 import os
 import re
 import stat
-from pathlib import Path
 
 import numpy as np
 import pytest
 
 from qpll import iq_bench
 
-CASES = Path(__file__).parent / "cases"
 
 
 @pytest.fixture
@@ -153,8 +151,93 @@ def test_supply_power():
 # Trim events
 # ---------------------------------------------------------------------------
 
-def test_trim_events():
-    events = iq_bench.trim_events(CASES / "trim_events.vcd")
+# A value-change dump of the trim module in the form Icarus writes, typed in
+TRIM_EVENTS = """\
+$date trim events written for the iq bench tests $end
+$timescale 1 ps $end
+$scope module top $end
+$var wire 1 " trim4_d $end
+$var wire 1 # trim3_d $end
+$var wire 1 $ trim2_d $end
+$var wire 1 % trim1_d $end
+$var wire 1 & trim0_d $end
+$var wire 1 ( chop_d $end
+$var wire 1 ) skew_rst_d $end
+$var wire 1 * busy_d $end
+$var wire 1 ! done_d $end
+$var wire 1 + rail1_d $end
+$var wire 1 , rail0_d $end
+$var wire 1 - code0_4_d $end
+$var wire 1 . code0_3_d $end
+$var wire 1 / code0_2_d $end
+$var wire 1 0 code0_1_d $end
+$var wire 1 1 code0_0_d $end
+$var wire 1 2 code1_4_d $end
+$var wire 1 3 code1_3_d $end
+$var wire 1 4 code1_2_d $end
+$var wire 1 5 code1_1_d $end
+$var wire 1 6 code1_0_d $end
+$upscope $end
+$enddefinitions $end
+#0
+0"
+0#
+0$
+0%
+0&
+0(
+1)
+0*
+0!
+0+
+0,
+0-
+0.
+0/
+00
+01
+02
+03
+04
+05
+06
+#20000
+0)
+#50000
+0&
+0%
+0$
+1#
+0"
+#180000
+1&
+1%
+1$
+1#
+1"
+11
+10
+0/
+0.
+0-
+16
+15
+04
+13
+12
+1!
+1+
+0,
+1)
+#184000
+0!
+"""
+
+
+def test_trim_events(tmp_path):
+    path = tmp_path / "events.vcd"
+    path.write_text(TRIM_EVENTS)
+    events = iq_bench.trim_events(path)
     done = iq_bench.first_time(events["done"], 1)
     assert done == pytest.approx(180e-9)
     assert iq_bench.value_at(events["code0"], done) == 3
@@ -174,7 +257,7 @@ def test_trim_events():
 ])
 def test_bad_trim_events_fail(tmp_path, change):
     path = tmp_path / "events.vcd"
-    path.write_text(change((CASES / "trim_events.vcd").read_text()))
+    path.write_text(change(TRIM_EVENTS))
     with pytest.raises(iq_bench.BenchError):
         iq_bench.trim_events(path)
 

@@ -55,9 +55,9 @@ the whole top level for ten reference cycles each way, started in lock.
 
 The table below gives every row at every corner. Unless a cell says model,
 the figure is a schematic simulation with junction areas and estimated wire
-loads. Every figure comes from the CI run of `signoff run` on commit
-7c650da (bench named in the last column), except where a note says
-otherwise. Bold figures miss their row and stand in `signoff/pending`.
+loads, with the quadrature block extracted from its drawn layout. Every
+figure comes from the CI run of `signoff run` on commit 1e755ec (bench
+named in the last column), except where a note says otherwise. Bold figures miss their row and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -68,48 +68,60 @@ otherwise. Bold figures miss their row and stand in `signoff/pending`.
 | Kvco at the locked code (own row) | 175 to 375 MHz/V | 246 | 243 | 278 | vco |
 | Device stress (own row) | ≤ 1.5 V | **1.71** | **1.63** | **1.79** | vco |
 | Gate-oxide stress (own row) | ≤ 1.5 V | 1.46 | 1.39 | **1.51** | vco |
-| Divide-by-2 range, quadrature block | ≤ 7.8 and ≥ 8.2 GHz | 7.0 to 9.6 | 7.0 to 9.6 | 7.0 to 9.6 | div2 |
-| Divide-by-2 margin (own row) | ≥ 9.2 GHz | 9.6 | 9.6 | 9.6 | div2 |
-| Untrimmed duty, no mismatch | | 50.3% | 50.8% | 50.5% | div2 |
+| Divide-by-2 range, quadrature block, extracted | ≤ 7.8 and ≥ 8.2 GHz | 7.0 to 9.6 | 7.0 to 9.6 | 7.0 to 9.6 | div2 |
+| Divide-by-2 margin (own row), extracted | ≥ 9.2 GHz | 9.6 | 9.6 | 9.6 | div2 |
+| Drawn block I/Q error, untrimmed, extracted | ≤ 1.5° | 0.33 | 0.42 | 0.34 | quad |
+| I/Q error after trim, no mismatch, extracted block | ≤ 1.5° | 0.32 | 0.34 | 0.36 | iq |
+| I/Q error after trim, 8 mismatch samples | ≤ 1.5° | **2.36 to 9.75** | | | iq |
+| Duty, worst output, untrimmed | 47.5 to 52.5% | 50.28 | 50.91 | 50.33 | iq |
+| Duty, 8 mismatch samples | 47.5 to 52.5% | 50.25 to 50.69 | | | iq |
+| Skew sensor decisions and release sweep (own rows) | right | right | right | right | skew |
 | Divide-by-16 range | ≤ 3.9 and ≥ 4.1 GHz | 2.0 to 7.0 | 2.0 to 6.0 | 2.0 to 7.0 | div16 |
 | Pump up/down mismatch (own row) | ≤ 3% | 0.26 | 0.99 | 0.71 | cp |
 | DAC settling into vfine, half a code | | 319 ns | 420 ns | 242 ns | cp |
 | Reference spur at the outputs | ≤ −42 dBc | −94.5 | −89.4 | −103.5 | spur |
-| Lock on the settling run, 50 ps and 6 MHz step | ≤ 15 ps | 7.5 | 11.4 | 0.8 | loop |
-| Model agreement, worse of two | ≤ 20% | 13.5 | 10.2 | **26.5** | loop |
+| Lock on the settling run, 50 ps and 6 MHz step | ≤ 15 ps | 7.5 | 9.4 | 0.7 | loop |
+| Model agreement, worse of two | ≤ 20% | 14.7 | 17.0 | **26.4** | loop |
 | Count in lock, ten cycles | 0 | 0 | 0 | 0 | ten |
 | Correction sign, ten cycles | 1 | 1 | 1 | 1 | ten |
-| Bandwidth | 2 to 5 MHz | **6.79** | 3.90 | **8.44** | model |
-| Peaking | ≤ 1.5 dB | 1.05 | 0.58 | 1.06 | model |
-| Integrated jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps | 0.204 | 0.205 | 0.174 | model |
-| Lock time from reset, with the logic | ≤ 30 µs | 15.9 | 15.3 | 15.3 | model |
+| Bandwidth | 2 to 5 MHz | **5.69** | **5.04** | **8.40** | model |
+| Peaking | ≤ 1.5 dB | 0.69 | 0.84 | 1.05 | model |
+| Integrated jitter, 10 kHz to 100 MHz, estimate | ≤ 1.5 ps | 0.200 | 0.230 | 0.174 | model |
+| Lock time from reset, with the logic | ≤ 30 µs | 15.9 | 15.9 | 15.3 | model |
 | Logic bench failures, cases | 0, ≥ 5 | 0, 14 | | | logic |
 | Unknown outputs after reset | 0 | 0 | | | logic |
 
-The model's bandwidth misses at tt and fast because Kvco at the code that
-the search keeps is 452 and 521 MHz/V, over the 375 MHz/V of the loop design,
-and the pump's gain near lock (153 and 184 µA, from the detector run) is
-above its DC current. The tank varactors' slope is the cause, and the second
-cut of the VCO is later work. The agreement at fast misses after three
-recorded attempts (26.5%, from 38.7% before the pump was characterised at
+The model's bandwidth misses at every corner because Kvco at the code that
+the search keeps is 362, 346 and 519 MHz/V, at or over the 375 MHz/V of the
+loop design, and the pump's gain near lock is above its DC current. With
+the drawn block in place the search keeps other codes than before, and the
+slow corner moved from 3.90 to 5.04 MHz. The tank varactors' slope is the
+cause, and the second cut of the VCO is later work. The agreement at fast misses after three
+recorded attempts (26.4%, from 38.7% before the pump was characterised at
 the lock point; `doc/failures.rst` 9.6): the transistor loop settles faster
-than the fitted model between cycles 20 and 40. The iq, power and flow rows
-have no bench yet and are listed, as are the drawn quadrature block and its
-layout fault. The vco
+than the fitted model between cycles 20 and 40. The power and flow rows have no bench yet and are
+listed. The trimmed I/Q error meets its row at every corner without
+mismatch, but at tt both trim passes rail and their mean lands at code 0
+(`doc/failures.rst` 6.10), and under mismatch the chains' I-to-Ib and Q-to-Qb
+skew, which the trim cannot move, leaves 2.4 to 9.7° (section 13 of the
+same file). The vco
 figures come from the vco bench in its CI form, the band ends and the codes
 around 8.0 GHz, which gave the full sweep's figures at tt (`doc/runs.rst`
 1.9).
 
-The jitter estimate by source at tt is VCO 0.120 ps, pump and detector
-0.132 ps, filter resistor 0.078 ps and dividers and buffers 0.061 ps, with
-the reference at a −150 dBc/Hz floor adding 0.083 ps beside the total
-(model bench, estimate from the schematic's sensitivities and noise).
+The jitter estimate by source at tt is VCO 0.133 ps, pump and detector
+0.120 ps, filter resistor 0.070 ps and dividers and buffers 0.055 ps, with
+the reference at a −150 dBc/Hz floor adding 0.074 ps beside the total
+(model bench, estimate from the sensitivities and noise of the schematic
+with the extracted quadrature block). The plot below is from the earlier
+schematic run.
 
 ![Phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 The ten-cycle runs correct both ways at every corner. From 40 ps late and
-40 ps early the loop removes 13.2 and 8.8 ps at tt, 10.2 and 7.1 ps at slow
-and 21.2 and 16.2 ps at fast. The two directions differ mainly by the
+40 ps early the loop removes 11.4 and 8.5 ps at tt, 12.6 and 4.9 ps at slow
+and 17.1 and 14.7 ps at fast. In the run of 7c650da, on the schematic
+block, the two directions differed mainly by the
 frequency error that each window carries from its open preset (at tt 0.79
 and 0.73 MHz fast, printed by the bench), which moves fb earlier by 3.9 and
 3.7 ps over ten cycles. Without it the loop removes about 9.2 and 12.5 ps
@@ -136,11 +148,14 @@ runs.
 
 ![Whole loop at tt](doc/plots/lock_whole_tt.png)
 
-The whole IP drew 25.7 mW of analog power in lock at tt (ten bench), within
-the 36 mW row but over the 24 mW stretch row. The power by block at tt is
-shown below against the plan's table. The quadrature block's figures are
-from the div2 bench at tt, and the rest is the difference from the ten
-bench's total.
+The whole IP drew 26.5 mW of analog power in lock at tt (ten bench, CI run
+of 1e755ec, extracted quadrature block), within the 36 mW row but over the
+24 mW stretch row. The power by block at tt is shown below against the
+plan's table, from the run of 7c650da on the schematic block (25.7 mW). The
+quadrature block's figures are from the div2 bench at tt, and the rest is
+the difference from the ten bench's total. In the later run the
+quadrature block drew 17.9 mW (div2 bench) and the skew sensor 0.51 mW
+(iq bench).
 
 | Block | Budget | Measured at tt |
 |---|---|---|
@@ -155,38 +170,43 @@ bench's total.
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The last CI run, on commit becf734, took 55 minutes of wall time on 8
-cores (1 minute of unit tests, 33 for the rows, then 20 for the three
-planted faults, each of which signoff reruns two corners at a time); the
-run of 7c650da that the results table names took 53. Each run's time in
-the becf734 run is shown below: CPU time as the command benches print it,
-and wall time for the decks and the logic bench, with up to eight
-simulations sharing the machine.
+The last CI run, on commit 1e755ec, took 84 minutes of wall time on 8
+cores (2 minutes of unit tests and the layout, 56 for the rows, then
+26 for the planted faults, which signoff reruns two corners at a
+time), over the 60 minutes that CI may take; it stands in
+`signoff/pending` as `ci_wall_time`. Each run's time is shown below: CPU
+time as the command benches print it, and wall time for the decks and the
+logic bench, with up to eight simulations sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 7.8 min | 6.2 min | 8.2 min | wall |
-| vco_plain | 4.2 min | 3.8 min | 4.0 min | wall |
-| div2 | 1.8 min | 1.6 min | 1.7 min | wall |
-| div16 | 4.0 min | 3.8 min | 4.1 min | wall |
-| cp | 1.0 min | 1.0 min | 0.9 min | wall |
-| spur | 1.5 min | 1.2 min | 1.8 min | CPU |
-| ten | 23.1 min | 20.1 min | 19.4 min | CPU |
-| loop | 25.0 min | 24.1 min | 23.0 min | CPU |
-| model | 7.1 min | 6.8 min | 7.3 min | CPU |
-| logic | 4.3 min wall, once | | | wall |
-| Fault reruns: ten, model, logic | 11.3, 6.4, 3.4 min | 10.4, 6.2 min | 9.9, 6.0 min | CPU, wall for logic |
+| vco | 10.1 min | 8.4 min | 10.3 min | wall |
+| vco_plain | 5.9 min | 5.6 min | 5.6 min | wall |
+| div2 | 4.2 min | 4.0 min | 3.3 min | wall |
+| div16 | 4.9 min | 4.6 min | 4.9 min | wall |
+| cp | 1.0 min | 1.0 min | 1.1 min | wall |
+| skew | 1.7 min | 1.8 min | 1.6 min | wall |
+| spur | 1.8 min | 1.4 min | 2.0 min | CPU |
+| iq, and each of 8 samples at tt | 8.9 min, 8.9 to 9.5 | 9.0 min | 8.9 min | CPU |
+| ten | 28.8 min | 26.3 min | 23.7 min | CPU |
+| loop | 30.4 min | 29.7 min | 26.8 min | CPU |
+| model | 8.5 min | 7.8 min | 7.7 min | CPU |
+| logic | 4.8 min wall, once | | | wall |
+| qpll_quad configuration (DRC, LVS, quad, fault) | 2.1 min, beside the rows | | | wall |
 
-ten at tt and slow is over its plan target of 20 CPU minutes, within the 35
-allowed under load; loop at tt is at its 25. The top level costs about 10 CPU seconds
-a simulated nanosecond, with a 2.5 ps step bound, so ten's two windows of
-ten cycles and their presets, about 120 ns, set its time (`doc/runs.rst`
-1.8 and 1.10).
+ten and loop are over their plan targets of 20 and 25 CPU minutes, and
+loop at tt over the 30 minutes that one run may take. The iq bench's
+eleven runs, each about twice its 5-minute target, come ahead of them in
+the row order, so the loop runs started 24 minutes into the run. The top
+level costs about 10 CPU seconds a simulated nanosecond, with a 2.5 ps step
+bound, so ten's two windows of ten cycles and their presets, about 120 ns,
+set its time (`doc/runs.rst` 1.8 and 1.10).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
 from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
 (`make settling-plot`), `phase_noise_tt.png` by the model bench
-(`make noise-plot`) and `lock_whole_tt.png` by the whole loop (`make loop`).
+(`make noise-plot`), `lock_whole_tt.png` by the whole loop (`make loop`)
+and `quad_layout.png` by the layout script (`make layout-plot`).
 
 ## 3. Use
 
