@@ -19,11 +19,11 @@ all: loop
 # Main job
 # ---------------------------------------------------------------------------
 
-loop:
+loop: layout
 	$(call SIM,whole)
 	cp build/sim/whole/spec/whole/$(CORNER)/lock_whole.png doc/plots/lock_whole_$(CORNER).png
 
-loop-preset-error:
+loop-preset-error: layout
 	$(call SIM,whole_preset_error)
 
 # The model, as the loop bench at this corner fitted it, against the whole
@@ -53,11 +53,11 @@ plots: vco-table settling-plot noise-plot
 	$(PYTHON) -m qpll.plots tuning build/sim/vco_table/spec/vco_table/$(CORNER)/run.log \
 	  doc/plots/vco_tuning_$(CORNER).png
 
-settling-plot:
+settling-plot: layout
 	$(call SIM,loop)
 	cp build/sim/loop/spec/loop/$(CORNER)/lock.png doc/plots/lock_settling_$(CORNER).png
 
-noise-plot:
+noise-plot: layout
 	$(call SIM,model)
 	cp build/sim/model/spec/model/$(CORNER)/phase_noise.png doc/plots/phase_noise_$(CORNER).png
 
@@ -68,6 +68,9 @@ noise-plot:
 # simulate five times slower and changes its mismatch draws. The netlist that
 # the benches use has the fingers gathered back into the schematic's devices.
 QUAD_SCHEMATIC := spice/qpll_quad.sp spice/qpll_div2.sp spice/qpll_cml.sp spice/qpll_obuf.sp
+
+# The layout plot imports the klayout module, which the default python3 may lack
+PYTHON_EXE     := $(or $(PYTHON_EXE),$(wildcard /opt/eda/bin/python3),python3)
 
 layout:
 	$(KLAYOUT) -r layout/qpll_quad.py

@@ -10,9 +10,9 @@ length and width mismatch once for each device, so the finger count changes
 the matching as well as the run time. The fingers are therefore gathered
 back into the schematic's own devices: fingers that share model, length,
 gate, bulk and the pair of diffusion nets are handed out in turn to the
-schematic devices with the same nets, ng fingers each, with their widths,
-junction areas and perimeters summed. Capacitors and every other line are
-copied unchanged.
+schematic devices with the same nets, ng fingers each. Widths are summed,
+and every junction area and perimeter is added on the side of its own net.
+Capacitors and every other line are copied unchanged.
 
     python3 -m qpll.merge_fingers EXTRACTED MERGED SCHEMATIC...
 """
@@ -136,6 +136,24 @@ def transistor(fields):
     return fields[1:5], fields[5], params
 
 
+def junctions(share, drain):
+    """Summed width and junctions of fingers, ad and pd being those on drain.
+
+    Neighbouring fingers share a diffusion, so every other finger is written
+    with drain and source the other way round. Each area and perimeter is
+    added on the side of its own net, so every net keeps its extracted total.
+    """
+    total = dict.fromkeys(SUMMED, 0.0)
+    for finger_drain, _, params in share:
+        same = finger_drain == drain
+        total["w"] += value(params["w"])
+        total["ad"] += value(params["ad" if same else "as"])
+        total["as"] += value(params["as" if same else "ad"])
+        total["pd"] += value(params["pd" if same else "ps"])
+        total["ps"] += value(params["ps" if same else "pd"])
+    return total
+
+
 def merge(lines, schematic):
     """Merged netlist lines and the counts of transistors before and after."""
     order = []
@@ -175,7 +193,7 @@ def merge(lines, schematic):
         for width, number in wanted:
             share = fingers[start:start + number]
             start += number
-            total = {key: sum(value(p[key]) for _, _, p in share) for key in SUMMED}
+            total = junctions(share, drain)
             if abs(total["w"] - width) > 0.01 * width:
                 raise NetlistError(f"{model} gate {gate}: fingers give {total['w']:.3g} m "
                                    f"for a {width:.3g} m device")

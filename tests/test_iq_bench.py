@@ -4,6 +4,7 @@
 import os
 import re
 import stat
+import sys
 
 import numpy as np
 import pytest
@@ -101,9 +102,23 @@ def test_bad_runs_fail(tmp_path, monkeypatch, output, code):
         iq_bench.simulate(tmp_path, "deck", "* deck\n")
 
 
-def test_clean_run_passes(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "Note: all good")
-    assert iq_bench.simulate(tmp_path, "deck", "* deck\n") >= 0
+def test_clean_run_gives_its_cpu_time(tmp_path, monkeypatch):
+    # The stand-in spins for 0.4 s of its own CPU time, plus a few ms to start
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    script = tools / "ngspice"
+    script.write_text(f"#!{sys.executable} -S\n"
+                      "import time\n"
+                      "while time.process_time() < 0.4:\n"
+                      "    pass\n"
+                      "print('Note: all good')\n")
+    script.chmod(script.stat().st_mode | stat.S_IEXEC)
+    monkeypatch.setenv("PATH", f"{tools}{os.pathsep}{os.environ['PATH']}")
+
+    cpu = iq_bench.simulate(tmp_path, "deck", "* deck\n")
+    assert 0.4 <= cpu < 0.6
+    assert (tmp_path / "deck.sp").read_text() == "* deck\n"
+    assert "Note: all good" in (tmp_path / "deck.log").read_text()
 
 
 def write_raw(path, time, vectors):

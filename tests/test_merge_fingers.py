@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # test_merge_fingers.py  regrouping of the extracted netlist
 # ---------------------------------------------------------------------------
+from collections import defaultdict
 from pathlib import Path
 
 import pytest
@@ -10,6 +11,7 @@ from qpll import merge_fingers
 CASES = Path(__file__).parent / "cases"
 EXTRACTED = CASES / "extracted_fingers.spice"
 SCHEMATIC = CASES / "buf_fingers.sp"
+SCALE = {"p": 1e-12, "u": 1e-6}
 
 
 def run(tmp_path, extracted, schematic=SCHEMATIC):
@@ -36,8 +38,77 @@ def test_fingers_go_to_the_schematic_devices(tmp_path):
     first = [p for nodes, p in devices(target)
              if nodes == ("mid", "in", "vss", "vss", "sg13_lv_nmos")]
     assert [(p["w"], p["ng"]) for p in first] == [(pytest.approx(2e-6), 2), (pytest.approx(1e-6), 1)]
-    assert first[0]["as"] + first[1]["as"] == pytest.approx(0.87e-12)
-    assert first[0]["ad"] == pytest.approx(0.38e-12)
+    assert [first[0]["ad"], first[0]["as"], first[1]["as"]] == pytest.approx(
+        [0.38e-12, 0.68e-12, 0.34e-12], rel=1e-6, abs=0)
+
+
+# ---------------------------------------------------------------------------
+# Junctions of every net
+# ---------------------------------------------------------------------------
+
+def number(text):
+    return float(text[:-1]) * SCALE[text[-1]] if text[-1] in SCALE else float(text)
+
+
+def net_junctions(text):
+    """Net -> [area, perimeter] of the transistor junctions on it."""
+    nets = defaultdict(lambda: [0.0, 0.0])
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) < 6 or not fields[5].startswith("sg13_lv_"):
+            continue
+        params = dict(item.split("=") for item in fields[6:])
+        for net, area, perimeter in ((fields[1], "ad", "pd"), (fields[3], "as", "ps")):
+            nets[net][0] += number(params[area])
+            nets[net][1] += number(params[perimeter])
+    assert nets, "no transistor in the netlist"
+    return dict(nets)
+
+
+def same_junctions(first, second):
+    return first.keys() == second.keys() and all(
+        first[net] == pytest.approx(second[net], rel=1e-6, abs=0) for net in first)
+
+
+def tampered(text, device, change):
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if line.startswith(device + " "):
+            fields = line.split()
+            params = dict(item.split("=") for item in fields[6:])
+            change(params)
+            lines[index] = " ".join(fields[:6] + [f"{k}={v}" for k, v in params.items()])
+            return "\n".join(lines)
+    raise AssertionError(f"no device {device}")
+
+
+def doubled_drain(params):
+    params["ad"] = str(2 * float(params["ad"]))
+
+
+def swapped_sides(params):
+    params["ad"], params["as"] = params["as"], params["ad"]
+    params["pd"], params["ps"] = params["ps"], params["pd"]
+
+
+def test_every_net_keeps_its_junctions(tmp_path):
+    extracted = EXTRACTED.read_text()
+    status, target = run(tmp_path, extracted)
+    assert status == 0
+    before, after = net_junctions(extracted), net_junctions(target.read_text())
+    assert before["mid"] == pytest.approx([0.95e-12, 6.52e-6], rel=1e-6, abs=0)
+    assert before["vss"] == pytest.approx([1.59e-12, 12.18e-6], rel=1e-6, abs=0)
+    assert same_junctions(before, after)
+
+
+@pytest.mark.parametrize("change", [doubled_drain, swapped_sides])
+def test_a_wrong_junction_sum_is_caught(tmp_path, change):
+    status, target = run(tmp_path, EXTRACTED.read_text())
+    assert status == 0
+    merged = target.read_text()
+    before = net_junctions(EXTRACTED.read_text())
+    assert same_junctions(before, net_junctions(merged))
+    assert not same_junctions(before, net_junctions(tampered(merged, "XF1", change)))
 
 
 def test_other_devices_and_lines_stay(tmp_path):
