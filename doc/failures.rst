@@ -512,6 +512,16 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    100 µm more wire on q added 6.8 fF and moved the block's error by only
    1.57° at tt. The planted fault draws 200 µm more.
 
+12.10 Junction areas moved between nets by the finger merge
+   The merge added every finger's drain area and perimeter to the merged
+   drain, whatever the finger's orientation. Magic writes every other
+   finger with drain and source reversed, so 50 of the 67 nets with
+   junctions changed: i, ib, q and qb went from 5.32 to 5.92 pm², and vdd
+   lost 9.6 pm². Each finger's junction now goes to the side of the merged
+   device that is on the finger's own net, and a test requires every net's
+   extracted totals to be kept. The block's untrimmed error at tt moved from
+   0.330 to 0.336° (quad bench, extracted).
+
 13. Quadrature matching
 =======================
 
