@@ -237,6 +237,15 @@ let iuvmid = iu[1]
 let idvmid = id[1]
 echo "icp_up_ua = $&iuvmid"
 echo "icp_dn_ua = $&idvmid"
+
+* Pump signs over the three window points. up_sign is +1 when up sources
+* into vctrl and -1 when it sinks, dn_sign +1 when down sinks from vctrl and
+* -1 when it sources. A current under a tenth of Icp, or signs that differ
+* between points, give 0, so a dead switch never passes.
+let upsign = vecmin(iu gt 12) - vecmin(iu lt -12)
+let dnsign = vecmin(id gt 12) - vecmin(id lt -12)
+echo "up_sign = $&upsign"
+echo "dn_sign = $&dnsign"
 let mx = vecmax(mism)
 let ex = vecmax(err)
 echo "icp_mismatch_pct = $&mx"

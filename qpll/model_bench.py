@@ -3,18 +3,22 @@
 # ---------------------------------------------------------------------------
 """Loop rows of the model at the corner that signoff names.
 
-    python3 -m qpll.model_bench [--plot]
+    python3 -m qpll.model_bench [--plot | --linear]
 
 The blocks are characterised on transistors at the corner, the model is
 fitted to them, and the bench prints the closed-loop bandwidth and peaking
 at the locked point, the Kvco range over which both rows hold, the cold
 start with the logic, and the jitter budget by source.
+
+With --linear the cold start runs only until the logic's search must have
+released hold, and the linear loop is taken at the code it kept and at the
+vctrl where the fitted law brings that code to 8.0 GHz, which is where the
+cold start locks. The noise budget is left out.
 """
 
 import argparse
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
@@ -22,6 +26,7 @@ from qpll import characterise, loopcalc, model_loop, noise
 from qpll.loop_bench import BenchError, Report
 
 COLD_STOP_S = 32e-6
+SEARCH_STOP_S = 24e-6     # bias wait and search, 21.6 us on the longest path
 LOCK_BAND_S = 15e-12
 KVCO_SPAN_X = (0.6, 1.7)
 KVCO_STEP_X = 0.01
@@ -35,6 +40,9 @@ RUNS = {
            "vco_law, schematic)",
     "cold_start": "behavioural loop from reset with the logic by d_cosim (qpll.model_loop, "
                   "model fitted to the runs above)",
+    "search": "behavioural loop from reset with the logic by d_cosim until the search has "
+              "released hold (qpll.model_loop, model fitted to the runs above)",
+    "lock_point": "vctrl at which the fitted law brings the kept code to 8.0 GHz (model)",
     "linear": "linear loop of the fitted pump, filter and Kvco at the locked point "
               "(qpll.loopcalc, model)",
     "vco_kicks": "qpll_vco charge kicks at the locked code, one transient (vco_kicks, "
@@ -46,6 +54,8 @@ RUNS = {
     "budget": "noise budget through the linear loop (qpll.noise, estimate from the "
               "schematic runs above)",
 }
+LINEAR_RUNS = ("pump", "filter", "detector", "divider", "vco", "search", "lock_point", "linear")
+FULL_RUNS = tuple(key for key in RUNS if key not in ("search", "lock_point"))
 
 
 # ---------------------------------------------------------------------------
@@ -57,6 +67,18 @@ def kvco_slope(params, vctrl):
     law_v = np.asarray(params.law_v, dtype=float)
     slope = np.gradient(np.asarray(params.law_hz, dtype=float), law_v)
     return float(np.interp(vctrl, law_v, slope))
+
+
+def law_vctrl(params, band, fine, target=characterise.TARGET_HZ):
+    """vctrl at which the fitted law, rising with vctrl, brings a code to the target."""
+    law_v = np.asarray(params.law_v, dtype=float)
+    law_hz = np.asarray(params.law_hz, dtype=float)
+    if np.any(np.diff(law_hz) <= 0):
+        raise ValueError("the tuning law must rise with vctrl")
+    shift = target - params.tuning_hz[band][fine]
+    if not law_hz[0] <= shift <= law_hz[-1]:
+        raise ValueError(f"code ({band}, {fine}) needs {shift / 1e6:.1f} MHz, beyond the law")
+    return float(np.interp(shift, law_hz, law_v))
 
 
 def loop_at(params, pump, vctrl):
@@ -95,31 +117,53 @@ def kvco_hold_range(p, span=KVCO_SPAN_X, step=KVCO_STEP_X):
 # Cold start
 # ---------------------------------------------------------------------------
 
-def cold_start(params, folder):
+def logic_run(params, folder, stop_s, what):
+    """Cold start with the logic to stop_s, and the codes it holds there."""
     try:
-        result = model_loop.run_loop(params, folder, COLD_STOP_S, logic=True)
+        result = model_loop.run_loop(params, folder, stop_s, logic=True)
     except (model_loop.SimulationError, ValueError) as error:
-        raise BenchError(f"cold start: {error}") from None
-    if result.value_at("cal_fail", COLD_STOP_S) == 1:
-        raise BenchError("cold start: the band search set cal_fail")
+        raise BenchError(f"{what}: {error}") from None
+    if result.value_at("cal_fail", stop_s) == 1:
+        raise BenchError(f"{what}: the band search set cal_fail")
+    band = result.value_at("band", stop_s)
+    fine = result.value_at("fine", stop_s)
+    if band is None or fine is None:
+        raise BenchError(f"{what}: the codes are unknown at the end")
+    return result, band, fine
+
+
+def kept_code(params, folder):
+    """Codes that the search keeps and the time it released hold, from a
+    cold start stopped after it."""
+    result, band, fine = logic_run(params, folder, SEARCH_STOP_S, "search")
+    if not result.times_of("hold", 1):
+        raise BenchError("search: hold was never set")
+    if result.value_at("hold", SEARCH_STOP_S) != 0:
+        raise BenchError(f"search: hold is still set at {SEARCH_STOP_S * 1e6:.1f} us")
+    released = result.times_of("hold", 0, after=result.times_of("hold", 1)[-1])
+    return result, band, fine, released[-1]
+
+
+def cold_start(params, folder):
+    result, band, fine = logic_run(params, folder, COLD_STOP_S, "cold start")
     if result.trim_done is None:
         raise BenchError("cold start: the trim never finished")
     try:
         lock = result.lock_time(LOCK_BAND_S)
     except ValueError as error:
         raise BenchError(f"cold start: {error}") from None
-    return result, lock
+    return result, lock, band, fine
 
 
 # ---------------------------------------------------------------------------
-# Bench
+# Benches
 # ---------------------------------------------------------------------------
 
-def run(corner, report, plot):
-    for key, text in RUNS.items():
-        report.run(key, f"{text} at {corner.name}")
+def fitted_model(corner, report, keys):
+    """Block runs at the corner and the model fitted to them."""
+    for key in keys:
+        report.run(key, f"{RUNS[key]} at {corner.name}")
 
-    # blocks
     pump = characterise.pump_currents(corner)
     vmid = pump.value.vmid
     lpf = characterise.filter_values(corner, vmid)
@@ -145,14 +189,34 @@ def run(corner, report, plot):
     report.add("pd_err_window_ps", params.pd_err_window * 1e12, "detector")
     report.add("divider_delay_ps", params.divider_delay * 1e12, "divider")
     report.add("vco_table_misfit_mhz", vco.value.misfit / 1e6, "vco")
+    return pump.value, params, stages
+
+
+def linear_rows(report, p):
+    report.add("kvco_mhz_v", p.kvco / 1e6, "vco")
+    report.add("bandwidth_mhz", loopcalc.bandwidth_hz(p) / 1e6, "linear")
+    report.add("peaking_db", loopcalc.peaking_db(p), "linear")
+    report.add("phase_margin_deg", loopcalc.phase_margin_deg(p), "linear")
+
+
+def run_linear(corner, report):
+    pump, params, _ = fitted_model(corner, report, LINEAR_RUNS)
+    result, band, fine, released = kept_code(params, corner.folder / "search")
+    report.cpu["search"] = result.cpu_s
+    v_lock = law_vctrl(params, band, fine)
+    report.add("search_done_us", released * 1e6, "search")
+    report.add("locked_band", band, "search")
+    report.add("locked_fine", fine, "search")
+    report.add("vctrl_locked_v", v_lock, "lock_point")
+    linear_rows(report, loop_at(params, pump, v_lock))
+
+
+def run(corner, report, plot):
+    pump, params, stages = fitted_model(corner, report, FULL_RUNS)
 
     # cold start with the logic
-    result, lock = cold_start(params, corner.folder / "cold_start")
+    result, lock, band, fine = cold_start(params, corner.folder / "cold_start")
     report.cpu["cold_start"] = result.cpu_s
-    band = result.value_at("band", COLD_STOP_S)
-    fine = result.value_at("fine", COLD_STOP_S)
-    if band is None or fine is None:
-        raise BenchError("cold start: the codes are unknown at the end")
     v_lock = float(np.mean(result.vctrl[result.time > COLD_STOP_S - 1e-6]))
     report.add("lock_time_us", lock * 1e6, "cold_start")
     report.add("trim_done_us", result.trim_done * 1e6, "cold_start")
@@ -161,11 +225,8 @@ def run(corner, report, plot):
     report.add("vctrl_locked_v", v_lock, "cold_start")
 
     # linear loop at the locked point
-    p = loop_at(params, pump.value, v_lock)
-    report.add("kvco_mhz_v", p.kvco / 1e6, "vco")
-    report.add("bandwidth_mhz", loopcalc.bandwidth_hz(p) / 1e6, "linear")
-    report.add("peaking_db", loopcalc.peaking_db(p), "linear")
-    report.add("phase_margin_deg", loopcalc.phase_margin_deg(p), "linear")
+    p = loop_at(params, pump, v_lock)
+    linear_rows(report, p)
     hold = kvco_hold_range(p)
     if hold is None:
         report.add("kvco_hold_low_x", float("nan"), "linear")
@@ -221,12 +282,18 @@ def run(corner, report, plot):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--plot", action="store_true")
+    mode = parser.add_mutually_exclusive_group()
+    mode.add_argument("--plot", action="store_true")
+    mode.add_argument("--linear", action="store_true",
+                      help="the linear loop at the kept code, without the cold start and noise")
     args = parser.parse_args(argv)
     report = Report()
     try:
         corner = characterise.Corner.from_environment()
-        run(corner, report, args.plot)
+        if args.linear:
+            run_linear(corner, report)
+        else:
+            run(corner, report, args.plot)
     except (BenchError, ValueError) as error:
         report.write()
         print(f"error: {error}", file=sys.stderr)

@@ -7,7 +7,8 @@ import dataclasses
 import numpy as np
 import pytest
 
-from qpll import characterise, loopcalc, model_bench, noise, plots
+from qpll import characterise, loopcalc, model_bench, model_loop, noise, plots
+from qpll.loop_bench import BenchError, Report
 from qpll.model_params import ModelParams
 
 PLAN = loopcalc.PLAN
@@ -79,19 +80,148 @@ def test_ripple_fault_moves_peaking_over_its_row():
 
 
 # ---------------------------------------------------------------------------
+# Linear mode
+# ---------------------------------------------------------------------------
+
+def shifted(shift_hz):
+    """The test table moved by shift_hz, with (1, 7) then shift_hz from 8.0 GHz."""
+    return params(tuning_hz=(np.asarray(TABLE) + shift_hz).tolist())
+
+
+def test_law_vctrl_follows_the_law_each_way():
+    # 200 MHz/V below vmid and 400 MHz/V above it
+    assert model_bench.law_vctrl(shifted(0.0), 1, 7) == pytest.approx(0.6)
+    assert model_bench.law_vctrl(shifted(3e6), 1, 7) == pytest.approx(0.585)
+    assert model_bench.law_vctrl(shifted(-3e6), 1, 7) == pytest.approx(0.6075)
+
+
+def test_law_vctrl_falling_law_or_code_beyond_it_fails():
+    with pytest.raises(ValueError):
+        model_bench.law_vctrl(params(law_hz=[150e6, 100e6, 0.0, -50e6, -150e6]), 1, 7)
+    with pytest.raises(ValueError):
+        model_bench.law_vctrl(params(), 7, 15)
+    with pytest.raises(ValueError):
+        model_bench.law_vctrl(params(), 0, 0)
+
+
+def loop_result(hold, band=((0.0, 0), (1e-9, 4), (3.6e-6, 1)),
+                fine=((0.0, 0), (1e-9, 8), (8.5e-6, 7)), cal_fail=((0.0, 0),)):
+    events = {"hold": list(hold), "band": list(band), "fine": list(fine),
+              "cal_fail": list(cal_fail)}
+    empty = np.array([])
+    return model_loop.LoopResult(empty, empty, empty, np.array([0.0, 24e-6]),
+                                 np.array([0.6, 0.6]), events, None, None, 12.5)
+
+
+RELEASED = ((0.0, 0), (1e-9, 1), (10.1e-6, 0))
+
+
+def fake_loop(monkeypatch, result, calls=None):
+    def run_loop(params, folder, stop_s, **options):
+        if calls is not None:
+            calls.append((stop_s, options))
+        if isinstance(result, Exception):
+            raise result
+        return result
+    monkeypatch.setattr(model_loop, "run_loop", run_loop)
+
+
+def test_kept_code_after_the_release(monkeypatch, tmp_path):
+    calls = []
+    fake_loop(monkeypatch, loop_result(RELEASED), calls)
+    _, band, fine, released = model_bench.kept_code(params(), tmp_path)
+    assert (band, fine, released) == (1, 7, 10.1e-6)
+    assert calls == [(model_bench.SEARCH_STOP_S, {"logic": True})]
+    # a second search: its codes and its release count
+    again = RELEASED + ((12e-6, 1), (15e-6, 0))
+    fake_loop(monkeypatch, loop_result(again, band=((0.0, 0), (1e-9, 4), (13e-6, 3)),
+                                       fine=((0.0, 0), (1e-9, 8), (14e-6, 2))))
+    _, band, fine, released = model_bench.kept_code(params(), tmp_path)
+    assert (band, fine, released) == (3, 2, 15e-6)
+
+
+@pytest.mark.parametrize("result", [
+    loop_result(((0.0, 0), (1e-9, 1))),
+    loop_result(((0.0, 0),)),
+    loop_result(RELEASED, cal_fail=((0.0, 0), (9e-6, 1))),
+    loop_result(RELEASED, band=((0.0, None),)),
+    model_loop.SimulationError("ngspice exited with 1"),
+])
+def test_kept_code_unfinished_or_failed_search_fails(monkeypatch, tmp_path, result):
+    fake_loop(monkeypatch, result)
+    with pytest.raises(BenchError):
+        model_bench.kept_code(params(), tmp_path)
+
+
+PUMP = characterise.PumpCurrents(np.array([0.35, 0.6, 0.85]), np.array([118e-6, 120e-6, 122e-6]),
+                                 np.array([121e-6, 120e-6, 119e-6]), 0.6)
+
+
+class FakeCorner:
+    name = "tt"
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.cpu = {}
+
+
+def linear_figures(monkeypatch, tmp_path, fitted):
+    def fitted_model(corner, report, keys):
+        for key in keys:
+            report.run(key, model_bench.RUNS[key])
+        return PUMP, fitted, None
+
+    monkeypatch.setattr(model_bench, "fitted_model", fitted_model)
+    fake_loop(monkeypatch, loop_result(RELEASED))
+    report = Report()
+    model_bench.run_linear(FakeCorner(tmp_path), report)
+    return {name: value for name, (value, _) in report.figures.items()}, report
+
+
+def test_linear_bench_takes_the_loop_at_the_law_lock_point(monkeypatch, tmp_path):
+    fitted = shifted(3e6)
+    values, report = linear_figures(monkeypatch, tmp_path, fitted)
+    assert (values["locked_band"], values["locked_fine"]) == (1, 7)
+    assert values["search_done_us"] == pytest.approx(10.1)
+    assert values["vctrl_locked_v"] == pytest.approx(0.585)
+    expected = model_bench.loop_at(fitted, PUMP, 0.585)
+    assert values["kvco_mhz_v"] == pytest.approx(expected.kvco / 1e6)
+    assert values["bandwidth_mhz"] == pytest.approx(loopcalc.bandwidth_hz(expected) / 1e6)
+    assert values["peaking_db"] == pytest.approx(loopcalc.peaking_db(expected))
+    assert values["phase_margin_deg"] == pytest.approx(loopcalc.phase_margin_deg(expected))
+    assert report.cpu["search"] == 12.5
+
+
+def test_linear_bench_peaking_catches_four_times_c2(monkeypatch, tmp_path):
+    clean, _ = linear_figures(monkeypatch, tmp_path, shifted(3e6))
+    faulty, _ = linear_figures(monkeypatch, tmp_path, dataclasses.replace(shifted(3e6),
+                                                                          c2=6.8e-12))
+    assert clean["peaking_db"] <= loopcalc.PEAKING_MAX_DB < faulty["peaking_db"]
+
+
+def test_linear_and_plot_exclude_each_other():
+    with pytest.raises(SystemExit):
+        model_bench.main(["--linear", "--plot"])
+
+
+# ---------------------------------------------------------------------------
 # Entry
 # ---------------------------------------------------------------------------
 
-def test_bench_outside_signoff_fails(monkeypatch, capsys):
+@pytest.mark.parametrize("argv", [[], ["--linear"]])
+def test_bench_outside_signoff_fails(monkeypatch, capsys, argv):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
         monkeypatch.delenv(name, raising=False)
-    assert model_bench.main([]) == 1
+    assert model_bench.main(argv) == 1
     assert "not run under signoff" in capsys.readouterr().err
 
 
 def test_every_run_key_is_described():
     assert set(model_bench.RUNS) >= {"pump", "filter", "detector", "divider", "vco",
                                      "cold_start", "linear", "budget"}
+    assert set(model_bench.LINEAR_RUNS) <= set(model_bench.RUNS)
+    assert not {"search", "lock_point"} & set(model_bench.FULL_RUNS)
+    assert not {"cold_start", "budget"} & set(model_bench.LINEAR_RUNS)
 
 
 # ---------------------------------------------------------------------------
