@@ -433,6 +433,25 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    vctrl step (its varactor gates relax for tens of nanoseconds) in place
    of one Kvco.
 
+9.7 Short model row at a different code from the search
+   The short model bench that the ripple-capacitor fault reruns first took
+   its lock point from the code nearest 8.0 GHz in the fitted table (band 5,
+   fine 1), while the logic's search keeps a code in band 2, and its
+   peaking read 0.99 dB against the full bench's 0.69 dB at tt. A Python copy
+   of the search's steps went stale as soon as the search's tie rule
+   changed. The short bench now runs the logic's own search on the fitted
+   model, stops once hold is released, and takes vctrl from the fitted law
+   at 8.0 GHz. Its peaking equals the full bench's within 0.0001 dB at tt.
+
+9.8 One fine code moves the loop by a third at tt
+   With the search's new tie rule the cold start at tt keeps band 2, fine 8
+   in place of fine 9, and the model's loop moved from 0.69 to 1.12 dB of
+   peaking, 5.69 to 6.95 MHz and 362 to 467 MHz/V (model bench at tt, both
+   codes on one tree). The lock point sits on the knee of the tank
+   varactors' C-V curve, where one fine step changes Kvco this much. This
+   stays open until the control window is moved onto the straight part of
+   the curve (``kvco_at_lock``).
+
 10. Logic
 =========
 
