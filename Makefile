@@ -11,7 +11,7 @@ SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
 BENCHES := vco vco_plain div2 div16 cp skew iq spur ten model logic
 
-.PHONY: all layout layout-plot iq-logic iq-duty-case quad loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
+.PHONY: all flow layout layout-plot iq-logic iq-duty-case quad loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -80,6 +80,14 @@ layout:
 
 layout-plot: layout
 	$(PYTHON_EXE) layout/qpll_quad.py --plot
+
+# ---------------------------------------------------------------------------
+# Logic
+# ---------------------------------------------------------------------------
+
+# The logic through the stock OpenROAD flow, once by hand
+flow:
+	$(PYTHON) -m qpll.flow_bench --out build/flow
 
 # ---------------------------------------------------------------------------
 # Benches at one corner
