@@ -584,3 +584,30 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    A 600 µm rppd pull on the I driver's self-biased gate gave +0.7% duty
    but delayed out_i by 7 ps (10°). A 0.15/4 µm NMOS pull gives +1.01% duty
    and moves the rising edge by 0.97°.
+
+15. Logic flow
+==============
+
+15.1 Clock groups dropped the Gray bus limit
+   With clk and fb in asynchronous clock groups, OpenSTA dropped the
+   maximum delay on the Gray bus as well, even when it was given pin to
+   pin ("No paths found"). The constraints now bound every path between the
+   two clocks by one fb period with no hold check, and the Gray bus by half
+   an fb period, and use no clock group.
+
+15.2 locked and lol without a budget
+   The watchdog drives locked and lol from the fb domain, and the 4 ns
+   crossing bound less the 4 ns output delay left -0.50 and -0.46 ns before
+   placement. These ports are asynchronous status, so their paths from fb
+   are bounded by one clk period (16 ns).
+
+15.3 A mistyped pin pattern dropped a limit
+   OpenSTA only warns (STA-0363, STA-0473) when a pin pattern matches
+   nothing, and the constraint is then dropped. The constraints stop with
+   an error when no Gray synchroniser input is found.
+
+15.4 The flow's LVS compares nothing
+   ``make lvs`` of the stock flow on ihp-sg13g2 printed "LVS not supported
+   on this platform" and exited 0 without a comparison, and in a second
+   attempt after an RTL change it stopped on an out-of-date constraints
+   file (STA-0130). It is not used, and LVS of the logic is not run.
