@@ -444,13 +444,14 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    at 8.0 GHz. Its peaking equals the full bench's within 0.0001 dB at tt.
 
 9.8 One fine code moves the loop by a third at tt
-   With the search's new tie rule the cold start at tt keeps band 2, fine 8
-   in place of fine 9, and the model's loop moved from 0.69 to 1.12 dB of
-   peaking, 5.69 to 6.95 MHz and 362 to 467 MHz/V (model bench at tt, both
-   codes on one tree). The lock point sits on the knee of the tank
-   varactors' C-V curve, where one fine step changes Kvco this much. This
-   stays open until the control window is moved onto the straight part of
-   the curve (``kvco_at_lock``).
+   On an intermediate form of the new search, the cold start at tt kept
+   band 2, fine 8 in place of fine 9, and the model's loop moved from 0.69
+   to 1.12 dB of peaking, 5.69 to 6.95 MHz and 362 to 467 MHz/V (model
+   bench at tt, both codes on one tree). The lock point sits on the knee of
+   the tank varactors' C-V curve, where one fine step changes Kvco this
+   much. The committed search keeps fine 9 again (0.69 dB). This stays open
+   until the control window is moved onto the straight part of the curve
+   (``kvco_at_lock``).
 
 10. Logic
 =========
@@ -463,6 +464,54 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    qpll_search now counts the kept code once more over 192 clk periods
    before it decides cal_fail. This costs 3.8 µs, and only when that count
    runs.
+
+10.2 A coarse count kept a code 33 MHz off
+   The search compared a coarse count against fine counts and took the
+   fine MSB from a coarse count, so with the slow table it kept (2, 9)
+   33.2 MHz off while (4, 2) was 0.5 MHz off, and 16 of 183 shifted tables
+   failed. Codes are now compared only on fine counts, the bracketing end
+   code gets a fine count of its own, and a tie goes to the later trial.
+
+10.3 The repeat in the band above kept a code 50 MHz off
+   With a 64-clk fine window counting falling edges alone (31 MHz a count),
+   a coarse count read code 8 as fast when it was slow. The repeat then
+   went to the band above, and a tie with its later trial kept (2, 12)
+   50 MHz off (fast table shifted by +60 MHz). The count now takes both
+   edges of fb, which halves its step, and a search whose MSB came from a
+   coarse count and that read all slow searches the lower half of the same
+   band instead.
+
+10.4 Worst path over its budget
+   With a 64-clk fine window and a 128-clk confirming count the worst path
+   took 26.6 µs, because acquiring from a code two steps off takes 4.8 µs at
+   slow. The coarse window is now 28 clk, the confirming count 96 clk, the
+   wait after a fine code 35 clk and after a band alone 6 clk, and the
+   lower-half search saves the repeat's trials: 24.51 µs at slow.
+
+10.5 Worst-path code beyond the loop's reach
+   A worst-path code taken two 25 MHz steps off (49.4 MHz at slow) lies at
+   the behavioural loop's 50 MHz reach (Kvco times 0.25 V), and the run
+   never locked. One fine step is taken as 20.8 MHz for cal_fail, so the
+   worst path now starts 41.7 MHz off. A code between 41.7 and 52 MHz off
+   can still pass calibration, because a count is one off either way.
+
+10.6 A lost reference ended the search in cal_fail
+   A reference stopped for 1 µs during the search gave a false cal_fail,
+   and the sequencer never left its failed state even with restart
+   enabled. A lost reference now restarts the sequence from bias in every
+   state and clears cal_fail and the trim.
+
+10.7 locked pulsed when the reference returned
+   The watchdog let go of locked as soon as clk ran again, before the
+   sequencer had cleared its own locked, so locked rose for 8 ns
+   (16.529 to 16.536 µs in the bench). The watchdog's acknowledge now comes
+   from the sequencer's flop that is set on the edge that clears locked.
+
+10.8 Status read the watchdog without a synchroniser
+   The status register took locked and lol straight from the watchdog's
+   fb-domain output, an unsynchronised crossing into the register read.
+   It now takes them through the clk synchroniser, and the ports keep the
+   watchdog's direct path.
 
 11. CI time
 ===========

@@ -5,12 +5,15 @@
 
     python3 -m qpll.logic_bench [--only CASE,...] [--out FOLDER] [--jobs N]
 
-Runs the Icarus reset test, then each case below with the logic in Icarus
-through d_cosim (qpll.model_loop), two at a time, and prints ``failures``,
-``cases`` and ``unknown_outputs``. Every case starts from the tuning table
-of a recorded vco bench run in tests/cases and counts one failure for each
-check it fails. The command works in $SIGNOFF_DIR when signoff runs it, and
-exits non-zero when a tool or a simulation fails.
+Runs the Icarus reset test, then each case below, two at a time: most with
+the logic in Icarus through d_cosim (qpll.model_loop), and the band search
+over shifted tables in Icarus alone (tests/logic/tb_search.sv). It prints
+``failures``, ``cases`` and ``unknown_outputs``, then the figures of the
+search and lock-time cases. Every case starts from the tuning table of a
+recorded vco bench run in tests/cases and counts one failure for each check
+it fails; a search that misses the best code is listed and counted in
+``shift_misses``. The command works in $SIGNOFF_DIR when signoff runs it,
+and exits non-zero when a tool or a simulation fails.
 """
 
 import argparse
@@ -33,6 +36,7 @@ from qpll.model_params import BANDS, FINE_CODES, ModelParams
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 RESET_TEST = ROOT / "tests" / "logic" / "tb_reset.sv"
+SEARCH_TEST = ROOT / "tests" / "logic" / "tb_search.sv"
 
 # ---------------------------------------------------------------------------
 # Loop and logic constants
@@ -42,7 +46,6 @@ TARGET_HZ = 8.0e9
 WINDOW_V = (0.35, 0.85)
 CLK_S = 16e-9
 FB_S = 4e-9
-COUNT_HZ = TARGET_HZ / 384      # one count of the fine window
 LOCK_BUDGET_S = 30e-6
 ACQUIRE_S = 8e-6                # lock after hold is released
 WATCHDOG_S = 16 * FB_S + 4 * CLK_S
@@ -58,6 +61,13 @@ RAIL0, RAIL1 = 1 << 4, 1 << 5
 SKEW_DEG, TRIM_LSB_DEG, OFFSET_DEG = 2.0, 0.5, 1.3
 
 DISTURB_S = 3.5e-6              # faults applied after an override start
+GAP_S = 1e-6                    # reference stopped and returned
+
+# Band search over shifted tables, and the worst path
+SHIFTS_HZ = tuple(5e6 * step for step in range(-30, 31))
+DAC_SETTLE_S = {"tt": 319e-9, "slow": 420e-9, "fast": 242e-9}   # cp bench, half a code
+TWO_STEPS_HZ = 41.7e6           # two fine steps of 20.8 MHz, the search's cal_fail bound
+WORST_PATH_S = 25e-6
 JOBS = 2                        # cases run at once, one ngspice thread each
 
 
@@ -156,6 +166,18 @@ class Check:
     detail: str = ""
 
 
+@dataclasses.dataclass
+class Miss:
+    """A listed miss of the band search: printed and counted, not a failed check."""
+    detail: str
+
+
+@dataclasses.dataclass
+class Figure:
+    name: str
+    value: float
+
+
 def first(times, after=0.0):
     later = [when for when in times if when >= after]
     return later[0] if later else None
@@ -225,10 +247,13 @@ def search_checks(result, params, shift_hz, release):
     checks = []
     if band is None or fine is None:
         return [Check("kept code known", False, "unknown code at release")]
-    error = abs(table[band, fine] - TARGET_HZ)
-    best = float(np.min(np.abs(table - TARGET_HZ)))
-    checks.append(Check("kept code near the best", error <= best + COUNT_HZ,
-                        f"({band}, {fine}) {error / 1e6:.1f} MHz off, best {best / 1e6:.1f} MHz"))
+    errors = np.abs(table - TARGET_HZ)
+    error = errors[band, fine]
+    best = float(np.min(errors))
+    step = fine_step_hz(np.asarray(params.tuning_hz), int(np.argmin(errors)) // FINE_CODES)
+    checks.append(Check("kept code within one fine step of the best", error <= best + step,
+                        f"({band}, {fine}) {error / 1e6:.1f} MHz off, best {best / 1e6:.1f} MHz,"
+                        f" step {step / 1e6:.1f} MHz"))
     extremes = {code[0] for code in visited(result, release)} & {0, BANDS - 1}
     checks.append(Check("no extreme band only to bracket", extremes <= {band},
                         f"visited bands {sorted({code[0] for code in visited(result, release)})}"))
@@ -240,6 +265,122 @@ def _us(value):
 
 
 # ---------------------------------------------------------------------------
+# Band search over shifted tables, in Icarus
+# ---------------------------------------------------------------------------
+
+SEARCH_LINE = re.compile(r"^search (-?\d+) (\d) (\d+) ([01]) (\d+\.\d) ([01]) ([01]) (\d+)$")
+
+
+@dataclasses.dataclass
+class SearchRun:
+    shift_hz: float
+    band: int
+    fine: int
+    cal_fail: bool
+    end_s: float         # from the release of reset to the release of hold or cal_fail
+    repeated: bool
+    confirmed: bool
+
+
+def fine_step_hz(table, band):
+    """One fine step of a band: its span over the 15 steps of the fine code."""
+    return float(table[band, 0] - table[band, FINE_CODES - 1]) / (FINE_CODES - 1)
+
+
+def search_miss(table, run):
+    """Text of the miss when the kept code is over one fine step worse than the best.
+
+    One fine step is that of the best code's band, and the kept code misses
+    when its frequency error exceeds the best code's by more than it.
+    """
+    errors = np.abs(np.asarray(table) + run.shift_hz - TARGET_HZ)
+    best = np.unravel_index(int(np.argmin(errors)), errors.shape)
+    step = fine_step_hz(table, best[0])
+    kept = errors[run.band, run.fine]
+    shift = f"shift {run.shift_hz / 1e6:+.0f} MHz"
+    if run.cal_fail:
+        return f"{shift}: cal_fail, best ({best[0]}, {best[1]}) {errors[best] / 1e6:.1f} MHz off"
+    if kept - errors[best] > step:
+        return (f"{shift}: kept ({run.band}, {run.fine}) {kept / 1e6:.1f} MHz off, best"
+                f" ({best[0]}, {best[1]}) {errors[best] / 1e6:.1f} MHz, step {step / 1e6:.1f} MHz")
+    return None
+
+
+def write_search_table(table, path):
+    lines = [f"{band} {fine} {table[band, fine]:.6e}"
+             for band in range(BANDS) for fine in range(FINE_CODES)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def parse_search(text, shifts):
+    """Runs printed by tb_search; any error, unknown output or missing run raises."""
+    for pattern in (r"^error .*$", r"^unknown run .*$", r"^timeout run .*$"):
+        bad = re.search(pattern, text, re.M)
+        if bad:
+            raise BenchError(f"search test: {bad.group(0)}")
+    runs = []
+    for line in text.splitlines():
+        if line.startswith("search "):
+            match = SEARCH_LINE.match(line)
+            if not match:
+                raise BenchError(f"search test: unreadable line {line!r}")
+            shift, band, fine, failed, end_ns, repeated, confirmed, _ = match.groups()
+            runs.append(SearchRun(float(shift), int(band), int(fine), failed == "1",
+                                  float(end_ns) * 1e-9, repeated == "1", confirmed == "1"))
+    if not re.search(rf"^done {len(shifts)}$", text, re.M) or len(runs) != len(shifts):
+        raise BenchError(f"search test: {len(runs)} runs of {len(shifts)}")
+    for run, shift in zip(runs, shifts):
+        if abs(run.shift_hz - shift) > 1.0:
+            raise BenchError(f"search test: run at {run.shift_hz:.0f} Hz, expected {shift:.0f}")
+    return runs
+
+
+def search_test(folder, corner, shifts_hz=SHIFTS_HZ, cap_hz=None, rtl=ROOT / "rtl"):
+    """Band searches of the RTL in Icarus, one for each shift of the corner's table."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    table, _ = read_table(corner)
+    sources = sorted(str(path) for path in Path(rtl).glob("*.sv"))
+    if not sources or not SEARCH_TEST.is_file():
+        raise BenchError("RTL or search test missing")
+    table_path = folder / f"table_{corner}.txt"
+    write_search_table(table, table_path)
+    binary = folder / "tb_search"
+    step = shifts_hz[1] - shifts_hz[0] if len(shifts_hz) > 1 else 0.0
+    arguments = [f"+table={table_path}", f"+first_hz={shifts_hz[0]:.1f}", f"+step_hz={step:.1f}",
+                 f"+shifts={len(shifts_hz)}", f"+settle_ns={DAC_SETTLE_S[corner] * 1e9:.1f}"]
+    if cap_hz is not None:
+        arguments.append(f"+cap_hz={cap_hz:.1f}")
+    for command in (["iverilog", "-g2012", "-o", str(binary), str(SEARCH_TEST), *sources],
+                    ["vvp", "-n", str(binary), *arguments]):
+        try:
+            done = subprocess.run(command, capture_output=True, text=True, timeout=600)
+        except FileNotFoundError:
+            raise BenchError(f"{command[0]} is not installed") from None
+        if done.returncode != 0:
+            raise BenchError(f"{' '.join(command[:2])} failed: {done.stderr.strip()[-1000:]}")
+    (folder / f"search_{corner}.log").write_text(done.stdout)
+    return table, parse_search(done.stdout, list(shifts_hz))
+
+
+def search_shifts(folder):
+    """Every corner's table shifted by -150 to +150 MHz: misses listed, not failed."""
+    results = []
+    total = 0
+    for corner in ("tt", "slow", "fast"):
+        table, runs = search_test(Path(folder) / corner, corner)
+        misses = [text for text in (search_miss(table, run) for run in runs) if text]
+        total += len(misses)
+        results += [Miss(f"{corner} {text}") for text in misses]
+        results.append(Figure(f"shift_misses_{corner}", len(misses)))
+        results.append(Figure(f"shift_longest_search_us_{corner}",
+                              max(run.end_s for run in runs) * 1e6))
+    results.append(Figure("shift_runs", 3 * len(SHIFTS_HZ)))
+    results.append(Figure("shift_misses", total))
+    return results
+
+
+# ---------------------------------------------------------------------------
 # Cases
 # ---------------------------------------------------------------------------
 
@@ -247,8 +388,12 @@ def _us(value):
 class BenchCase:
     name: str
     about: str
-    corner: str          # tuning table the case starts from
-    run: object          # function (folder) -> list of Check
+    corner: object       # tuning table the case starts from, or a tuple of them
+    run: object          # function (folder) -> list of Check, Miss and Figure
+
+    @property
+    def corners(self):
+        return (self.corner,) if isinstance(self.corner, str) else tuple(self.corner)
 
 
 def run_case(params, folder, stop_s, case):
@@ -277,6 +422,13 @@ def nominal(corner):
         checks += search_checks(result, params, 0.0, release)
         checks += lock_checks(result, params, release, stop)
         checks += trim_checks(result, params)
+        locked = first(result.times_of("locked", 1), release)
+        if result.trim_done is not None and locked is not None:
+            checks += [Figure(f"nominal_search_us_{corner}", (release - model_loop.RELEASE_S) * 1e6),
+                       Figure(f"nominal_lock_us_{corner}", (locked - release) * 1e6),
+                       Figure(f"nominal_trim_us_{corner}", (result.trim_done - locked) * 1e6),
+                       Figure(f"nominal_total_us_{corner}",
+                              (result.trim_done - model_loop.RELEASE_S) * 1e6)]
         if result.trim_done is not None:
             try:
                 lock_time = result.lock_time()
@@ -509,9 +661,118 @@ def reset_in_search(folder):
     return checks
 
 
+def worst_path(folder):
+    """Longest search, then acquisition and trim from a code two fine steps off."""
+    results = []
+    totals = []
+    for corner in ("tt", "slow", "fast"):
+        # Held below the target less two steps once the coarse bits are
+        # decided, the search reads every fine code slow: the end code, the
+        # repeat in the neighbouring band, its end code and the confirming
+        # count all follow.
+        _, runs = search_test(Path(folder) / corner, corner, shifts_hz=(0.0,),
+                              cap_hz=TARGET_HZ - TWO_STEPS_HZ)
+        run = runs[0]
+        results.append(Check(f"{corner} search repeated and confirmed",
+                             run.repeated and run.confirmed and not run.cal_fail,
+                             f"repeated {run.repeated}, confirmed {run.confirmed},"
+                             f" cal_fail {run.cal_fail}, {_us(run.end_s)}"))
+
+        params = loop_params(corner)
+        errors = np.abs(np.asarray(params.tuning_hz) - TARGET_HZ)
+        band, fine = divmod(int(np.argmin(np.abs(errors - TWO_STEPS_HZ))), FINE_CODES)
+        case = model_loop.Case(name=f"worst_path_{corner}",
+                               writes=override_writes(band, fine, RESTART | OVERRIDE | TRIM))
+        result = run_case(params, Path(folder) / f"loop_{corner}", 7.5e-6, case)
+        release = release_time(result)
+        locked = first(result.times_of("locked", 1), release or 0.0)
+        done = result.trim_done
+        timed = None not in (release, locked, done)
+        results.append(Check(f"{corner} locks and trims from ({band}, {fine}),"
+                             f" {errors[band, fine] / 1e6:.1f} MHz off", timed,
+                             f"release {_us(release)}, locked {_us(locked)}, trim done {_us(done)}"))
+        if not timed:
+            continue
+        total = run.end_s + done - release
+        totals.append(total)
+        results += [Figure(f"worst_search_us_{corner}", run.end_s * 1e6),
+                    Figure(f"worst_lock_us_{corner}", (locked - release) * 1e6),
+                    Figure(f"worst_trim_us_{corner}", (done - locked) * 1e6),
+                    Figure(f"worst_path_us_{corner}", total * 1e6)]
+    if len(totals) == 3:
+        results.append(Figure("worst_path_us", max(totals) * 1e6))
+        results.append(Check("worst path within 25 us", max(totals) <= WORST_PATH_S,
+                             _us(max(totals))))
+    return results
+
+
+def _gap(start_s):
+    """Reference stop in a low half near start_s, and its return a gap later."""
+    stop = model_loop.REF_DELAY + (round((start_s - model_loop.REF_DELAY) / FB_S) + 0.75) * FB_S
+    return stop, stop + GAP_S
+
+
+def status_bit(result, bit):
+    return [(when, None if value is None else value >> bit & 1)
+            for when, value in result.changes("status")]
+
+
+def ref_lost_search(folder):
+    params = loop_params("tt")
+    stop, back = _gap(4e-6)
+    result = run_case(params, folder, back + 12e-6,
+                      model_loop.Case(name="ref_lost_search", ref_stop_s=stop, ref_return_s=back))
+    busy = status_bit(result, 7)
+    aborted = first([when for when, value in busy if value == 0], back)
+    restarted = first([when for when, value in busy if value == 1], aborted or back)
+    lol = first(result.times_of("lol", 1), stop)
+    release = release_time(result, back)
+    running = [value for when, value in busy if when <= stop][-1:] == [1]
+    checks = [Check("search running at the stop", running and result.value_at("hold", stop) == 1),
+              Check("watchdog sets lol", lol is not None and lol - stop <= WATCHDOG_S, _us(lol)),
+              Check("search stopped on the return", aborted is not None
+                    and aborted - back <= 8 * CLK_S, _us(aborted)),
+              Check("search restarts after the bias wait", aborted is not None and restarted is not None
+                    and restarted - aborted >= 63.5 * CLK_S, f"busy again {_us(restarted)}"),
+              Check("hold kept until the new search ends", never(result, "hold", 0, stop, restarted or back)),
+              Check("no failed calibration", never(result, "cal_fail", 1)),
+              Check("search completes", release is not None, _us(release))]
+    if release is not None:
+        checks += search_checks(result, params, 0.0, release)
+        locked = first(result.times_of("locked", 1), release)
+        checks.append(Check("locks", locked is not None and locked - release <= ACQUIRE_S,
+                            _us(locked)))
+    return checks
+
+
+def ref_lost_lock(folder):
+    stop, back = _gap(DISTURB_S)
+    params, case = _override_case("ref_lost_lock", "tt", RESTART | OVERRIDE, ref_stop_s=stop,
+                                  ref_return_s=back)
+    result = run_case(params, folder, back + 5e-6, case)
+    checks = [locked_before(result, stop)]
+    lol = first(result.times_of("lol", 1), stop)
+    fall = first(result.times_of("locked", 0), stop)
+    relock = first(result.times_of("locked", 1), stop)
+    restart = first(result.times_of("hold", 1), back)
+    checks += [Check("watchdog sets lol", lol is not None and lol - stop <= WATCHDOG_S, _us(lol)),
+               Check("watchdog clears locked", fall is not None and fall - stop <= WATCHDOG_S,
+                     _us(fall)),
+               Check("restart from bias on the return", restart is not None
+                     and restart - back <= 8 * CLK_S, _us(restart)),
+               Check("locked stays low through the return and the bias wait",
+                     relock is None or relock - back >= 64 * CLK_S, f"relock {_us(relock)}"),
+               Check("lol stays high", lol is not None and never(result, "lol", 0, lol)),
+               Check("locks again", relock is not None and relock - back <= ACQUIRE_S,
+                     _us(relock))]
+    return checks
+
+
 # The longest runs come first, so that the two workers end together.
 CASE_LIST = [
     railed(60e6, restart=True),
+    BenchCase("worst_path", "longest search, then acquisition and trim from a code two fine"
+              " steps off, at every table", ("tt", "slow", "fast"), worst_path),
     nominal("tt"),
     nominal("slow"),
     nominal("fast"),
@@ -532,6 +793,12 @@ CASE_LIST = [
     BenchCase("trim_rail", "skew and offset beyond the trim range: rail flagged", "tt",
               trim_rail),
     BenchCase("ref_stop", "reference stops while locked: watchdog on fb", "tt", ref_stop),
+    BenchCase("ref_lost_search", "reference stopped for 1 us in the search: restart from bias",
+              "tt", ref_lost_search),
+    BenchCase("ref_lost_lock", "reference stopped for 1 us in lock: locked stays low, relock",
+              "tt", ref_lost_lock),
+    BenchCase("search_shifts", "band search over every table shifted by -150 to +150 MHz"
+              " in 5 MHz steps, in Icarus", ("tt", "slow", "fast"), search_shifts),
 ]
 CASES_BY_NAME = {case.name: case for case in CASE_LIST}
 
@@ -599,14 +866,25 @@ def run_cases(cases, out, jobs=JOBS):
 
 
 def report(case, outcome):
-    missed = [check for check in outcome.checks if not check.passed]
-    lines = [f"case {case.name}: {case.about}", f"  table {table_source(case.corner)}"]
-    for check in outcome.checks:
-        lines.append(f"  {'pass' if check.passed else 'FAIL'}  {check.name}  {check.detail}".rstrip())
+    """Text of a case, its count of failed checks and its figures."""
+    checks = [item for item in outcome.checks if isinstance(item, Check)]
+    missed = [check for check in checks if not check.passed]
+    lines = [f"case {case.name}: {case.about}"]
+    lines += [f"  table {table_source(corner)}" for corner in case.corners]
+    figures = []
+    for item in outcome.checks:
+        if isinstance(item, Check):
+            lines.append(f"  {'pass' if item.passed else 'FAIL'}  {item.name}  {item.detail}".rstrip())
+        elif isinstance(item, Miss):
+            lines.append(f"  miss  {item.detail}")
+        elif isinstance(item, Figure):
+            figures.append(item)
+        else:
+            raise BenchError(f"case {case.name} returned {item!r}")
     verdict = "FAIL" if missed else "pass"
-    lines.append(f"  {verdict}: {len(missed)} of {len(outcome.checks)} checks failed,"
+    lines.append(f"  {verdict}: {len(missed)} of {len(checks)} checks failed,"
                  f" {outcome.cpu_s:.0f} s of CPU")
-    return "\n".join(lines), len(missed)
+    return "\n".join(lines), len(missed), figures
 
 
 def main(argv=None):
@@ -626,7 +904,7 @@ def main(argv=None):
     out = Path(args.out).resolve()
 
     try:
-        for corner in sorted({case.corner for case in cases}):
+        for corner in sorted({corner for case in cases for corner in case.corners}):
             table_source(corner)
         unknown_outputs = reset_test(out / "reset")
         outcomes = run_cases(cases, out, args.jobs)
@@ -636,12 +914,18 @@ def main(argv=None):
 
     failures = 0
     broken = []
+    figures = []
     for case, outcome in zip(cases, outcomes):
         if outcome.error:
             broken.append(f"{case.name}: {outcome.error}")
             continue
-        text, missed = report(case, outcome)
+        try:
+            text, missed, found = report(case, outcome)
+        except BenchError as error:
+            broken.append(str(error))
+            continue
         failures += missed
+        figures += found
         print(text)
     print(f"CPU {_cpu():.0f} s for the reset test and {len(cases)} cases, {args.jobs} at a time")
     sys.stdout.flush()
@@ -653,6 +937,9 @@ def main(argv=None):
     print(f"failures = {failures}")
     print(f"cases = {len(cases)}")
     print(f"unknown_outputs = {unknown_outputs}")
+    for figure in figures:
+        value = f"{figure.value:.3f}" if isinstance(figure.value, float) else f"{figure.value}"
+        print(f"{figure.name} = {value}")
     return 0
 
 

@@ -98,7 +98,8 @@ class Case:
 
     From ``after_s`` on, the oscillator is held between ``floor_hz`` and
     ``cap_hz`` and ``leak_a`` flows into the filter (positive raises vctrl),
-    reached in a ramp of ``leak_ramp_s``.
+    reached in a ramp of ``leak_ramp_s``. The reference stops at
+    ``ref_stop_s`` and, with ``ref_return_s``, runs again from then on.
     ``writes`` are register writes (time s, address, data); each takes one
     clk cycle and the next follows it.
     """
@@ -112,6 +113,7 @@ class Case:
     leak_ramp_s: float = 1e-9
     pump_scale: float = 1.0
     ref_stop_s: Optional[float] = None
+    ref_return_s: Optional[float] = None
     reset_s: Optional[float] = None
     writes: tuple = ()
 
@@ -126,6 +128,9 @@ class Case:
         limited = (self.cap_hz, self.floor_hz) != (None, None) or self.leak_a != 0.0
         if limited and self.after_s is None:
             raise ValueError(f"case {self.name}: cap, floor and leak need after_s")
+        if self.ref_return_s is not None and not (
+                self.ref_stop_s is not None and self.ref_return_s > self.ref_stop_s):
+            raise ValueError(f"case {self.name}: ref_return_s needs an earlier ref_stop_s")
         for time_s, address, data in self.writes:
             if not (0 <= address < 16 and 0 <= data < 256 and time_s > RELEASE_S):
                 raise ValueError(f"case {self.name}: bad register write {(time_s, address, data)}")
@@ -326,7 +331,8 @@ def write_deck(params, folder, stop_s, *, logic, codes=None, vctrl=None, c1=None
         raise ValueError(f"freq_offset_hz {freq_offset_hz!r} is out of range")
     tau_fine = params.dac_settle / math.log(2 * (FINE_CODES - 1))
     pd_err_delay = params.pd_err_window + params.reset_overlap
-    ref_stop = case.ref_stop_s if case.ref_stop_s is not None else 1.0
+    gap = case.ref_return_s is not None
+    ref_stop = case.ref_stop_s if case.ref_stop_s is not None and not gap else 1.0
 
     lines = [
         "qpll behavioural loop" + (" with the logic" if logic else ""),
@@ -340,7 +346,16 @@ def write_deck(params, folder, stop_s, *, logic, codes=None, vctrl=None, c1=None
         f"vmid vmid 0 {params.vmid:.6g}",
         f".model refm qpll_ref f_ref={f_ref:.12e} delay={REF_DELAY:.6e}"
         f" stop={ref_stop:.12e} sharpness={SHARPNESS}",
-        f"nref ref {'pfd_en_a' if logic else 'vdd'} vdd 0 refm",
+        f"nref {'ref_free' if gap else 'ref'} {'pfd_en_a' if logic else 'vdd'} vdd 0 refm",
+    ]
+    if gap:
+        # The gap opens and closes in a low half of the reference, where the
+        # switch makes no step.
+        lines += [
+            f"bgap ref 0 v = (time < {case.ref_stop_s:.12e} || time >= {case.ref_return_s:.12e})"
+            " ? v(ref_free) : 0",
+        ]
+    lines += [
         "",
         "* " + "-" * 75,
         "* Oscillator",
@@ -623,12 +638,14 @@ def nearest_errors(reference_edges, feedback_edges):
 
 
 def check_log(text):
-    """Raise on any fatal message of ngspice, d_cosim or the Icarus shim."""
+    """Raise on any fatal message of ngspice, d_cosim or the Icarus shim, and
+    return the number of data rows that the log reports (0 for none)."""
     for pattern in FATAL:
         match = pattern.search(text)
         if match:
             line = text[:match.end()].splitlines()[-1]
             raise SimulationError(f"ngspice: {line.strip()}")
+    return sum(int(rows) for rows in re.findall(r"^\s*No\. of Data Rows\s*:\s*(\d+)", text, re.M))
 
 
 # ---------------------------------------------------------------------------
@@ -655,9 +672,11 @@ def simulate(folder):
     cpu_s = _child_cpu() - start
     log = done.stdout + done.stderr
     (folder / "ngspice.log").write_text(log)
-    check_log(log)
+    rows = check_log(log)
     if done.returncode != 0:
         raise SimulationError(f"ngspice exited with {done.returncode} in {folder}")
+    if rows < 2:
+        raise SimulationError(f"ngspice reports {rows} data rows in {folder}")
     return cpu_s
 
 

@@ -34,10 +34,12 @@ module qpll_ctrl (
     logic             pd_err_sync;
     logic             skew_hi_sync;
     logic [WIDTH-1:0] total;
+    logic [WIDTH-1:0] total_rise;
 
     logic             clk_toggle;
     logic             ref_lost;
     logic             ref_lost_sync;
+    logic             ref_lost_ack;
 
     logic             restart_en;
     logic             recal;
@@ -49,12 +51,13 @@ module qpll_ctrl (
     logic             ref_lost_clear;
 
     logic             search_start;
+    logic             search_abort;
     logic             search_busy;
     logic             search_done;
     logic             search_fail;
     logic [2:0]       search_band;
     logic [3:0]       search_fine;
-    logic [WIDTH-1:0] search_count;
+    logic [WIDTH:0]   search_count;
 
     logic             lock_enable;
     logic             qualified;
@@ -93,11 +96,12 @@ module qpll_ctrl (
     // fb count and reference watchdog
     // ---------------------------------------------------------------------
     qpll_fbcount #(.WIDTH(WIDTH)) counter (
-        .fb       (fb),
-        .fb_rst_n (fb_rst_n),
-        .clk      (clk),
-        .rst_n    (clk_rst_n),
-        .total    (total)
+        .fb         (fb),
+        .fb_rst_n   (fb_rst_n),
+        .clk        (clk),
+        .rst_n      (clk_rst_n),
+        .total      (total),
+        .total_rise (total_rise)
     );
 
     always_ff @(posedge clk or negedge clk_rst_n) begin
@@ -111,7 +115,7 @@ module qpll_ctrl (
         .fb         (fb),
         .fb_rst_n   (fb_rst_n),
         .clk_toggle (clk_toggle),
-        .ack        (ref_lost_sync),
+        .ack        (ref_lost_ack),
         .lost       (ref_lost)
     );
 
@@ -124,7 +128,9 @@ module qpll_ctrl (
         .clk        (clk),
         .rst_n      (clk_rst_n),
         .start      (search_start),
+        .abort      (search_abort),
         .total      (total),
+        .total_rise (total_rise),
         .band       (search_band),
         .fine       (search_fine),
         .busy       (search_busy),
@@ -173,6 +179,7 @@ module qpll_ctrl (
         .ref_lost_clear (ref_lost_clear),
         .ref_lost       (ref_lost_sync),
         .search_start   (search_start),
+        .search_abort   (search_abort),
         .search_done    (search_done),
         .search_fail    (search_fail),
         .search_band    (search_band),
@@ -193,18 +200,23 @@ module qpll_ctrl (
         .cal_fail       (cal_fail),
         .trimmed        (trimmed),
         .ref_lost_seen  (ref_lost_seen),
+        .ref_lost_ack   (ref_lost_ack),
         .state          (state)
     );
 
     // ---------------------------------------------------------------------
     // Status and registers
     // ---------------------------------------------------------------------
-    // The watchdog acts on locked and lol without clk, which has stopped.
+    // The watchdog acts on locked and lol without clk, which has stopped,
+    // and lets go of them only once the sequencer has acknowledged.
     assign locked = seq_locked && !ref_lost;
     assign lol    = seq_lol || ref_lost;
 
-    assign status     = {search_busy, ref_lost_seen, trim_rail, trimmed, cal_fail, lol, locked};
-    assign last_count = lock_enable ? lock_count : search_count;
+    // The register read takes the watchdog through its synchroniser, since
+    // ref_lost comes from the fb domain.
+    assign status     = {search_busy, ref_lost_seen, trim_rail, trimmed, cal_fail,
+                         seq_lol || ref_lost_sync, seq_locked && !ref_lost_sync};
+    assign last_count = lock_enable ? lock_count : search_count[WIDTH:1];
 
     qpll_regs #(.WIDTH(WIDTH)) regs (
         .clk            (clk),

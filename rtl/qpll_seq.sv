@@ -26,6 +26,7 @@ module qpll_seq #(
 
     // search
     output logic       search_start,
+    output logic       search_abort,
     input  logic       search_done,
     input  logic       search_fail,
     input  logic [2:0] search_band,
@@ -52,6 +53,7 @@ module qpll_seq #(
     output logic       cal_fail,
     output logic       trimmed,
     output logic       ref_lost_seen,
+    output logic       ref_lost_ack,
     output logic [2:0] state
 );
 
@@ -65,14 +67,16 @@ module qpll_seq #(
     localparam logic [2:0] FAIL    = 3'd5;
 
     logic [TIMER_BITS-1:0] timer;
-    logic                  ref_lost_last;
     logic                  ref_lost_event;
     logic                  running;
     logic                  loss;
 
-    assign ref_lost_event = ref_lost && !ref_lost_last;
+    // ref_lost_ack is set on the same edge that clears locked and sets lol,
+    // and it releases the watchdog, so that its asynchronous hold on locked
+    // and lol ends only after these flops have taken over.
+    assign ref_lost_event = ref_lost && !ref_lost_ack;
     assign running        = state == ACQUIRE || state == TRIM || state == TRACK;
-    assign loss           = (locked && lost) || (running && ref_lost_event);
+    assign loss           = locked && lost;
     assign lock_enable    = running;
 
     always_ff @(posedge clk or negedge rst_n) begin
@@ -89,14 +93,16 @@ module qpll_seq #(
             cal_fail      <= 1'b0;
             trimmed       <= 1'b0;
             ref_lost_seen <= 1'b0;
-            ref_lost_last <= 1'b0;
+            ref_lost_ack  <= 1'b0;
             search_start  <= 1'b0;
+            search_abort  <= 1'b0;
             trim_start    <= 1'b0;
             trim_abort    <= 1'b0;
         end else begin
             bias_en       <= 1'b1;
-            ref_lost_last <= ref_lost;
+            ref_lost_ack  <= ref_lost;
             search_start  <= 1'b0;
+            search_abort  <= 1'b0;
             trim_start    <= 1'b0;
             trim_abort    <= 1'b0;
 
@@ -110,15 +116,32 @@ module qpll_seq #(
                 ref_lost_seen <= 1'b1;
             end
 
-            if (recal) begin
-                state      <= BIAS;
-                timer      <= '0;
-                hold       <= 1'b1;
-                pfd_en     <= 1'b0;
+            if (ref_lost_event) begin
+                // Counts taken across the gap are wrong, so a lost reference
+                // restarts from bias in any state where the control allows.
                 locked     <= 1'b0;
-                cal_fail   <= 1'b0;
-                trimmed    <= 1'b0;
-                trim_abort <= 1'b1;
+                timer      <= '0;
+                trim_abort <= state == TRIM;
+                if (restart_en || recal) begin
+                    state        <= BIAS;
+                    hold         <= 1'b1;
+                    pfd_en       <= 1'b0;
+                    cal_fail     <= 1'b0;
+                    trimmed      <= 1'b0;
+                    search_abort <= 1'b1;
+                end else if (running) begin
+                    state <= ACQUIRE;
+                end
+            end else if (recal) begin
+                state        <= BIAS;
+                timer        <= '0;
+                hold         <= 1'b1;
+                pfd_en       <= 1'b0;
+                locked       <= 1'b0;
+                cal_fail     <= 1'b0;
+                trimmed      <= 1'b0;
+                trim_abort   <= 1'b1;
+                search_abort <= 1'b1;
             end else if (loss) begin
                 // loss of lock, restarted only where the control allows
                 locked     <= 1'b0;

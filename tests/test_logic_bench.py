@@ -89,7 +89,9 @@ def test_search_repeats_in_the_next_band(tb_loop):
     release = times(events, "hold", 0)[0]
     moved = times(events, "band", 3)[-1]
     assert last(events, "band", moved) == 2 and last(events, "fine", moved) == 15
-    assert (last(events, "band", release + 1e-9), last(events, "fine", release + 1e-9)) == (3, 4)
+    # (3, 4) is on 8.0 GHz, and a count does not tell it from its neighbours
+    kept = (last(events, "band", release + 1e-9), last(events, "fine", release + 1e-9))
+    assert kept in {(3, 3), (3, 4), (3, 5)}
 
 
 def test_range_miss_stops_with_hold(tb_loop):
@@ -119,6 +121,29 @@ def test_watchdog_clears_locked_without_clk(tb_loop):
     rise = [when for when in times(events, "lol", 1) if when > 15.5e-6]
     assert fall and fall[0] - 15.5e-6 < 16 * 4e-9 + 3 * 16e-9
     assert rise and rise[0] == fall[0]
+
+
+def test_lost_reference_leaves_a_failed_calibration(tb_loop):
+    # the range ends below the target, so the search fails; a lost reference
+    # then restarts it from bias and clears cal_fail
+    events = tb_loop(end_ns=21500, shift_hz=-0.75e9, ref_stop_ns=18500, ref_back_ns=19500)
+    failed = times(events, "cal_fail", 1)
+    assert failed and failed[0] < 18.5e-6
+    cleared = [when for when in times(events, "cal_fail", 0) if when > 19.5e-6]
+    assert cleared and cleared[0] - 19.5e-6 < 4 * 16e-9
+    moves = [when for name in ("band", "fine") for when, _ in events[name] if when > cleared[0]]
+    assert moves and moves[0] - cleared[0] >= 64 * 16e-9
+
+
+def test_locked_stays_low_when_the_reference_returns(tb_loop):
+    events = tb_loop(end_ns=20500, ref_stop_ns=15500, ref_back_ns=16500)
+    assert times(events, "locked", 1)[0] < 15.5e-6
+    fall = [when for when in times(events, "locked", 0) if when > 15.5e-6]
+    assert fall and fall[0] - 15.5e-6 < 16 * 4e-9 + 3 * 16e-9
+    relock = [when for when in times(events, "locked", 1) if when > 15.5e-6]
+    assert not relock or relock[0] > 16.5e-6 + 64 * 16e-9
+    assert not [when for when in times(events, "lol", 0) if when > fall[0]]
+    assert times(events, "hold", 1)[-1] > 16.5e-6
 
 
 def test_dead_pump_never_locks(tb_loop):
@@ -286,3 +311,116 @@ def test_bench_fails_on_a_simulation_error(tmp_path, monkeypatch, capsys):
 def test_bench_rejects_more_than_two_jobs(tmp_path):
     with pytest.raises(SystemExit):
         logic_bench.main(["--out", str(tmp_path), "--jobs", "3"])
+
+
+# ---------------------------------------------------------------------------
+# Band search over shifted tables
+# ---------------------------------------------------------------------------
+
+# 20 MHz fine steps and 150 MHz coarse steps: (1, 7) sits on 8.0 GHz
+STEP_TABLE = np.array([[8.29e9 - 20e6 * fine - 150e6 * band for fine in range(16)]
+                       for band in range(8)])
+
+
+def search_run(band, fine, shift_hz=0.0, cal_fail=False):
+    return logic_bench.SearchRun(shift_hz, band, fine, cal_fail, 10e-6, False, False)
+
+
+def test_fine_step_is_the_band_span_over_fifteen():
+    table = STEP_TABLE.copy()
+    table[3] = 8.0e9 - 30e6 * np.arange(16)
+    assert logic_bench.fine_step_hz(table, 1) == pytest.approx(20e6)
+    assert logic_bench.fine_step_hz(table, 3) == pytest.approx(30e6)
+
+
+@pytest.mark.parametrize("band, fine, missed", [
+    (1, 7, False), (1, 8, False), (1, 6, False), (1, 9, True), (1, 5, True), (2, 3, True),
+])
+def test_search_miss_at_one_fine_step(band, fine, missed):
+    # one step (20 MHz) from the best passes, two steps miss; a step taken
+    # twice as large or half as large fails one of these
+    assert bool(logic_bench.search_miss(STEP_TABLE, search_run(band, fine))) == missed
+
+
+def test_search_miss_applies_the_shift_with_its_sign():
+    # 40 MHz up moves 8.0 GHz to (1, 9); a shift taken the other way would
+    # put it at (1, 5), 80 MHz from (1, 9)
+    assert logic_bench.search_miss(STEP_TABLE, search_run(1, 9, 40e6)) is None
+    assert logic_bench.search_miss(STEP_TABLE, search_run(1, 7, 40e6))
+
+
+@pytest.mark.parametrize("best_band", [0, 7])
+def test_search_miss_finds_the_best_in_either_order(best_band):
+    table = STEP_TABLE + 2e9
+    table[best_band, 3] = 8.0e9 + 1e6
+    assert logic_bench.search_miss(table, search_run(best_band, 3)) is None
+    assert "best (%d, 3) 1.0 MHz" % best_band in logic_bench.search_miss(table, search_run(4, 3))
+
+
+def test_search_miss_lists_cal_fail():
+    assert "cal_fail" in logic_bench.search_miss(STEP_TABLE, search_run(1, 7, cal_fail=True))
+
+
+SEARCH_TEXT = """search -5000000 1 9 0 8461.0 0 0 5
+search 0 2 8 0 12753.0 1 1 6
+done 2
+"""
+
+
+def test_parse_search_known_runs():
+    runs = logic_bench.parse_search(SEARCH_TEXT, [-5e6, 0.0])
+    assert runs[0] == logic_bench.SearchRun(-5e6, 1, 9, False, 8.461e-6, False, False)
+    assert runs[1].repeated and runs[1].confirmed and runs[1].end_s == pytest.approx(12.753e-6)
+
+
+@pytest.mark.parametrize("text, shifts", [
+    (SEARCH_TEXT.replace("done 2", "done 1"), [-5e6, 0.0]),
+    (SEARCH_TEXT, [-5e6, 0.0, 5e6]),
+    (SEARCH_TEXT, [-5e6, 5e6]),
+    (SEARCH_TEXT.replace("1 9 0", "1 x 0"), [-5e6, 0.0]),
+    ("error unreadable table line 3\n" + SEARCH_TEXT, [-5e6, 0.0]),
+    ("unknown run 0\n" + SEARCH_TEXT, [-5e6, 0.0]),
+    ("timeout run 1\n" + SEARCH_TEXT, [-5e6, 0.0]),
+    ("", [0.0]),
+])
+def test_parse_search_garbled_fails(text, shifts):
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.parse_search(text, shifts)
+
+
+def test_search_test_runs_the_rtl(tmp_path):
+    table, runs = logic_bench.search_test(tmp_path, "tt", shifts_hz=(-100e6, 0.0, 100e6))
+    assert [run.shift_hz for run in runs] == [-100e6, 0.0, 100e6]
+    for run in runs:
+        assert not run.cal_fail and 5e-6 < run.end_s < 20e-6
+        assert logic_bench.search_miss(table, run) is None
+
+
+def test_search_test_fails_on_a_garbled_table(tmp_path, monkeypatch):
+    def garbled(table, path):
+        Path(path).write_text("0 0 8.0e9\n0 1 fast\n")
+    monkeypatch.setattr(logic_bench, "write_search_table", garbled)
+    with pytest.raises(logic_bench.BenchError, match="unreadable table"):
+        logic_bench.search_test(tmp_path, "tt", shifts_hz=(0.0,))
+
+
+def test_search_test_fails_without_its_table(tmp_path, monkeypatch):
+    (tmp_path / "vco_tuning_tt.log").write_text("tuning band 0 fine 0 low 8e9 high 8.1e9\n")
+    monkeypatch.setattr(logic_bench, "CASES", tmp_path)
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.search_test(tmp_path / "run", "tt", shifts_hz=(0.0,))
+
+
+def listing(folder):
+    return [logic_bench.Check("fine", True), logic_bench.Miss("tt shift +5 MHz: kept (1, 2)"),
+            logic_bench.Figure("shift_misses", 1), logic_bench.Figure("worst_path_us", 24.5)]
+
+
+def test_bench_lists_misses_without_failing(tmp_path, monkeypatch, capsys):
+    fake_cases(monkeypatch, listing, passing)
+    assert logic_bench.main(["--out", str(tmp_path)]) == 0
+    text = capsys.readouterr().out
+    assert "  miss  tt shift +5 MHz: kept (1, 2)" in text
+    assert re.search(r"^failures = 0$", text, re.M)
+    assert re.search(r"^shift_misses = 1$", text, re.M)
+    assert re.search(r"^worst_path_us = 24\.500$", text, re.M)

@@ -100,10 +100,28 @@ def test_bad_deck_inputs_fail(tmp_path, keywords):
     {"writes": ((1e-6, 16, 0),)},
     {"writes": ((1e-9, 0, 0),)},
     {"leak_a": 1e-6, "after_s": 1e-6, "leak_ramp_s": 0.0},
+    {"ref_return_s": 2e-6},
+    {"ref_stop_s": 2e-6, "ref_return_s": 1e-6},
 ])
 def test_bad_cases_fail(changes):
     with pytest.raises(ValueError):
         model_loop.Case(**changes)
+
+
+def test_reference_gap_is_switched_in_the_deck(tmp_path):
+    case = model_loop.Case(ref_stop_s=2.0e-6, ref_return_s=3.0e-6)
+    deck = model_loop.write_deck(params(), tmp_path, 4e-6, logic=True, case=case).read_text()
+    assert "nref ref_free pfd_en_a vdd 0 refm" in deck
+    assert ("bgap ref 0 v = (time < 2.000000000000e-06 || time >= 3.000000000000e-06)"
+            " ? v(ref_free) : 0") in deck
+    assert "stop=1.000000000000e+00" in deck
+
+
+def test_reference_stop_without_return_holds_the_phase(tmp_path):
+    case = model_loop.Case(ref_stop_s=2.0e-6)
+    deck = model_loop.write_deck(params(), tmp_path, 4e-6, logic=True, case=case).read_text()
+    assert "nref ref pfd_en_a vdd 0 refm" in deck and "bgap" not in deck
+    assert "stop=2.000000000000e-06" in deck
 
 
 def test_leak_ramps_in_from_after_s(tmp_path):
@@ -132,9 +150,12 @@ def test_log_errors_fail(log):
         model_loop.check_log("Circuit: deck\n" + log + "ngspice-45 done\n")
 
 
-def test_clean_log_passes():
-    model_loop.check_log("Circuit: deck\nReducing trtol to 1 for xspice 'A' devices\n"
-                         "No. of Data Rows : 10\n")
+def test_clean_log_gives_its_data_rows():
+    assert model_loop.check_log("Circuit: deck\nReducing trtol to 1 for xspice 'A' devices\n"
+                                "No. of Data Rows : 10\n") == 10
+    assert model_loop.check_log("Circuit: deck\nNo. of Data Rows : 7\n"
+                                "No. of Data Rows : 12\n") == 19
+    assert model_loop.check_log("Circuit: deck\nngspice-45 done\n") == 0
 
 
 # ---------------------------------------------------------------------------

@@ -24,6 +24,7 @@ module tb_loop;
     real  offset_deg  = 1.0;
     real  reset_ns    = -1.0;
     real  ref_stop_ns = -1.0;
+    real  ref_back_ns = -1.0;    // the reference runs again from here
     real  end_ns      = 30000.0;
     int   control     = -1;      // written to the control register after reset
     int   band_set    = 4;
@@ -100,8 +101,8 @@ module tb_loop;
     // Reference, detector, pump and filter
     // ---------------------------------------------------------------------
     always #2 begin
-        if (ref_stop_ns >= 0.0 && $realtime >= ref_stop_ns)
-            running = 1'b0;
+        running = !(ref_stop_ns >= 0.0 && $realtime >= ref_stop_ns
+                    && !(ref_back_ns >= 0.0 && $realtime >= ref_back_ns));
         if (running && ($realtime / 4.0) == $floor($realtime / 4.0)) begin
             // A disabled detector starts from the nearest fb edge, and an
             // enabled one saturates at one cycle of error.
@@ -182,6 +183,7 @@ module tb_loop;
         void'($value$plusargs("offset_deg=%f", offset_deg));
         void'($value$plusargs("reset_ns=%f", reset_ns));
         void'($value$plusargs("ref_stop_ns=%f", ref_stop_ns));
+        void'($value$plusargs("ref_back_ns=%f", ref_back_ns));
         void'($value$plusargs("end_ns=%f", end_ns));
         void'($value$plusargs("control=%d", control));
         void'($value$plusargs("band=%d", band_set));
