@@ -210,3 +210,187 @@ draw of 2 nm on each device, and the I-to-Ib and Q-to-Qb skew spreads 2.21
 and 1.58 ps rms at tt (schematic, 16 seeds), which no code of the trim
 moves. The duty cycle meets its row in every sample. Section 13 of
 ``doc/failures.rst`` holds the attempts.
+
+5. Control logic
+================
+
+5.1 Start-up and calibration
+----------------------------
+
+The logic qpll_ctrl runs on clk, the reference divided by four (62.5 MHz).
+After reset it holds vctrl at vmid, waits 64 clk for the bias, and searches
+the band and fine codes by counting both edges of fb. The coarse bits are
+decided on 28-clk windows with the fine code at mid-code, and the codes are
+compared only on 64-clk fine counts, so a coarse count never keeps a code.
+The code with the smallest fine error is kept, and a tie goes to the later
+trial. When every fine decision went one way, the fine search is repeated
+once in the neighbouring band, or in the lower half of the same band when
+the coarse count decided the band's upper half. A fine reading of one count
+passes, two or three counts are confirmed by a 96-clk count, and the code
+fails calibration (cal_fail, with hold kept asserted) at four fine or five
+confirming counts. The logic then releases hold, enables the detector, and
+declares lock after 64 clean pd_err samples and two exact 32-clk windows.
+The skew trim runs last.
+
+The count step at 8.0 GHz for each window is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Window
+     - Length
+     - Step a count at 8.0 GHz
+   * - Coarse
+     - 28 clk
+     - 35.7 MHz
+   * - Fine
+     - 64 clk
+     - 15.6 MHz
+   * - Confirming
+     - 96 clk
+     - 10.4 MHz
+   * - Lock detect
+     - 32 clk
+     - exact count of 128 fb cycles
+
+The wait after a fine code change is 35 clk (31 clk after the count's
+synchroniser, 496 ns), against 420 ns of DAC settling into vfine at slow
+(cp bench). A change of band alone waits 6 clk.
+
+A watchdog clocked by fb clears locked and sets lol when clk has not
+toggled for 16 fb cycles. A lost reference restarts the sequence from the
+bias wait in every state when restart is enabled, and clears cal_fail and
+the trim. locked stays low when the reference returns, until the loop has
+locked again.
+
+5.2 Lock time
+-------------
+
+Lock time from the end of reset is given below, from the logic bench around
+the behavioural loop at each corner's recorded tuning table (cases
+``nominal_*`` and ``worst_path``, ``signoff sim`` of the logic bench at tt, commit c44a4ee, model). The worst path holds the
+oscillator 41.7 MHz below the target once the coarse bits are decided, which
+forces the fine count of the bracketing code, the lower-half search, code 0
+and the confirming count, and then acquires from a code 41.7 MHz off. The
+trim is one code of two 5-bit passes. The specification's limit is 30 µs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - tt
+     - slow
+     - fast
+     - tt worst
+     - slow worst
+     - fast worst
+   * - Bias and search, to the release of hold
+     - 8.14 µs
+     - 9.76 µs
+     - 8.14 µs
+     - 18.38 µs
+     - 18.38 µs
+     - 18.38 µs
+   * - Acquisition and lock detect
+     - 1.23 µs
+     - 1.34 µs
+     - 1.17 µs
+     - 1.82 µs
+     - 4.77 µs
+     - 3.76 µs
+   * - Trim
+     - 1.36 µs
+     - 1.36 µs
+     - 1.36 µs
+     - 1.36 µs
+     - 1.36 µs
+     - 1.36 µs
+   * - Total
+     - 10.74 µs
+     - 12.46 µs
+     - 10.67 µs
+     - 21.57 µs
+     - 24.51 µs
+     - 23.50 µs
+
+Over the recorded tuning tables shifted by −150 to +150 MHz in 5 MHz steps
+(183 searches) no search kept a code more than one fine step from the best
+(case ``search_shifts``). One fine step is the kept band's span over 15
+codes, 19 to 29 MHz in these tables. Because a count is one off either way,
+a code up to about 52 MHz from the target can pass calibration, which is at
+the loop's reach at slow (Kvco times 0.25 V, about 50 MHz).
+
+5.3 Registers
+-------------
+
+The register block has a 4-bit address and 8-bit data, written and read on
+clk. The map is given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Name
+     - Fields
+   * - 0x0
+     - CONTROL
+     - bit 0 restart_en (reset 1), bit 1 recal (pulse), bit 2 override_en,
+       bit 3 trim_en (reset 1)
+   * - 0x1
+     - STATUS
+     - bit 0 locked, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3
+       trimmed, bits 5:4 trim rail flags of the two passes, bit 6
+       ref_lost_seen (write 1 to clear), bit 7 search busy
+   * - 0x2
+     - BAND_OVR
+     - bits 2:0 band used when override_en is set (reset 4)
+   * - 0x3
+     - FINE_OVR
+     - bits 3:0 fine code used when override_en is set (reset 8)
+   * - 0x4
+     - CODES
+     - bits 3:0 fine, bits 6:4 band in use
+   * - 0x5
+     - TRIM
+     - bits 4:0 applied trim code, bit 7 chop
+   * - 0x6, 0x7
+     - TRIM_PASS0, TRIM_PASS1
+     - bits 4:0 result of each trim pass
+   * - 0x8, 0x9
+     - COUNT_LO, COUNT_HI
+     - last count in fb cycles (fine window 256 at 8.0 GHz, lock window 128)
+   * - 0xA
+     - SEQUENCER
+     - bits 2:0 state: bias 0, search 1, acquire 2, trim 3, track 4, fail 5
+
+The status register reads locked and lol through the clk synchroniser,
+while the locked and lol ports follow the watchdog directly.
+
+5.4 Implementation
+------------------
+
+The logic is synthesised from its SystemVerilog by Yosys's slang front end
+and placed and routed by the stock OpenROAD flow (``flow/``, ``make flow``)
+at the kit's slow (1.08 V, 125 °C) and fast (1.32 V, −40 °C) standard-cell
+corners with a 5% derate on cells and nets. clk is constrained at 16 ns
+and fb at 4 ns. Every path between the two clocks is bounded by one fb
+period with no hold check, and the Gray-coded count that crosses into clk
+by half an fb period. The results are given below (``signoff sim`` of the flow bench, commit c44a4ee, routed layout with
+the flow's own extraction).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - Standard cells
+     - 2410
+   * - Route and antenna violations
+     - 0
+   * - Worst setup slack, slow
+     - 0.963 ns
+   * - Worst hold slack, fast
+     - 0.103 ns
+
+LVS of the logic is not run, because the flow's ``make lvs`` compares
+nothing on this kit as installed.

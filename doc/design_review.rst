@@ -38,31 +38,34 @@ or part that does not exist in this revision. Such items are listed in
      - blocker
      - Icp is vmid across an rppd resistor matched to the filter's R. Icp 120 µA,
        R 15 kΩ, C1 50 pF, C2 1.7 pF, Kvco 250 MHz/V nominal.
-     - cp bench ``icp_r_v``; vco bench Kvco rows. Model rows bandwidth and
-       peaking are *not built yet*.
+     - cp bench ``icp_r_v``; vco bench Kvco rows; model rows bandwidth and
+       peaking at every corner. Bandwidth misses at every corner, because
+       Kvco is not measured where the loop locks (V1 and V2 below).
    * - R3
      - A loop run of 0.6 µs from a 50 ps error settles only if vctrl and C1 are
        preset within a few millivolts.
      - major
      - The loop bench presets vctrl and C1 by a secant of short open-loop runs
        of the same top netlist.
-     - loop bench (``lock_error_ps``, ``vctrl_preset_v``); the run with a
-       10 mV preset error is *not built yet*.
+     - loop bench (``lock_error_ps``, ``vctrl_preset_v``) at every corner.
+       ``make loop-preset-error`` at tt left 7.53 ps after 150 cycles
+       (``doc/runs.rst`` 1.13, schematic).
    * - R4
      - Coarse search with a narrow fine span leaves 8.0 GHz up to 92 MHz from
        the kept code and vctrl outside the window.
      - major
      - Fine span at least twice the coarse step, best code kept, repeat in the
        neighbouring band, cal_fail on two fine steps.
-     - vco bench ``fine_span_mhz`` and ``coarse_step_mhz``; the logic case is
-       *not built yet*.
+     - vco bench ``fine_span_mhz`` and ``coarse_step_mhz``; logic bench cases
+       ``band_zero`` and ``table_shift`` (V13 below).
    * - R5
      - A lock count tolerance of one in 128 accepts most of the window, and a
        lost reference is not seen.
      - major
      - Logic clock from the reference, pd_err sample in the detector, exact
        windows.
-     - pd_err is built in qpll_pfd; the logic bench cases are *not built yet*.
+     - pd_err is built in qpll_pfd. Logic bench cases ``dead_pump``,
+       ``ref_stop``, ``railed_20mhz`` and ``railed_60mhz``.
    * - R6
      - The search visits codes up to 9.1 GHz at fast while the dividers were
        built only to 8.2 GHz.
@@ -86,7 +89,9 @@ or part that does not exist in this revision. Such items are listed in
      - major
      - One decision per code in the iq bench, one continued transient for the
        VCO sweep.
-     - vco bench CPU time in the README; the iq bench is *not built yet*.
+     - The CPU table in the README, from the last CI run. The iq bench takes
+       one decision per code, and the trim at the logic's own timing is
+       ``make iq-logic``.
    * - R9
      - With vctrl railed at 0 V, a tank varactor gate sees 1.6 to 1.8 V at the
        fast corner.
@@ -97,12 +102,15 @@ or part that does not exist in this revision. Such items are listed in
      - The lock-time table omitted the bracket check.
      - minor
      - Table recomputed (17.9 µs nominal, 26.1 µs worst).
-     - model row lock_time, *not built yet*.
+     - model row lock_time at every corner, and the logic bench's
+       ``worst_path`` case at every corner's table (V16 below).
    * - R11
      - The jitter budget left out the filter resistor.
      - minor
      - Added, about 325 fs in total.
-     - model row jitter, *not built yet*.
+     - model row jitter at every corner, with the filter resistor as a source
+       of its own (0.070 ps at tt, model bench of the CI run of 1e755ec,
+       estimate).
    * - R12
      - The power table was above the 24 mW stretch row.
      - minor
@@ -320,3 +328,231 @@ locked limits, by hand calculation. The table gives the state of each case.
        holds DRC, LVS and ``quad_layout_skew`` at every corner. Every bench
        and loop run simulates its extraction. The fault
        ``quad_long_q_wire`` draws q 200 µm longer and fails the row.
+
+5. Review of the drawn block and the loop at every corner
+=========================================================
+
+The landed drawn block and stand-in loop runs were reviewed from their
+netlists, benches, logic and waveforms, with a clean repeat of the whole CI
+run and the short benches once at three crossings of the specification's
+ranges. A second reading of the amended plan added W1 to W5. The table
+gives the state of each finding in this revision. *Not built yet* marks a
+cover that belongs to later work and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 26 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - V1
+     - Kvco is never measured where the top level locks. At tt the lock
+       point sits on the knee of the tank varactors' C-V curve (271 MHz/V
+       below 0.725 V, 48 MHz/V above), and bandwidth misses at every corner.
+     - blocker
+     - Kvco measured on the tank as the top level loads it, at the kept code
+       and the vctrl of lock, with the window on the straight part of the
+       curve.
+     - *Not built yet* (``kvco_at_lock`` in ``signoff/pending``).
+   * - V2
+     - The model bench's C2 leaves out the 0.48 pF of tank varactors and
+       wire on vctrl. With it, peaking at fast is 1.78 dB.
+     - major
+     - C2 includes the varactor and wire load in every calculation.
+     - *Not built yet* (``model_c2_varactor_load``).
+   * - V3
+     - The model's Kvco is fitted from twelve closed cycles while the tank
+       drifts, so it reads 149 against 206 MHz/V and the model stands
+       125% from the whole loop.
+     - major
+     - Every model parameter from block runs at the corner; the comparison
+       run starts where no node drifts.
+     - *Not built yet* (``whole_loop_agreement``).
+   * - V4
+     - The settling run's oscillator uses the model's own fitted law, so a
+       model with Kvco 30% wrong reads 7.2% at tt.
+     - major
+     - Parameters from block runs; the unit test compares against the
+       circuit's own response.
+     - *Not built yet* (``model_from_block_runs``).
+   * - V5
+     - The pump's incremental gain is 166 µA below 20 ps against 122 µA
+       above 100 ps, with 7 to 8% of each pulse's charge 0.7 to 3 ns late.
+     - major
+     - Remove the tail's source; characterise with pulse trains of one sign.
+     - *Not built yet* (``pump_charge_tail``).
+   * - V6
+     - The trim moves only the I pair against the Q pair, while the chains'
+       I-to-Ib and Q-to-Qb skews spread 2.21 and 1.58 ps rms: 2.36 to 9.75°
+       after trim over eight samples.
+     - blocker
+     - Three trim codes, each chain with its own 5-bit bank.
+     - *Not built yet* (``iq_trimmed``, ``quad_matching``).
+   * - V7
+     - The sensor reads buffered taps outside the chop, 2.2° between two
+       taps, which no trim removes.
+     - blocker
+     - The sensor sits on the outputs through a rotating crossbar.
+     - *Not built yet* (``skew_sensor``).
+   * - V8
+     - The loaded taps swing 0.17 to 0.97 V and the sensor's enable never
+       rises at tt; the skew bench drove the sensor from an ideal source.
+     - major
+     - The taps go; the skew bench drives the sensor through real chains.
+     - *Not built yet* (``skew_sensor``).
+   * - V9
+     - At tt both trim passes rail and their mean lands on 0, so
+       ``iq_trimmed_corners`` passes while the trim does not work.
+     - major
+     - A railed pass is a failure, with rows of the project's own on the
+       rail flags.
+     - *Not built yet* (``iq_rail_rows``).
+   * - V10
+     - At slow the outputs swing only 0.23 to 0.93 V into 150 fF.
+     - major
+     - Outputs below 10% and above 90% of vdd, edges of at most 60 ps at
+       slow.
+     - *Not built yet* (``output_swing``).
+   * - V11
+     - merge_fingers adds every finger's junction areas to the merged
+       device whatever net they are on, so 77 of 101 nets change.
+     - minor
+     - Junction areas and perimeters summed per net.
+     - ``tests/test_merge_fingers.py`` compares per-net totals of the merged
+       and extracted netlists. On the drawn block every net keeps its
+       extracted total (i, ib, q and qb 5.32 pm² each, 5.92 before), and
+       ``quad_layout_skew`` at tt moved from 0.330 to 0.336° (failure note
+       12.10).
+   * - V12
+     - The iq bench clocks the comparator on its own 250 MHz clock, while
+       the top level clocks it with clk through a synchroniser.
+     - minor
+     - Clock the sensor as the top level does, or cover the difference
+       with the logic-timing run.
+     - *Not built yet* (``iq_logic_timing``).
+   * - V13
+     - The search compares counts of windows of different length, so with
+       the slow table it keeps a code 33.2 MHz off while another is 0.5 MHz
+       off. 16 of 183 shifted tables fail.
+     - major
+     - Counts compared only within one window length, a fine count for the
+       bracketing code, ties to the later trial.
+     - Logic bench case ``search_shifts``: no search of 183 kept a code
+       more than one fine step from the best (logic bench at tt, commit c44a4ee, model).
+   * - V14
+     - A reference lost during the search ends in a false cal_fail, and the
+       sequencer never leaves its failed state.
+     - major
+     - A lost reference restarts the sequence from bias in every state and
+       clears cal_fail.
+     - Logic bench case ``ref_lost_search``: the search restarts from bias
+       after the gap and keeps (2, 9), 0.7 MHz off, with no cal_fail.
+   * - V15
+     - When the reference returns, locked pulses high for 8 ns while the
+       loop is unlocked.
+     - major
+     - The watchdog's acknowledge comes from the sequencer's flop that
+       clears locked.
+     - Logic bench case ``ref_lost_lock``: locked stays low from the loss
+       at 3.57 µs to the relock at 7.02 µs. An Icarus test in
+       ``tests/logic/tb_loop.sv`` fails on the former logic.
+   * - V16
+     - The worst search path ends at 27.9 µs against 30, and no case times
+       it.
+     - minor
+     - Worst path timed by a logic bench case at every corner's table;
+       windows and waits shortened.
+     - Logic bench case ``worst_path``: 21.57, 24.51 and 23.50 µs at the tt,
+       slow and fast tables (logic bench at tt, commit c44a4ee, model).
+   * - V17
+     - The stock flow's default front end stops at ``i--`` in the counter.
+     - minor
+     - The flow script uses the slang front end, with clk and fb as
+       asynchronous groups.
+     - Bench ``flow``, rows flow_violations, flow_setup and flow_hold: 0
+       violations, 0.963 ns setup at slow and 0.103 ns hold at fast (flow
+       bench, commit c44a4ee). Every path between clk and fb is bounded in
+       place of a clock group, which in OpenSTA also drops the Gray bus
+       limit (``doc/failures.rst`` 15.1).
+   * - V18
+     - The pump and ripple-capacitor faults rerun ten and model at every
+       corner, about 25 minutes of CI.
+     - major
+     - Faults aimed at short rows of the project's own at tt alone.
+     - The pump fault is a steering slip inside ``qpll_cp`` caught by the cp
+       bench at tt, and the ripple-capacitor fault moves the linear model's
+       peaking at tt (``model_linear``, about 2.4 CPU minutes). up_sign
+       «V18FIG»
+   * - V19
+     - Pending rows that do not match their runs, and unbuilt covers
+       missing from the pending list.
+     - minor
+     - Every pending row names its run and figure, and every unbuilt cover
+       is listed.
+     - ``signoff/pending`` against ``doc/runs.rst``.
+   * - V20
+     - The div2 bench loads the taps with 30 fF and fbclk with 8 fF.
+     - minor
+     - The next stages as loads.
+     - *Not built yet* (``div2_next_stage_loads``).
+   * - V21
+     - ``make loop`` has no layout prerequisite, PYTHON_EXE is undefined, and
+       two tests assert nothing useful.
+     - minor
+     - Prerequisites and variables fixed; the tests assert a figure.
+     - ``make -n loop`` in a fresh clone builds the layout first.
+       ``test_model_loop`` and ``test_iq_bench`` assert figures.
+   * - V22
+     - At slow process and −40 °C the div2 bench on the drawn block divides
+       at no input frequency.
+     - blocker
+     - Chains and CML stages designed and checked at the crossings too.
+     - *Not built yet* (``crossings``).
+   * - V23
+     - The loop, spur and whole benches take their presets from a table
+       typed per corner, so they cannot run at any other corner.
+     - minor
+     - Presets from the logic's search over the vco bench's table and the
+       bench's own secant.
+     - *Not built yet* (``presets_from_design``).
+   * - W1
+     - A trim bank on the output slows its edge with the code, so the
+       sensor's null moves by about 17% of every correction.
+     - major
+     - The bank loads a node ahead of the driver.
+     - *Not built yet* (``skew_sensor``).
+   * - W2
+     - A sensor window of 0.15 ps by device size alone loads each output
+       with 120 to 140 fF.
+     - major
+     - A rotating crossbar over four small windows, the second pass in the
+       reversing rotation.
+     - *Not built yet* (``skew_sensor``).
+   * - W3
+     - With I at mid-code every chain carries 16 LSB of standing load, and
+       a ±5 ps range fails some sample.
+     - major
+     - Banks hold each chain relative to the earliest one, ±7.5 ps on
+       every code.
+     - *Not built yet* (``iq_rail_rows``).
+   * - W4
+     - The bench targets come to 376 CPU minutes with faults, and the pump
+       fault reran ten after every row.
+     - major
+     - The pump fault at a cp row at tt, the locked rows with loop, ten and
+       iq first, the trim at a looser step bound.
+     - The pump fault and row order are built, and the CPU table in the
+       README is from the last CI run. The trim's looser step bound is *not
+       built yet* (``iq_trim_step``).
+   * - W5
+     - Two more trim codes take the worst path to 30.5 µs.
+     - minor
+     - The search's windows or waits shortened to a worst path of at most
+       28 µs with three codes.
+     - Logic bench case ``worst_path`` with today's one-code trim: 24.51 µs
+       worst, so three codes (about 2.7 µs more) stay within 28 µs. The
+       datasheet, section 5.2, states the count step that each shortened
+       window gives up.

@@ -232,8 +232,9 @@ every configuration in `signoff/`, then print `signoff/pending`:
     make test
 
 One bench runs at one corner with `make BENCH CORNER=tt` (vco, vco_plain,
-div2, div16, cp, skew, iq, spur, ten, model, logic, and quad for the drawn
-block). `make layout` draws the quadrature block, extracts it and gathers
+div2, div16, cp, skew, iq, spur, ten, model, model_linear, logic, and quad
+for the drawn block). `make flow` takes the logic through the stock
+OpenROAD flow into `build/flow` and prints its violations and slack. `make layout` draws the quadrature block, extracts it and gathers
 its fingers back into the schematic's devices, and every bench that holds
 the block simulates that netlist. `make iq-logic` runs the trim at the
 logic's own 62.5 MHz timing and `make iq-duty-case` the duty case of review
@@ -250,6 +251,11 @@ verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is listed in `signoff/pending`, which CI prints.
 Python 3.11 with numpy, matplotlib and pytest runs the measurement code.
 The logic bench needs Icarus Verilog (iverilog, vvp) and ngspice's d_cosim.
+The logic's flow needs the stock OpenROAD flow under `$FLOW_HOME` with its
+Yosys, whose built-in slang front end reads the SystemVerilog. LVS of the
+logic is not run, because the flow's `make lvs` fails as installed: on
+ihp-sg13g2 it printed "LVS not supported on this platform" and exited 0
+without a comparison (`doc/failures.rst` 15.4).
 
 ## 5. Documents
 
