@@ -250,3 +250,34 @@ with the changes that the next commit holds.
    8 CPU minutes). The enable stayed at 0 to 0.01 V through both passes,
    the filters sat at 1.041 to 1.044 V, and the taps swung 0.17 to 0.97 V
    (failure note 6.10).
+
+1.24 Logic bench on the new search
+   ``signoff sim signoff/qpll.toml logic --corner tt``, commit c44a4ee,
+   model with the logic in Icarus: 18 cases and the reset test, no failure,
+   508 s CPU at two cases at a time. The shifted-table sweep kept no code
+   more than one fine step from the best in 183 searches. Earlier forms of
+   the search on the same sweep with three other fb start phases gave 0, 1
+   and 0 misses; the one miss was at slow shifted by −130 MHz, 28.1 MHz
+   kept against 27.8 MHz allowed. The worst path took 21.57, 24.51 and
+   23.50 µs at the tt, slow and fast tables. With the planted trim fault
+   applied to a copy the bench gave 11 failures (466 s CPU).
+
+1.25 Logic flow
+   ``signoff sim signoff/qpll.toml flow``, commit c44a4ee: 2410 cells
+   routed with no DRC or antenna violation, setup slack 0.963 ns at slow
+   (1.603 ns at fast), hold slack 0.103 ns at fast (0.246 ns at slow), 348 s
+   CPU and 212 s of wall time on 2 cores. An earlier form of the logic in
+   the working tree routed 2355 cells with 0.997 and 0.099 ns. Two attempts
+   at the flow's ``make lvs`` compared nothing (failure note 15.4).
+
+1.26 Circuit faults on short rows
+   ``signoff sim`` of cp and model_linear at tt on copies of the working
+   tree of 0bf00b0 with an earlier form of the search, schematic with the
+   extracted block and model. cp: up_sign and dn_sign 1 (up 122.98 µA,
+   down 123.06 µA, 22 s CPU); with ``pump_steering_swapped.patch`` both -1
+   (20 s CPU). model_linear: peaking 1.118 dB against the full model
+   bench's 1.118 dB on the same tree (144 and 283 s CPU); with
+   ``ripple_cap_four_times.patch`` 5.88 dB (145 s CPU). The full model
+   bench on commit c44a4ee at tt kept band 2, fine 9 in its cold start and
+   read 0.69 dB of peaking, 5.69 MHz, jitter 0.200 ps (estimate) and a lock
+   time of 12.27 µs in 270 s CPU.
