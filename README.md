@@ -128,8 +128,9 @@ and 0.73 MHz fast, printed by the bench), which moves fb earlier by 3.9 and
 at tt, against 8.8 ps for a linear loop with the first loop's 123 µA and
 201 MHz/V. The twelve closed cycles of the loop bench see a Kvco of 149, 171
 and 236 MHz/V at tt, slow and fast. Where the late window moves the wrong
-way, as with the planted swap of the pump's inputs, the bench prints a sign
-of -1 and stops: the count row then has no figure and fails too.
+way, as with the pump's inputs swapped in qpll_top (recorded run 1.10),
+the bench prints a sign of -1 and stops: the count row then has no figure
+and fails too.
 
 ![Settling run at tt](doc/plots/lock_settling_tt.png)
 
