@@ -485,7 +485,9 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - The pump fault is a steering slip inside ``qpll_cp`` caught by the cp
        bench at tt, and the ripple-capacitor fault moves the linear model's
        peaking at tt (``model_linear``, about 2.4 CPU minutes). up_sign
-       «V18FIG»
+       read −1 against 1 with the pump fault and peaking 4.98 against
+       0.69 dB with the ripple fault (CI run of e5ebbf7, cp and
+       model_linear benches at tt).
    * - V19
      - Pending rows that do not match their runs, and unbuilt covers
        missing from the pending list.

@@ -209,6 +209,40 @@ from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
 (`make noise-plot`), `lock_whole_tt.png` by the whole loop (`make loop`)
 and `quad_layout.png` by the layout script (`make layout-plot`).
 
+### 2.1 The CI run of e5ebbf7
+
+The table above is from the CI run of 1e755ec. The CI run of commit
+e5ebbf7 (`bash .ci/run` on a clean clone, on an otherwise idle machine
+with 8 cores) took 31 minutes of wall time, with 408 unit tests passed,
+SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll. Its figures that moved
+or are new are given below (schematic with the extracted block unless
+marked model or flow).
+
+| Row | Limit | Figure over tt, slow and fast | Bench |
+|---|---|---|---|
+| Model agreement | ≤ 20% | 14.0, **21.6**, **26.6** | loop |
+| Bandwidth, model | 2 to 5 MHz | **5.69, 5.04, 7.98** | model |
+| Peaking, model | ≤ 1.5 dB | 0.69 to 0.92 | model |
+| Lock time from reset, model | ≤ 30 µs | 10.66 to 12.31 | model |
+| Lock on the settling run | ≤ 15 ps | 7.55 at tt, 0.76 to 9.25 | loop |
+| I/Q error after trim, 8 samples | ≤ 1.5° | **2.35 to 9.83** | iq |
+| I/Q error after trim, corners | ≤ 1.5° | 0.33 to 0.50 | iq |
+| Logic bench failures, cases | 0, ≥ 5 | 0, 18 | logic |
+| Route violations, flow | 0 | 0 | flow |
+| Setup slack at slow, hold slack at fast, flow | ≥ 0 ns | 0.963, 0.103 | flow |
+| Pump sign on up and down (own rows, tt) | 1 | 1, 1 | cp |
+| Peaking at tt, linear model (own row) | ≤ 1.5 dB | 0.69 | model_linear |
+
+The agreement at slow moved from 17.0 to 21.6% with the finger merge's
+junction areas kept per net (`doc/failures.rst` 12.10), and stands in
+`signoff/pending`. The three planted faults of this configuration were
+caught: the pump's steering slip read an up sign of -1, the ripple
+capacitor four times its area 4.98 dB of linear peaking, and the trim chop
+11 logic failures. The logic bench's worst path takes 21.57, 24.51 and
+23.50 µs at the tt, slow and fast tables, and no search over 183 shifted
+tables kept a code more than one fine step from the best (`doc/runs.rst`
+1.24). The time table below is still that of the CI run of 1e755ec.
+
 ## 3. Use
 
 The main job closes the whole transistor loop at one corner (tt unless
