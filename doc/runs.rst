@@ -281,3 +281,14 @@ with the changes that the next commit holds.
    bench on commit c44a4ee at tt kept band 2, fine 9 in its cold start and
    read 0.69 dB of peaking, 5.69 MHz, jitter 0.200 ps (estimate) and a lock
    time of 12.27 µs in 270 s CPU.
+
+1.27 CI run
+   ``bash .ci/run`` on a clean clone of commit e5ebbf7, with ``../shared``
+   beside it and an empty HOME, on an otherwise idle machine with 8 cores:
+   408 tests passed, SIGNOFF PASS on qpll_quad, SIGNOFF OPEN on qpll with
+   every failing row on the pending list, and the three planted faults of
+   qpll caught (up sign -1, linear peaking 4.98 dB, 11 logic failures). It
+   took 31 minutes of wall time (1870 s); the spec rows took 1565 s and the
+   faults 254 s of signoff's own time. loop took 964, 930 and 861 s CPU and
+   the model bench 260, 251 and 255 s at tt, slow and fast. The model's
+   agreement read 14.0, 21.6 and 26.6%.
