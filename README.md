@@ -171,37 +171,33 @@ quadrature block drew 17.9 mW (div2 bench) and the skew sensor 0.51 mW
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The last CI run, on commit 1e755ec, took 84 minutes of wall time on 8
-cores (2 minutes of unit tests and the layout, 56 for the rows, then
-26 for the planted faults, which signoff reruns two corners at a
-time), over the 60 minutes that CI may take; it stands in
-`signoff/pending` as `ci_wall_time`. Each run's time is shown below: CPU
-time as the command benches print it, and wall time for the decks and the
-logic bench, with up to eight simulations sharing the machine.
+The CI run of commit e5ebbf7, on an otherwise idle machine with 8 cores,
+took 31 minutes of wall time, within the 60 that CI may take (unit tests
+and the layout first, then the rows, then the faults, each aimed at a
+short row at tt). Each run's time is shown below: CPU time as the command
+benches print it, and wall time for the decks, the logic bench and the
+flow, with up to eight runs sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 10.1 min | 8.4 min | 10.3 min | wall |
-| vco_plain | 5.9 min | 5.6 min | 5.6 min | wall |
-| div2 | 4.2 min | 4.0 min | 3.3 min | wall |
-| div16 | 4.9 min | 4.6 min | 4.9 min | wall |
-| cp | 1.0 min | 1.0 min | 1.1 min | wall |
-| skew | 1.7 min | 1.8 min | 1.6 min | wall |
-| spur | 1.8 min | 1.4 min | 2.0 min | CPU |
-| iq, and each of 8 samples at tt | 8.9 min, 8.9 to 9.5 | 9.0 min | 8.9 min | CPU |
-| ten | 28.8 min | 26.3 min | 23.7 min | CPU |
-| loop | 30.4 min | 29.7 min | 26.8 min | CPU |
-| model | 8.5 min | 7.8 min | 7.7 min | CPU |
-| logic | 4.8 min wall, once | | | wall |
-| qpll_quad configuration (DRC, LVS, quad, fault) | 2.1 min, beside the rows | | | wall |
+| vco | 4.1 min | 3.2 min | 3.9 min | wall |
+| vco_plain | 1.8 min | 1.8 min | 1.9 min | wall |
+| div2 | 1.1 min | 1.1 min | 1.2 min | wall |
+| div16 | 2.2 min | 2.3 min | 2.5 min | wall |
+| cp | 0.5 min | 0.6 min | 0.6 min | wall |
+| skew | 0.9 min | 0.9 min | 0.9 min | wall |
+| spur | 0.9 min | 0.8 min | 0.9 min | CPU |
+| iq | 4.7 min | 4.6 min | 4.6 min | CPU |
+| ten | 16.4 min | 14.7 min | 13.8 min | CPU |
+| loop | 16.1 min | 15.5 min | 14.4 min | CPU |
+| model | 4.3 min | 4.2 min | 4.3 min | CPU |
+| model_linear | 2.1 min | | | CPU |
+| logic | 4.6 min wall, once | | | wall |
+| flow | 4.3 min wall on 2 cores, once | | | wall |
 
-ten and loop are over their plan targets of 20 and 25 CPU minutes, and
-loop at tt over the 30 minutes that one run may take. The iq bench's
-eleven runs, each about twice its 5-minute target, come ahead of them in
-the row order, so the loop runs started 24 minutes into the run. The top
-level costs about 10 CPU seconds a simulated nanosecond, with a 2.5 ps step
-bound, so ten's two windows of ten cycles and their presets, about 120 ns,
-set its time (`doc/runs.rst` 1.8 and 1.10).
+The iq figures per sample at tt are not broken out here. The table of
+the CI run of 1e755ec, taken beside other simulations, gave about twice
+these times (`doc/runs.rst` 1.22).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
 from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
@@ -241,7 +237,7 @@ capacitor four times its area 4.98 dB of linear peaking, and the trim chop
 11 logic failures. The logic bench's worst path takes 21.57, 24.51 and
 23.50 µs at the tt, slow and fast tables, and no search over 183 shifted
 tables kept a code more than one fine step from the best (`doc/runs.rst`
-1.24). The time table below is still that of the CI run of 1e755ec.
+1.24).
 
 ## 3. Use
 
