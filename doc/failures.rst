@@ -453,6 +453,13 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    until the control window is moved onto the straight part of the curve
    (``kvco_at_lock``).
 
+9.9 Agreement at slow over its row (open)
+   In the CI run of e5ebbf7 the loop bench's agreement at slow read 21.6%
+   against 17.0% in the CI run of 1e755ec, with tt at 14.0% and fast at
+   26.6%. The only change to the loop bench's netlist between the two is
+   the finger merge's junction areas kept per net (12.10). The cause has
+   not been traced, and the row stays in ``signoff/pending``.
+
 10. Logic
 =========
 

@@ -207,7 +207,8 @@ and `quad_layout.png` by the layout script (`make layout-plot`).
 
 ### 2.1 The CI run of e5ebbf7
 
-The table above is from the CI run of 1e755ec. The CI run of commit
+The results table at the head of this section is from the CI run of
+1e755ec. The CI run of commit
 e5ebbf7 (`bash .ci/run` on a clean clone, on an otherwise idle machine
 with 8 cores) took 31 minutes of wall time, with 408 unit tests passed,
 SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll. Its figures that moved
@@ -229,9 +230,10 @@ marked model or flow).
 | Pump sign on up and down (own rows, tt) | 1 | 1, 1 | cp |
 | Peaking at tt, linear model (own row) | ≤ 1.5 dB | 0.69 | model_linear |
 
-The agreement at slow moved from 17.0 to 21.6% with the finger merge's
-junction areas kept per net (`doc/failures.rst` 12.10), and stands in
-`signoff/pending`. The three planted faults of this configuration were
+The agreement at slow moved from 17.0 to 21.6% in the revision that keeps
+the finger merge's junction areas per net (`doc/failures.rst` 12.10), the
+only change to the loop bench's netlist. The cause was not traced further,
+and the row stands in `signoff/pending`. The three planted faults of this configuration were
 caught: the pump's steering slip read an up sign of -1, the ripple
 capacitor four times its area 4.98 dB of linear peaking, and the trim chop
 11 logic failures. The logic bench's worst path takes 21.57, 24.51 and
