@@ -11,7 +11,7 @@ SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
 BENCHES := vco vco_plain div2 div16 cp skew iq spur ten model model_linear logic
 
-.PHONY: all flow layout layout-plot iq-logic iq-duty-case quad loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
+.PHONY: all flow layout layout-plot iq-logic iq-duty-case quad crossings loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -43,6 +43,12 @@ iq-duty-case: layout
 # The drawn block's own bench, on its extracted netlist
 quad: layout
 	signoff sim signoff/qpll_quad.toml quad --corner $(CORNER) --out build/sim/quad
+
+# The div2 bench at the crossings of the specification's ranges, outside CI:
+# slow process at -40 C and fast process at 125 C, both at 1.14 V
+crossings: layout
+	signoff sim $(CONFIG) div2 --corner slow --at temp=-40 --out build/sim/crossings/slow_cold
+	signoff sim $(CONFIG) div2 --corner fast --at vdd=1.14 --at temp=125 --out build/sim/crossings/fast_hot
 
 # The full tuning table of the oscillator, whose log gives the logic's cases
 vco-table:

@@ -1,15 +1,16 @@
-div2 testbench: quadrature block dividing range, phase spacing, duty and power
+div2 testbench: quadrature block dividing range, phase spacing, duty, swing, edges and power
 
 * -------------------------------------------------------------------------
 * div2.sp  quadrature block over the VCO's range
 * -------------------------------------------------------------------------
 
-.param fin=8g amp=0.45
+.param fin=8g amp=0.45 code_i=0
 
 * ---------------------------------------------------------------------------
 * Supplies and bias
 * ---------------------------------------------------------------------------
 vquad   vdd_quad  0  {vdd}
+vnext   vdd_next  0  {vdd}
 ibias   vdd_quad  ibias  100u
 
 * ---------------------------------------------------------------------------
@@ -30,32 +31,46 @@ ikick   xquad.i  0  pwl(0 0 10p 300u 60p 300u 70p 0)
 * ---------------------------------------------------------------------------
 * Quadrature block
 * ---------------------------------------------------------------------------
-xquad   ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb
-+       0 0 0 0 0 ibias vdd_quad 0 qpll_quad
+* code_i sets every bit of the I chain's bank (0 or 1 for code 0 or 31); the
+* other three banks stay at code 0.
+vtrim   trim_i  0  {vdd*code_i}
+xquad   ckp ckn out_i out_q out_ib out_qb fbclk
++       trim_i trim_i trim_i trim_i trim_i 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++       ibias vdd_quad 0 qpll_quad
 
 * ---------------------------------------------------------------------------
 * Next stages
 * ---------------------------------------------------------------------------
-* Spine loads of 150 fF. fbclk carries the divide-by-16's first clock input
-* (6 um of gate, 8 fF) and each tap one skew-sensor input at its heaviest
-* (switch diffusion, toggle flop and, on ib, the reset retiming: 30 fF,
-* review finding T5), equal on all four taps so that the bench measures the
-* block alone.
+* Each output drives its 150 fF spine and the skew sensor, held in reset
+* with its clock low, and fbclk drives the divide-by-16. Both sit on their
+* own supply, so power_mw is the quadrature block's alone.
 cli     out_i   0  150f
 clq     out_q   0  150f
 clib    out_ib  0  150f
 clqb    out_qb  0  150f
-clfb    fbclk   0  8f
-clti    ti      0  30f
-cltq    tq      0  30f
-cltib   tib     0  30f
-cltqb   tqb     0  30f
+xskew   out_i out_q out_ib out_qb 0 0 0 0 vdd_next 0 skew_hi vdd_next 0 qpll_skew
+xdiv16  fbclk fb vdd_next 0 qpll_div16
 
+* With the sensor and the divide-by-16 in place the operating point at
+* -40 C is nearly singular and every stepping method fails. A 10 Gohm shunt
+* on every node (100 pA at 1 V, 20 us on 2 fF) lets it converge and is far
+* too slow to matter at these clock rates.
+.option rshunt=1e10
 .option klu
 
 .control
 set num_threads=1
 set noaskquit
+
+* Results of the swing and edge cases, kept in the constant plot
+let ncase  = 3
+let lowc   = vector(ncase)*0
+let highc  = vector(ncase)*0
+let edgec  = vector(ncase)*0
+let edgei  = vector(ncase)*0
+let iqgap  = vector(ncase)*0
+let edgeok = vector(ncase)*0 + 1
+let jc = 0
 
 * ---------------------------------------------------------------------------
 * Sweep
@@ -310,6 +325,176 @@ if found eq 1
   echo "out_high_v = $&ohi"
 else
   echo "div2: edge search failed at 8.0 GHz, no quadrature, duty or power printed"
+end
+* ---------------------------------------------------------------------------
+* Swing, edges and trim bank
+* ---------------------------------------------------------------------------
+* Case 0 is the 8.0 GHz run above, case 1 the same at 9.2 GHz and case 2 at
+* 8.0 GHz with the I chain's bank at code 31. In each, every output's lowest
+* and highest level and its mean 10 to 90% rising and falling edges are
+* taken. An output that never crosses 10% or 90% of vdd has no edge, and
+* then edge_ps is not printed. bank_ps is how much later I rises against Q
+* at code 31 than at code 0.
+while jc < ncase
+  let fin_case = 8e9
+  if jc eq 1
+    let fin_case = 9.2e9
+    alterparam fin = 9.2e9
+    alterparam code_i = 0
+    reset
+    tran 1.25p 8n 6n 1.25p
+    linearize
+  end
+  if jc eq 2
+    alterparam fin = 8e9
+    alterparam code_i = 1
+    reset
+    tran 1.25p 8n 6n 1.25p
+    linearize
+  end
+  let vv    = v(vdd_quad)[0]
+  let tt    = time
+  let n     = length(tt)
+  let idx   = vector(n-1)
+  let t0    = tt[0,n-2]
+  let dt    = tt[1,n-1] - tt[0,n-2]
+  let omega = 2*pi*fin_case/2
+  let lows  = vector(4)*0
+  let highs = vector(4)*0
+  let worst = 0
+  let okv   = 1
+  let ei    = 0
+  let angle = vector(2)*0
+  let p = 0
+  foreach phase out_i out_q out_ib out_qb
+    let x  = v($phase)
+    let x0 = x[0,n-2]
+    let dx = x[1,n-1] - x0
+    let dx = dx + (dx eq 0)*1e-12
+    let lows[p]  = vecmin(x)
+    let highs[p] = vecmax(x)
+
+    * Crossings of 10%, 50% and 90% of vdd, interpolated between samples;
+    * the counts are sums of 0/1 samples taken through mean, so they are
+    * rounded before they are compared
+    let a10 = x gt 0.1*vv
+    let a50 = x gt 0.5*vv
+    let a90 = x gt 0.9*vv
+    let u10 = a10[1,n-1] gt a10[0,n-2]
+    let d10 = a10[0,n-2] gt a10[1,n-1]
+    let u50 = a50[1,n-1] gt a50[0,n-2]
+    let u90 = a90[1,n-1] gt a90[0,n-2]
+    let d90 = a90[0,n-2] gt a90[1,n-1]
+    let c10 = t0 + (0.1*vv - x0)/dx*dt
+    let c50 = t0 + (0.5*vv - x0)/dx*dt
+    let c90 = t0 + (0.9*vv - x0)/dx*dt
+
+    * Rising edges from the first 10% crossing to the last 90% crossing,
+    * falling edges from the first 90% to the last 10%; a count that differs
+    * means a glitch or a missed level
+    let first = vecmin(u10*idx + (1 - u10)*n)
+    let last  = vecmax(u90*idx)
+    let keep  = (idx ge first) * (idx le last)
+    let nr10  = floor((n-1)*mean(keep*u10) + 0.5)
+    let nr90  = floor((n-1)*mean(keep*u90) + 0.5)
+    let first = vecmin(d90*idx + (1 - d90)*n)
+    let last  = vecmax(d10*idx)
+    let keep2 = (idx ge first) * (idx le last)
+    let nf90  = floor((n-1)*mean(keep2*d90) + 0.5)
+    let nf10  = floor((n-1)*mean(keep2*d10) + 0.5)
+    if (nr10 < 2) or (nr10 ne nr90) or (nf90 < 2) or (nf90 ne nf10)
+      let okv = 0
+    else
+      let rise = ((n-1)*mean(keep*u90*c90) - (n-1)*mean(keep*u10*c10))/nr10
+      let fall = ((n-1)*mean(keep2*d10*c10) - (n-1)*mean(keep2*d90*c90))/nf90
+      let e = max(rise, fall)
+      if e > worst
+        let worst = e
+      end
+      if p eq 0
+        let ei = e
+      end
+    end
+
+    * Circular mean of the rising 50% crossings over the output period
+    if p < 2
+      let nmid = floor((n-1)*mean(u50) + 0.5)
+      if nmid < 3
+        let okv = 0
+      else
+        let cs = (n-1)*mean(u50*cos(omega*c50))
+        let sn = (n-1)*mean(u50*sin(omega*c50))
+        let angle[p] = ph(cs + j(sn))
+      end
+    end
+    let p = p + 1
+  end
+  let lowv  = max(max(lows[0], lows[1]), max(lows[2], lows[3]))/vv*100
+  let highv = min(min(highs[0], highs[1]), min(highs[2], highs[3]))/vv*100
+  let worst = worst*1e12
+
+  * I-to-Q rising spacing, between 0 and one period
+  let gap = (angle[1] - angle[0])/omega
+  let period = 2*pi/omega
+  if gap < 0
+    let gap = gap + period
+  end
+
+  * Into the constant plot before the next case
+  set lowv  = $&lowv
+  set highv = $&highv
+  set edgev = $&worst
+  set eiv   = $&ei
+  set gapv  = $&gap
+  set okvv  = $&okv
+  destroy all
+  setplot const
+  let lowc[jc]   = $lowv
+  let highc[jc]  = $highv
+  let edgec[jc]  = $edgev
+  let edgei[jc]  = $eiv
+  let iqgap[jc]  = $gapv
+  let edgeok[jc] = $okvv
+  let jc = jc + 1
+end
+
+let low8   = lowc[0]
+let low92  = lowc[1]
+let high8  = highc[0]
+let high92 = highc[1]
+let lowpct  = max(low8, low92)
+let highpct = min(high8, high92)
+echo "out_low_8g_pct = $&low8"
+echo "out_low_9g2_pct = $&low92"
+echo "out_high_8g_pct = $&high8"
+echo "out_high_9g2_pct = $&high92"
+echo "out_low_pct = $&lowpct"
+echo "out_high_pct = $&highpct"
+if edgeok[0] eq 1
+  let e8 = edgec[0]
+  echo "edge_8g_ps = $&e8"
+end
+if edgeok[1] eq 1
+  let e92 = edgec[1]
+  echo "edge_9g2_ps = $&e92"
+end
+if (edgeok[0] eq 1) and (edgeok[1] eq 1)
+  let ew = max(edgec[0], edgec[1])
+  echo "edge_ps = $&ew"
+else
+  echo "div2: an output misses 10% or 90% of vdd at 8.0 or 9.2 GHz, no edge_ps printed"
+end
+if (edgeok[0] eq 1) and (edgeok[2] eq 1)
+  let e0   = edgei[0]*1e12
+  let e31  = edgei[2]*1e12
+  let bank = (iqgap[0] - iqgap[2])*1e12
+  let lsb  = bank/31
+  echo "edge_code0_ps = $&e0"
+  echo "edge_code31_ps = $&e31"
+  echo "bank_ps = $&bank"
+  echo "lsb_ps = $&lsb"
+else
+  echo "div2: the I output misses 10% or 90% of vdd at code 0 or 31, no bank figures printed"
 end
 .endc
 

@@ -139,77 +139,83 @@ in the README's results.
 4. Quadrature
 =============
 
-4.1 Block and trim
-------------------
+4.1 Block and chains
+--------------------
 
 The drawn block qpll_quad holds the divide-by-2, one CML stage for each
-pair, four equal inverter chains and their feedback buffers and taps. Every
-chain carries the same feedback buffer, and only the I chain's drives the
-divide-by-16. The trim switches cap_cmim loads on the chains' outputs. It
-moves the I pair against the Q pair in steps of about 0.5°, with a signed
-code from −15 to +15, so the skew between I and Ib and between Q and Qb is
-set by matching alone.
+pair, and four equal output chains with their feedback buffers. Every chain
+carries the same feedback buffer, and only the I chain's drives the
+divide-by-16. A chain is four AC-coupled inverting stages. The first three
+are split-biased: the NMOS gate is recentred from the stage's own output
+and the PMOS gate sits on a local mirror bias, so each stage keeps its
+overdrive at slow process and −40 °C, where a stage biased at its own trip
+point lost its gain. The driver (32/56 µm) is recentred from the output.
 
-The skew sensor qpll_skew compares two spacings: I to Q in one path and Q to
-Ib in the other, each a NAND window from the first input's rising edge to
-the second input's rising edge, averaged by an rppd and cap_cmim filter.
-A StrongARM comparator with a 5 by 0.8 µm input pair decides between the two
-filters. Chop swaps the inputs of the two paths, and the trim takes the mean
-of one binary search in each chop state. The release of the windows is
-retimed while Q and Ib are both high, so both paths start on whole windows.
+Each chain has its own 5-bit binary cap_cmim bank, switched by NMOS, on the
+node ahead of the predriver (s2), so the output's edge rate moves little
+with the code. Code 0 is the fastest, and a larger code delays its phase.
 
-The figures below come from the schematic sensor on the extracted block
-(``make layout``), iq, quad and skew benches at each corner, with 8.0 GHz
-from the tank's 200 Ω a side and 150 fF on each output.
+@@QUADTABLE@@
+
+4.2 Skew sensor
+---------------
+
+The sensor qpll_skew sits on the four outputs. A crossbar of transmission
+gates hands the outputs to four rising-edge windows in one of four
+rotations. In rotation r, window g takes phase g+r as its first input and
+phase g+r+1 as its second, in the order I, Q, Ib, Qb, so every output
+drives the same switches in every rotation. A window is low from the
+rising edge of its first input to the rising edge of its second, and its
+two-pole rppd and cap_cmim filter gives level V0 to V3. Each filter drives
+its own input device of a preamplifier, whose current the condition select
+steers to the plus or the minus load, and a StrongARM comparator clocked by
+ck decides between them. The conditions are given below.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - tt
-     - slow
-     - fast
-   * - I/Q error, untrimmed, drawn block alone (quad)
-     - 0.33°
-     - 0.42°
-     - 0.34°
-   * - I/Q error after trim, no mismatch (iq)
-     - 0.32°
-     - 0.34°
-     - 0.36°
-   * - Duty, worst output, untrimmed (iq)
-     - 50.28%
-     - 50.91%
-     - 50.33%
-   * - Sensor slope (skew)
-     - 5.0 mV/°
-     - 3.8 mV/°
-     - 6.4 mV/°
-   * - Sensor settling to 0.25° (skew)
-     - 12.5 ns
-     - 15.8 ns
-     - 7.2 ns
-   * - Sensor power (skew)
-     - 775 µW
-     - 616 µW
-     - 943 µW
+   * - sel
+     - Condition
+     - Plus
+     - Minus
+     - skew_hi at rotation 0
+   * - 0
+     - A
+     - V0 + V1
+     - V2 + V3
+     - Ib early against I
+   * - 1
+     - B
+     - V1 + V2
+     - V3 + V0
+     - Qb early against Q
+   * - 2
+     - C
+     - V0 + V2
+     - V1 + V3
+     - the Q pair early against the I pair
 
-At tt both trim passes rail on the block's real taps and their mean lands
-at code 0, so the trim does not work there yet (``doc/failures.rst`` 6.10).
+Rotation 2 reverses A and B, and rotation 1 reverses C, while an error of
+a window, filter, the preamplifier or the comparator keeps its sign. rst
+shorts the filters together and stops the comparator, and sel, rot and the
+codes change only while it is high (at least 2 ns).
 
-The block measures 247.9 by 82.5 µm and carries 804 fF of extracted wiring.
+4.3 Trim
+--------
 
-.. image:: plots/quad_layout.png
+The logic sets three signed codes in turn: A (Ib against I), B (Qb against
+Q) and C (the Q pair against the I pair). Each code is one 5-bit successive
+approximation in each of the two rotations that reverse its condition, and
+the mean of the two passes is applied. A pass that ends at −16 or +15 is a
+rail failure, flagged in the status register. The four bank codes hold
+each chain's position against the earliest one, with m = −min(0, A, C,
+B + C): I at m, Ib at m + A, Q at m + C and Qb at m + B + C, saturating at
+0 and 31 with their own flag. A step of the search raises rst for one clk,
+takes the comparator's decision at the first clk edge after its release
+through the two-flop synchroniser, and lasts 5 clk, so the trim takes
+151 clk (2.42 µs).
 
-4.2 Mismatch
-------------
-
-Under the kit's mismatch the trimmed error misses the specification's
-1.5°. The chains' rising-edge delay is set mostly by the kit's length
-draw of 2 nm on each device, and the I-to-Ib and Q-to-Qb skew spreads 2.21
-and 1.58 ps rms at tt (schematic, 16 seeds), which no code of the trim
-moves. The duty cycle meets its row in every sample. Section 13 of
-``doc/failures.rst`` holds the attempts.
+@@TRIMTABLE@@
 
 5. Control logic
 ================
@@ -268,11 +274,13 @@ locked again.
 
 Lock time from the end of reset is given below, from the logic bench around
 the behavioural loop at each corner's recorded tuning table (cases
-``nominal_*`` and ``worst_path``, ``signoff sim`` of the logic bench at tt, commit c44a4ee, model). The worst path holds the
+``nominal_*`` and ``worst_path``, ``signoff sim`` of the logic bench at tt, @@RUN@@, model). The worst path holds the
 oscillator 41.7 MHz below the target once the coarse bits are decided, which
 forces the fine count of the bracketing code, the lower-half search, code 0
 and the confirming count, and then acquires from a code 41.7 MHz off. The
-trim is one code of two 5-bit passes. The specification's limit is 30 µs.
+trim sets three codes of two 5-bit passes each, 30 steps of 5 clk and one
+clk to apply the result (151 clk). The specification's limit is 30 µs, and
+the plan keeps the worst path within 28 µs.
 
 .. list-table::
    :header-rows: 1
@@ -299,19 +307,19 @@ trim is one code of two 5-bit passes. The specification's limit is 30 µs.
      - 4.77 µs
      - 3.76 µs
    * - Trim
-     - 1.36 µs
-     - 1.36 µs
-     - 1.36 µs
-     - 1.36 µs
-     - 1.36 µs
-     - 1.36 µs
+     - 2.42 µs
+     - 2.42 µs
+     - 2.42 µs
+     - 2.42 µs
+     - 2.42 µs
+     - 2.42 µs
    * - Total
-     - 10.74 µs
-     - 12.46 µs
-     - 10.67 µs
-     - 21.57 µs
-     - 24.51 µs
-     - 23.50 µs
+     - 11.79 µs
+     - 13.52 µs
+     - 11.73 µs
+     - 22.62 µs
+     - 25.57 µs
+     - 24.56 µs
 
 Over the recorded tuning tables shifted by −150 to +150 MHz in 5 MHz steps
 (183 searches) no search kept a code more than one fine step from the best
@@ -323,8 +331,9 @@ the loop's reach at slow (Kvco times 0.25 V, about 50 MHz).
 5.3 Registers
 -------------
 
-The register block has a 4-bit address and 8-bit data, written and read on
-clk. The map is given below.
+The register block has a 5-bit address and 8-bit data, written and read on
+clk. Signed codes read in two's complement, extended to 8 bits. Addresses
+0x18 to 0x1F read 0. The map is given below.
 
 .. list-table::
    :header-rows: 1
@@ -332,36 +341,49 @@ clk. The map is given below.
    * - Address
      - Name
      - Fields
-   * - 0x0
+   * - 0x00
      - CONTROL
-     - bit 0 restart_en (reset 1), bit 1 recal (pulse), bit 2 override_en,
-       bit 3 trim_en (reset 1)
-   * - 0x1
+     - bit 0 restart_en (reset 1), bit 1 recal (pulse, reads 0), bit 2
+       override_en, bit 3 trim_en (reset 1)
+   * - 0x01
      - STATUS
      - bit 0 locked, bit 1 lol (write 1 to clear), bit 2 cal_fail, bit 3
-       trimmed, bits 5:4 trim rail flags of the two passes, bit 6
-       ref_lost_seen (write 1 to clear), bit 7 search busy
-   * - 0x2
+       trimmed, bit 4 a trim pass ended at a rail, bit 5 a bank code
+       saturated, bit 6 ref_lost_seen (write 1 to clear), bit 7 search busy
+   * - 0x02
      - BAND_OVR
      - bits 2:0 band used when override_en is set (reset 4)
-   * - 0x3
+   * - 0x03
      - FINE_OVR
      - bits 3:0 fine code used when override_en is set (reset 8)
-   * - 0x4
+   * - 0x04
      - CODES
      - bits 3:0 fine, bits 6:4 band in use
-   * - 0x5
-     - TRIM
-     - bits 4:0 applied trim code, bit 7 chop
-   * - 0x6, 0x7
-     - TRIM_PASS0, TRIM_PASS1
-     - bits 4:0 result of each trim pass
-   * - 0x8, 0x9
+   * - 0x05 to 0x07
+     - TRIM_A, TRIM_B, TRIM_C
+     - applied signed trim codes (Ib against I, Qb against Q, Q pair
+       against I pair)
+   * - 0x08, 0x09
      - COUNT_LO, COUNT_HI
      - last count in fb cycles (fine window 256 at 8.0 GHz, lock window 128)
-   * - 0xA
+   * - 0x0A
      - SEQUENCER
      - bits 2:0 state: bias 0, search 1, acquire 2, trim 3, track 4, fail 5
+   * - 0x0B to 0x10
+     - PASS_A0, PASS_A1, PASS_B0, PASS_B1, PASS_C0, PASS_C1
+     - signed result of each trim pass
+   * - 0x11
+     - PASS_RAIL
+     - bits 5:0 rail flags of the passes C1, C0, B1, B0, A1, A0
+   * - 0x12
+     - BANK_RAIL
+     - bits 3:0 saturation of the bank codes Qb, Ib, Q, I as applied
+   * - 0x13 to 0x16
+     - BANK_I, BANK_Q, BANK_IB, BANK_QB
+     - bits 4:0 bank code of each chain
+   * - 0x17
+     - SENSOR
+     - bits 1:0 skew_rot, bits 3:2 skew_sel, bit 4 skew_rst
 
 The status register reads locked and lol through the clk synchroniser,
 while the locked and lol ports follow the watchdog directly.

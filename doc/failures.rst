@@ -667,3 +667,157 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    on this platform" and exited 0 without a comparison, and in a second
    attempt after an RTL change it stopped on an out-of-date constraints
    file (STA-0130). It is not used, and LVS of the logic is not run.
+
+16. Output chains with their own banks
+======================================
+
+16.1 No division at slow process and −40 °C
+   At ss, −40 °C and 1.14 V the former chain swung out_i only 0.38 to
+   0.78 V at 8 GHz input and 0.48 to 0.66 V at 9.2 GHz, while the divider
+   and CML outputs swung 0.66 to 1.13 V. An inverter biased at its own trip
+   point has almost no overdrive there: three stages drew 65 µA against
+   400 µA at tt, and the stage gain at 4 GHz fell from 3.2 to 1.2. A larger
+   CML swing or larger stages did not help. The first three stages are now
+   split-biased, with the NMOS gate recentred from the stage's output and
+   the PMOS gate on a local mirror bias, and the crossing divides from 7.0
+   to 9.6 GHz with the outputs at 2.3 and 100.3% of vdd (div2 bench,
+   schematic).
+
+16.2 Operating point at −40 °C with the sensor and divide-by-16 (div2 bench)
+   With both next stages on the block, the operating point at −40 °C failed
+   in every stepping method, while either load alone converged. The bench
+   sets ``rshunt=1e10``, a 10 GΩ resistor on every node, whose time constant
+   on 2 fF is about 20 µs.
+
+16.3 Output edge at slow (open, second attempt)
+   The first chains (predriver 16u/32u, driver 28u/56u, an 18 kΩ bias
+   reference) gave a slowest 10 to 90% edge at slow of 60.2 ps at 8.0 GHz
+   input and 70.5 ps at 9.2 GHz against 60 ps (row out_edge), and bank code
+   31 slowed the edge to 73.4 ps against 60.1 ps at code 0. At 9.2 GHz each
+   stage's edge takes much of the 109 ps half period, so no stage reached
+   the rails (the driver's gate swung 0.18 to 0.94 V of 1.14 V), and the
+   bank's delay on s2 came through to the output's edge. A larger predriver
+   alone gained 4 ps, a wider driver and coupling capacitor about 6 ps, and
+   the bias current the most. The second cut runs the reference at 1.5
+   times its current (10 kΩ), with larger coupling capacitors and a 32u
+   driver NMOS: 53.4 and 56.0 ps at slow, and code 31 moves the edge 6.4 ps
+   there (div2 bench, schematic). It costs 1.4 mW at tt. On the extracted
+   block, with 19 fF of wire on each output and 39 fF on each s2, the slow
+   edge reads 58.9 ps at 8.0 GHz and 69.2 ps at 9.2 GHz, and the row misses
+   again (``signoff sim`` of div2 at slow, working tree of 1068c6c). That is
+   the second recorded attempt, and the row stays in ``signoff/pending``.
+
+16.4 Trim steps above 0.5 ps at low codes
+   The bank's mean step at tt is 0.465 ps (14.3 ps over 31 steps), but the
+   carries 0 to 1, 7 to 8 and 15 to 16 step 0.56, 0.60 and 0.57 ps. The
+   least MIM of the kit (1.30 µm²) sets the LSB capacitor, so a finer step
+   needs a stronger stage ahead of the bank or a smaller range.
+
+16.5 The bank's least capacitor below the MIM's least area
+   A 1.14 by 1.14 µm capacitor is 1.2996 µm² against the kit's 1.30 µm² and
+   failed MIM.f. The LSB capacitor is 1.2 µm square.
+
+16.6 Coupling between the I and Ib banks
+   The first bank feed ran along the chain's lower edge, 0.9 µm from the
+   mirrored chain's feed, and coupled 5.0 fF between s2 of the I and Ib
+   chains, two nodes in antiphase. The feed runs under the ground ties now,
+   and the coupling is 1.2 fF.
+
+17. Skew sensor on the outputs
+==============================
+
+17.1 Kickback through the summed levels
+   With the StrongARM on summing resistors after the mux, each decision
+   moved its inputs by about 200 mV, and the filters took longer than a
+   step to recover, while the summing resistors formed a slow mode between
+   paired filters. Each filter now drives its own input device of a
+   preamplifier, whose current the mux steers to the plus or the minus
+   load, so every filter sees the same load in every condition and no
+   kickback.
+
+17.2 Equalizing switches left a residue
+   Equalizing switches of 2/4 µm turned off at slightly different times and
+   left a few millivolts that took nanoseconds to decay. They are 0.6 µm.
+
+17.3 A condition change without a reset
+   A change of sel while the sensor runs moved the preamplifier's output by
+   about 17 mV for over a nanosecond. The trim changes sel, rot and the codes
+   only while skew_rst is high, and the skew bench resets before every
+   decision.
+
+17.4 Votes one step late in the fast trim (iq bench)
+   At a 2 GHz bench clock the comparator's decision, valid about 0.5 ns
+   after ck, reached the synchroniser after its first flop had sampled, so
+   every vote was the previous step's decision (passes 0 and 8 on every
+   code, 6.1° after trim). ck now rises 1.5 ns ahead of the sample, and the
+   bench fails when skew_hi moves within 50 ps of it.
+
+17.5 The sensor's cost in simulation
+   Even held in reset the sensor triples the quadrature block's CPU time
+   (42 s against 17 s for 15 ns at tt). With 30 trim steps of 2 ns reset
+   and 6.5 ns settling, the iq bench takes 6.8 to 8 CPU minutes against the
+   6 minutes of the plan.
+
+17.6 A comparator too slow at slow
+   With a 3/0.4 µm input pair and a 3 µm tail the StrongARM took about
+   0.9 ns to bring a 1 mV input to skew_hi at slow, so ck fell first and the
+   latch kept its former value, which read as a lean towards 0. The input
+   pair is 4/0.2 µm, the tail 6 µm, the latch NMOS 3 µm, and the clock gate
+   and output latch are larger. Alone with ideal inputs the comparator
+   decides ±1 mV right at tt, slow and fast, skew_hi crossing mid-rail 0.52
+   to 0.62 ns after ck at slow.
+
+17.7 Ripple at the preamplifier's output
+   The 4 GHz ripple across the preamplifier's outputs was 5 mV peak to
+   peak, as large as the input of one LSB, and at a fixed phase of ck it
+   acted as an offset (the wrong decisions at tt, condition A, rotation 0).
+   A 40 fF capacitor on each output brings it to about 1 mV, with a pole at
+   0.4 ns.
+
+17.8 Condition A in rotation 2 at slow (open)
+   At slow three decisions of condition A at one LSB are wrong, and the
+   preamplifier's mean output already has the wrong sign (+2.1, −1.0 and
+   +2.2 mV). In rotation 2 the two vectors one LSB either side differ by
+   0.85 mV against 2.7 mV in rotation 0, and with delayed sources the slope
+   is reversed. The cause lies in the windows, crossbar or filters in that
+   rotation and has not been traced.
+
+17.9 Settling after rst (open)
+   From the release of rst the filters come within half an LSB of a
+   full-scale step in 11.96 ns at tt and 11.89 ns at slow, against 10 ns.
+   The top level decides 16 ns after the release, so the logic is not
+   short of time, but the iq bench's fast trim allows only 6.5 ns.
+
+17.10 Residue of the two passes (open)
+   Without mismatch at tt the nulls of A and B sit at −0.15 and −0.27 ps
+   and at +0.11 and +0.11 ps in their two rotations, so their means keep
+   −0.21 and +0.11 ps against 0.065 ps a code. Errors that keep their sign
+   in the sensor cancel, so this part moves with the rotation: a difference
+   between the four inputs' paths through the crossbar, or between the
+   outputs' edges, has not been separated yet.
+
+17.11 The trim worsened the error (open)
+   On the extracted block without mismatch the trim took the error from
+   0.50 to 0.98° at slow and from 0.33 to 0.67° at fast, and with one
+   chain's duty 1.1% long from 1.44 to 2.51° at tt (iq bench). At slow the
+   A condition is wrong (17.8). The fast trim's 6.5 ns of settling (17.9) and
+   the sensor's accuracy have not been separated.
+
+18. Trim logic
+==============
+
+18.1 The model sensor kept its history
+   The logic bench's sensor model held its filter at the opposite level
+   through a plain RC while skew_rst was high, so a filter still near the
+   previous step's level crossed zero late, and the last decisions of two
+   searches were wrong. skew_rst now drives the model's filter 100 times
+   faster, so every step starts from the same state.
+
+18.2 Trim done read from a register write
+   The logic bench read the status bit trimmed from the register port
+   while early writes were still shown on it. Status is read only outside
+   register accesses.
+
+18.3 Worst-path case stopped before the trim ended
+   At the slow table the case stopped at 7.5 µs, before the three-code trim
+   ended. It stops at 9 µs.

@@ -224,7 +224,7 @@ def capacitor(parent, w, l, x, y, mirror=False):
         place(cell, cmim(w, l), pya.DTrans())
         yc = l / 2
         rect(cell, "Metal5", -1.9, yc - 0.5, -0.5, yc + 0.5)
-        rect(cell, "TopMetal1", -0.04, min(yc - 0.82, -0.04), w + 2.9, max(yc + 0.82, l + 0.04))
+        rect(cell, "TopMetal1", -0.1, min(yc - 0.83, -0.1), w + 2.9, max(yc + 0.83, l + 0.1))
         rect(cell, "Metal5", w + 1.3, yc - 0.82, w + 2.9, yc + 0.82)
         rect(cell, "TopVia1", w + 1.89, yc - 0.21, w + 2.31, yc + 0.21)
         _caps[(w, l)] = cell
@@ -519,97 +519,201 @@ def draw_core():
 # ---------------------------------------------------------------------------
 # Output chain (qpll_obuf)
 # ---------------------------------------------------------------------------
-# Caps along the bottom, the inverters above them, the resistors on top.
-# Each net runs on a Metal4 spine. Its Metal3 jogs to the inverters sit at
-# one of the CHANNEL heights between the NMOS and PMOS rows, chosen so that
-# no two nets' jogs overlap. The port tracks end at the chain's outer end.
-Y_VSS = (17.0, 18.5)
-Y_N = 19.06
-Y_P = 25.98
-Y_VDD = (26.4, 27.8)
-CHANNEL = [21.0, 21.6, 22.2, 22.8]
-Y_RES = [29.5, 31.0, 32.5]
-Y_PORT = {"out": 34.0, "fb": 34.8, "tap": 35.6,
-          "trim3": 36.4, "trim2": 37.2, "trim1": 38.0, "trim0": 38.8}
-CHAIN_END = 80.0
+# Coupling caps along the bottom, each stage's pair side by side, the
+# inverters above them and the resistors on top. Each net runs on a Metal4
+# spine. Its Metal3 jogs to the transistors sit at one of the CHANNEL
+# heights between the NMOS and PMOS rows, chosen so that no two nets' jogs
+# overlap; a resistor's jog never crosses its own other end. The trim bank
+# and its port tracks are at the chain's outer end.
+Y_VSS = (26.0, 27.5)
+Y_N = 28.06
+Y_P = 35.58
+Y_VDD = (36.0, 37.4)
+Y_WELL = (33.2, 38.0)
+CHANNEL = [30.0, 30.6, 31.2, 31.8, 32.4]
+Y_RES = [39.1, 40.6, 42.1, 43.6, 45.1, 46.6]
+Y_PORT = {"out": 48.6, "fb": 49.4, "trim4": 50.2, "trim3": 51.0,
+          "trim2": 51.8, "trim1": 52.6, "trim0": 53.4}
+Y_FEED = 25.9            # bank feed, between the caps and the ties
+
+# Trim bank, bit 0 first: MIM side and switch width, fingers
+BANK = [(1.28, 0.5, 1),
+        (1.82, 1.0, 1),
+        (2.57, 2.0, 1),
+        (3.64, 4.0, 2),
+        (5.15, 8.0, 4)]
+
+# The bank stands in two columns whose top plates face a shared spine
+# between them; each column's switches sit beyond its bottom plates.
+BANK_LEFT = [4, 1]
+BANK_RIGHT = [3, 2, 0]
+BANK_X = 154.5           # left column's MIM edge
+BANK_GAP = 2.2           # clearance between stacked caps
+BANK_TOP = 24.8          # highest cap edge under the NMOS row's ties
 
 
-def inverter(cell, wn, ng, x):
+def inverter(cell, wn, ng, x, wp=None, ngp=None):
+    """Inverter with one gate net, brought down to every channel height."""
     n = transistor(cell, "nmos", wn, 0.13, ng, x, Y_N)
-    p = transistor(cell, "pmos", 2 * wn, 0.13, ng, x, Y_P, flip=True)
+    p = transistor(cell, "pmos", wp or 2 * wn, 0.13, ngp or ng, x, Y_P, flip=True)
     gn, gp = tab(cell, n, -1), tab(cell, p, -1)
     wire(cell, "Metal1", gn[0], gn[1], gp[0], gp[1], 0.26)
-    xd = n["dr"][0]
+    xd = min(n["dr"][0], p["dr"][0])
     wire(cell, "Metal2", xd, n["d"][1], xd, p["d"][1], 0.26)
     return (lambda level: (gn[0], CHANNEL[level], "Metal1"),
             lambda level: (xd, CHANNEL[level], "Metal2"))
 
 
+def split_inverter(cell, wn, ng, x):
+    """Inverter with separate NMOS and PMOS gates. The PMOS gate bar runs
+    further out, so its riser clears the NMOS one; the NMOS gate comes down
+    to channel 0, the PMOS gate to channel 1."""
+    n = transistor(cell, "nmos", wn, 0.13, ng, x, Y_N)
+    p = transistor(cell, "pmos", 2 * wn, 0.13, ng, x, Y_P, flip=True)
+    gn, gp = tab(cell, n, -1), tab(cell, p, -1, 1.6)
+    wire(cell, "Metal1", gn[0], gn[1], gn[0], CHANNEL[0], 0.26)
+    wire(cell, "Metal1", gp[0], gp[1], gp[0], CHANNEL[1], 0.26)
+    xd = n["dr"][0]
+    wire(cell, "Metal2", xd, n["d"][1], xd, p["d"][1], 0.26)
+    return ((gn[0], CHANNEL[0], "Metal1"), (gp[0], CHANNEL[1], "Metal1"),
+            lambda level: (xd, CHANNEL[level], "Metal2"))
+
+
+def lying(cell, l, row, left):
+    """Horizontal rppd (w = 0.5 um) with its b end at left."""
+    return resistor(cell, 0.5, l, left + l + 0.28, Y_RES[row], rotation=1)
+
+
+def stack(bits):
+    """Heights of caps stacked from the bottom, checked against the rows."""
+    y, heights = 1.0, {}
+    for bit in bits:
+        heights[bit] = y
+        y += max(BANK[bit][0], 1.64) + BANK_GAP
+    if y - BANK_GAP > BANK_TOP:
+        raise SystemExit("trim bank column %s is %.1f um high" % (bits, y - BANK_GAP))
+    return heights
+
+
+def draw_bank(cell, node):
+    """Five binary MIM caps from the node to their NMOS switches."""
+    widest_left = max(BANK[bit][0] for bit in BANK_LEFT)
+    widest_right = max(BANK[bit][0] for bit in BANK_RIGHT)
+    x_node = BANK_X + widest_left + 3.8
+    x_right = x_node + 3.8 + widest_right
+    caps = {}
+    for bit, y in stack(BANK_LEFT).items():
+        side = BANK[bit][0]
+        caps[bit] = capacitor(cell, side, side, BANK_X, y)                   # xct4, xct1
+    for bit, y in stack(BANK_RIGHT).items():
+        side = BANK[bit][0]
+        caps[bit] = capacitor(cell, side, side, x_right, y, mirror=True)     # xct3, xct2, xct0
+
+    # top plates onto the node's spine, fed above the coupling caps
+    spine(cell, x_node, [(x_node, Y_FEED, "Metal3")] + [caps[bit]["top"] for bit in caps])
+    wire(cell, "Metal3", node, Y_FEED, x_node, Y_FEED)
+
+    # switches: drain spine straight down to the bottom plate's height
+    switches = {}
+    x = BANK_X - 2.6
+    for bit in BANK_LEFT:
+        m = mos("nmos", BANK[bit][1], 0.13, BANK[bit][2])
+        x -= m.width + 2.2
+        switches[bit] = transistor(cell, "nmos", BANK[bit][1], 0.13, BANK[bit][2], x, Y_N)
+    x = x_right + 2.6 + 1.2
+    for bit in BANK_RIGHT:
+        m = mos("nmos", BANK[bit][1], 0.13, BANK[bit][2])
+        switches[bit] = transistor(cell, "nmos", BANK[bit][1], 0.13, BANK[bit][2], x, Y_N)
+        x += m.width + 2.2
+    for bit, switch in switches.items():                                    # xms0..xms4
+        spine(cell, switch["dr"][0], [caps[bit]["bot"], switch["dr"]])       # t0..t4
+        gate = tab(cell, switch, -1)
+        name = "trim%d" % bit
+        spine(cell, gate[0], [gate, (gate[0], Y_PORT[name], "Metal3")])
+    return x
+
+
 def draw_obuf():
     cell = ly.create_cell("quad_obuf")
 
-    # caps: bottom plate (tab) on the driving node, top plate on the gate side
+    # coupling caps: bottom plate (tab) on the driving node, top plate on the gate
     c1 = capacitor(cell, 10, 10, 1.9, 1.0)           # xc1
-    c2 = capacitor(cell, 8, 8, 17.5, 1.0)            # xc2
-    c4 = capacitor(cell, 15, 15, 31.1, 1.0)          # xc4
-    cf = capacitor(cell, 4, 4, 51.7, 1.0)            # xcf
-    ct3 = capacitor(cell, 5.4, 5.4, 61.3, 1.0)       # xct3
-    ct2 = capacitor(cell, 3.8, 3.8, 61.5, 8.2)       # xct2
-    ct1 = capacitor(cell, 2.7, 2.7, 72.3, 1.0)       # xct1
-    ct0 = capacitor(cell, 1.9, 1.9, 73.1, 5.5)       # xct0
+    c1p = capacitor(cell, 10, 10, 17.2, 3.0)         # xc1p
+    c2 = capacitor(cell, 11, 11, 32.5, 1.0)          # xc2
+    c2p = capacitor(cell, 11, 11, 48.8, 3.0)         # xc2p
+    c3 = capacitor(cell, 14, 14, 65.1, 1.0)          # xc3
+    c3p = capacitor(cell, 14, 14, 84.4, 3.0)         # xc3p
+    c4 = capacitor(cell, 24, 24, 103.7, 1.0)         # xc4
+    cf = capacitor(cell, 4, 4, 133.0, 1.0)           # xcf
 
-    # inverters: gate and drain at a channel height
-    g1, s1 = inverter(cell, 6, 6, 2.0)               # xm1n, xm1p
-    g2, s2 = inverter(cell, 4, 4, 18.0)              # xm2n, xm2p
-    g3, s3 = inverter(cell, 8, 8, 22.0)              # xm3n, xm3p
-    g4, out = inverter(cell, 14, 14, 38.0)           # xm4n, xm4p
-    gfa, fa = inverter(cell, 2, 2, 51.0)             # xmfan, xmfap
-    gfb, fb = inverter(cell, 2, 2, 54.0)             # xmfbn, xmfbp
-    gta, ta = inverter(cell, 3, 3, 72.5)             # xmtan, xmtap
-    gtb, tap = inverter(cell, 2, 2, 75.5)            # xmtbn, xmtbp
+    # transistors: gates and drains at channel heights
+    g1, h1, s1 = split_inverter(cell, 7, 7, 22.0)    # xm1n, xm1p
+    g2, h2, s2 = split_inverter(cell, 12, 12, 51.0)  # xm2n, xm2p
+    g3, h3, s3 = split_inverter(cell, 16, 16, 86.0)  # xm3n, xm3p
+    g4, out = inverter(cell, 32, 32, 108.0, 56, 28)  # xm4n, xm4p
+    gfa, fa = inverter(cell, 2, 2, 132.0)            # xmfan, xmfap
+    gfb, fb = inverter(cell, 2, 2, 135.5)            # xmfbn, xmfbp
+    ref = transistor(cell, "pmos", 2, 0.13, 2, 70.0, Y_P, flip=True)       # xmref
+    ref_gate = tab(cell, ref, -1)
+    wire(cell, "Metal1", ref_gate[0], ref_gate[1], ref_gate[0], CHANNEL[4], 0.26)
+    wire(cell, "Metal2", ref["dr"][0], ref["d"][1], ref["dr"][0], CHANNEL[4], 0.26)
 
-    # trim switches
-    switches = [transistor(cell, "nmos", w, 0.13, ng, x, Y_N)
-                for w, ng, x in ((0.6, 1, 69.5), (1.2, 1, 67.5), (2.4, 1, 65.5), (4.8, 2, 63.0))]
-
-    # resistors, horizontal, one or two a line
-    r1 = resistor(cell, 0.5, 15, 14.0 + 15.28, Y_RES[0], rotation=1)   # xr1
-    r4 = resistor(cell, 0.5, 12, 48.2 + 12.28, Y_RES[0], rotation=1)   # xr4
-    r2 = resistor(cell, 0.5, 15, 20.6 + 15.28, Y_RES[1], rotation=1)   # xr2
-    rf = resistor(cell, 0.5, 40, 57.8 - 0.28, Y_RES[2], rotation=1)    # xrf
-
-    # rails and ties
-    rect(cell, "Metal1", -2.0, Y_VSS[0], CHAIN_END, Y_VSS[1])
-    taps(cell, "ptap1", 0.0, CHAIN_END - 1, sum(Y_VSS) / 2)
-    rect(cell, "Metal1", -2.8, Y_VDD[0], CHAIN_END, Y_VDD[1])
-    taps(cell, "ntap1", 0.0, CHAIN_END - 1, sum(Y_VDD) / 2)
-    rect(cell, "NWell", -0.5, 23.6, CHAIN_END - 0.5, 28.4)
+    # resistors, lying in rows
+    r1 = lying(cell, 15, 0, 14.0)                    # xr1
+    r2 = lying(cell, 15, 0, 45.6)                    # xr2
+    r3 = lying(cell, 15, 0, 81.2)                    # xr3
+    r4 = lying(cell, 12, 0, 129.8)                   # xr4
+    r1p = lying(cell, 40, 1, 29.3)                   # xr1p
+    r2p = lying(cell, 40, 2, 61.9)                   # xr2p
+    r3p = lying(cell, 40, 3, 100.5 - 40.56)          # xr3p
+    rf = lying(cell, 40, 4, 139.1 - 40.56)           # xrf
+    rref = lying(cell, 20, 5, 75.86)                 # xrref
 
     # nets
-    spine(cell, 14.0, [c1["top"], g1(0), r1["b"]])                            # g1
-    spine(cell, 16.1, [c2["bot"], s1(1), r1["a"]])                            # s1
-    spine(cell, 20.6, [s2(1), g3(1), r2["b"]])                                # s2
-    spine(cell, 27.6, [c2["top"], g2(0), r2["a"]])                            # g2
-    spine(cell, 29.7, [cf["bot"], c4["bot"], s3(1)])                          # s3
-    spine(cell, 48.2, [c4["top"], g4(0), r4["b"]])                            # g4
-    spine(cell, 52.9, [fa(2), gfb(2), rf["b"]])                               # fa
-    spine(cell, 57.8, [cf["top"], gfa(0), rf["a"]])                           # fg
-    spine(cell, 78.7, [ct0["top"], ct1["top"], ct2["top"], ct3["top"],
-                       out(3), gta(3), r4["a"], (78.7, Y_PORT["out"], "Metal3")])  # out
-    jog(cell, ta(2), gtb(2))                                                  # ta
-    spine(cell, fb(2)[0], [fb(2), (fb(2)[0], Y_PORT["fb"], "Metal3")])        # fb
-    spine(cell, tap(2)[0], [tap(2), (tap(2)[0], Y_PORT["tap"], "Metal3")])    # tap
-    for k, (cap, switch) in enumerate(zip((ct0, ct1, ct2, ct3), switches)):
-        spine(cell, switch["dr"][0], [cap["bot"], switch["dr"]])              # t0..t3
-        gate = tab(cell, switch, -1)
-        name = "trim%d" % k
-        spine(cell, gate[0], [gate, (gate[0], Y_PORT[name], "Metal3")])
+    x_in, x_s2, x_pb, x_out = 0.5, 63.7, 75.86, r4["a"][0]
+    spine(cell, x_in, [c1["bot"], c1p["bot"]])                                # in
+    spine(cell, 14.0, [c1["top"], g1, r1["b"]])                               # g1
+    spine(cell, 29.3, [c1p["top"], h1, r1p["b"]])                             # h1
+    spine(cell, 31.1, [c2["bot"], c2p["bot"], s1(2), r1["a"]])                # s1
+    spine(cell, 45.6, [c2["top"], g2, r2["b"]])                               # g2
+    spine(cell, 61.9, [c2p["top"], h2, r2p["b"]])                             # h2
+    spine(cell, x_s2, [(x_s2, Y_FEED, "Metal3"), c3["bot"], c3p["bot"],
+                       s2(2), r2["a"]])                                       # s2
+    spine(cell, 81.2, [c3["top"], g3, r3["b"]])                               # g3
+    spine(cell, 100.5, [c3p["top"], h3, r3p["a"]])                             # h3
+    spine(cell, 102.3, [cf["bot"], c4["bot"], s3(2), r3["a"]])                 # s3
+    spine(cell, 129.8, [c4["top"], g4(0), r4["b"]])                           # g4
+    spine(cell, x_out, [out(2), r4["a"], (x_out, Y_PORT["out"], "Metal3")])   # out
+    spine(cell, x_pb, [(ref_gate[0], CHANNEL[4], "Metal1"),
+                       (ref["dr"][0], CHANNEL[4], "Metal2"),
+                       r1p["a"], r2p["a"], r3p["b"], rref["b"]])              # pb
+    spine(cell, fa(3)[0], [fa(3), gfb(3), rf["b"]])                           # fa
+    spine(cell, 139.1, [cf["top"], gfa(0), rf["a"]])                          # fg
+    spine(cell, fb(3)[0], [fb(3), (fb(3)[0], Y_PORT["fb"], "Metal3")])        # fb
+    x_tie = rref["a"][0]
+    spine(cell, x_tie, [(x_tie, sum(Y_VSS) / 2, "Metal1"), rref["a"]])        # vss
+
+    # trim bank on the second stage's output
+    end = draw_bank(cell, x_s2) + 1.0
+
+    # rails and ties
+    rect(cell, "Metal1", -2.0, Y_VSS[0], end, Y_VSS[1])
+    taps(cell, "ptap1", 0.0, end - 1, sum(Y_VSS) / 2)
+    rect(cell, "Metal1", -2.8, Y_VDD[0], end, Y_VDD[1])
+    taps(cell, "ntap1", 0.0, end - 1, sum(Y_VDD) / 2)
+    rect(cell, "NWell", -0.5, Y_WELL[0], end - 0.5, Y_WELL[1])
 
     pins = {"in": c1["bot"], "vss": (-1.0, sum(Y_VSS) / 2, "Metal1"),
-            "vdd": (-1.8, sum(Y_VDD) / 2, "Metal1")}
-    for name, y in Y_PORT.items():
-        wire(cell, "Metal3", 50.0, y, CHAIN_END, y)
-        pins[name] = (CHAIN_END, y, "Metal3")
+            "vdd": (-1.8, sum(Y_VDD) / 2, "Metal1"),
+            "out": (x_out, Y_PORT["out"], "Metal3"),
+            "fb": (fb(3)[0], Y_PORT["fb"], "Metal3")}
+    for name in ("out", "fb"):
+        x, y, _ = pins[name]
+        wire(cell, "Metal3", x - 0.5, y, x + 0.5, y)
+    for bit in range(5):
+        name = "trim%d" % bit
+        wire(cell, "Metal3", BANK_X - 16.0, Y_PORT[name], end, Y_PORT[name])
+        pins[name] = (end, Y_PORT[name], "Metal3")
     return cell, pins
 
 
@@ -624,7 +728,6 @@ CHAIN_X = 40.5
 CHAIN_Y = 6.0
 SHIFT = 1.2
 SUPPLY_X = {"vss": 40.0, "vdd": 39.0}
-TRIM_X = 122.6
 
 
 def draw_quad():
@@ -671,32 +774,13 @@ def draw_quad():
         up(top, x, cp["vdd_bias"][1], "Metal1", "Metal4")
         up(top, x, cp["vdd"][1], "Metal1", "Metal4")
 
-    # trim buses at the outer edges: trim3..trim0 for I and Ib, trim4 for Q and Qb
-    for k in range(4):
-        x = -(TRIM_X + 0.8 * k)
-        ends = []
-        for name in ("i", "ib"):
-            px, py, _ = pins[name]["trim%d" % k]
-            wire(top, "Metal3", px, py, x, py)
-            up(top, x, py, "Metal3", "Metal4")
-            ends.append(py)
-        wire(top, "Metal4", x, min(ends), x, max(ends))
-        label(top, "Metal4", "trim%d" % k, x, ends[0])
-    ends = []
-    for name in ("q", "qb"):
-        for k in range(4):
-            px, py, _ = pins[name]["trim%d" % k]
-            wire(top, "Metal3", px, py, TRIM_X, py)
-            up(top, TRIM_X, py, "Metal3", "Metal4")
-            ends.append(py)
-    wire(top, "Metal4", TRIM_X, min(ends), TRIM_X, max(ends))
-    label(top, "Metal4", "trim4", TRIM_X, ends[0])
-
-    # port labels
+    # port labels, the trim bits at each chain's outer end
     for name in chains:
-        for port, text in (("out", "out_"), ("tap", "t")):
-            x, y, lay = pins[name][port]
-            label(top, lay, text + name, x, y)
+        x, y, lay = pins[name]["out"]
+        label(top, lay, "out_" + name, x, y)
+        for bit in range(5):
+            x, y, lay = pins[name]["trim%d" % bit]
+            label(top, lay, "trim_%s%d" % (name, bit), x, y)
     x, y, lay = pins["i"]["fb"]
     label(top, lay, "fbclk", x, y)
     for name in ("ckp", "ckn"):
@@ -721,7 +805,7 @@ def render():
     view.max_hier()
     view.zoom_fit()
     os.makedirs(os.path.dirname(PLOT), exist_ok=True)
-    view.save_image(PLOT, 1200, 440)
+    view.save_image(PLOT, 1400, 360)
 
 
 def main():

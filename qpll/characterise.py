@@ -573,12 +573,9 @@ def divider_delay(corner, frequency=TARGET_HZ, amplitude=0.45, stop=14e-9, extra
         "rtn     s_tn tankn 150",
         "ikick   xquad.i 0 pwl(0 0 10p 300u 60p 300u 70p 0)",
         "",
-        "xquad   tankp tankn out_i out_q out_ib out_qb fbclk ti tq tib tqb 0 0 0 0 0",
+        "xquad   tankp tankn out_i out_q out_ib out_qb fbclk " + " ".join(["0"] * 20),
         "+       ibias_div vdd 0 qpll_quad",
         *[f"cload_{name} out_{name} 0 150f" for name in ("i", "q", "ib", "qb")],
-        *[line for tap in ("ti", "tq", "tib", "tqb") for line in (
-            f"xtp_{tap} {tap}_n {tap} vdd vdd sg13_lv_pmos w=1u l=0.13u",
-            f"xtn_{tap} {tap}_n {tap} 0 0 sg13_lv_nmos w=0.5u l=0.13u")],
         "xdiv16  fbclk fb vdd 0 qpll_div16",
         "* the detector's fb flip-flop and its sample delay",
         "xfbff   fb fbrst fbq vdd 0 qpll_pfd_edge",

@@ -52,13 +52,23 @@ WATCHDOG_S = 16 * FB_S + 4 * CLK_S
 REACTION_S = 3e-6               # loss of lock after a fault
 
 # Registers
-CONTROL, STATUS, BAND_OVR, FINE_OVR = 0x0, 0x1, 0x2, 0x3
+CONTROL, STATUS, BAND_OVR, FINE_OVR = 0x00, 0x01, 0x02, 0x03
+TRIM_A, TRIM_B, TRIM_C = 0x05, 0x06, 0x07
+PASS_A0, PASS_A1, PASS_B0, PASS_B1, PASS_C0, PASS_C1 = range(0x0B, 0x11)
+PASS_RAIL, BANK_RAIL = 0x11, 0x12
+BANK_I, BANK_Q, BANK_IB, BANK_QB = range(0x13, 0x17)
+SENSOR = 0x17
+TRIM_REGISTERS = (TRIM_A, TRIM_B, TRIM_C, PASS_A0, PASS_A1, PASS_B0, PASS_B1, PASS_C0, PASS_C1,
+                  PASS_RAIL, BANK_RAIL, BANK_I, BANK_Q, BANK_IB, BANK_QB, SENSOR)
+READS_S = 1.1e-6                # the trim registers read back at the end of a case
 RESTART, OVERRIDE, TRIM = 1 << 0, 1 << 2, 1 << 3
-RAIL0, RAIL1 = 1 << 4, 1 << 5
+STATUS_PASS_RAIL, STATUS_BANK_RAIL = 1 << 4, 1 << 5
 
-# Skew seen by the trim: untrimmed skew, step and sensor offset, away from
-# any decision threshold
-SKEW_DEG, TRIM_LSB_DEG, OFFSET_DEG = 2.0, 0.5, 1.3
+# Skews seen by the trim (Ib, Q and Qb against I), bank step and window
+# offsets, each null away from a decision threshold
+SKEW_PS = (-2.33, 1.71, 3.07)
+LSB_PS = 0.5
+OFFSET_PS = (0.37, -0.21, 0.13, -0.29)
 
 DISTURB_S = 3.5e-6              # faults applied after an override start
 GAP_S = 1e-6                    # reference stopped and returned
@@ -67,7 +77,7 @@ GAP_S = 1e-6                    # reference stopped and returned
 SHIFTS_HZ = tuple(5e6 * step for step in range(-30, 31))
 DAC_SETTLE_S = {"tt": 319e-9, "slow": 420e-9, "fast": 242e-9}   # cp bench, half a code
 TWO_STEPS_HZ = 41.7e6           # two fine steps of 20.8 MHz, the search's cal_fail bound
-WORST_PATH_S = 25e-6
+WORST_PATH_S = 28e-6
 JOBS = 2                        # cases run at once, one ngspice thread each
 
 
@@ -115,7 +125,7 @@ def loop_params(corner, **changes):
                   law_v=[WINDOW_V[0], 0.6, WINDOW_V[1]], law_hz=[-gain * half, 0.0, gain * half],
                   icp_up=120e-6, icp_dn=120e-6, r=15e3, c1=50e-12, c2=1.7e-12,
                   reset_overlap=130e-12, divider_delay=0.0, pd_err_window=250e-12,
-                  skew_deg=SKEW_DEG, trim_lsb_deg=TRIM_LSB_DEG, sensor_offset_deg=OFFSET_DEG)
+                  skew_ps=list(SKEW_PS), trim_lsb_ps=LSB_PS, window_offset_ps=list(OFFSET_PS))
     values.update(changes)
     return ModelParams(**values)
 
@@ -134,25 +144,90 @@ def override_writes(band, fine, control):
 # Reference of the trim
 # ---------------------------------------------------------------------------
 
-def trim_reference(skew_deg, lsb_deg, offset_deg):
-    """Codes of the two passes and the applied mean, as the logic runs them."""
-    def effective(code):
-        return code if code >= 0 else code + 1
+# (condition, rotation) of the passes A0, A1, B0, B1, C0 and C1
+PASS_ORDER = ((0, 0), (0, 2), (1, 0), (1, 2), (2, 0), (2, 1))
+BITS = 5
+TIE_PS = 1e-3
 
-    def search(chop):
-        decided = 0
-        for bit in range(4, -1, -1):
-            trial = decided | 1 << bit
-            residual = skew_deg - lsb_deg * effective(trial - 16)
-            sensed = (-residual if chop else residual) + offset_deg
-            if (sensed > 0) != bool(chop):
-                decided = trial
-        result = max(decided, 1)
-        return result - 16, result in (1, 31)
 
-    first, first_rail = search(0)
-    second, second_rail = search(1)
-    return first, second, (first + second + 1) >> 1, first_rail, second_rail
+@dataclasses.dataclass
+class TrimReference:
+    passes: tuple        # A0, A1, B0, B1, C0, C1, signed
+    pass_rails: tuple
+    codes: tuple         # A, B, C applied
+    banks: tuple         # I, Q, Ib, Qb
+    bank_rails: tuple
+    steps: list          # (condition, rotation, banks) of every decision
+
+
+def bank_codes(a, b, c):
+    """Bank codes of I, Q, Ib and Qb and their rail flags, from codes A, B, C."""
+    shift = -min(0, a, c, b + c)
+    positions = (shift, shift + c, shift + a, shift + b + c)
+    banks = tuple(min(max(position, 0), 31) for position in positions)
+    return banks, tuple(bank != position for bank, position in zip(banks, positions))
+
+
+def edges_ps(banks, skew_ps, lsb_ps):
+    """Rising edges of I, Q, Ib and Qb against their ideal places, ps."""
+    skews = (0.0, skew_ps[1], skew_ps[0], skew_ps[2])
+    return tuple(skew + lsb_ps * bank for skew, bank in zip(skews, banks))
+
+
+def sensor_margin(banks, rotation, condition, skew_ps, lsb_ps, offset_ps):
+    """Minus spacings less plus spacings of a condition, ps; skew_hi = 1 above 0."""
+    edges = edges_ps(banks, skew_ps, lsb_ps)
+    pairs = [edges[(phase + 1) % 4] - edges[phase] for phase in range(4)]
+    windows = [pairs[(window + rotation) % 4] + offset_ps[window] for window in range(4)]
+    plus, minus = model_loop.CONDITIONS[condition]
+    return sum(windows[window] for window in minus) - sum(windows[window] for window in plus)
+
+
+def trim_reference(skew_ps, lsb_ps, offset_ps):
+    """Passes, codes and banks of the trim, decided as the logic decides them."""
+    codes = [0, 0, 0]
+    passes, pass_rails, steps = [], [], []
+    for index in range(3):
+        found = []
+        for second in (False, True):
+            condition, rotation = PASS_ORDER[2 * index + second]
+            decided = 0
+            for bit in range(BITS - 1, -1, -1):
+                trial = decided | 1 << bit
+                codes[index] = trial - 16
+                banks, _ = bank_codes(*codes)
+                margin = sensor_margin(banks, rotation, condition, skew_ps, lsb_ps, offset_ps)
+                if abs(margin) < TIE_PS:
+                    raise BenchError(f"a sensor decision ties at codes {codes}")
+                steps.append((condition, rotation, banks))
+                if (margin > 0) != second:
+                    decided = trial
+            found.append(decided - 16)
+            pass_rails.append(decided in (0, 31))
+            codes[index] = 0
+        passes += found
+        codes[index] = (found[0] + found[1] + 1) >> 1
+    banks, bank_rails = bank_codes(*codes)
+    return TrimReference(tuple(passes), tuple(pass_rails), tuple(codes), banks, bank_rails, steps)
+
+
+def residuals_lsb(banks, skew_ps, lsb_ps):
+    """Skew that conditions A, B and C still see at the banks, in their code's LSB."""
+    i, q, ib, qb = edges_ps(banks, skew_ps, lsb_ps)
+    return ((i - ib) / lsb_ps, (q - qb) / lsb_ps, (i + ib - q - qb) / (2 * lsb_ps))
+
+
+def skews_for_nulls(null_a, null_b, null_c, lsb_ps, applied_a, applied_b):
+    """Skews (Ib, Q, Qb against I, ps) whose nulls sit at the given codes,
+    condition C's with A and B at their applied codes."""
+    ib = -lsb_ps * null_a
+    difference = -lsb_ps * null_b
+    total = ib + lsb_ps * (applied_a - applied_b - 2 * null_c)
+    return (ib, 0.5 * (total - difference), 0.5 * (total + difference))
+
+
+def signed_byte(value):
+    return value - 256 if value is not None and value >= 128 else value
 
 
 # ---------------------------------------------------------------------------
@@ -214,29 +289,82 @@ def lock_checks(result, params, release, stop_s):
     return checks
 
 
-def residual_deg(params, code):
-    """Skew left after the trim applies code (code -1 acts as 0, as in qpll_top)."""
-    effective = code if code >= 0 else code + 1
-    return params.skew_deg - params.trim_lsb_deg * effective
+def trim_reads(stop_s):
+    """Reads of every trim register, ending before stop_s."""
+    return tuple((stop_s - READS_S, address) for address in TRIM_REGISTERS)
 
 
-def trim_checks(result, params, rail_expected=(False, False)):
-    first_code, second_code, mean, *_ = trim_reference(params.skew_deg, params.trim_lsb_deg,
-                                                       params.sensor_offset_deg)
-    checks = [Check("trim done", result.trim_done is not None, f"at {_us(result.trim_done)}")]
-    if result.trim_done is None:
+def decisions(result, until):
+    """(condition, rotation, banks) at each release of the sensor before `until`."""
+    falls = [when for when, value in result.changes("skew_rst")
+             if value == 0 and model_loop.RELEASE_S < when <= until]
+    steps = []
+    for when in falls:
+        after = when + 1e-12
+        banks = tuple(result.value_at(f"trim_{phase}", after) for phase in model_loop.PHASES)
+        steps.append((result.value_at("skew_sel", after), result.value_at("skew_rot", after), banks))
+    return steps
+
+
+def flags(values):
+    return sum(int(bool(value)) << index for index, value in enumerate(values))
+
+
+def trim_checks(result, params):
+    """Every step, pass code, applied code, bank code and flag against the reference."""
+    reference = trim_reference(params.skew_ps, params.trim_lsb_ps, params.window_offset_ps)
+    done = result.trim_done
+    checks = [Check("trim done", done is not None, f"at {_us(done)}")]
+    if done is None:
         return checks
-    applied = result.value_at("trim", result.trim_done + CLK_S)
-    checks.append(Check("mean of the passes applied", applied == mean,
-                        f"{applied}, expected {mean} from passes {first_code} and {second_code}"))
-    if not any(rail_expected) and applied is not None:
-        left = residual_deg(params, applied)
-        checks.append(Check("skew within one step after trim", abs(left) <= params.trim_lsb_deg,
-                            f"{left:+.2f} deg left of {params.skew_deg:.2f} deg"))
-    checks.append(Check("chop back to 0", result.value_at("chop", result.trim_done + CLK_S) == 0))
-    status = result.value_at("status", result.trim_done + 4 * CLK_S) or 0
-    flags = (bool(status & RAIL0), bool(status & RAIL1))
-    checks.append(Check("rail flags", flags == tuple(rail_expected), f"{flags}"))
+
+    steps = decisions(result, done)
+    wrong = [index for index, (got, expected) in enumerate(zip(steps, reference.steps))
+             if got != expected]
+    checks.append(Check("every decision in its condition, rotation and banks",
+                        len(steps) == len(reference.steps) and not wrong,
+                        f"{len(steps)} decisions of {len(reference.steps)}"
+                        + (f", first wrong {wrong[0]}: {steps[wrong[0]]} against"
+                           f" {reference.steps[wrong[0]]}" if wrong else "")))
+
+    after = done + CLK_S
+    banks = tuple(result.value_at(f"trim_{phase}", after) for phase in model_loop.PHASES)
+    checks.append(Check("bank codes applied", banks == reference.banks,
+                        f"{banks}, expected {reference.banks} from codes {reference.codes}"))
+    sensor = tuple(result.value_at(name, after) for name in ("skew_rst", "skew_sel", "skew_rot"))
+    checks.append(Check("sensor held in reset at rotation 0", sensor == (1, 0, 0), f"{sensor}"))
+
+    # status before the reads take the register port
+    reads = {address: value for _, address, value in result.reads}
+    first_read = min((when for when, _, _ in result.reads), default=math.inf)
+    status = result.value_at("status", done + 4 * CLK_S)
+    expected = ((STATUS_PASS_RAIL if any(reference.pass_rails) else 0)
+                | (STATUS_BANK_RAIL if any(reference.bank_rails) else 0))
+    checks.append(Check("status rail flags", done + 4 * CLK_S < first_read and status is not None
+                        and status & (STATUS_PASS_RAIL | STATUS_BANK_RAIL) == expected,
+                        f"status {status}, expected rail bits {expected}"))
+
+    passes = tuple(signed_byte(reads.get(address)) for address in
+                   (PASS_A0, PASS_A1, PASS_B0, PASS_B1, PASS_C0, PASS_C1))
+    checks.append(Check("pass codes", passes == reference.passes,
+                        f"{passes}, expected {reference.passes}"))
+    codes = tuple(signed_byte(reads.get(address)) for address in (TRIM_A, TRIM_B, TRIM_C))
+    checks.append(Check("mean of each code's passes applied", codes == reference.codes,
+                        f"{codes}, expected {reference.codes}"))
+    rails = (reads.get(PASS_RAIL), reads.get(BANK_RAIL))
+    checks.append(Check("rail registers", rails == (flags(reference.pass_rails),
+                                                    flags(reference.bank_rails)),
+                        f"pass {rails[0]}, bank {rails[1]}, expected"
+                        f" {flags(reference.pass_rails)} and {flags(reference.bank_rails)}"))
+    read_banks = tuple(reads.get(address) for address in (BANK_I, BANK_Q, BANK_IB, BANK_QB))
+    checks.append(Check("bank registers", read_banks == banks, f"{read_banks}"))
+    checks.append(Check("sensor register", reads.get(SENSOR) == 1 << 4, f"{reads.get(SENSOR)}"))
+
+    if not (any(reference.pass_rails) or any(reference.bank_rails)) and None not in banks:
+        left = residuals_lsb(banks, params.skew_ps, params.trim_lsb_ps)
+        checks.append(Check("each condition within one LSB after trim",
+                            max(abs(value) for value in left) <= 1.0,
+                            ", ".join(f"{value:+.2f}" for value in left) + " LSB"))
     return checks
 
 
@@ -407,8 +535,9 @@ def release_time(result, after=0.0):
 def nominal(corner):
     def run(folder):
         params = loop_params(corner)
-        stop = 19e-6
-        result = run_case(params, folder, stop, model_loop.Case(name=f"nominal_{corner}"))
+        stop = 20.5e-6
+        result = run_case(params, folder, stop, model_loop.Case(name=f"nominal_{corner}",
+                                                                reads=trim_reads(stop)))
         release = release_time(result)
         checks = [Check("hold released", release is not None, _us(release)),
                   Check("no failed calibration", never(result, "cal_fail", 1))]
@@ -627,15 +756,32 @@ def divider_stop(folder):
     return checks
 
 
-def trim_rail(folder):
-    changes = dict(skew_deg=10.0, sensor_offset_deg=3.0)
-    params, case = _override_case("trim_rail", "tt", RESTART | OVERRIDE | TRIM, params=changes)
-    result = run_case(params, folder, 5e-6, case)
-    _, _, _, rail0, rail1 = trim_reference(params.skew_deg, params.trim_lsb_deg,
-                                           params.sensor_offset_deg)
-    if not (rail0 or rail1):
-        raise BenchError("the trim rail case does not rail")
-    return trim_checks(result, params, rail_expected=(rail0, rail1))
+def trim_case(name, skew_ps, offset_ps=OFFSET_PS, expect=None):
+    """Override start with the trim at given skews; expect names a flag that must rise."""
+    def run(folder):
+        stop = 7e-6
+        changes = dict(skew_ps=list(skew_ps), window_offset_ps=list(offset_ps))
+        params, case = _override_case(name, "tt", RESTART | OVERRIDE | TRIM, params=changes,
+                                      reads=trim_reads(stop))
+        reference = trim_reference(params.skew_ps, params.trim_lsb_ps, params.window_offset_ps)
+        raised = {"pass": any(reference.pass_rails), "bank": any(reference.bank_rails)}
+        if {flag for flag, value in raised.items() if value} != ({expect} if expect else set()):
+            raise BenchError(f"case {name}: the reference raises {raised}, not {expect}")
+        result = run_case(params, folder, stop, case)
+        return [locked_before(result, stop - READS_S)] + trim_checks(result, params)
+    return run
+
+
+def range_end(high):
+    """Skews whose three nulls sit 0.3 LSB inside the end of each code's range."""
+    null = 14.7 if high else -14.7
+    applied = 14 if high else -15
+    return skews_for_nulls(null, null, null, LSB_PS, applied, applied)
+
+
+# A beyond its range, and B and C far enough apart that Ib's bank saturates
+RAILED_SKEW_PS = (-8.6, 1.71, 3.07)
+SATURATED_SKEW_PS = skews_for_nulls(14.3, -9.7, -8.3, LSB_PS, 14, -10)
 
 
 def reset_in_search(folder):
@@ -646,9 +792,10 @@ def reset_in_search(folder):
     settle = when + 2 * CLK_S
     checks = [Check("search running at reset", result.value_at("hold", when) == 1)]
     values = {name: result.value_at(name, settle) for name in
-              ("band", "fine", "hold", "pfd_en", "bias_en", "locked", "lol", "cal_fail", "trim")}
+              ("band", "fine", "hold", "pfd_en", "bias_en", "locked", "lol", "cal_fail", "trim_i",
+               "trim_q", "trim_ib", "trim_qb", "skew_rot", "skew_sel", "skew_rst")}
     expected = dict(band=4, fine=8, hold=1, pfd_en=0, bias_en=0, locked=0, lol=0, cal_fail=0,
-                    trim=0)
+                    trim_i=0, trim_q=0, trim_ib=0, trim_qb=0, skew_rot=0, skew_sel=0, skew_rst=1)
     checks.append(Check("outputs back to reset values", values == expected, f"{values}"))
     bias = first(result.times_of("bias_en", 1), when)
     moved = first([w for w, _ in result.changes("band")], when + model_loop.RELEASE_S)
@@ -683,7 +830,7 @@ def worst_path(folder):
         band, fine = divmod(int(np.argmin(np.abs(errors - TWO_STEPS_HZ))), FINE_CODES)
         case = model_loop.Case(name=f"worst_path_{corner}",
                                writes=override_writes(band, fine, RESTART | OVERRIDE | TRIM))
-        result = run_case(params, Path(folder) / f"loop_{corner}", 7.5e-6, case)
+        result = run_case(params, Path(folder) / f"loop_{corner}", 9e-6, case)
         release = release_time(result)
         locked = first(result.times_of("locked", 1), release or 0.0)
         done = result.trim_done
@@ -701,7 +848,7 @@ def worst_path(folder):
                     Figure(f"worst_path_us_{corner}", total * 1e6)]
     if len(totals) == 3:
         results.append(Figure("worst_path_us", max(totals) * 1e6))
-        results.append(Check("worst path within 25 us", max(totals) <= WORST_PATH_S,
+        results.append(Check("worst path within 28 us", max(totals) <= WORST_PATH_S,
                              _us(max(totals))))
     return results
 
@@ -790,8 +937,14 @@ CASE_LIST = [
               "slow", range_miss),
     BenchCase("vco_fast", "VCO held 0.25% fast with vctrl railed: pd_err, loss of lock", "tt",
               vco_fast),
-    BenchCase("trim_rail", "skew and offset beyond the trim range: rail flagged", "tt",
-              trim_rail),
+    BenchCase("trim_rail", "Ib 8.6 ps early, beyond the range of A: both passes of A rail,"
+              " flagged", "tt", trim_case("trim_rail", RAILED_SKEW_PS, expect="pass")),
+    BenchCase("trim_range_high", "every null 0.3 LSB inside the top of its code's range", "tt",
+              trim_case("trim_range_high", range_end(True), offset_ps=(0.02, -0.01, 0.01, -0.03))),
+    BenchCase("trim_range_low", "every null 0.3 LSB inside the bottom of its code's range", "tt",
+              trim_case("trim_range_low", range_end(False), offset_ps=(0.02, -0.01, 0.01, -0.03))),
+    BenchCase("trim_bank_rail", "A near its top and B + C near -18: Ib's bank saturates,"
+              " flagged", "tt", trim_case("trim_bank_rail", SATURATED_SKEW_PS, expect="bank")),
     BenchCase("ref_stop", "reference stops while locked: watchdog on fb", "tt", ref_stop),
     BenchCase("ref_lost_search", "reference stopped for 1 us in the search: restart from bias",
               "tt", ref_lost_search),

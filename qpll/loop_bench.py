@@ -36,6 +36,7 @@ REF_HZ = 250e6
 DIVIDE = 32
 VCO_HZ = REF_HZ * DIVIDE
 PERIOD = 1.0 / REF_HZ
+PHASES = ("i", "q", "ib", "qb")
 
 # Preset codes and the vctrl where the search for the lock point starts.
 # tt and fast take the vco bench's code nearest 8.0 GHz at vdd/2, and slow a
@@ -287,8 +288,9 @@ def logic_sources(codes, vdd):
         "band0": codes["band"] & 1,
         "fine3": codes["fine"] >> 3 & 1, "fine2": codes["fine"] >> 2 & 1,
         "fine1": codes["fine"] >> 1 & 1, "fine0": codes["fine"] & 1,
-        "hold": 0, "bias_en": 1, "chop": 0, "skew_rst": 1, "pfd_en": 0,
-        "trim4": 0, "trim3": 0, "trim2": 0, "trim1": 0, "trim0": 0,
+        "hold": 0, "bias_en": 1, "pfd_en": 0,
+        **{f"trim_{phase}{bit}": 0 for phase in PHASES for bit in range(4, -1, -1)},
+        "rot1": 0, "rot0": 0, "sel1": 0, "sel0": 0, "skew_rst": 1,
     }
     lines = []
     for net, level in levels.items():
@@ -332,8 +334,9 @@ def top_deck(header, netlist, codes, vdd, vctrl, klu=True):
         *[f"cload_{name} out_{name} 0 150f" for name in ("i", "q", "ib", "qb")],
         "",
         "xtop ref out_i out_q out_ib out_qb band2 band1 band0 fine3 fine2 fine1 fine0",
-        "+ hold pfd_en bias_en trim4 trim3 trim2 trim1 trim0 chop skew_rst",
-        "+ clk fb pd_err skew_hi vdd 0 qpll_top",
+        "+ hold pfd_en bias_en",
+        *[f"+ {' '.join(f'trim_{phase}{bit}' for bit in range(4, -1, -1))}" for phase in PHASES],
+        "+ rot1 rot0 sel1 sel0 skew_rst clk fb pd_err skew_hi vdd 0 qpll_top",
         "",
         "* preset fixture, released before the loop closes",
         *preset_fixture("xtop.vctrl", "xtop.xlpf.c1top", vctrl),

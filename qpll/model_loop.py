@@ -61,19 +61,35 @@ RELTOL = {False: 1e-4, True: 1e-3}
 TIMEOUT_S = 1800          # wall-clock guard against a hung ngspice
 
 # Digital nodes on the ports of qpll_ctrl, in port order; buses MSB first
-REGISTER_PORT = ([f"reg_addr{bit}" for bit in range(3, -1, -1)]
+PHASES = ("i", "q", "ib", "qb")
+ADDRESS_BITS = 5
+REGISTER_PORT = ([f"reg_addr{bit}" for bit in range(ADDRESS_BITS - 1, -1, -1)]
                  + [f"reg_wdata{bit}" for bit in range(7, -1, -1)]
                  + ["reg_we"])
 CTRL_INPUTS = ["clk", "rst_n", "fb_d", "skew_hi", "pd_err"] + REGISTER_PORT
+BUSES = {"band": 3, "fine": 4, **{f"trim_{phase}": 5 for phase in PHASES},
+         "skew_rot": 2, "skew_sel": 2, "reg_rdata": 8}
 CTRL_OUTPUTS = ([f"band{bit}" for bit in range(2, -1, -1)]
                 + [f"fine{bit}" for bit in range(3, -1, -1)]
                 + ["hold", "pfd_en", "bias_en"]
-                + [f"trim{bit}" for bit in range(4, -1, -1)]
-                + ["chop", "skew_rst", "locked", "lol", "cal_fail"]
+                + [f"trim_{phase}{bit}" for phase in PHASES for bit in range(4, -1, -1)]
+                + [f"skew_rot{bit}" for bit in range(1, -1, -1)]
+                + [f"skew_sel{bit}" for bit in range(1, -1, -1)]
+                + ["skew_rst", "locked", "lol", "cal_fail"]
                 + [f"reg_rdata{bit}" for bit in range(7, -1, -1)])
-BUSES = {"band": 3, "fine": 4, "trim": 5, "reg_rdata": 8}
+# Plus and minus windows of conditions A, B and C
+CONDITIONS = (((0, 1), (2, 3)), ((1, 2), (3, 0)), ((0, 2), (1, 3)))
+SINGLES = ("hold", "pfd_en", "bias_en", "skew_rst", "locked", "lol", "cal_fail")
 STATUS = 0x1
 STATUS_TRIMMED = 3
+
+# A register access spans whole reference cycles from the middle of one: a
+# write holds exactly one rising clk edge, a read three, and a read is
+# sampled after two.
+WRITE_CYCLES = 4
+READ_CYCLES = 12
+READ_SAMPLE_CYCLES = 10
+ACCESS_GAP_CYCLES = 4
 
 FATAL = (
     re.compile(r"mismatched XSPICE/co-simulator input counts", re.I),
@@ -101,7 +117,8 @@ class Case:
     reached in a ramp of ``leak_ramp_s``. The reference stops at
     ``ref_stop_s`` and, with ``ref_return_s``, runs again from then on.
     ``writes`` are register writes (time s, address, data); each takes one
-    clk cycle and the next follows it.
+    clk cycle and the next follows it. ``reads`` are register reads (time s,
+    address), placed like the writes; LoopResult.reads holds their values.
     """
     name: str = "nominal"
     table_shift_hz: float = 0.0
@@ -116,6 +133,7 @@ class Case:
     ref_return_s: Optional[float] = None
     reset_s: Optional[float] = None
     writes: tuple = ()
+    reads: tuple = ()
 
     def __post_init__(self):
         for name in ("table_shift_hz", "leak_a", "pump_scale"):
@@ -132,8 +150,11 @@ class Case:
                 self.ref_stop_s is not None and self.ref_return_s > self.ref_stop_s):
             raise ValueError(f"case {self.name}: ref_return_s needs an earlier ref_stop_s")
         for time_s, address, data in self.writes:
-            if not (0 <= address < 16 and 0 <= data < 256 and time_s > RELEASE_S):
+            if not (0 <= address < 1 << ADDRESS_BITS and 0 <= data < 256 and time_s > RELEASE_S):
                 raise ValueError(f"case {self.name}: bad register write {(time_s, address, data)}")
+        for time_s, address in self.reads:
+            if not (0 <= address < 1 << ADDRESS_BITS and time_s > RELEASE_S):
+                raise ValueError(f"case {self.name}: bad register read {(time_s, address)}")
 
 
 # ---------------------------------------------------------------------------
@@ -147,9 +168,11 @@ class LoopResult:
     ``phase_error`` holds fb minus reference for each reference edge, NaN
     where no fb edge lies within half a reference period. ``events`` maps
     each logic output (locked, lol, cal_fail, hold, pfd_en, bias_en, band,
-    fine, trim, chop, skew_rst, status) to its (time, value) changes, the
-    first at time 0; an unknown value is None. ``trim_done`` is the time the
-    second trim pass ended, None when it never did.
+    fine, trim_i, trim_q, trim_ib, trim_qb, skew_rot, skew_sel, skew_rst,
+    status) to its (time, value) changes, the first at time 0; an unknown
+    value is None. ``trim_done`` is the time the last trim pass ended, None
+    when it never did. ``reads`` holds (time, address, value) of each
+    register read of the case.
     """
     ref_edges: np.ndarray
     fb_edges: np.ndarray
@@ -160,6 +183,7 @@ class LoopResult:
     trim_done: Optional[float]
     folder: Path
     cpu_s: float
+    reads: list = dataclasses.field(default_factory=list)
 
     def changes(self, name):
         if name not in self.events:
@@ -269,23 +293,92 @@ def _pump_lines(params, case):
     return lines
 
 
-def _write_times(params, case):
-    """Start of each register write, one clk cycle each with a gap between."""
+def register_accesses(params, case):
+    """(start, cycles, address, data, write) of each register access in time
+    order, with a gap between one access and the next."""
     period = 1.0 / params.f_ref
-    starts = []
-    free = 0.0
-    for time_s, _, _ in sorted(case.writes):
+    requests = sorted([(time_s, address, data, True) for time_s, address, data in case.writes]
+                      + [(time_s, address, 0, False) for time_s, address in case.reads],
+                      key=lambda item: item[0])
+    accesses = []
+    free = -math.inf
+    for time_s, address, data, write in requests:
         when = REF_DELAY + (math.ceil((time_s - REF_DELAY) * params.f_ref) + 0.5) * period
-        when = max(when, free + 4 * period)
-        starts.append(when)
-        free = when + 4 * period
-    return starts
+        when = max(when, free + ACCESS_GAP_CYCLES * period)
+        cycles = WRITE_CYCLES if write else READ_CYCLES
+        accesses.append((when, cycles, address, data, write))
+        free = when + cycles * period
+    return accesses
 
 
-def port_free_time(params, case):
-    """Time from which reg_rdata shows the status register again."""
-    starts = _write_times(params, case)
-    return starts[-1] + 12 / params.f_ref if starts else 0.0
+def port_busy(params, case):
+    """Spans in which reg_rdata may show a register other than status."""
+    return [(when, when + (cycles + 8) / params.f_ref)
+            for when, cycles, *_ in register_accesses(params, case)]
+
+
+def read_values(events, params, case):
+    """(time, address, value) of each register read, sampled on reg_rdata."""
+    values = []
+    for when, cycles, address, _, write in register_accesses(params, case):
+        if write:
+            continue
+        sample = when + READ_SAMPLE_CYCLES / params.f_ref
+        value = None
+        for time_s, level in events["status"]:
+            if time_s > sample:
+                break
+            value = level
+        values.append((sample, address, value))
+    return values
+
+
+def _sensor_lines(params):
+    """Skew sensor: rising-edge windows, rotation, condition and comparator.
+
+    Node voltages stand for picoseconds. Window g in rotation r times the
+    spacing from phase g + r to phase g + r + 1 plus its own offset, and the
+    comparator reads the condition's two minus spacings less its two plus
+    spacings, so skew_hi = 1 when the plus windows are shorter.
+    """
+    lsb = params.trim_lsb_ps
+    lines = [
+        "* Edges of the four phases from their skews and bank codes. While rst",
+        "* is high the sensor reads the opposite of its settled decision, and",
+        "* after it falls it turns right at sensor_settle, whatever it read before.",
+    ]
+    skews = (0.0, params.skew_ps[1], params.skew_ps[0], params.skew_ps[2])
+    for phase, skew in zip(PHASES, skews):
+        bank = " + ".join(f"{1 << bit} * v(trim_{phase}{bit}_a)" for bit in range(4, -1, -1))
+        lines.append(f"bedge_{phase} edge_{phase} 0 v = {skew:.6g} + {lsb:.6g} * ({bank})")
+    for index, phase in enumerate(PHASES):
+        following = PHASES[(index + 1) % 4]
+        lines.append(f"bpair{index} pair{index} 0 v = v(edge_{following}) - v(edge_{phase})")
+    lines += [
+        "brot rot 0 v = (v(skew_rot1_a) > 0.5 ? 2 : 0) + (v(skew_rot0_a) > 0.5 ? 1 : 0)",
+        "bsel sel 0 v = (v(skew_sel1_a) > 0.5 ? 2 : 0) + (v(skew_sel0_a) > 0.5 ? 1 : 0)",
+    ]
+    for window, offset in enumerate(params.window_offset_ps):
+        pairs = [f"v(pair{(window + rotation) % 4})" for rotation in range(4)]
+        lines.append(f"bwindow{window} window{window} 0 v = (v(rot) < 0.5 ? {pairs[0]}"
+                     f" : v(rot) < 1.5 ? {pairs[1]} : v(rot) < 2.5 ? {pairs[2]} : {pairs[3]})"
+                     f" + {offset:.6g}")
+    conditions = [f"v(window{minus[0]}) + v(window{minus[1]}) - v(window{plus[0]})"
+                  f" - v(window{plus[1]})" for plus, minus in CONDITIONS]
+    tau = params.sensor_settle / math.log(2)
+    lines += [
+        f"bmargin margin 0 v = v(sel) < 0.5 ? ({conditions[0]}) : v(sel) < 1.5"
+        f" ? ({conditions[1]}) : ({conditions[2]})",
+        "* rst holds the filter at the opposite level, a hundred times faster",
+        "bsense sense_in 0 v = (v(skew_rst_a) > 0.5 ? -1 : 1) * v(margin)",
+        "bfilter 0 sense i = (v(sense_in) - v(sense)) * (v(skew_rst_a) > 0.5 ? 100 : 1)",
+        f"csense sense 0 {tau:.6e}",
+        f".model sign adc_bridge in_low=0 in_high=0 rise_delay={DIGITAL_DELAY}"
+        f" fall_delay={DIGITAL_DELAY}",
+        "asign [sense] [sense_d] sign",
+        "acompare sense_d clk null null skew_hi null sampler",
+    ]
+    return lines
 
 
 def _stimulus(params, case, stop_s):
@@ -294,7 +387,7 @@ def _stimulus(params, case, stop_s):
     rows = []
 
     def row(when, reset_n, address=STATUS, data=0, write=0):
-        bits = [reset_n] + [address >> b & 1 for b in range(3, -1, -1)]
+        bits = [reset_n] + [address >> b & 1 for b in range(ADDRESS_BITS - 1, -1, -1)]
         bits += [data >> b & 1 for b in range(7, -1, -1)] + [write]
         rows.append((when, " ".join(f"{bit}s" for bit in bits)))
 
@@ -302,11 +395,9 @@ def _stimulus(params, case, stop_s):
     row(1e-9, 0)
     row(RELEASE_S, 1)
 
-    # A write spans one clk period from the middle of a reference cycle, so
-    # it holds exactly one rising clk edge whatever the divider's phase.
-    for when, (_, address, data) in zip(_write_times(params, case), sorted(case.writes)):
-        row(when, 1, address, data, 1)
-        row(when + 4 * period, 1)
+    for when, cycles, address, data, write in register_accesses(params, case):
+        row(when, 1, address, data, int(write))
+        row(when + cycles * period, 1)
 
     if case.reset_s is not None:
         row(case.reset_s, 0)
@@ -418,7 +509,6 @@ def write_deck(params, folder, stop_s, *, logic, codes=None, vctrl=None, c1=None
     ]
 
     if logic:
-        trim_lsb = params.trim_lsb_deg
         lines += [
             f"bhold vctrl vmid i = v(hold_a) * (v(vctrl) - v(vmid)) / {HOLD_OHM:.6g}",
             "",
@@ -444,20 +534,7 @@ def write_deck(params, folder, stop_s, *, logic, codes=None, vctrl=None, c1=None
             f" rise_delay={DIGITAL_DELAY} fall_delay={DIGITAL_DELAY}",
             "aclk ref_d clk quarter",
             "",
-            "* The sensor sees the rising-edge skew less the trim, its sign set by",
-            "* chop, plus its own offset, and reads low while its toggles are reset.",
-            "* Trim code c acts as c for c >= 0 and as c + 1 below, as in qpll_top.",
-            "btrim trim_eff 0 v = 8 * v(trim3_a) + 4 * v(trim2_a) + 2 * v(trim1_a) + v(trim0_a)"
-            " - 15 * v(trim4_a)",
-            f"bsense sense_in 0 v = (1 - v(skew_rst_a)) * ((1 - 2 * v(chop_a))"
-            f" * ({params.skew_deg:.6g} - {trim_lsb:.6g} * v(trim_eff))"
-            f" + {params.sensor_offset_deg:.6g}) - v(skew_rst_a)",
-            "rsense sense_in sense 1",
-            f"csense sense 0 {params.sensor_tau:.6e}",
-            f".model sign adc_bridge in_low=0 in_high=0 rise_delay={DIGITAL_DELAY}"
-            f" fall_delay={DIGITAL_DELAY}",
-            "asign [sense] [sense_d] sign",
-            "acompare sense_d clk null null skew_hi null sampler",
+            *_sensor_lines(params),
             "",
             "* " + "-" * 75,
             "* Logic",
@@ -598,24 +675,38 @@ def logic_events(changes):
     events = {}
     for name, width in BUSES.items():
         bits = [changes[f"{name}{bit}"] for bit in range(width - 1, -1, -1)]
-        events["status" if name == "reg_rdata" else name] = _bus_events(bits, signed=name == "trim")
-    for name in ("hold", "pfd_en", "bias_en", "chop", "skew_rst", "locked", "lol", "cal_fail"):
+        events["status" if name == "reg_rdata" else name] = _bus_events(bits)
+    for name in SINGLES:
         events[name] = _bus_events([changes[name]])
     return events
 
 
-def trim_done_time(events, port_free=0.0):
-    """End of the second trim pass: the chop fall behind the trimmed flag.
+def trim_done_time(events, busy=()):
+    """End of the last trim pass: the skew_rst rise behind the trimmed flag.
 
-    reg_rdata shows the status register only from port_free on, when the
-    register port has gone back to it after the last write.
+    reg_rdata shows the status register outside the busy spans of the
+    register port, and again at the end of each of them.
     """
-    flagged = [when for when, value in events["status"]
-               if when >= port_free and value is not None and value >> STATUS_TRIMMED & 1]
+    def trimmed(value):
+        return value is not None and value >> STATUS_TRIMMED & 1
+
+    def value_at(time_s):
+        value = None
+        for when, level in events["status"]:
+            if when > time_s:
+                break
+            value = level
+        return value
+
+    def showing(time_s):
+        return not any(start <= time_s < end for start, end in busy)
+
+    flagged = [when for when, value in events["status"] if trimmed(value) and showing(when)]
+    flagged += [end for _, end in busy if showing(end) and trimmed(value_at(end))]
     if not flagged:
         return None
-    falls = [when for when, value in events["chop"] if value == 0 and when <= flagged[0]]
-    return falls[-1] if falls else None
+    rises = [when for when, value in events["skew_rst"] if value == 1 and when <= min(flagged)]
+    return rises[-1] if rises else None
 
 
 def nearest_errors(reference_edges, feedback_edges):
@@ -710,14 +801,16 @@ def run_loop(params, folder, stop_s, *, logic=False, codes=None, vctrl=None, c1=
 
     events = {}
     trim_done = None
+    reads = []
     if logic:
         vcd = folder / "events.vcd"
         if not vcd.is_file():
             raise SimulationError(f"ngspice wrote no {vcd}")
         events = logic_events(read_vcd(vcd))
-        trim_done = trim_done_time(events, port_free_time(params, case or Case()))
+        trim_done = trim_done_time(events, port_busy(params, case or Case()))
+        reads = read_values(events, params, case or Case())
 
     return LoopResult(ref_edges=ref_edges, fb_edges=fb_edges,
                       phase_error=nearest_errors(ref_edges, fb_edges),
                       time=time_s, vctrl=vectors["v(vctrl)"], events=events,
-                      trim_done=trim_done, folder=folder, cpu_s=cpu_s)
+                      trim_done=trim_done, folder=folder, cpu_s=cpu_s, reads=reads)

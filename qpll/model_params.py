@@ -45,10 +45,12 @@ class ModelParams:
     reset_overlap: float       # time both pump outputs are on, s
     divider_delay: float       # VCO edge to fb edge, s
     pd_err_window: float = 250e-12  # phase error beyond which pd_err samples high, s
-    skew_deg: float = 0.0           # untrimmed I/Q error, deg
-    trim_lsb_deg: float = 0.5       # trim step, deg
-    sensor_offset_deg: float = 0.0  # skew sensor offset at chop 0, deg
-    sensor_tau: float = 10e-9       # skew sensor filter time constant, s
+    skew_ps: list = dataclasses.field(default_factory=lambda: [0.0, 0.0, 0.0])
+                                    # untrimmed Ib, Q and Qb edges against I, late positive, ps
+    trim_lsb_ps: float = 0.5        # delay of one bank LSB, ps
+    window_offset_ps: list = dataclasses.field(default_factory=lambda: [0.0, 0.0, 0.0, 0.0])
+                                    # sensor windows 0 to 3, read as longer spacing, ps
+    sensor_settle: float = 10e-9    # rst fall to a right skew decision, s
     dac_settle: float = 420e-9      # fine DAC full-scale step into vfine to half a code, s
     cp_headroom: float = 0.1        # pump output voltage from a rail where the current falls off, V
     n: int = 32
@@ -59,10 +61,16 @@ class ModelParams:
         for name in ("vdd", "vmid", "icp_up", "icp_dn", "r", "c1", "c2", "f_ref"):
             _positive(name, getattr(self, name))
         _positive("n", self.n)
-        for name in ("skew_deg", "sensor_offset_deg"):
-            _finite(name, getattr(self, name))
-        for name in ("reset_overlap", "divider_delay", "pd_err_window", "trim_lsb_deg",
-                     "sensor_tau", "dac_settle", "cp_headroom"):
+        for name, size in (("skew_ps", 3), ("window_offset_ps", 4)):
+            values = getattr(self, name)
+            if not isinstance(values, (list, tuple)) or len(values) != size:
+                raise ValueError(f"{name} must hold {size} values, got {values!r}")
+            for value in values:
+                _finite(name, value)
+        _positive("trim_lsb_ps", self.trim_lsb_ps)
+        _positive("sensor_settle", self.sensor_settle)
+        for name in ("reset_overlap", "divider_delay", "pd_err_window", "dac_settle",
+                     "cp_headroom"):
             _finite(name, getattr(self, name))
             if getattr(self, name) < 0:
                 raise ValueError(f"{name} must not be negative, got {getattr(self, name)!r}")

@@ -560,22 +560,25 @@ def subcircuit_lines(netlist, name):
 def inverter_chain(lines, start, end):
     """Gate and drain nodes of the inverters from port start to node end.
 
-    Walks back from end through inverters (an NMOS and a PMOS sharing drain
-    and gate) and coupling capacitors until it reaches start. Returns the
-    (gate, drain) pairs from start to end.
+    Walks back from end through inverters (an NMOS and a PMOS sharing a
+    drain) and coupling capacitors until it reaches start. A split-biased
+    stage has its PMOS gate on a node of its own, so a stage's gate is its
+    NMOS gate. Returns the (gate, drain) pairs from start to end.
     """
     inverters, couplings = {}, {}
-    kinds = {}
+    gates = {}
     for line in lines:
         words = line.split()
         if len(words) >= 6 and words[5] in ("sg13_lv_nmos", "sg13_lv_pmos"):
-            kinds.setdefault((words[1], words[2]), set()).add(words[5])
+            gates.setdefault(words[1], {}).setdefault(words[5], set()).add(words[2])
         elif len(words) >= 4 and words[3] == "cap_cmim":
             couplings.setdefault(words[1], []).append(words[2])
             couplings.setdefault(words[2], []).append(words[1])
-    for (drain, gate), found in kinds.items():
-        if found == {"sg13_lv_nmos", "sg13_lv_pmos"}:
-            inverters[drain] = gate
+    for drain, found in gates.items():
+        if set(found) == {"sg13_lv_nmos", "sg13_lv_pmos"}:
+            if len(found["sg13_lv_nmos"]) != 1:
+                raise ValueError(f"{drain} is driven by NMOS gates {sorted(found['sg13_lv_nmos'])}")
+            inverters[drain] = next(iter(found["sg13_lv_nmos"]))
     chain, node = [], end
     while node != start:
         if node not in inverters:
@@ -627,10 +630,10 @@ def chain_node(netlist, chain, node):
 
 
 CHAIN_PORTS = {
-    "xbuf_i":  {"in": "xquad.ci",  "out": "out_i",  "tap": "ti",  "fb": "fbclk"},
-    "xbuf_ib": {"in": "xquad.cib", "out": "out_ib", "tap": "tib", "fb": "xquad.fbd_ib"},
-    "xbuf_q":  {"in": "xquad.cq",  "out": "out_q",  "tap": "tq",  "fb": "xquad.fbd_q"},
-    "xbuf_qb": {"in": "xquad.cqb", "out": "out_qb", "tap": "tqb", "fb": "xquad.fbd_qb"},
+    "xbuf_i":  {"in": "xquad.ci",  "out": "out_i",  "fb": "fbclk"},
+    "xbuf_ib": {"in": "xquad.cib", "out": "out_ib", "fb": "xquad.fbd_ib"},
+    "xbuf_q":  {"in": "xquad.cq",  "out": "out_q",  "fb": "xquad.fbd_q"},
+    "xbuf_qb": {"in": "xquad.cqb", "out": "out_qb", "fb": "xquad.fbd_qb"},
 }
 
 
@@ -641,13 +644,12 @@ def stages_from(netlist):
     and the I chain's feedback branch leads the divider's nodes. Every other
     node of the four chains is held as well. Left free, a chain sits at its
     trip points with a large gain, and the drawn block's coupling capacitors
-    (out_i and ti each couple 2.5 fF to fbclk) then bring its amplified
-    noise into the counted nodes, which no switching chain would do.
+    then bring its amplified noise into the counted nodes, which no
+    switching chain would do.
     """
     lines = subcircuit_lines(netlist, "qpll_obuf")
     main = inverter_chain(lines, "in", "out")
     branch = inverter_chain(lines, "in", "fb")
-    tap = inverter_chain(lines, "out", "tap")
     shared = {drain for _, drain in main}
     feedback = [(gate, drain) for gate, drain in branch if drain not in shared]
 
@@ -658,7 +660,7 @@ def stages_from(netlist):
     divider = [name("xbuf_i", drain) for _, drain in feedback if drain != "fb"]
     held = list(HELD_INPUTS)
     for chain in CHAIN_PORTS:
-        for gate, drain in main + branch + tap:
+        for gate, drain in main + branch:
             held += [name(chain, gate), name(chain, drain)]
     counted = set(output) | set(divider) | set(DIVIDER_NODES)
     pairs = {node for pair in OUTPUT_PAIRS for node in pair}
@@ -689,12 +691,10 @@ def stage_noise(corner, levels, stages):
         *characterise.bias_lines(divider_load=False),
         "vtp     tankp 0 dc {vdd}",
         "vtn     tankn 0 dc {vdd}",
-        "xquad   tankp tankn out_i out_q out_ib out_qb fbclk ti tq tib tqb 0 0 0 0 0",
+        "xquad   tankp tankn out_i out_q out_ib out_qb fbclk",
+        "+       " + " ".join(["0"] * 20),
         "+       ibias_div vdd 0 qpll_quad",
         *[f"cload_{name} out_{name} 0 150f" for name in ("i", "q", "ib", "qb")],
-        *[line for tap in ("ti", "tq", "tib", "tqb") for line in (
-            f"xtp_{tap} {tap}_n {tap} vdd vdd sg13_lv_pmos w=1u l=0.13u",
-            f"xtn_{tap} {tap}_n {tap} 0 0 sg13_lv_nmos w=0.5u l=0.13u")],
         "xdiv16  fbclk fb vdd 0 qpll_div16",
         "vref    s_ref 0 dc 0",
         *characterise.driver_lines("s_ref", "ref", "refo"),

@@ -10,7 +10,7 @@ module qpll_ctrl (
     input  logic       fb,
     input  logic       skew_hi,
     input  logic       pd_err,
-    input  logic [3:0] reg_addr,
+    input  logic [4:0] reg_addr,
     input  logic [7:0] reg_wdata,
     input  logic       reg_we,
     output logic [2:0] band,
@@ -18,8 +18,12 @@ module qpll_ctrl (
     output logic       hold,
     output logic       pfd_en,
     output logic       bias_en,
-    output logic [4:0] trim,
-    output logic       chop,
+    output logic [4:0] trim_i,
+    output logic [4:0] trim_q,
+    output logic [4:0] trim_ib,
+    output logic [4:0] trim_qb,
+    output logic [1:0] skew_rot,
+    output logic [1:0] skew_sel,
     output logic       skew_rst,
     output logic       locked,
     output logic       lol,
@@ -32,7 +36,6 @@ module qpll_ctrl (
     logic             clk_rst_n;
     logic             fb_rst_n;
     logic             pd_err_sync;
-    logic             skew_hi_sync;
     logic [WIDTH-1:0] total;
     logic [WIDTH-1:0] total_rise;
 
@@ -67,9 +70,17 @@ module qpll_ctrl (
     logic             trim_start;
     logic             trim_abort;
     logic             trim_done;
-    logic [1:0]       trim_rail;
-    logic [4:0]       trim_code0;
-    logic [4:0]       trim_code1;
+    logic [4:0]       code_a;
+    logic [4:0]       code_b;
+    logic [4:0]       code_c;
+    logic [4:0]       pass_a0;
+    logic [4:0]       pass_a1;
+    logic [4:0]       pass_b0;
+    logic [4:0]       pass_b1;
+    logic [4:0]       pass_c0;
+    logic [4:0]       pass_c1;
+    logic [5:0]       pass_rail;
+    logic [3:0]       bank_rail;
 
     logic             seq_locked;
     logic             seq_lol;
@@ -85,12 +96,8 @@ module qpll_ctrl (
     qpll_reset_sync clk_reset (.clk(clk), .rst_n(rst_n), .rst_sync_n(clk_rst_n));
     qpll_reset_sync fb_reset  (.clk(fb),  .rst_n(rst_n), .rst_sync_n(fb_rst_n));
 
-    qpll_sync #(.WIDTH(2)) inputs (
-        .clk   (clk),
-        .rst_n (clk_rst_n),
-        .d     ({pd_err, skew_hi}),
-        .q     ({pd_err_sync, skew_hi_sync})
-    );
+    // skew_hi has its own synchroniser inside the trim
+    qpll_sync detector_sync (.clk(clk), .rst_n(clk_rst_n), .d(pd_err), .q(pd_err_sync));
 
     // ---------------------------------------------------------------------
     // fb count and reference watchdog
@@ -151,19 +158,31 @@ module qpll_ctrl (
     );
 
     qpll_trim trimmer (
-        .clk      (clk),
-        .rst_n    (clk_rst_n),
-        .start    (trim_start),
-        .abort    (trim_abort),
-        .skew_hi  (skew_hi_sync),
-        .trim     (trim),
-        .chop     (chop),
-        .skew_rst (skew_rst),
-        .busy     (),
-        .done     (trim_done),
-        .rail     (trim_rail),
-        .code0    (trim_code0),
-        .code1    (trim_code1)
+        .clk       (clk),
+        .rst_n     (clk_rst_n),
+        .start     (trim_start),
+        .abort     (trim_abort),
+        .skew_hi   (skew_hi),
+        .trim_i    (trim_i),
+        .trim_q    (trim_q),
+        .trim_ib   (trim_ib),
+        .trim_qb   (trim_qb),
+        .skew_rot  (skew_rot),
+        .skew_sel  (skew_sel),
+        .skew_rst  (skew_rst),
+        .busy      (),
+        .done      (trim_done),
+        .code_a    (code_a),
+        .code_b    (code_b),
+        .code_c    (code_c),
+        .pass_a0   (pass_a0),
+        .pass_a1   (pass_a1),
+        .pass_b0   (pass_b0),
+        .pass_b1   (pass_b1),
+        .pass_c0   (pass_c0),
+        .pass_c1   (pass_c1),
+        .pass_rail (pass_rail),
+        .bank_rail (bank_rail)
     );
 
     qpll_seq seq (
@@ -214,7 +233,7 @@ module qpll_ctrl (
 
     // The register read takes the watchdog through its synchroniser, since
     // ref_lost comes from the fb domain.
-    assign status     = {search_busy, ref_lost_seen, trim_rail, trimmed, cal_fail,
+    assign status     = {search_busy, ref_lost_seen, |bank_rail, |pass_rail, trimmed, cal_fail,
                          seq_lol || ref_lost_sync, seq_locked && !ref_lost_sync};
     assign last_count = lock_enable ? lock_count : search_count[WIDTH:1];
 
@@ -236,10 +255,24 @@ module qpll_ctrl (
         .status         (status),
         .band           (band),
         .fine           (fine),
-        .trim           (trim),
-        .chop           (chop),
-        .code0          (trim_code0),
-        .code1          (trim_code1),
+        .trim_i         (trim_i),
+        .trim_q         (trim_q),
+        .trim_ib        (trim_ib),
+        .trim_qb        (trim_qb),
+        .skew_rot       (skew_rot),
+        .skew_sel       (skew_sel),
+        .skew_rst       (skew_rst),
+        .code_a         (code_a),
+        .code_b         (code_b),
+        .code_c         (code_c),
+        .pass_a0        (pass_a0),
+        .pass_a1        (pass_a1),
+        .pass_b0        (pass_b0),
+        .pass_b1        (pass_b1),
+        .pass_c0        (pass_c0),
+        .pass_c1        (pass_c1),
+        .pass_rail      (pass_rail),
+        .bank_rail      (bank_rail),
         .last_count     (last_count),
         .state          (state)
     );

@@ -9,7 +9,7 @@ module qpll_regs #(
 ) (
     input  logic             clk,
     input  logic             rst_n,
-    input  logic [3:0]       addr,
+    input  logic [4:0]       addr,
     input  logic [7:0]       wdata,
     input  logic             we,
     output logic [7:0]       rdata,
@@ -28,10 +28,24 @@ module qpll_regs #(
     input  logic [7:0]       status,
     input  logic [2:0]       band,
     input  logic [3:0]       fine,
-    input  logic [4:0]       trim,
-    input  logic             chop,
-    input  logic [4:0]       code0,
-    input  logic [4:0]       code1,
+    input  logic [4:0]       trim_i,
+    input  logic [4:0]       trim_q,
+    input  logic [4:0]       trim_ib,
+    input  logic [4:0]       trim_qb,
+    input  logic [1:0]       skew_rot,
+    input  logic [1:0]       skew_sel,
+    input  logic             skew_rst,
+    input  logic [4:0]       code_a,
+    input  logic [4:0]       code_b,
+    input  logic [4:0]       code_c,
+    input  logic [4:0]       pass_a0,
+    input  logic [4:0]       pass_a1,
+    input  logic [4:0]       pass_b0,
+    input  logic [4:0]       pass_b1,
+    input  logic [4:0]       pass_c0,
+    input  logic [4:0]       pass_c1,
+    input  logic [5:0]       pass_rail,
+    input  logic [3:0]       bank_rail,
     input  logic [WIDTH-1:0] last_count,
     input  logic [2:0]       state
 );
@@ -39,17 +53,30 @@ module qpll_regs #(
     // ---------------------------------------------------------------------
     // Map
     // ---------------------------------------------------------------------
-    localparam logic [3:0] CONTROL    = 4'h0;
-    localparam logic [3:0] STATUS     = 4'h1;
-    localparam logic [3:0] BAND_OVR   = 4'h2;
-    localparam logic [3:0] FINE_OVR   = 4'h3;
-    localparam logic [3:0] CODES      = 4'h4;
-    localparam logic [3:0] TRIM       = 4'h5;
-    localparam logic [3:0] TRIM_PASS0 = 4'h6;
-    localparam logic [3:0] TRIM_PASS1 = 4'h7;
-    localparam logic [3:0] COUNT_LO   = 4'h8;
-    localparam logic [3:0] COUNT_HI   = 4'h9;
-    localparam logic [3:0] SEQUENCER  = 4'hA;
+    localparam logic [4:0] CONTROL   = 5'h00;
+    localparam logic [4:0] STATUS    = 5'h01;
+    localparam logic [4:0] BAND_OVR  = 5'h02;
+    localparam logic [4:0] FINE_OVR  = 5'h03;
+    localparam logic [4:0] CODES     = 5'h04;
+    localparam logic [4:0] TRIM_A    = 5'h05;
+    localparam logic [4:0] TRIM_B    = 5'h06;
+    localparam logic [4:0] TRIM_C    = 5'h07;
+    localparam logic [4:0] COUNT_LO  = 5'h08;
+    localparam logic [4:0] COUNT_HI  = 5'h09;
+    localparam logic [4:0] SEQUENCER = 5'h0A;
+    localparam logic [4:0] PASS_A0   = 5'h0B;
+    localparam logic [4:0] PASS_A1   = 5'h0C;
+    localparam logic [4:0] PASS_B0   = 5'h0D;
+    localparam logic [4:0] PASS_B1   = 5'h0E;
+    localparam logic [4:0] PASS_C0   = 5'h0F;
+    localparam logic [4:0] PASS_C1   = 5'h10;
+    localparam logic [4:0] PASS_RAIL = 5'h11;
+    localparam logic [4:0] BANK_RAIL = 5'h12;
+    localparam logic [4:0] BANK_I    = 5'h13;
+    localparam logic [4:0] BANK_Q    = 5'h14;
+    localparam logic [4:0] BANK_IB   = 5'h15;
+    localparam logic [4:0] BANK_QB   = 5'h16;
+    localparam logic [4:0] SENSOR    = 5'h17;
 
     logic [15:0] count_wide;
 
@@ -100,18 +127,31 @@ module qpll_regs #(
             rdata <= '0;
         end else begin
             case (addr)
-                CONTROL:    rdata <= {4'd0, trim_en, override_en, 1'b0, restart_en};
-                STATUS:     rdata <= status;
-                BAND_OVR:   rdata <= {5'd0, band_override};
-                FINE_OVR:   rdata <= {4'd0, fine_override};
-                CODES:      rdata <= {1'b0, band, fine};
-                TRIM:       rdata <= {chop, 2'd0, trim};
-                TRIM_PASS0: rdata <= {3'd0, code0};
-                TRIM_PASS1: rdata <= {3'd0, code1};
-                COUNT_LO:   rdata <= count_wide[7:0];
-                COUNT_HI:   rdata <= count_wide[15:8];
-                SEQUENCER:  rdata <= {5'd0, state};
-                default:    rdata <= '0;
+                CONTROL:   rdata <= {4'd0, trim_en, override_en, 1'b0, restart_en};
+                STATUS:    rdata <= status;
+                BAND_OVR:  rdata <= {5'd0, band_override};
+                FINE_OVR:  rdata <= {4'd0, fine_override};
+                CODES:     rdata <= {1'b0, band, fine};
+                TRIM_A:    rdata <= {{3{code_a[4]}}, code_a};
+                TRIM_B:    rdata <= {{3{code_b[4]}}, code_b};
+                TRIM_C:    rdata <= {{3{code_c[4]}}, code_c};
+                COUNT_LO:  rdata <= count_wide[7:0];
+                COUNT_HI:  rdata <= count_wide[15:8];
+                SEQUENCER: rdata <= {5'd0, state};
+                PASS_A0:   rdata <= {{3{pass_a0[4]}}, pass_a0};
+                PASS_A1:   rdata <= {{3{pass_a1[4]}}, pass_a1};
+                PASS_B0:   rdata <= {{3{pass_b0[4]}}, pass_b0};
+                PASS_B1:   rdata <= {{3{pass_b1[4]}}, pass_b1};
+                PASS_C0:   rdata <= {{3{pass_c0[4]}}, pass_c0};
+                PASS_C1:   rdata <= {{3{pass_c1[4]}}, pass_c1};
+                PASS_RAIL: rdata <= {2'd0, pass_rail};
+                BANK_RAIL: rdata <= {4'd0, bank_rail};
+                BANK_I:    rdata <= {3'd0, trim_i};
+                BANK_Q:    rdata <= {3'd0, trim_q};
+                BANK_IB:   rdata <= {3'd0, trim_ib};
+                BANK_QB:   rdata <= {3'd0, trim_qb};
+                SENSOR:    rdata <= {3'd0, skew_rst, skew_sel, skew_rot};
+                default:   rdata <= '0;
             endcase
         end
     end

@@ -3,20 +3,17 @@
 * -------------------------------------------------------------------------
 * Each CML stage drives the two chains of its pair. Every chain carries an
 * identical feedback buffer, so all four phases see the same load; the I
-* chain's drives fbclk to the divide-by-16 and the other three are dummies
-* (review finding T4). Each chain's tap output (ti, tq, tib, tqb) feeds the
-* skew sensor behind its own two stages (T5, U3).
-*
-* The I pair's chains take trim3..trim0 and the Q pair's take trim4 on all
-* four bits, so the pair difference is trim[3:0] - 15*trim4. Code -1 then
-* acts as 0 and each negative code sits one step nearer zero, which keeps the
-* signed code monotonic without a decoder in the 4 GHz path.
+* chain's drives fbclk to the divide-by-16 and the other three are dummies.
+* Each chain has its own 5-bit trim bank, and the skew sensor hangs on the
+* outputs themselves.
 *
 * The block is drawn (layout/qpll_quad.py), so its wire loads come from the
 * extracted layout and none are estimated here.
 
-.subckt qpll_quad ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb
-+ trim4 trim3 trim2 trim1 trim0 ibias vdd vss
+.subckt qpll_quad ckp ckn out_i out_q out_ib out_qb fbclk
++ trim_i4 trim_i3 trim_i2 trim_i1 trim_i0 trim_q4 trim_q3 trim_q2 trim_q1 trim_q0
++ trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0
++ ibias vdd vss
 
 * ---------------------------------------------------------------------------
 * Divider
@@ -43,9 +40,9 @@ xcml_q  q  qb  cq  cqb  nb vdd vss qpll_cml
 * Output chains
 * ---------------------------------------------------------------------------
 * Four inverting stages, so out_i follows i.
-xbuf_i  ci   out_i   ti   fbclk  trim3 trim2 trim1 trim0 vdd vss qpll_obuf
-xbuf_ib cib  out_ib  tib  fbd_ib trim3 trim2 trim1 trim0 vdd vss qpll_obuf
-xbuf_q  cq   out_q   tq   fbd_q  trim4 trim4 trim4 trim4 vdd vss qpll_obuf
-xbuf_qb cqb  out_qb  tqb  fbd_qb trim4 trim4 trim4 trim4 vdd vss qpll_obuf
+xbuf_i  ci   out_i   fbclk   trim_i4  trim_i3  trim_i2  trim_i1  trim_i0  vdd vss qpll_obuf
+xbuf_ib cib  out_ib  fbd_ib  trim_ib4 trim_ib3 trim_ib2 trim_ib1 trim_ib0 vdd vss qpll_obuf
+xbuf_q  cq   out_q   fbd_q   trim_q4  trim_q3  trim_q2  trim_q1  trim_q0  vdd vss qpll_obuf
+xbuf_qb cqb  out_qb  fbd_qb  trim_qb4 trim_qb3 trim_qb2 trim_qb1 trim_qb0 vdd vss qpll_obuf
 
 .ends qpll_quad

@@ -1,222 +1,350 @@
 * -------------------------------------------------------------------------
-* qpll_skew.sp  Rising-edge quadrature skew sensor
+* qpll_skew.sp  Rotating rising-edge quadrature skew sensor
 * -------------------------------------------------------------------------
 
-.subckt qpll_skew ti tq tib tqb rst chop ck skew_hi vdd vss
+.subckt qpll_skew out_i out_q out_ib out_qb rot1 rot0 sel1 sel0 rst ck skew_hi vdd vss
 
 * -------------------------------------------------------------------------
-* Chop select
+* Rotation decode
 * -------------------------------------------------------------------------
-* Path 1 measures the rising-edge spacing from I to Q and path 2 from Q
-* to Ib, and skew_hi is high when path 1's spacing is the longer. Chop
-* swaps the inputs of the two paths, so path 1 then measures Q to Ib,
-* skew_hi reads "Q early" and the controller inverts it. Every offset
-* behind the switches changes sign against the skew.
+xmr0b_p   rot0b  rot0   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmr0b_n   rot0b  rot0   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmr1b_p   rot1b  rot1   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmr1b_n   rot1b  rot1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* en0 = rot 0
+xme0_p1   e0s    rot1   vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme0_p2   en0    rot0   e0s    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme0_n1   en0    rot1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xme0_n2   en0    rot0   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+* en1 = rot 1
+xme1_p1   e1s    rot1   vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme1_p2   en1    rot0b  e1s    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme1_n1   en1    rot1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xme1_n2   en1    rot0b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+* en2 = rot 2
+xme2_p1   e2s    rot1b  vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme2_p2   en2    rot0   e2s    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme2_n1   en2    rot1b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xme2_n2   en2    rot0   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+* en3 = rot 3
+xme3_p1   e3s    rot1b  vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme3_p2   en3    rot0b  e3s    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xme3_n1   en3    rot1b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xme3_n2   en3    rot0b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+xmeb0_p   enb0   en0    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmeb0_n   enb0   en0    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmeb1_p   enb1   en1    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmeb1_n   enb1   en1    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmeb2_p   enb2   en2    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmeb2_n   enb2   en2    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmeb3_p   enb3   en3    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmeb3_n   enb3   en3    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* -------------------------------------------------------------------------
+* Crossbar
+* -------------------------------------------------------------------------
+* In rotation r, fa(g) takes phase g+r and fb(g) phase g+r+1 (I, Q, Ib, Qb
+* in that order). Each output has one switch to every fa and every fb, so
+* in every rotation it drives exactly one first and one second input
+* through an on switch and six off switches.
 *
-* Each tap has four transmission gates, two of them on in each chop
-* state. In both states I, Q and Ib each drive one first input and one
-* second input, real or dummy, so their loads are equal and do not move
-* with chop. Qb carries the same switches into gate capacitance of the
-* same area that does not switch, which saves about 180 uW; its edge is
-* never measured.
-xmchb_p   chopb chop  vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmchb_n   chopb chop  vss   vss  sg13_lv_nmos w=0.5u  l=0.13u
-xmchd_p   chopd chopb vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmchd_n   chopd chopb vss   vss  sg13_lv_nmos w=0.5u  l=0.13u
-xcchb     chopb vss         cap_cmim w=4u l=4u
-xcchd     chopd vss         cap_cmim w=4u l=4u
+* The switch delay into a window input is set mostly by the junctions of
+* the four switches on that node, not by the window's gate, so a wider
+* switch buys little. At this size an output sees about 20 fF.
 
-* path 1 first: ti at chop 0, tq at chop 1
-xs1a0_n   c1a   chopb ti    vss  sg13_lv_nmos w=2u    l=0.13u
-xs1a0_p   c1a   chopd ti    vdd  sg13_lv_pmos w=4u    l=0.13u
-xs1a1_n   c1a   chopd tq    vss  sg13_lv_nmos w=2u    l=0.13u
-xs1a1_p   c1a   chopb tq    vdd  sg13_lv_pmos w=4u    l=0.13u
+* window 0
+xsa00_n  fa0   en0    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa00_p  fa0   enb0   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa01_n  fa0   en1    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa01_p  fa0   enb1   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa02_n  fa0   en2    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa02_p  fa0   enb2   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa03_n  fa0   en3    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa03_p  fa0   enb3   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb00_n  fb0   en0    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb00_p  fb0   enb0   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb01_n  fb0   en1    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb01_p  fb0   enb1   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb02_n  fb0   en2    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb02_p  fb0   enb2   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb03_n  fb0   en3    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb03_p  fb0   enb3   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
 
-* path 1 second: tq at chop 0, tib at chop 1
-xs1b0_n   c1b   chopb tq    vss  sg13_lv_nmos w=2u    l=0.13u
-xs1b0_p   c1b   chopd tq    vdd  sg13_lv_pmos w=4u    l=0.13u
-xs1b1_n   c1b   chopd tib   vss  sg13_lv_nmos w=2u    l=0.13u
-xs1b1_p   c1b   chopb tib   vdd  sg13_lv_pmos w=4u    l=0.13u
+* window 1
+xsa10_n  fa1   en0    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa10_p  fa1   enb0   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa11_n  fa1   en1    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa11_p  fa1   enb1   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa12_n  fa1   en2    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa12_p  fa1   enb2   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa13_n  fa1   en3    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa13_p  fa1   enb3   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb10_n  fb1   en0    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb10_p  fb1   enb0   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb11_n  fb1   en1    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb11_p  fb1   enb1   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb12_n  fb1   en2    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb12_p  fb1   enb2   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb13_n  fb1   en3    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb13_p  fb1   enb3   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
 
-* path 2 first: tq at chop 0, ti at chop 1
-xs2a0_n   c2a   chopb tq    vss  sg13_lv_nmos w=2u    l=0.13u
-xs2a0_p   c2a   chopd tq    vdd  sg13_lv_pmos w=4u    l=0.13u
-xs2a1_n   c2a   chopd ti    vss  sg13_lv_nmos w=2u    l=0.13u
-xs2a1_p   c2a   chopb ti    vdd  sg13_lv_pmos w=4u    l=0.13u
+* window 2
+xsa20_n  fa2   en0    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa20_p  fa2   enb0   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa21_n  fa2   en1    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa21_p  fa2   enb1   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa22_n  fa2   en2    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa22_p  fa2   enb2   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa23_n  fa2   en3    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa23_p  fa2   enb3   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb20_n  fb2   en0    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb20_p  fb2   enb0   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb21_n  fb2   en1    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb21_p  fb2   enb1   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb22_n  fb2   en2    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb22_p  fb2   enb2   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb23_n  fb2   en3    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb23_p  fb2   enb3   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
 
-* path 2 second: tib at chop 0, tq at chop 1
-xs2b0_n   c2b   chopb tib   vss  sg13_lv_nmos w=2u    l=0.13u
-xs2b0_p   c2b   chopd tib   vdd  sg13_lv_pmos w=4u    l=0.13u
-xs2b1_n   c2b   chopd tq    vss  sg13_lv_nmos w=2u    l=0.13u
-xs2b1_p   c2b   chopb tq    vdd  sg13_lv_pmos w=4u    l=0.13u
-
-* dummy second input on ti, dummy first input on tib
-xsd10_n   cd1   chopb ti    vss  sg13_lv_nmos w=2u    l=0.13u
-xsd10_p   cd1   chopd ti    vdd  sg13_lv_pmos w=4u    l=0.13u
-xsd11_n   cd1   chopd ti    vss  sg13_lv_nmos w=2u    l=0.13u
-xsd11_p   cd1   chopb ti    vdd  sg13_lv_pmos w=4u    l=0.13u
-xsd20_n   cd2   chopb tib   vss  sg13_lv_nmos w=2u    l=0.13u
-xsd20_p   cd2   chopd tib   vdd  sg13_lv_pmos w=4u    l=0.13u
-xsd21_n   cd2   chopd tib   vss  sg13_lv_nmos w=2u    l=0.13u
-xsd21_p   cd2   chopb tib   vdd  sg13_lv_pmos w=4u    l=0.13u
-
-* loads on tqb
-xsd30_n   cd3   chopb tqb   vss  sg13_lv_nmos w=2u    l=0.13u
-xsd30_p   cd3   chopd tqb   vdd  sg13_lv_pmos w=4u    l=0.13u
-xsd31_n   cd3   chopd tqb   vss  sg13_lv_nmos w=2u    l=0.13u
-xsd31_p   cd3   chopb tqb   vdd  sg13_lv_pmos w=4u    l=0.13u
-xsd40_n   cd4   chopb tqb   vss  sg13_lv_nmos w=2u    l=0.13u
-xsd40_p   cd4   chopd tqb   vdd  sg13_lv_pmos w=4u    l=0.13u
-xsd41_n   cd4   chopd tqb   vss  sg13_lv_nmos w=2u    l=0.13u
-xsd41_p   cd4   chopb tqb   vdd  sg13_lv_pmos w=4u    l=0.13u
-
-* -------------------------------------------------------------------------
-* Edge gates
-* -------------------------------------------------------------------------
-* Each path's NAND is low from the rising edge of its first input to the
-* rising edge of its second (first high, second still low), so its low
-* time is the rising-edge spacing alone. Neither falling edge enters
-* while the duty cycles stay within 25 percent of half, and the gates
-* hold no state, so no start order can go wrong.
-*
-* The devices that time the two edges are repeated instances, which
-* narrows the spread of the kit's per-device length draw. First and
-* second inputs drive the same gate area (4u NMOS, 8u PMOS), the first
-* through a PMOS used as a capacitor.
-*
-* yb must be fully high before the next first-input edge, which comes a
-* quarter period after the second input falls. A 3u pull-up left yb at
-* 0.86 V at slow and cut the pulses short, so it is 8u.
-
-* path 1
-xmy1_n1   yb1   c1b   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmy1_n2   yb1   c1b   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmy1_p1   yb1   c1b   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u
-xmy1_p2   yb1   c1b   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u
-xmg1_a1   g1    c1a   g1s   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg1_a2   g1    c1a   g1s   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg1_b1   g1s   yb1   g1e   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg1_b2   g1s   yb1   g1e   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg1_e    g1e   en    vss   vss  sg13_lv_nmos w=4u    l=0.13u
-xmg1_pa   g1    c1a   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmg1_pc   vdd   c1a   vdd   vdd  sg13_lv_pmos w=7u    l=0.13u
-xmg1_pb1  g1    yb1   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
-xmg1_pb2  g1    yb1   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
-xmg1_pe   g1    en    vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u
-
-* path 2
-xmy2_n1   yb2   c2b   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmy2_n2   yb2   c2b   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmy2_p1   yb2   c2b   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u
-xmy2_p2   yb2   c2b   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u
-xmg2_a1   g2    c2a   g2s   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg2_a2   g2    c2a   g2s   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg2_b1   g2s   yb2   g2e   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg2_b2   g2s   yb2   g2e   vss  sg13_lv_nmos w=2u    l=0.13u
-xmg2_e    g2e   en    vss   vss  sg13_lv_nmos w=4u    l=0.13u
-xmg2_pa   g2    c2a   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmg2_pc   vdd   c2a   vdd   vdd  sg13_lv_pmos w=7u    l=0.13u
-xmg2_pb1  g2    yb2   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
-xmg2_pb2  g2    yb2   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
-xmg2_pe   g2    en    vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u
+* window 3
+xsa30_n  fa3   en0    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa30_p  fa3   enb0   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa31_n  fa3   en1    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa31_p  fa3   enb1   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa32_n  fa3   en2    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa32_p  fa3   enb2   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsa33_n  fa3   en3    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsa33_p  fa3   enb3   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb30_n  fb3   en0    out_i  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb30_p  fb3   enb0   out_i  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb31_n  fb3   en1    out_q  vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb31_p  fb3   enb1   out_q  vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb32_n  fb3   en2    out_ib vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb32_p  fb3   enb2   out_ib vdd  sg13_lv_pmos w=1u    l=0.13u
+xsb33_n  fb3   en3    out_qb vss  sg13_lv_nmos w=0.5u  l=0.13u
+xsb33_p  fb3   enb3   out_qb vdd  sg13_lv_pmos w=1u    l=0.13u
 
 * -------------------------------------------------------------------------
-* Dummy loads
+* Edge windows
 * -------------------------------------------------------------------------
-* The dummies switch like the inputs they copy, so that the taps see the
-* same Miller charge. Their output capacitors stand for the NAND and
-* window gates on yb and the filter on g; the values null the chop
-* residual at tt and slow.
-xmyd1_n1  ydn1  cd1   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmyd1_n2  ydn1  cd1   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmyd1_p1  ydn1  cd1   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u
-xmyd1_p2  ydn1  cd1   vdd   vdd  sg13_lv_pmos w=4u    l=0.13u
-xcyd1     ydn1  vss         cap_cmim w=2.6u l=2.6u
+* g is low while fa is high and fb is still low: from the rising edge of
+* the first input to the rising edge of the second. Falling edges do not
+* enter while both duties stay within 25% of half. fa and fb carry about
+* the same gate area.
 
-xmxd2_n1  xdn2  cd2   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmxd2_n2  xdn2  cd2   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmxd2_p   xdn2  cd2   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmxd2_c   vdd   cd2   vdd   vdd  sg13_lv_pmos w=7u    l=0.13u
-xcxd2     xdn2  vss         cap_cmim w=2u l=2u
+xmw0_ip   sb0    fb0    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw0_in   sb0    fb0    vss    vss  sg13_lv_nmos w=0.4u  l=0.13u
+xmw0_pa   g0     fa0    vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmw0_pb   g0     sb0    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw0_na   g0     fa0    gs0    vss  sg13_lv_nmos w=0.8u  l=0.13u
+xmw0_nb   gs0    sb0    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u
 
-xmqd3_n   vss   cd3   vss   vss  sg13_lv_nmos w=4u    l=0.13u
-xmqd3_p   vdd   cd3   vdd   vdd  sg13_lv_pmos w=8u    l=0.13u
-xmqd4_n   vss   cd4   vss   vss  sg13_lv_nmos w=4u    l=0.13u
-xmqd4_p   vdd   cd4   vdd   vdd  sg13_lv_pmos w=8u    l=0.13u
+xmw1_ip   sb1    fb1    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw1_in   sb1    fb1    vss    vss  sg13_lv_nmos w=0.4u  l=0.13u
+xmw1_pa   g1     fa1    vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmw1_pb   g1     sb1    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw1_na   g1     fa1    gs1    vss  sg13_lv_nmos w=0.8u  l=0.13u
+xmw1_nb   gs1    sb1    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u
 
-* -------------------------------------------------------------------------
-* Retimed enable
-* -------------------------------------------------------------------------
-* hold follows rst only while Q and Ib are both high. In either chop
-* state that is the quarter period after both gates' low windows have
-* closed and before the next opens, so both paths stop and restart on
-* whole pulses at the same edge, for any phase of rst. A weak keeper
-* holds it between windows.
-*
-* hold drives only the keeper, and en is buffered from it. Hung straight
-* on the NANDs, en was kicked 0.19 V above vdd at every pulse and took
-* over a nanosecond to set at slow.
-xmw_p1    ws    yb1   vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmw_p2    win   yb2   ws    vdd  sg13_lv_pmos w=1u    l=0.13u
-xmw_n1    win   yb1   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u
-xmw_n2    win   yb2   vss   vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmw2_ip   sb2    fb2    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw2_in   sb2    fb2    vss    vss  sg13_lv_nmos w=0.4u  l=0.13u
+xmw2_pa   g2     fa2    vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmw2_pb   g2     sb2    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw2_na   g2     fa2    gs2    vss  sg13_lv_nmos w=0.8u  l=0.13u
+xmw2_nb   gs2    sb2    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u
 
-xmen_p1   ens1  rst   vdd   vdd  sg13_lv_pmos w=3u    l=0.13u
-xmen_p2   ens2  yb1   ens1  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmen_p3   hold  yb2   ens2  vdd  sg13_lv_pmos w=3u    l=0.13u
-xmen_n1   hold  win   ensn  vss  sg13_lv_nmos w=2u    l=0.13u
-xmen_n2   ensn  rst   vss   vss  sg13_lv_nmos w=2u    l=0.13u
-xmek_p    enb   hold  vdd   vdd  sg13_lv_pmos w=0.5u  l=0.13u
-xmek_n    enb   hold  vss   vss  sg13_lv_nmos w=0.3u  l=0.13u
-xmef_p    hold  enb   vdd   vdd  sg13_lv_pmos w=0.15u l=1u
-xmef_n    hold  enb   vss   vss  sg13_lv_nmos w=0.15u l=1u
-xmeb_p    en    enb   vdd   vdd  sg13_lv_pmos w=2u    l=0.13u
-xmeb_n    en    enb   vss   vss  sg13_lv_nmos w=1u    l=0.13u
+xmw3_ip   sb3    fb3    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw3_in   sb3    fb3    vss    vss  sg13_lv_nmos w=0.4u  l=0.13u
+xmw3_pa   g3     fa3    vdd    vdd  sg13_lv_pmos w=0.4u  l=0.13u
+xmw3_pb   g3     sb3    vdd    vdd  sg13_lv_pmos w=0.8u  l=0.13u
+xmw3_na   g3     fa3    gs3    vss  sg13_lv_nmos w=0.8u  l=0.13u
+xmw3_nb   gs3    sb3    vss    vss  sg13_lv_nmos w=0.8u  l=0.13u
 
 * -------------------------------------------------------------------------
 * Averaging filters
 * -------------------------------------------------------------------------
-* Two equal two-pole filters, each settling near 75 percent of vdd. The
-* comparator's kickback reaches both alike.
-xrf1a     g1    xf1   vss   rppd w=0.5u l=39u
-xcf1      xf1   vss         cap_cmim w=8.1u l=8.1u
-xrf12     xf1   filt1 vss   rppd w=0.5u l=78u
-xcf12     filt1 vss         cap_cmim w=5.8u l=5.8u
+* Two RC poles, and a third at the preamplifier's loads, average the 4 GHz
+* windows. The window's own output resistance adds to the first.
 
-xrf2a     g2    xf2   vss   rppd w=0.5u l=39u
-xcf2      xf2   vss         cap_cmim w=8.1u l=8.1u
-xrf22     xf2   filt2 vss   rppd w=0.5u l=78u
-xcf22     filt2 vss         cap_cmim w=5.8u l=5.8u
+xrf0a    g0     xf0    vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf0a    xf0    vss             cap_cmim w=5.7u l=5.7u            $ 49 fF, 0.8 ns
+xrf0b    xf0    filt0  vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf0b    filt0  vss             cap_cmim w=3u l=3u                $ 14 fF and the input gate, 0.6 ns
+
+xrf1a    g1     xf1    vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf1a    xf1    vss             cap_cmim w=5.7u l=5.7u            $ 49 fF, 0.8 ns
+xrf1b    xf1    filt1  vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf1b    filt1  vss             cap_cmim w=3u l=3u                $ 14 fF and the input gate, 0.6 ns
+
+xrf2a    g2     xf2    vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf2a    xf2    vss             cap_cmim w=5.7u l=5.7u            $ 49 fF, 0.8 ns
+xrf2b    xf2    filt2  vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf2b    filt2  vss             cap_cmim w=3u l=3u                $ 14 fF and the input gate, 0.6 ns
+
+xrf3a    g3     xf3    vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf3a    xf3    vss             cap_cmim w=5.7u l=5.7u            $ 49 fF, 0.8 ns
+xrf3b    xf3    filt3  vss         rppd w=0.5u l=31u               $ 16 kohm
+xcf3b    filt3  vss             cap_cmim w=3u l=3u                $ 14 fF and the input gate, 0.6 ns
+
+* -------------------------------------------------------------------------
+* Reset
+* -------------------------------------------------------------------------
+* While rst is high both capacitors of every filter are shorted to a
+* common node while the windows keep running. The filters then leave
+* reset at their common mean with no difference left from the previous
+* code, rotation or condition, and the difference that builds up has the
+* sign of the new skew from the start. The switches are small on purpose:
+* at 2/4 um they turned off at slightly different times and left a
+* difference of a few millivolts that took nanoseconds to die out.
+xmrb_p    rstb   rst    vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmrb_n    rstb   rst    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmri_p    rsti   rstb   vdd    vdd  sg13_lv_pmos w=4u    l=0.13u
+xmri_n    rsti   rstb   vss    vss  sg13_lv_nmos w=2u    l=0.13u
+xmrj_p    rstbi  rsti   vdd    vdd  sg13_lv_pmos w=4u    l=0.13u
+xmrj_n    rstbi  rsti   vss    vss  sg13_lv_nmos w=2u    l=0.13u
+xmqa0_n   xf0    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqa0_p   xf0    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqb0_n   filt0  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqb0_p   filt0  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqa1_n   xf1    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqa1_p   xf1    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqb1_n   filt1  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqb1_p   filt1  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqa2_n   xf2    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqa2_p   xf2    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqb2_n   filt2  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqb2_p   filt2  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqa3_n   xf3    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqa3_p   xf3    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmqb3_n   filt3  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
+xmqb3_p   filt3  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+
+* -------------------------------------------------------------------------
+* Condition mux and preamplifier
+* -------------------------------------------------------------------------
+* Every filter drives the gate of its own input device, and the mux steers
+* that device's current to the plus or the minus load through a cascode
+* switch, so each filter sees the same load in every condition and no
+* filter is tied to another. sel must change only while rst is high: a
+* change of the steering without a reset moved the preamplifier's output
+* by about 17 mV, and that took over a nanosecond to die out.
+*
+*   sel   plus        minus
+*   0     V0 + V1     V2 + V3     A
+*   1     V1 + V2     V3 + V0     B
+*   2, 3  V0 + V2     V1 + V3     C
+*
+* A plus device pulls opm down, so opp - opm follows plus - minus. The
+* loads also keep the comparator's kickback off the filters: with the
+* StrongARM on the summed filter levels, every decision moved its inputs
+* by 200 mV. The input devices' offsets keep their sign in the two passes
+* of a code and cancel.
+xms0b_p   sel0b  sel0   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xms0b_n   sel0b  sel0   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xms1b_p   sel1b  sel1   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xms1b_n   sel1b  sel1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* sela = condition A, selb = condition B
+xmsa_p1   sas    sel1   vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmsa_p2   sela   sel0   sas    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmsa_n1   sela   sel1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmsa_n2   sela   sel0   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmsb_p1   sbs    sel1   vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmsb_p2   selb   sel0b  sbs    vdd  sg13_lv_pmos w=1.2u  l=0.13u
+xmsb_n1   selb   sel1   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmsb_n2   selb   sel0b  vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmsab_p   selab  sela   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmsab_n   selab  sela   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmsbb_p   selbb  selb   vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmsbb_n   selbb  selb   vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+
+* input devices
+xmp_in0   d0     filt0  ps     vss  sg13_lv_nmos w=4u    l=1u
+xmp_in1   d1     filt1  ps     vss  sg13_lv_nmos w=4u    l=1u
+xmp_in2   d2     filt2  ps     vss  sg13_lv_nmos w=4u    l=1u
+xmp_in3   d3     filt3  ps     vss  sg13_lv_nmos w=4u    l=1u
+xrp_t     ps     vss    vss         rppd w=0.5u l=14u               $ 7.3 kohm
+
+* filter 0: minus in B
+xmx0p     opm    selbb  d0     vss  sg13_lv_nmos w=2u    l=0.13u
+xmx0m     opp    selb   d0     vss  sg13_lv_nmos w=2u    l=0.13u
+* filter 1: minus in C
+xmx1p     opm    sel1b  d1     vss  sg13_lv_nmos w=2u    l=0.13u
+xmx1m     opp    sel1   d1     vss  sg13_lv_nmos w=2u    l=0.13u
+* filter 2: minus in A
+xmx2p     opm    selab  d2     vss  sg13_lv_nmos w=2u    l=0.13u
+xmx2m     opp    sela   d2     vss  sg13_lv_nmos w=2u    l=0.13u
+* filter 3: always minus
+xmx3p     opm    vss    d3     vss  sg13_lv_nmos w=2u    l=0.13u
+xmx3m     opp    vdd    d3     vss  sg13_lv_nmos w=2u    l=0.13u
+
+xrp_lm    vdd    opm    vss         rppd w=0.5u l=19u               $ 10 kohm
+xrp_lp    vdd    opp    vss         rppd w=0.5u l=19u
+
+* The 4 GHz ripple left at opp - opm was 5 mV peak to peak, as large as a
+* one-LSB input, and it sat at a fixed phase of ck, so it acted as an
+* offset of its own in each condition and rotation. These capacitors take
+* it to about 1 mV and leave a 0.4 ns pole, far faster than the filters.
+xcp_m     opm    vss            cap_cmim w=5.2u l=5.2u            $ 40 fF
+xcp_p     opp    vss            cap_cmim w=5.2u l=5.2u
+
+* -------------------------------------------------------------------------
+* Clock gate
+* -------------------------------------------------------------------------
+* ck is gated off while rst is high, so no decision is taken during the
+* reset. The gate's enable is latched while ck is low: at the top level rst
+* falls just after a rising edge of ck, and an ungated release would fire
+* the comparator on inputs that were equalized a moment before. The first
+* decision is therefore on the next rising edge of ck.
+xmckb_p   ckb    ck     vdd    vdd  sg13_lv_pmos w=3u    l=0.13u   $ drives the gate's 8u pmos
+xmckb_n   ckb    ck     vss    vss  sg13_lv_nmos w=1.5u  l=0.13u
+xmgl_n    rstb   ckb    gl     vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmgl_p    rstb   ck     gl     vdd  sg13_lv_pmos w=1u    l=0.13u
+xmgi_p    glb    gl     vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmgi_n    glb    gl     vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmgk_p    gl     glb    vdd    vdd  sg13_lv_pmos w=0.15u l=1u      $ weak keeper
+xmgk_n    gl     glb    vss    vss  sg13_lv_nmos w=0.15u l=1u
+xmck_p1   cks    glb    vdd    vdd  sg13_lv_pmos w=8u    l=0.13u   $ ckg rises within 0.1 ns at slow
+xmck_p2   ckg    ckb    cks    vdd  sg13_lv_pmos w=8u    l=0.13u
+xmck_n1   ckg    glb    vss    vss  sg13_lv_nmos w=1u    l=0.13u
+xmck_n2   ckg    ckb    vss    vss  sg13_lv_nmos w=1u    l=0.13u
 
 * -------------------------------------------------------------------------
 * StrongARM comparator
 * -------------------------------------------------------------------------
-* The input pair is 4 um2 a device, for an offset under a degree. filt1
-* falls as Q lags, so it drives the right-hand side. The inner nodes
-* recharge through the cross-coupled NMOS while ck is low.
-xmc_tail  ctail ck    vss   vss  sg13_lv_nmos w=3u    l=0.13u
-xmc_in1   cn1   filt2 ctail vss  sg13_lv_nmos w=5u    l=0.8u
-xmc_in2   cn2   filt1 ctail vss  sg13_lv_nmos w=5u    l=0.8u
-xmc_n1    son   sop   cn1   vss  sg13_lv_nmos w=2u    l=0.4u
-xmc_n2    sop   son   cn2   vss  sg13_lv_nmos w=2u    l=0.4u
-xmc_p1    son   sop   vdd   vdd  sg13_lv_pmos w=1.5u  l=0.4u
-xmc_p2    sop   son   vdd   vdd  sg13_lv_pmos w=1.5u  l=0.4u
-xmc_r1    son   ck    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
-xmc_r2    sop   ck    vdd   vdd  sg13_lv_pmos w=1u    l=0.13u
+* opp rises with plus, so it drives the side whose node son falls first,
+* which sets skew_hi. The inner nodes are reset as well, so that every
+* decision starts from the same state. The input pair is short so that
+* the latch gets its current at slow: with 0.4 um devices a 1 mV input
+* took 0.9 ns to reach the output latch there, and ck fell first.
+xmc_tail  ctail  ckg    vss    vss  sg13_lv_nmos w=6u    l=0.13u
+xmc_in1   cn1    opp    ctail  vss  sg13_lv_nmos w=4u    l=0.2u    $ offset cancels over a code's two passes
+xmc_in2   cn2    opm    ctail  vss  sg13_lv_nmos w=4u    l=0.2u
+xmc_n1    son    sop    cn1    vss  sg13_lv_nmos w=3u    l=0.13u
+xmc_n2    sop    son    cn2    vss  sg13_lv_nmos w=3u    l=0.13u
+xmc_p1    son    sop    vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+xmc_p2    sop    son    vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+xmc_r1    son    ckg    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xmc_r2    sop    ckg    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xmc_r3    cn1    ckg    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xmc_r4    cn2    ckg    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
 
 * -------------------------------------------------------------------------
 * Output latch
 * -------------------------------------------------------------------------
-* Inverters keep the latch off the comparator nodes. A set device hung
-* straight on son or sop loads it by an amount that depends on the held
-* state, which made every decision flip the one before.
-xmis_p    ns    son   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmis_n    ns    son   vss   vss  sg13_lv_nmos w=0.4u  l=0.13u
-xmir_p    nr    sop   vdd   vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmir_n    nr    sop   vss   vss  sg13_lv_nmos w=0.4u  l=0.13u
+* Inverters keep the latch off the comparator nodes, so that the held
+* state does not load one side of the next decision. A set-reset latch of
+* nand gates straight on son and sop loaded them by the held state and
+* kept its old value for inputs up to 2 mV.
+xmis_p    ns     son    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xmis_n    ns     son    vss    vss  sg13_lv_nmos w=1u    l=0.13u
+xmir_p    nr     sop    vdd    vdd  sg13_lv_pmos w=1u    l=0.13u
+xmir_n    nr     sop    vss    vss  sg13_lv_nmos w=1u    l=0.13u
 
-xml_s     hib     ns      vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
-xml_r     skew_hi nr      vss  vss  sg13_lv_nmos w=1.5u  l=0.13u
+xml_s     hib     ns      vss  vss  sg13_lv_nmos w=2u    l=0.13u   $ overrides the 0.5u pmos
+xml_r     skew_hi nr      vss  vss  sg13_lv_nmos w=2u    l=0.13u
 xml1_p    skew_hi hib     vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
 xml1_n    skew_hi hib     vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 xml2_p    hib     skew_hi vdd  vdd  sg13_lv_pmos w=0.5u  l=0.13u
@@ -225,22 +353,27 @@ xml2_n    hib     skew_hi vss  vss  sg13_lv_nmos w=0.3u  l=0.13u
 * -------------------------------------------------------------------------
 * Wire loads
 * -------------------------------------------------------------------------
-cw_c1a     c1a     vss 2f
-cw_c1b     c1b     vss 2f
-cw_c2a     c2a     vss 2f
-cw_c2b     c2b     vss 2f
-cw_cd1     cd1     vss 2f
-cw_cd2     cd2     vss 2f
-cw_cd3     cd3     vss 2f
-cw_cd4     cd4     vss 2f
-cw_yb1     yb1     vss 1f
-cw_yb2     yb2     vss 1f
+cw_fa0     fa0     vss 1f
+cw_fb0     fb0     vss 1f
+cw_g0      g0      vss 1f
+cw_filt0   filt0   vss 1f
+cw_fa1     fa1     vss 1f
+cw_fb1     fb1     vss 1f
 cw_g1      g1      vss 1f
+cw_filt1   filt1   vss 1f
+cw_fa2     fa2     vss 1f
+cw_fb2     fb2     vss 1f
 cw_g2      g2      vss 1f
-cw_en      en      vss 2f
-cw_hold    hold    vss 1f
-cw_filt1   filt1   vss 2f
-cw_filt2   filt2   vss 2f
+cw_filt2   filt2   vss 1f
+cw_fa3     fa3     vss 1f
+cw_fb3     fb3     vss 1f
+cw_g3      g3      vss 1f
+cw_filt3   filt3   vss 1f
+cw_eqa     eqa     vss 2f
+cw_eqb     eqb     vss 2f
+cw_ckg     ckg     vss 1f
+cw_opp     opp     vss 1f
+cw_opm     opm     vss 1f
 cw_skew_hi skew_hi vss 2f
 
 .ends qpll_skew

@@ -31,8 +31,8 @@ def test_reset_test_sees_a_flop_without_reset(tmp_path):
     shutil.copytree(ROOT / "rtl", rtl)
     trim = rtl / "qpll_trim.sv"
     text = trim.read_text()
-    assert "            trim       <= '0;\n" in text
-    trim.write_text(text.replace("            trim       <= '0;\n", "", 1))
+    assert "            trim_ib    <= '0;\n" in text
+    trim.write_text(text.replace("            trim_ib    <= '0;\n", "", 1))
     assert logic_bench.reset_test(tmp_path / "run", rtl) > 0
 
 
@@ -77,8 +77,10 @@ def test_search_lock_and_trim(tb_loop):
     release = times(events, "hold", 0)[0]
     assert (last(events, "band", release + 1e-9), last(events, "fine", release + 1e-9)) == (2, 14)
     assert times(events, "locked", 1)[0] - release < 3e-6
-    first, second, mean, _, _ = logic_bench.trim_reference(3.0, 0.5, 1.0)
-    assert last(events, "trim") == mean == 6
+    # tb_loop's skews and offsets are the bench's nominal ones
+    reference = logic_bench.trim_reference(logic_bench.SKEW_PS, 0.5, logic_bench.OFFSET_PS)
+    banks = tuple(last(events, f"trim_{phase}") for phase in ("i", "q", "ib", "qb"))
+    assert banks == reference.banks == (7, 3, 11, 0)
     assert not times(events, "lol", 1)
 
 
@@ -156,14 +158,83 @@ def test_dead_pump_never_locks(tb_loop):
 # Bench parts
 # ---------------------------------------------------------------------------
 
-@pytest.mark.parametrize("skew, offset, expected", [
-    (2.0, 1.3, (6, 1, 4, False, False)),
-    (-2.0, 1.3, (-3, -8, -5, False, False)),
-    (10.0, 3.0, (15, 14, 15, True, False)),
-    (-12.0, 2.0, (-15, -15, -15, True, True)),
+def test_bank_codes_known_answers():
+    assert logic_bench.bank_codes(0, 0, 0) == ((0, 0, 0, 0), (False,) * 4)
+    # m = 5 from A; I, Q, Ib, Qb at 5, 7, 0, 10
+    assert logic_bench.bank_codes(-5, 3, 2) == ((5, 7, 0, 10), (False,) * 4)
+    # m = 7 from B + C, so Qb is the earliest chain
+    assert logic_bench.bank_codes(2, -9, 2) == ((7, 9, 9, 0), (False,) * 4)
+    # m = 20: Ib would sit at 34
+    assert logic_bench.bank_codes(14, -10, -10) == ((20, 10, 31, 0), (False, False, True, False))
+    # m = 32: I would sit at 32 and Ib at 47
+    assert logic_bench.bank_codes(15, -16, -16) == ((31, 16, 31, 0), (True, False, True, False))
+
+
+@pytest.mark.parametrize("condition, rotation, margin", [
+    (0, 0, 2.0), (0, 2, -2.0), (0, 1, 0.0),
+    (1, 0, 0.0), (1, 2, 0.0),
+    (2, 0, -2.0), (2, 1, 2.0),
 ])
-def test_trim_reference(skew, offset, expected):
-    assert logic_bench.trim_reference(skew, 0.5, offset) == expected
+def test_sensor_margin_of_an_early_ib(condition, rotation, margin):
+    # Ib 1 ps early: A reads it at rotation 0 and reverses at 2; B never
+    # reads it; C reads it as the Q pair late against the I pair
+    assert logic_bench.sensor_margin((0, 0, 0, 0), rotation, condition, (-1.0, 0.0, 0.0), 0.5,
+                                     (0.0,) * 4) == pytest.approx(margin)
+
+
+def test_sensor_margin_of_a_late_qb_and_an_offset():
+    skew = (0.0, 0.0, 1.0)
+    assert logic_bench.sensor_margin((0,) * 4, 0, 1, skew, 0.5, (0.0,) * 4) == pytest.approx(-2.0)
+    assert logic_bench.sensor_margin((0,) * 4, 2, 1, skew, 0.5, (0.0,) * 4) == pytest.approx(2.0)
+    # a window's offset keeps its sign in both rotations
+    offsets = (0.3, 0.0, 0.0, 0.0)
+    assert logic_bench.sensor_margin((0,) * 4, 0, 1, skew, 0.5, offsets) == pytest.approx(-1.7)
+    assert logic_bench.sensor_margin((0,) * 4, 2, 1, skew, 0.5, offsets) == pytest.approx(2.3)
+    # two LSB on Qb's bank move it 1 ps later
+    assert logic_bench.sensor_margin((0, 0, 0, 2), 0, 1, (0.0,) * 3, 0.5, (0.0,) * 4) == \
+        pytest.approx(-2.0)
+
+
+def test_trim_reference_nominal():
+    reference = logic_bench.trim_reference(logic_bench.SKEW_PS, 0.5, logic_bench.OFFSET_PS)
+    assert reference.passes == (4, 4, -3, -3, -5, -4)
+    assert reference.codes == (4, -3, -4)
+    assert reference.banks == (7, 3, 11, 0)
+    assert not any(reference.pass_rails + reference.bank_rails)
+    assert len(reference.steps) == 30
+
+
+def test_trim_reference_offsets_cancel():
+    # window offsets move the two passes of C apart and leave the mean
+    clean = logic_bench.trim_reference((-2.21, 1.03, 2.62), 0.5, (0.0,) * 4)
+    offset = logic_bench.trim_reference((-2.21, 1.03, 2.62), 0.5, (0.4, -0.4, 0.4, -0.4))
+    assert clean.passes[4] == clean.passes[5]
+    assert offset.passes[4] != offset.passes[5]
+    assert offset.codes == clean.codes
+
+
+def test_trim_reference_rails():
+    railed = logic_bench.trim_reference(logic_bench.RAILED_SKEW_PS, 0.5, logic_bench.OFFSET_PS)
+    assert railed.passes[:2] == (15, 15) and railed.pass_rails == (True, True) + (False,) * 4
+    low = logic_bench.trim_reference((8.6, 0.0, 0.3), 0.5, (0.0,) * 4)
+    assert low.passes[:2] == (-16, -16) and low.pass_rails[:2] == (True, True)
+    saturated = logic_bench.trim_reference(logic_bench.SATURATED_SKEW_PS, 0.5,
+                                           logic_bench.OFFSET_PS)
+    assert saturated.bank_rails == (False, False, True, False)
+
+
+def test_trim_reference_refuses_a_tie():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.trim_reference((0.0, 0.0, 0.0), 0.5, (0.0,) * 4)
+
+
+@pytest.mark.parametrize("high", [True, False])
+def test_range_end_skews_put_every_null_there(high):
+    skew = logic_bench.range_end(high)
+    reference = logic_bench.trim_reference(skew, 0.5, (0.0,) * 4)
+    assert reference.codes == ((14,) * 3 if high else (-15,) * 3)
+    expected = 0.7 if high else 0.3
+    assert logic_bench.residuals_lsb(reference.banks, skew, 0.5) == pytest.approx((expected,) * 3)
 
 
 def test_table_from_the_recorded_run():
@@ -226,36 +297,85 @@ def test_table_without_its_run_fails(tmp_path, monkeypatch):
         logic_bench.table_source("tt")
 
 
-@pytest.mark.parametrize("code, left", [(4, 0.0), (0, 2.0), (-1, 2.0), (-2, 2.5), (15, -5.5)])
-def test_residual_after_trim(code, left):
-    params = logic_bench.loop_params("tt", skew_deg=2.0)
-    assert logic_bench.residual_deg(params, code) == pytest.approx(left)
+def test_residuals_after_trim():
+    # Ib 1 ps early is 2 LSB left on A; Q and Qb 0.5 ps late are 1 LSB on C
+    assert logic_bench.residuals_lsb((0,) * 4, (-1.0, 0.0, 0.0), 0.5) == pytest.approx((2, 0, -1))
+    assert logic_bench.residuals_lsb((0, 0, 2, 0), (-1.0, 0.0, 0.0), 0.5) == pytest.approx((0, 0, 0))
+    assert logic_bench.residuals_lsb((0,) * 4, (0.0, 0.5, 0.5), 0.5) == pytest.approx((0, 0, -1))
+    assert logic_bench.residuals_lsb((0,) * 4, (0.0, 0.0, 0.5), 0.5) == pytest.approx((0, -1, -0.5))
 
 
-def trim_result(applied, status=0):
+NOMINAL = logic_bench.trim_reference(logic_bench.SKEW_PS, 0.5, logic_bench.OFFSET_PS)
+PHASES = ("i", "q", "ib", "qb")
+
+
+def trim_result(banks=NOMINAL.banks, status=0x08, reads=None, steps=NOMINAL.steps):
+    """A run whose events and reads are those of the reference, with changes."""
+    period = 80e-9
+    events = {name: [(0.0, 0)] for name in ("skew_sel", "skew_rot", *[f"trim_{p}" for p in PHASES])}
+    events["skew_rst"] = [(0.0, 0), (1e-9, 1)]
+    for index, (condition, rotation, step_banks) in enumerate(steps):
+        when = 1e-6 + index * period
+        for name, value in zip(("skew_sel", "skew_rot", *[f"trim_{p}" for p in PHASES]),
+                               (condition, rotation, *step_banks)):
+            events[name].append((when, value))
+        events["skew_rst"] += [(when, 1), (when + 16e-9, 0)]
+    done = 1e-6 + len(steps) * period
+    events["skew_rst"].append((done, 1))
+    for name, value in zip(("skew_sel", "skew_rot", *[f"trim_{p}" for p in PHASES]),
+                           (0, 0, *banks)):
+        events[name].append((done, value))
+    events["status"] = [(0.0, 0), (done + 40e-9, status)]
+    if reads is None:
+        values = {logic_bench.TRIM_A: 4, logic_bench.TRIM_B: 253, logic_bench.TRIM_C: 252,
+                  logic_bench.PASS_A0: 4, logic_bench.PASS_A1: 4, logic_bench.PASS_B0: 253,
+                  logic_bench.PASS_B1: 253, logic_bench.PASS_C0: 251, logic_bench.PASS_C1: 252,
+                  logic_bench.PASS_RAIL: 0, logic_bench.BANK_RAIL: 0, logic_bench.BANK_I: 7,
+                  logic_bench.BANK_Q: 3, logic_bench.BANK_IB: 11, logic_bench.BANK_QB: 0,
+                  logic_bench.SENSOR: 16}
+        reads = [(4e-6 + 0.1e-6 * index, address, value)
+                 for index, (address, value) in enumerate(values.items())]
     edges = np.arange(10) * 4e-9
-    return model_loop.LoopResult(
-        ref_edges=edges, fb_edges=edges, phase_error=edges * 0, time=edges, vctrl=edges * 0,
-        events={"trim": [(0.0, 0), (1e-6, 6), (1.5e-6, 1), (2e-6, applied)],
-                "chop": [(0.0, 0), (1.2e-6, 1), (2e-6, 0)], "status": [(0.0, status)]},
-        trim_done=2e-6, folder=None, cpu_s=0.0)
+    return model_loop.LoopResult(ref_edges=edges, fb_edges=edges, phase_error=edges * 0,
+                                 time=edges, vctrl=edges * 0, events=events, trim_done=done,
+                                 folder=None, cpu_s=0.0, reads=reads)
 
 
-@pytest.mark.parametrize("applied, failed", [
-    (4, []),
-    (5, ["mean of the passes applied"]),
-    (-4, ["mean of the passes applied", "skew within one step after trim"]),
-])
-def test_trim_checks(applied, failed):
+def failed_trim_checks(result):
     params = logic_bench.loop_params("tt")
-    checks = logic_bench.trim_checks(trim_result(applied), params)
-    assert [check.name for check in checks if not check.passed] == failed
+    return [check.name for check in logic_bench.trim_checks(result, params) if not check.passed]
 
 
-def test_trim_checks_see_a_rail_flag():
-    params = logic_bench.loop_params("tt")
-    checks = logic_bench.trim_checks(trim_result(4, status=logic_bench.RAIL1), params)
-    assert [check.name for check in checks if not check.passed] == ["rail flags"]
+def test_trim_checks_pass_the_reference():
+    assert failed_trim_checks(trim_result()) == []
+
+
+def test_trim_checks_see_wrong_banks_and_steps():
+    assert failed_trim_checks(trim_result(banks=(7, 3, 13, 0))) == [
+        "bank codes applied", "bank registers", "each condition within one LSB after trim"]
+    swapped = list(NOMINAL.steps)
+    swapped[5], swapped[10] = swapped[10], swapped[5]
+    assert failed_trim_checks(trim_result(steps=swapped)) == [
+        "every decision in its condition, rotation and banks"]
+    assert failed_trim_checks(trim_result(steps=NOMINAL.steps[:29])) == [
+        "every decision in its condition, rotation and banks"]
+
+
+def test_trim_checks_see_flags_and_registers():
+    assert failed_trim_checks(trim_result(status=0x08 | logic_bench.STATUS_PASS_RAIL)) == [
+        "status rail flags"]
+    reads = [(when, address, 5 if address == logic_bench.PASS_B1 else value)
+             for when, address, value in trim_result().reads]
+    assert failed_trim_checks(trim_result(reads=reads)) == ["pass codes"]
+    # a read missing from the run fails its check
+    reads = [item for item in trim_result().reads if item[1] != logic_bench.TRIM_C]
+    assert failed_trim_checks(trim_result(reads=reads)) == ["mean of each code's passes applied"]
+
+
+def test_trim_checks_without_the_trim():
+    result = trim_result()
+    result.trim_done = None
+    assert failed_trim_checks(result) == ["trim done"]
 
 
 def test_mean_error_needs_every_edge():
@@ -424,3 +544,132 @@ def test_bench_lists_misses_without_failing(tmp_path, monkeypatch, capsys):
     assert re.search(r"^failures = 0$", text, re.M)
     assert re.search(r"^shift_misses = 1$", text, re.M)
     assert re.search(r"^worst_path_us = 24\.500$", text, re.M)
+
+
+# ---------------------------------------------------------------------------
+# Trim alone in Icarus
+# ---------------------------------------------------------------------------
+
+TB_TRIM = ROOT / "tests" / "logic" / "tb_trim.sv"
+TRIM_RTL = [str(ROOT / "rtl" / "qpll_trim.sv"), str(ROOT / "rtl" / "qpll_sync.sv")]
+STEP_LINE = re.compile(r"^step (\d+) (\d) (\d) (\d+) (\d+) (\d+) (\d+)$", re.M)
+
+
+@pytest.fixture(scope="module")
+def tb_trim(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("trim")
+    binaries = {}
+
+    def run(skew, offsets=(0.0,) * 4, timing=(1, 4, 1), **plusargs):
+        if timing not in binaries:
+            binary = folder / "tb_trim_{}_{}_{}".format(*timing)
+            parameters = [f"-Ptb_trim.{name}={value}"
+                          for name, value in zip(("RESET_CLK", "SETTLE_CLK", "VOTES"), timing)]
+            subprocess.run(["iverilog", "-g2012", *parameters, "-o", str(binary), str(TB_TRIM),
+                            *TRIM_RTL], check=True)
+            binaries[timing] = binary
+        arguments = [f"+skew_ib_ps={skew[0]}", f"+skew_q_ps={skew[1]}", f"+skew_qb_ps={skew[2]}"]
+        arguments += [f"+offset{window}_ps={value}" for window, value in enumerate(offsets)]
+        arguments += [f"+{name}={value}" for name, value in plusargs.items()]
+        done = subprocess.run(["vvp", "-n", str(binaries[timing]), *arguments],
+                              capture_output=True, text=True, check=True)
+        steps = [(int(when) * 1e-12, int(sel), int(rot), tuple(int(code) for code in banks))
+                 for when, sel, rot, *banks in STEP_LINE.findall(done.stdout)]
+        finished = [int(when) * 1e-12 for when in re.findall(r"^done (\d+)$", done.stdout, re.M)]
+        result = re.findall(r"^result ([-\d ]+)$", done.stdout, re.M)
+        assert len(result) == 1, done.stdout[-500:]
+        values = [int(value) for value in result[0].split()]
+        return dict(steps=steps, done=finished, codes=tuple(values[0:3]),
+                    passes=tuple(values[3:9]), pass_rail=values[9], bank_rail=values[10],
+                    banks=tuple(values[11:15]), sensor=tuple(values[15:18]), busy=values[18])
+    return run
+
+
+def matches_reference(run, skew, offsets):
+    reference = logic_bench.trim_reference(skew, 0.5, offsets)
+    assert [(sel, rot, banks) for _, sel, rot, banks in run["steps"]] == reference.steps
+    assert run["passes"] == reference.passes
+    assert run["codes"] == reference.codes
+    assert run["banks"] == reference.banks
+    assert run["pass_rail"] == logic_bench.flags(reference.pass_rails)
+    assert run["bank_rail"] == logic_bench.flags(reference.bank_rails)
+    assert run["sensor"] == (1, 0, 0) and run["busy"] == 0
+
+
+def test_trim_passes_in_order_and_rotation(tb_trim):
+    run = tb_trim(logic_bench.SKEW_PS, logic_bench.OFFSET_PS)
+    # A at rotations 0 and 2, B at 0 and 2, C at 0 and 1, five decisions each
+    expected = [(0, 0)] * 5 + [(0, 2)] * 5 + [(1, 0)] * 5 + [(1, 2)] * 5 + [(2, 0)] * 5 \
+        + [(2, 1)] * 5
+    assert [(sel, rot) for _, sel, rot, _ in run["steps"]] == expected
+    # every pass begins at code 0, the offset-binary 16
+    assert [banks for _, _, _, banks in run["steps"][0:10:5]] == [(0, 0, 0, 0)] * 2
+    matches_reference(run, logic_bench.SKEW_PS, logic_bench.OFFSET_PS)
+    assert run["codes"] == (4, -3, -4) and run["banks"] == (7, 3, 11, 0)
+
+
+def random_cases(count, seed=7):
+    generator = np.random.default_rng(seed)
+    cases = []
+    while len(cases) < count:
+        skew = tuple(float(value) for value in np.round(generator.uniform(-9, 9, 3), 3))
+        offsets = tuple(float(value) for value in np.round(generator.uniform(-0.4, 0.4, 4), 3))
+        try:
+            logic_bench.trim_reference(skew, 0.5, offsets)
+        except logic_bench.BenchError:
+            continue
+        cases.append((skew, offsets))
+    return cases
+
+
+@pytest.mark.parametrize("skew, offsets", [
+    (logic_bench.RAILED_SKEW_PS, logic_bench.OFFSET_PS),
+    (logic_bench.SATURATED_SKEW_PS, logic_bench.OFFSET_PS),
+    (logic_bench.range_end(True), (0.0,) * 4),
+    (logic_bench.range_end(False), (0.0,) * 4),
+    *random_cases(12),
+])
+def test_trim_follows_the_reference(tb_trim, skew, offsets):
+    matches_reference(tb_trim(skew, offsets), skew, offsets)
+
+
+def test_random_cases_reach_the_rails_and_the_saturation():
+    flags = [logic_bench.trim_reference(skew, 0.5, offsets) for skew, offsets in random_cases(12)]
+    assert any(any(reference.pass_rails) for reference in flags)
+    assert any(not any(reference.pass_rails) for reference in flags)
+
+
+def test_saturated_bank_is_flagged(tb_trim):
+    run = tb_trim(logic_bench.SATURATED_SKEW_PS, logic_bench.OFFSET_PS)
+    assert run["codes"] == (14, -10, -10)
+    assert run["banks"] == (20, 10, 31, 0) and run["bank_rail"] == 0b0100
+
+
+@pytest.mark.parametrize("timing, clocks", [((1, 4, 1), 5), ((2, 4, 3), 8), ((1, 5, 1), 6)])
+def test_step_length(tb_trim, timing, clocks):
+    run = tb_trim(logic_bench.SKEW_PS, logic_bench.OFFSET_PS, timing)
+    times = [when for when, *_ in run["steps"]]
+    assert np.allclose(np.diff(times), clocks * 16e-9)
+    # done is seen on the clk edge after the last decision
+    assert run["done"] and run["done"][0] - times[-1] == pytest.approx((clocks - timing[0] + 1) * 16e-9)
+    matches_reference(run, logic_bench.SKEW_PS, logic_bench.OFFSET_PS)
+
+
+@pytest.mark.parametrize("timing, settle_ns, right", [
+    ((1, 4, 1), 10.0, True),
+    ((1, 3, 1), 10.0, False),     # takes the comparator's edge before rst falls
+    ((1, 4, 1), 20.0, False),     # one clk after rst is too soon for 20 ns
+    ((1, 5, 1), 20.0, True),
+])
+def test_settle_counts_the_synchroniser(tb_trim, timing, settle_ns, right):
+    run = tb_trim(logic_bench.SKEW_PS, logic_bench.OFFSET_PS, timing, settle_ns=settle_ns)
+    reference = logic_bench.trim_reference(logic_bench.SKEW_PS, 0.5, logic_bench.OFFSET_PS)
+    assert (run["passes"] == reference.passes) == right
+
+
+def test_abort_leaves_the_chains_untrimmed(tb_trim):
+    run = tb_trim(logic_bench.SKEW_PS, logic_bench.OFFSET_PS, abort_ns=1500.0, end_ns=3000.0)
+    assert not run["done"]
+    assert run["codes"] == (0, 0, 0) and run["banks"] == (0, 0, 0, 0)
+    assert run["sensor"] == (1, 0, 0) and run["busy"] == 0
+    assert max(when for when, *_ in run["steps"]) < 1.6e-6

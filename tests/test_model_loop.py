@@ -97,7 +97,9 @@ def test_bad_deck_inputs_fail(tmp_path, keywords):
     {"leak_a": 1e-6},
     {"pump_scale": -1.0},
     {"table_shift_hz": float("inf")},
-    {"writes": ((1e-6, 16, 0),)},
+    {"writes": ((1e-6, 32, 0),)},
+    {"reads": ((1e-6, 32),)},
+    {"reads": ((1e-9, 1),)},
     {"writes": ((1e-9, 0, 0),)},
     {"leak_a": 1e-6, "after_s": 1e-6, "leak_ramp_s": 0.0},
     {"ref_return_s": 2e-6},
@@ -216,10 +218,16 @@ def test_nearest_errors_sign_and_gaps():
 
 
 def test_trim_done_skips_register_traffic():
+    # a read shows 0x08 at 0.1 us; the trimmed flag comes with the last rst rise
     events = {"status": [(0.0, 0), (0.1e-6, 0x08), (0.2e-6, 0x01), (4.8e-6, 0x09)],
-              "chop": [(0.0, 0), (4.0e-6, 1), (4.7e-6, 0)]}
-    assert model_loop.trim_done_time(events, port_free=0.3e-6) == pytest.approx(4.7e-6)
-    assert model_loop.trim_done_time(events, port_free=5e-6) is None
+              "skew_rst": [(0.0, 1), (4.0e-6, 0), (4.1e-6, 1), (4.6e-6, 0), (4.7e-6, 1)]}
+    assert model_loop.trim_done_time(events, [(0.05e-6, 0.3e-6)]) == pytest.approx(4.7e-6)
+    assert model_loop.trim_done_time(events, ()) == pytest.approx(0.0)
+    # the flag rises under a read and is seen at its end
+    assert model_loop.trim_done_time(events, [(0.05e-6, 0.3e-6), (4.75e-6, 6e-6)]) == \
+        pytest.approx(4.7e-6)
+    events["status"][-1] = (4.8e-6, 0x01)
+    assert model_loop.trim_done_time(events, [(0.05e-6, 0.3e-6)]) is None
 
 
 def test_lock_time_is_the_later_of_trim_and_phase():
@@ -234,3 +242,27 @@ def test_lock_time_is_the_later_of_trim_and_phase():
     result.trim_done = None
     with pytest.raises(ValueError):
         result.lock_time()
+
+
+def test_register_accesses_follow_one_another():
+    case = model_loop.Case(writes=((0.1e-6, 2, 4), (0.1e-6, 3, 8)), reads=((0.1e-6, 0x05),))
+    accesses = model_loop.register_accesses(params(), case)
+    assert [(cycles, address, write) for _, cycles, address, _, write in accesses] == [
+        (4, 2, True), (4, 3, True), (12, 5, False)]
+    starts = [when for when, *_ in accesses]
+    # a cycle's middle, then the length of each access and a gap of four cycles
+    assert starts[0] == pytest.approx(1e-9 + 25.5 * 4e-9)
+    assert np.diff(starts) == pytest.approx([8 * 4e-9, 8 * 4e-9])
+    assert model_loop.port_busy(params(), case)[-1] == pytest.approx(
+        (starts[2], starts[2] + 20 * 4e-9))
+
+
+def test_reads_are_sampled_inside_their_access():
+    case = model_loop.Case(reads=((1e-6, 0x05), (1e-6, 0x06)))
+    first, second = (when for when, *_ in model_loop.register_accesses(params(), case))
+    events = {"status": [(0.0, 0), (first + 20e-9, 251), (first + 48e-9, 0),
+                         (second + 20e-9, 3), (second + 48e-9, 0)]}
+    values = model_loop.read_values(events, params(), case)
+    assert [(address, value) for _, address, value in values] == [(5, 251), (6, 3)]
+    late = {"status": [(0.0, 0), (first + 44e-9, 251)]}
+    assert model_loop.read_values(late, params(), case)[0][2] == 0

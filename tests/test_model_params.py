@@ -35,7 +35,8 @@ def test_kvco_is_the_local_slope():
 
 
 def test_round_trip(tmp_path):
-    p = params(runs={"icp_up": "cp bench, tt"})
+    p = params(runs={"icp_up": "cp bench, tt"}, skew_ps=[-2.5, 1.0, 0.25],
+               window_offset_ps=[0.1, -0.2, 0.3, -0.4])
     p.to_json(tmp_path / "fit.json")
     assert ModelParams.from_json(tmp_path / "fit.json") == p
 
@@ -45,6 +46,9 @@ def test_round_trip(tmp_path):
     {"tuning_hz": [[8e9] * 16] * 7},
     {"law_v": [0.6, 0.0, 1.2]}, {"law_v": [0.7, 0.9, 1.2]},
     {"law_hz": [0.0, 1.0]}, {"divider_delay": -1e-12},
+    {"skew_ps": [1.0, 2.0]}, {"skew_ps": [0.0, float("nan"), 0.0]},
+    {"window_offset_ps": [0.0, 0.0, 0.0]}, {"window_offset_ps": [0.0, 0.0, 0.0, float("inf")]},
+    {"trim_lsb_ps": 0.0}, {"sensor_settle": -1e-9},
 ])
 def test_bad_values_fail(changes):
     with pytest.raises(ValueError):

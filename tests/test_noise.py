@@ -181,8 +181,8 @@ def test_stages_follow_the_buffer_chain():
     assert stages.output == ("xquad.xbuf_q.s1", "out_q")
     assert stages.divider[:2] == ("xquad.xbuf_i.fa", "fbclk")
     assert "xquad.xbuf_q.g1" in stages.held and "xquad.xbuf_i.fg" in stages.held
-    # the trim switch and the tap are not on the path
-    assert not any(node.endswith((".t0", ".tap")) for node in stages.every())
+    # neither the trim switch nor the PMOS gate bias is on the path
+    assert not any(node.endswith((".t0", ".h1", ".pb")) for node in stages.every())
     assert set(stages.counted()).isdisjoint(stages.held)
     assert "up" not in stages.transient()
 
@@ -193,7 +193,7 @@ def test_stages_inside_the_extracted_block():
     assert stages.divider[:2] == ("xquad.xbuf_i_fa", "fbclk")
     assert "xquad.xbuf_q_g1" in stages.held
     # the other chains are held, never counted
-    assert {"out_i", "ti", "xquad.xbuf_ib_s1", "xquad.fbd_qb"} <= set(stages.held)
+    assert {"out_i", "xquad.xbuf_ib_s1", "xquad.fbd_qb"} <= set(stages.held)
     assert set(stages.counted()).isdisjoint(stages.held)
 
 
@@ -204,6 +204,12 @@ def test_stages_of_a_missing_or_broken_chain_fail(tmp_path):
     broken.write_text((CASES / "obuf_chain.sp").read_text().replace("xc1  g1  in", "xc1  g1  nx"))
     with pytest.raises(ValueError, match="g1"):
         noise.stages_from(broken)
+    # a drain driven by two NMOS gates is no single stage
+    doubled = tmp_path / "doubled.sp"
+    doubled.write_text((CASES / "obuf_chain.sp").read_text().replace(
+        "xm2n out s1  vss", "xm2x out fa  vss vss sg13_lv_nmos w=1u l=0.13u\nxm2n out s1  vss"))
+    with pytest.raises(ValueError, match="NMOS gates"):
+        noise.stages_from(doubled)
 
 
 def test_stage_sigmas_group_the_nodes():

@@ -20,8 +20,12 @@ module tb_loop;
     real  floor_hz    = 0.0;
     real  leak_a      = 0.0;     // into the filter from limit_ns on
     real  pump_scale  = 1.0;
-    real  skew_deg    = 3.0;
-    real  offset_deg  = 1.0;
+    real  skew_ib_ps  = -2.33;   // Ib, Q and Qb edges against I, late positive
+    real  skew_q_ps   = 1.71;
+    real  skew_qb_ps  = 3.07;
+    real  lsb_ps      = 0.5;
+    real  offset_ps [4] = '{0.37, -0.21, 0.13, -0.29};
+    real  settle_ns   = 10.0;    // rst fall to a right decision
     real  reset_ns    = -1.0;
     real  ref_stop_ns = -1.0;
     real  ref_back_ns = -1.0;    // the reference runs again from here
@@ -48,7 +52,7 @@ module tb_loop;
     logic       fb        = 1'b0;
     logic       skew_hi   = 1'b0;
     logic       pd_err    = 1'b0;
-    logic [3:0] reg_addr  = 4'h1;
+    logic [4:0] reg_addr  = 5'h01;
     logic [7:0] reg_wdata = 8'h00;
     logic       reg_we    = 1'b0;
 
@@ -57,8 +61,12 @@ module tb_loop;
     logic       hold;
     logic       pfd_en;
     logic       bias_en;
-    logic [4:0] trim;
-    logic       chop;
+    logic [4:0] trim_i;
+    logic [4:0] trim_q;
+    logic [4:0] trim_ib;
+    logic [4:0] trim_qb;
+    logic [1:0] skew_rot;
+    logic [1:0] skew_sel;
     logic       skew_rst;
     logic       locked;
     logic       lol;
@@ -135,15 +143,38 @@ module tb_loop;
     // ---------------------------------------------------------------------
     // Skew sensor, clocked comparator
     // ---------------------------------------------------------------------
+    // Window g in rotation r times phase g + r to phase g + r + 1. Before it
+    // has settled the comparator gives the opposite of its right decision.
+    real released_ns = 0.0;
+
+    always @(negedge skew_rst) released_ns = $realtime;
+
+    function automatic real margin_ps();
+        real edges [4];
+        real pairs [4];
+        real windows [4];
+        edges[0] = lsb_ps * trim_i;
+        edges[1] = skew_q_ps + lsb_ps * trim_q;
+        edges[2] = skew_ib_ps + lsb_ps * trim_ib;
+        edges[3] = skew_qb_ps + lsb_ps * trim_qb;
+        for (int k = 0; k < 4; k++)
+            pairs[k] = edges[(k + 1) % 4] - edges[k];
+        for (int g = 0; g < 4; g++)
+            windows[g] = pairs[(g + skew_rot) % 4] + offset_ps[g];
+        case (skew_sel)
+            2'd0:    return windows[2] + windows[3] - windows[0] - windows[1];
+            2'd1:    return windows[3] + windows[0] - windows[1] - windows[2];
+            default: return windows[1] + windows[3] - windows[0] - windows[2];
+        endcase
+    endfunction
+
     always @(posedge clk) begin : sensor
-        real residual;
-        int  effective;
-        effective = trim[3:0] - 15 * trim[4];
-        residual  = skew_deg - 0.5 * effective;
-        if (skew_rst)
-            skew_hi <= 1'b0;
+        logic right;
+        right = margin_ps() > 0.0;
+        if (skew_rst || $realtime - released_ns < settle_ns)
+            skew_hi <= !right;
         else
-            skew_hi <= (chop ? -residual : residual) + offset_deg > 0.0;
+            skew_hi <= right;
     end
 
     // ---------------------------------------------------------------------
@@ -156,18 +187,23 @@ module tb_loop;
     always @(locked)   $display("event %0t locked %0d", $time, locked);
     always @(lol)      $display("event %0t lol %0d", $time, lol);
     always @(cal_fail) $display("event %0t cal_fail %0d", $time, cal_fail);
-    always @(trim)     $display("event %0t trim %0d", $time, $signed(trim));
-    always @(chop)     $display("event %0t chop %0d", $time, chop);
+    always @(trim_i)   $display("event %0t trim_i %0d", $time, trim_i);
+    always @(trim_q)   $display("event %0t trim_q %0d", $time, trim_q);
+    always @(trim_ib)  $display("event %0t trim_ib %0d", $time, trim_ib);
+    always @(trim_qb)  $display("event %0t trim_qb %0d", $time, trim_qb);
+    always @(skew_rot) $display("event %0t skew_rot %0d", $time, skew_rot);
+    always @(skew_sel) $display("event %0t skew_sel %0d", $time, skew_sel);
+    always @(skew_rst) $display("event %0t skew_rst %0d", $time, skew_rst);
     always @(reg_rdata) $display("event %0t status %0d", $time, reg_rdata);
 
-    task automatic write(input logic [3:0] address, input logic [7:0] value);
+    task automatic write(input logic [4:0] address, input logic [7:0] value);
         @(negedge clk);
         reg_addr  = address;
         reg_wdata = value;
         reg_we    = 1'b1;
         @(negedge clk);
         reg_we    = 1'b0;
-        reg_addr  = 4'h1;
+        reg_addr  = 5'h01;
     endtask
 
     initial begin
@@ -179,8 +215,10 @@ module tb_loop;
         void'($value$plusargs("floor_hz=%f", floor_hz));
         void'($value$plusargs("leak_a=%f", leak_a));
         void'($value$plusargs("pump_scale=%f", pump_scale));
-        void'($value$plusargs("skew_deg=%f", skew_deg));
-        void'($value$plusargs("offset_deg=%f", offset_deg));
+        void'($value$plusargs("skew_ib_ps=%f", skew_ib_ps));
+        void'($value$plusargs("skew_q_ps=%f", skew_q_ps));
+        void'($value$plusargs("skew_qb_ps=%f", skew_qb_ps));
+        void'($value$plusargs("settle_ns=%f", settle_ns));
         void'($value$plusargs("reset_ns=%f", reset_ns));
         void'($value$plusargs("ref_stop_ns=%f", ref_stop_ns));
         void'($value$plusargs("ref_back_ns=%f", ref_back_ns));
@@ -192,9 +230,9 @@ module tb_loop;
         #1 rst_n = 1'b0;
         #40 rst_n = 1'b1;
         if (control >= 0) begin
-            write(4'h2, 8'(band_set));
-            write(4'h3, 8'(fine_set));
-            write(4'h0, 8'(control));
+            write(5'h02, 8'(band_set));
+            write(5'h03, 8'(fine_set));
+            write(5'h00, 8'(control));
         end
         if (reset_ns > 0.0) begin
             #(reset_ns - $realtime);

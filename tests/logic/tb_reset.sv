@@ -11,7 +11,7 @@ module tb_reset;
     logic       fb        = 1'b0;
     logic       skew_hi   = 1'b0;
     logic       pd_err    = 1'b0;
-    logic [3:0] reg_addr  = 4'h1;
+    logic [4:0] reg_addr  = 5'h01;
     logic [7:0] reg_wdata = 8'h00;
     logic       reg_we    = 1'b0;
 
@@ -20,23 +20,27 @@ module tb_reset;
     logic       hold;
     logic       pfd_en;
     logic       bias_en;
-    logic [4:0] trim;
-    logic       chop;
+    logic [4:0] trim_i;
+    logic [4:0] trim_q;
+    logic [4:0] trim_ib;
+    logic [4:0] trim_qb;
+    logic [1:0] skew_rot;
+    logic [1:0] skew_sel;
     logic       skew_rst;
     logic       locked;
     logic       lol;
     logic       cal_fail;
     logic [7:0] reg_rdata;
 
-    logic [27:0] outputs;
-    logic [27:0] unknown = '0;
+    logic [45:0] outputs;
+    logic [45:0] unknown = '0;
     logic        watching = 1'b0;
     int          count;
 
     qpll_ctrl dut (.*);
 
-    assign outputs = {band, fine, hold, pfd_en, bias_en, trim, chop, skew_rst,
-                      locked, lol, cal_fail, reg_rdata};
+    assign outputs = {band, fine, hold, pfd_en, bias_en, trim_i, trim_q, trim_ib, trim_qb,
+                      skew_rot, skew_sel, skew_rst, locked, lol, cal_fail, reg_rdata};
 
     // ref/4 and a free-running fb
     always #8 clk = !clk;
@@ -45,7 +49,7 @@ module tb_reset;
     // every output bit checked at both clk edges once reset has been applied
     always @(clk) begin
         if (watching) begin
-            for (int i = 0; i < 28; i++)
+            for (int i = 0; i < 46; i++)
                 if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1)
                     unknown[i] = 1'b1;
         end
@@ -58,11 +62,11 @@ module tb_reset;
 
         // every register read once, then the search runs on
         repeat (20) @(posedge clk);
-        for (int address = 0; address < 16; address++) begin
-            @(negedge clk) reg_addr = 4'(address);
+        for (int address = 0; address < 32; address++) begin
+            @(negedge clk) reg_addr = 5'(address);
             @(posedge clk);
         end
-        @(negedge clk) reg_addr = 4'h1;
+        @(negedge clk) reg_addr = 5'h01;
         repeat (3000) @(posedge clk);
 
         // reset again in mid-sequence
@@ -71,7 +75,7 @@ module tb_reset;
         repeat (200) @(posedge clk);
 
         count = 0;
-        for (int i = 0; i < 28; i++)
+        for (int i = 0; i < 46; i++)
             count += unknown[i];
         $display("unknown_outputs = %0d", count);
         $finish;

@@ -11,12 +11,12 @@ spine. The supply is 1.2 V ± 5% and the temperature range is −40 to 125 °C.
 ## 1. Block diagram
 
 ```
-ref 250M ─► refbuf ─┬─► pfd ─► cp ─► lpf ─vctrl─► vco ══► quad: div2 ═► cml ×2 ═► chains ×4 ─► out_i out_q out_ib out_qb
-                    │    ▲  └pd_err              ▲ ▲           ║                  │ taps     ▲ trim
-                    │    │              band[2:0]│ │fine       ║ fbclk            ▼          │
-                    │    └── div16 ◄─────────────┼─┼───────────╝               skew ──skew_hi┘
-                    │       fb 250M              │ dac                            │
-                    └─/4─► clk 62.5M ─► logic ◄──┴────────────────────────────────┘
+ref 250M ─► refbuf ─┬─► pfd ─► cp ─► lpf ─vctrl─► vco ══► quad: div2 ═► cml ×2 ═► chains ×4 ─┬─► out_i out_q out_ib out_qb
+                    │    ▲  └pd_err              ▲ ▲           ║            trim ×4 ▲       ▼
+                    │    │              band[2:0]│ │fine       ║ fbclk              │     skew ─ skew_hi
+                    │    └── div16 ◄─────────────┼─┼───────────╝                    │       ▲ rot sel rst
+                    │       fb 250M              │ dac                              │       │
+                    └─/4─► clk 62.5M ─► logic ◄──┴──────────────────────────────────┴───────┘
 bias ─► every block            coil: external pi model on the VCO tank
 ```
 
@@ -30,11 +30,11 @@ below.
 | qpll_vco_plain | as qpll_vco | The same oscillator without drain-source varactors, for comparison |
 | qpll_coil | outp outn ct vss | External coil, pi model whose series R follows `coil_q` |
 | qpll_dac | code3 code2 code1 code0 vfine vdd vss | 4-bit rppd string with a switch tree |
-| qpll_quad | ckp ckn out_i out_q out_ib out_qb fbclk ti tq tib tqb trim4..trim0 ibias vdd vss | Quadrature block, drawn by `layout/qpll_quad.py`: divide-by-2, two CML stages, four chains, taps |
+| qpll_quad | ckp ckn out_i out_q out_ib out_qb fbclk trim_i4..trim_i0 trim_q4..trim_q0 trim_ib4..trim_ib0 trim_qb4..trim_qb0 ibias vdd vss | Quadrature block, drawn by `layout/qpll_quad.py`: divide-by-2, two CML stages, four chains with their trim banks |
 | qpll_div2 | ckp ckn i ib q qb ibias vdd vss | CML divide-by-2, quadrature outputs |
 | qpll_cml | inp inn outp outn nbias vdd vss | CML gain stage, one for each pair, with its own tail |
-| qpll_obuf | in out tap fb trim3 trim2 trim1 trim0 vdd vss | AC-coupled inverter chain with switched skew load, tap and feedback buffer |
-| qpll_skew | ti tq tib tqb rst chop ck skew_hi vdd vss | Rising-edge skew sensor on the taps: two NAND windows, chopping and a StrongARM comparator |
+| qpll_obuf | in out fb trim4 trim3 trim2 trim1 trim0 vdd vss | AC-coupled split-biased inverter chain with a 5-bit trim bank ahead of its driver, and a feedback buffer |
+| qpll_skew | out_i out_q out_ib out_qb rot1 rot0 sel1 sel0 rst ck skew_hi vdd vss | Rising-edge skew sensor on the outputs: rotating crossbar, four windows and filters, condition select and a StrongARM comparator |
 | qpll_div16 | in fb vdd vss | TSPC divide-by-16 |
 | qpll_refbuf | ref refo clk vdd vss | Reference squarer and divide-by-4 logic clock |
 | qpll_pfd | ref fb en up upb dn dnb pd_err vdd vss | TSPC phase-frequency detector with lock sample |
@@ -42,7 +42,7 @@ below.
 | qpll_lpf | vctrl hold vmid vdd vss | Second-order rppd and cap_cmim filter with hold switch |
 | qpll_bias | en ibias_vco ibias_div ibias_cp vmid vdd vss | vmid, pump current tracking the filter R, block currents |
 | qpll_top | ref out_i out_q out_ib out_qb, logic nets, vdd vss | Analog top level |
-| qpll_ctrl | clk rst_n fb skew_hi pd_err, register port; band fine hold pfd_en bias_en trim chop skew_rst locked lol cal_fail | Sequencer, band search, lock detect, watchdog, two-pass trim, registers |
+| qpll_ctrl | clk rst_n fb skew_hi pd_err, register port; band fine hold pfd_en bias_en trim_i trim_q trim_ib trim_qb skew_rot skew_sel skew_rst locked lol cal_fail | Sequencer, band search, lock detect, watchdog, three-code trim, registers |
 
 ## 2. Results
 
