@@ -155,7 +155,54 @@ Each chain has its own 5-bit binary cap_cmim bank, switched by NMOS, on the
 node ahead of the predriver (s2), so the output's edge rate moves little
 with the code. Code 0 is the fastest, and a larger code delays its phase.
 
-@@QUADTABLE@@
+The figures below come from the CI run of d2ca4b0 on the extracted block
+(div2 and quad benches), with 8.0 GHz from the tank's source impedance, and
+each output loaded with 150 fF and the sensor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - I/Q error, untrimmed, drawn block alone (quad)
+     - 0.42°
+     - 0.53°
+     - 0.38°
+   * - Lowest output high level, to 9.2 GHz input (div2)
+     - 101.4%
+     - 95.9%
+     - 101.9%
+   * - Highest output low level, to 9.2 GHz input (div2)
+     - −0.7%
+     - 4.1%
+     - −1.1%
+   * - Slowest 10 to 90% edge, to 9.2 GHz input (div2)
+     - 38.2 ps
+     - **69.2 ps**
+     - 27.6 ps
+   * - Bank step, mean of 31 (div2)
+     - 0.375 ps
+     - 0.364 ps
+     - 0.320 ps
+   * - Bank span, code 0 to 31 (div2)
+     - 11.6 ps
+     - 11.3 ps
+     - 9.9 ps
+   * - Quadrature block power (div2)
+     - 22.7 mW
+     - 17.9 mW
+     - 27.2 mW
+
+The row on the edge asks at most 60 ps and misses at slow, where the
+schematic reads 56.0 ps (``doc/failures.rst`` 16.3). The wire on s2 (39 fF)
+lowers the bank's step from 0.47 ps on the schematic, so a signed code
+reaches about ±6 ps against the ±7.5 ps of the plan. The block measures
+454.2 by 107.7 µm and carries 1279 fF of extracted wiring, 19.2 fF on each
+output.
+
+.. image:: plots/quad_layout.png
 
 4.2 Skew sensor
 ---------------
@@ -215,7 +262,55 @@ takes the comparator's decision at the first clk edge after its release
 through the two-flop synchroniser, and lasts 5 clk, so the trim takes
 151 clk (2.42 µs).
 
-@@TRIMTABLE@@
+The results are given below (iq bench, CI run of d2ca4b0, extracted block
+with the schematic sensor and the logic's own trim module in Icarus). The
+bench runs the trim at a 2 GHz clock with one decision a step and 6.5 ns
+of settling, where the top level allows 16 ns, and the run at the logic's
+own timing kept the same codes at tt (``doc/runs.rst`` 1.30).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - 8 samples at tt
+   * - I/Q error, untrimmed
+     - 0.42°
+     - 0.53°
+     - 0.38°
+     - 1.76 to 6.70°
+   * - I/Q error after trim
+     - 0.33°
+     - 0.73°
+     - 0.65°
+     - **0.95 to 4.79°**
+   * - Duty, worst output, untrimmed
+     - 49.17%
+     - 49.27%
+     - 49.46%
+     - 48.94 to 49.26%
+   * - Passes at a rail
+     - 0
+     - 0
+     - 0
+     - **0 to 2 (5 samples)**
+   * - Bank codes saturated
+     - 0
+     - 0
+     - 0
+     - 0
+
+Under mismatch the trimmed error misses the specification's 1.5° in five
+of eight samples. The two passes of a code differ by up to 24 steps, so the
+sensor's own error under mismatch is several picoseconds, and a pass ends
+at a rail. The skew_null bench puts what the two passes leave at −1.94 to
+1.36 ps on the three conditions, where the plan allows a few hundredths
+(``doc/failures.rst`` 17.10). The sensor decides right at one step either
+side at tt and fast, and misses condition A in rotation 2 at slow (skew
+bench, 17.8). It settles in 11.9 to 12.0 ns after rst, draws 250 to
+420 µW, and loads each output with 17 to 25 fF.
 
 5. Control logic
 ================
@@ -274,7 +369,7 @@ locked again.
 
 Lock time from the end of reset is given below, from the logic bench around
 the behavioural loop at each corner's recorded tuning table (cases
-``nominal_*`` and ``worst_path``, ``signoff sim`` of the logic bench at tt, @@RUN@@, model). The worst path holds the
+``nominal_*`` and ``worst_path``, ``signoff sim`` of the logic bench at tt, CI run of d2ca4b0, model). The worst path holds the
 oscillator 41.7 MHz below the target once the coarse bits are decided, which
 forces the fine count of the bracketing code, the lower-half search, code 0
 and the confirming count, and then acquires from a code 41.7 MHz off. The

@@ -390,32 +390,45 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        after trim over eight samples.
      - blocker
      - Three trim codes, each chain with its own 5-bit bank.
-     - *Not built yet* (``iq_trimmed``, ``quad_matching``).
+     - Built: three codes, four 5-bit banks (iq bench, rows
+       ``iq_trimmed`` and ``iq_trimmed_corners``). Under mismatch it reads 0.95 to
+       4.79° over 8 samples and misses (CI run of d2ca4b0, ``iq_trimmed``).
    * - V7
      - The sensor reads buffered taps outside the chop, 2.2° between two
        taps, which no trim removes.
      - blocker
      - The sensor sits on the outputs through a rotating crossbar.
-     - *Not built yet* (``skew_sensor``).
+     - Built: ``qpll_skew`` on the outputs, with a crossbar of four
+       rotations (skew bench). Its open misses are listed as the rows
+       ``skew_wrong_bank``, ``skew_wrong_source``, ``skew_settle`` and
+       ``skew_residue_*`` (``doc/failures.rst`` 17.8 to 17.10).
    * - V8
      - The loaded taps swing 0.17 to 0.97 V and the sensor's enable never
        rises at tt; the skew bench drove the sensor from an ideal source.
      - major
      - The taps go; the skew bench drives the sensor through real chains.
-     - *Not built yet* (``skew_sensor``).
+     - Built: the taps are gone, and the skew and skew_null benches
+       drive the sensor through real chains from CML stages at every corner
+       (at fast not yet run, ``skew_fast_corner``).
    * - V9
      - At tt both trim passes rail and their mean lands on 0, so
        ``iq_trimmed_corners`` passes while the trim does not work.
      - major
      - A railed pass is a failure, with rows of the project's own on the
        rail flags.
-     - *Not built yet* (``iq_rail_rows``).
+     - Built: rows ``iq_rail_passes``, ``iq_rail_passes_corners``,
+       ``iq_bank_rails`` and ``iq_bank_rails_corners`` (iq bench), and the
+       status bits and registers of every pass. Five of eight samples rail a
+       pass (``iq_rail_passes``), none at the corners.
    * - V10
      - At slow the outputs swing only 0.23 to 0.93 V into 150 fF.
      - major
      - Outputs below 10% and above 90% of vdd, edges of at most 60 ps at
        slow.
-     - *Not built yet* (``output_swing``).
+     - Built: rows ``out_low``, ``out_high`` and ``out_edge`` (div2
+       bench). The swing holds at every corner. The slow edge reads 69.2 ps
+       at 9.2 GHz on the extracted block against 60 ps after two attempts
+       (``doc/failures.rst`` 16.3).
    * - V11
      - merge_fingers adds every finger's junction areas to the merged
        device whatever net they are on, so 77 of 101 nets change.
@@ -432,7 +445,10 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - minor
      - Clock the sensor as the top level does, or cover the difference
        with the logic-timing run.
-     - *Not built yet* (``iq_logic_timing``).
+     - The iq bench clocks the sensor at 2 GHz with one ck pulse a
+       step through the logic's own synchroniser, and states it. The bench
+       iq_logic runs the top level's timing at tt: same applied codes
+       (``doc/runs.rst`` 1.30).
    * - V13
      - The search compares counts of windows of different length, so with
        the slow table it keeps a code 33.2 MHz off while another is 0.5 MHz
@@ -499,7 +515,8 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - The div2 bench loads the taps with 30 fF and fbclk with 8 fF.
      - minor
      - The next stages as loads.
-     - *Not built yet* (``div2_next_stage_loads``).
+     - Built: the div2 bench loads each output with 150 fF and a
+       ``qpll_skew`` and fbclk with ``qpll_div16``.
    * - V21
      - ``make loop`` has no layout prerequisite, PYTHON_EXE is undefined, and
        two tests assert nothing useful.
@@ -512,7 +529,10 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        at no input frequency.
      - blocker
      - Chains and CML stages designed and checked at the crossings too.
-     - *Not built yet* (``crossings``).
+     - Built: split-biased chains. The div2 bench at ss, −40 °C and
+       1.14 V divides from 7.0 to 9.6 GHz with full swing (schematic,
+       ``doc/runs.rst`` 1.28). ``make crossings`` runs the two crossings on
+       the extracted block and has not been run (``crossings``).
    * - V23
      - The loop, spur and whole benches take their presets from a table
        typed per corner, so they cannot run at any other corner.
@@ -525,36 +545,44 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        sensor's null moves by about 17% of every correction.
      - major
      - The bank loads a node ahead of the driver.
-     - *Not built yet* (``skew_sensor``).
+     - Built: the bank is on s2, ahead of the predriver. Code 31 moves
+       the output's edge 0.4 ps at tt and 6.4 ps at slow (div2 bench,
+       schematic). The skew bench prints the nulls at vdd/2, −0.24, +0.13
+       and −0.00 ps for A, B and C at tt (``doc/runs.rst`` 1.33).
    * - W2
      - A sensor window of 0.15 ps by device size alone loads each output
        with 120 to 140 fF.
      - major
      - A rotating crossbar over four small windows, the second pass in the
        reversing rotation.
-     - *Not built yet* (``skew_sensor``).
+     - Built: the rotating crossbar, with the second pass of each code
+       in its reversing rotation. The two passes of A and B keep one sign
+       without mismatch (``skew_residue_*``, ``doc/failures.rst`` 17.10).
    * - W3
      - With I at mid-code every chain carries 16 LSB of standing load, and
        a ±5 ps range fails some sample.
      - major
      - Banks hold each chain relative to the earliest one, ±7.5 ps on
        every code.
-     - *Not built yet* (``iq_rail_rows``).
+     - Built: the banks hold each chain relative to the earliest one,
+       with saturation flags. The bank spans 14.5 ps at tt on the schematic
+       and 11.3 ps at slow on the extracted block, against the ±7.5 ps of
+       each code. Logic bench cases at each code's range ends.
    * - W4
      - The bench targets come to 376 CPU minutes with faults, and the pump
        fault reran ten after every row.
      - major
      - The pump fault at a cp row at tt, the locked rows with loop, ten and
        iq first, the trim at a looser step bound.
-     - The pump fault and row order are built, and the CPU table in the
-       README is from the last CI run. The trim's looser step bound is *not
-       built yet* (``iq_trim_step``).
+     - The pump fault and row order are built, and the trim runs at a
+       10 ps step bound, which gave the codes of a 2.5 ps run
+       (``doc/runs.rst`` 1.29). An iq run takes 7 to 8 CPU minutes against
+       the 6 of the plan (``doc/failures.rst`` 17.5).
    * - W5
      - Two more trim codes take the worst path to 30.5 µs.
      - minor
      - The search's windows or waits shortened to a worst path of at most
        28 µs with three codes.
-     - Logic bench case ``worst_path`` with today's one-code trim: 24.51 µs
-       worst, so three codes (about 2.7 µs more) stay within 28 µs. The
-       datasheet, section 5.2, states the count step that each shortened
-       window gives up.
+     - Logic bench case ``worst_path`` with the three-code trim: 22.62,
+       25.57 and 24.56 µs at the tt, slow and fast tables, within 28 µs
+       (``doc/runs.rst`` 1.32).

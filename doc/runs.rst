@@ -292,3 +292,85 @@ with the changes that the next commit holds.
    faults 254 s of signoff's own time. loop took 964, 930 and 861 s CPU and
    the model bench 260, 251 and 255 s at tt, slow and fast. The model's
    agreement read 14.0, 21.6 and 26.6%.
+
+1.28 Divide-by-2 at the crossings
+   ``signoff sim signoff/qpll.toml div2 --schematic`` at slow with
+   ``--at temp=-40`` and at fast with vdd 1.14 V and 125 °C, on the chains
+   of commit d2ca4b0 (working tree before it), schematic, about 280 s CPU a
+   run. At ss, −40 °C and 1.14 V the block divides from 7.0 to 9.6 GHz, the
+   outputs reach −1.29 and 103.64% of vdd, the edges are 51.2 and 53.2 ps at
+   8.0 and 9.2 GHz (57.2 ps at bank code 31), the mean bank step 0.481 ps
+   and the power 17.69 mW. At ff, 125 °C and 1.14 V it divides from 7.0 to
+   9.6 GHz, with −0.81 and 101.79%, 38.1 and 38.2 ps, 0.401 ps and
+   21.48 mW. The first cut of the split-biased chains read 2.3 and 100.3%
+   and 57.1 and 63.4 ps at the cold crossing. The landed chains before them
+   swung 0.38 to 0.78 V there (failure note 16.1). ``make crossings`` runs
+   the same two cases on the extracted block and was not run.
+
+1.29 The trim's step bound
+   ``signoff sim signoff/qpll.toml iq --corner tt --samples 0 --schematic``
+   on the working tree before commit d2ca4b0, once with the trim transient
+   at a 10 ps step bound and once at 2.5 ps on the same netlist. The six
+   pass codes were equal (A −1 and 0, B 0 and 0, C −1 and 0), and the trim
+   took 418 s CPU at 10 ps against 668 s at 2.5 ps. The bench keeps 10 ps.
+
+1.30 Trim at the logic's own timing
+   ``make iq-logic`` form (bench iq_logic) at tt on the schematic block of
+   the working tree before commit d2ca4b0: 62.5 MHz, the module's own step
+   of 5 clk, ck equal to clk. Untrimmed and trimmed 0.043°, duty 50.41%,
+   passes A −1 and 0, B −1 and 0, C −1 and 0, codes 0, no rail, 3095 s CPU
+   (3028 s for the 2.42 µs of trim). The fast trim on a netlist of a few
+   minutes earlier gave the same codes with pass B0 at 0.
+
+1.31 Duty case
+   ``make iq-duty-case`` form at tt, schematic, working tree before commit
+   d2ca4b0: out_i's duty 51.49% against 50.40%, 1.44° untrimmed and 2.51°
+   after trim, passes A −6 and −5, B 0 and 1, C −6 and −5, codes A −5, B 1,
+   C −5, 578 s CPU. The trim makes the error worse (failure note 17.11).
+
+1.32 Logic bench and flow with the three-code trim
+   The logic bench by hand on one worker on the working tree before
+   commit d2ca4b0, model: 21 cases, no failure, no unknown output after
+   reset, 774 s CPU. The worst path took 22.62, 25.57 and 24.56 µs at the
+   tt, slow and fast tables, and the trim 2.416 µs. With
+   ``trim_second_pass_not_inverted.patch`` applied to a copy the bench gave
+   46 failures. ``python3 -m qpll.flow_bench`` on the same logic: 3039 cells
+   routed with no DRC or antenna violation, setup slack 0.985 ns at slow
+   (1.615 ns at fast), hold slack 0.104 ns at fast (0.249 ns at slow), 510 s
+   CPU and 299 s wall on 2 cores. A first flow attempt was stopped by a
+   signal sent from another shell on the machine and was repeated
+   unchanged.
+
+1.33 Sensor benches
+   ``signoff sim signoff/qpll.toml skew --samples 0`` at tt and slow,
+   schematic, the sensor of commit d2ca4b0: wrong decisions 0 and 0 at tt
+   and 1 and 2 at slow (bank codes, delayed sources), settling 11.96 and
+   11.89 ns, power 328 and 249 µW, input load 21.7 and 17.1 fF an output,
+   about 15 CPU minutes a run. The chains' step seen by the sensor was 0.54
+   to 0.56 ps at tt and 0.62 to 0.64 ps at slow. The skew_null deck at tt
+   without mismatch put the nulls of A, B and C at −0.21, +0.11 and
+   −0.00 ps, 6.2 CPU minutes. The fast corner was started and stopped.
+   The first sensor (summing resistors, the slower comparator) gave 1 and
+   1 wrong decisions at tt and no figures at slow.
+
+1.34 Drawn block
+   ``signoff run signoff/qpll_quad.toml -j 2`` on the block of commit
+   d2ca4b0: SIGNOFF PASS, DRC and LVS clean, quad_layout_skew 0.416, 0.527
+   and 0.381° at tt, slow and fast (extracted), and the fault
+   ``quad_long_q_wire`` caught with 3.74, 3.56 and 3.77°. The block is
+   454.2 by 107.7 µm with 1279 fF of extracted wiring, 19.2 fF on each
+   output. ``signoff sim`` of div2 at slow on that extracted block read
+   58.9 and 69.2 ps edges at 8.0 and 9.2 GHz, against 53.4 and 56.0 ps on
+   the schematic.
+
+1.35 CI run
+   ``bash .ci/run`` on a clean clone of commit d2ca4b0, with ``../shared``
+   beside it and an empty HOME, on an otherwise idle machine with 8 cores:
+   SIGNOFF PASS on qpll_quad and SIGNOFF FAIL on qpll. The one failing row
+   not on the pending list was iq_rail_passes (5 of 8 samples rail a pass),
+   which the next commit lists. It took 62 minutes of wall time (3732 s),
+   with the spec rows 3170 s and the faults 517 s of signoff's own time.
+   The iq bench took 504 to 837 s CPU a run and the three planted faults
+   of qpll were caught (up sign −1, linear peaking 4.98 dB, 46 logic
+   failures). The figures are in the README, section 2.1, and the
+   datasheet, section 4.

@@ -57,7 +57,9 @@ The table below gives every row at every corner. Unless a cell says model,
 the figure is a schematic simulation with junction areas and estimated wire
 loads, with the quadrature block extracted from its drawn layout. Every
 figure comes from the CI run of `signoff run` on commit 1e755ec (bench
-named in the last column), except where a note says otherwise. Bold figures miss their row and stand in `signoff/pending`.
+named in the last column), except the quadrature block's, the sensor's and
+the trim's rows, which come from the CI run of d2ca4b0 (section 2.1), and
+where a note says otherwise. Bold figures miss their row and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -70,12 +72,20 @@ named in the last column), except where a note says otherwise. Bold figures miss
 | Gate-oxide stress (own row) | ≤ 1.5 V | 1.46 | 1.39 | **1.51** | vco |
 | Divide-by-2 range, quadrature block, extracted | ≤ 7.8 and ≥ 8.2 GHz | 7.0 to 9.6 | 7.0 to 9.6 | 7.0 to 9.6 | div2 |
 | Divide-by-2 margin (own row), extracted | ≥ 9.2 GHz | 9.6 | 9.6 | 9.6 | div2 |
-| Drawn block I/Q error, untrimmed, extracted | ≤ 1.5° | 0.33 | 0.42 | 0.34 | quad |
-| I/Q error after trim, no mismatch, extracted block | ≤ 1.5° | 0.32 | 0.34 | 0.36 | iq |
-| I/Q error after trim, 8 mismatch samples | ≤ 1.5° | **2.36 to 9.75** | | | iq |
-| Duty, worst output, untrimmed | 47.5 to 52.5% | 50.28 | 50.91 | 50.33 | iq |
-| Duty, 8 mismatch samples | 47.5 to 52.5% | 50.25 to 50.69 | | | iq |
-| Skew sensor decisions and release sweep (own rows) | right | right | right | right | skew |
+| Output low and high level, to 9.2 GHz (own rows), extracted | ≤ 10%, ≥ 90% of vdd | −0.7, 101.4 | 4.1, 95.9 | −1.1, 101.9 | div2 |
+| Output edge, 10 to 90%, to 9.2 GHz (own row), extracted | ≤ 60 ps | 38.2 | **69.2** | 27.6 | div2 |
+| Trim bank step at tt (own row), extracted | ≤ 0.5 ps | 0.375 | | | div2 |
+| Drawn block I/Q error, untrimmed, extracted | ≤ 1.5° | 0.42 | 0.53 | 0.38 | quad |
+| I/Q error after trim, no mismatch, extracted block | ≤ 1.5° | 0.33 | 0.73 | 0.65 | iq |
+| I/Q error after trim, 8 mismatch samples | ≤ 1.5° | **0.95 to 4.79** | | | iq |
+| Trim passes at a rail (own rows) | 0 | 0, samples **0 to 2** | 0 | 0 | iq |
+| Bank codes saturated (own rows) | 0 | 0, samples 0 | 0 | 0 | iq |
+| Duty, worst output, untrimmed | 47.5 to 52.5% | 49.17 | 49.27 | 49.46 | iq |
+| Duty, 8 mismatch samples | 47.5 to 52.5% | 48.94 to 49.26 | | | iq |
+| Sensor wrong decisions at one step, bank codes and sources (own rows) | 0 | 0, 0 | **1, 2** | 0, 0 | skew |
+| Sensor settling after rst (own row) | ≤ 10 ns | **11.96** | **11.89** | **11.91** | skew |
+| Sensor power (own row) | ≤ 600 µW | 328 | 249 | 419 | skew |
+| Residue of each code's two passes, 8 samples (own rows) | ±0.065 ps | **−1.94 to 1.36** | | | skew_null |
 | Divide-by-16 range | ≤ 3.9 and ≥ 4.1 GHz | 2.0 to 7.0 | 2.0 to 6.0 | 2.0 to 7.0 | div16 |
 | Pump up/down mismatch (own row) | ≤ 3% | 0.26 | 0.99 | 0.71 | cp |
 | DAC settling into vfine, half a code | | 319 ns | 420 ns | 242 ns | cp |
@@ -101,10 +111,10 @@ recorded attempts (26.4%, from 38.7% before the pump was characterised at
 the lock point; `doc/failures.rst` 9.6): the transistor loop settles faster
 than the fitted model between cycles 20 and 40. The power and flow rows have no bench yet and are
 listed. The trimmed I/Q error meets its row at every corner without
-mismatch, but at tt both trim passes rail and their mean lands at code 0
-(`doc/failures.rst` 6.10), and under mismatch the chains' I-to-Ib and Q-to-Qb
-skew, which the trim cannot move, leaves 2.4 to 9.7° (section 13 of the
-same file). The vco
+mismatch, but under mismatch the sensor's own error is several
+picoseconds, the two passes of a code differ by up to 24 steps, five of
+eight samples rail a pass, and the trim leaves 0.95 to 4.79° (sections 16
+and 17 of `doc/failures.rst`). The vco
 figures come from the vco bench in its CI form, the band ends and the codes
 around 8.0 GHz, which gave the full sweep's figures at tt (`doc/runs.rst`
 1.9).
@@ -195,7 +205,9 @@ flow, with up to eight runs sharing the machine.
 | logic | 4.6 min wall, once | | | wall |
 | flow | 4.3 min wall on 2 cores, once | | | wall |
 
-The iq figures per sample at tt are not broken out here. The table of
+In the CI run of d2ca4b0 the new skew bench took about 15 CPU minutes a
+corner, skew_null about 6 a sample, div2 about 5 and iq 8 to 14 a run; the
+table has not been taken again from an idle run. The iq figures per sample at tt are not broken out here. The table of
 the CI run of 1e755ec, taken beside other simulations, gave about twice
 these times (`doc/runs.rst` 1.22).
 
@@ -205,41 +217,41 @@ from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
 (`make noise-plot`), `lock_whole_tt.png` by the whole loop (`make loop`)
 and `quad_layout.png` by the layout script (`make layout-plot`).
 
-### 2.1 The CI run of e5ebbf7
+### 2.1 The CI run of d2ca4b0
 
-The results table at the head of this section is from the CI run of
-1e755ec. The CI run of commit
-e5ebbf7 (`bash .ci/run` on a clean clone, on an otherwise idle machine
-with 8 cores) took 31 minutes of wall time, with 408 unit tests passed,
-SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll. Its figures that moved
-or are new are given below (schematic with the extracted block unless
-marked model or flow).
+The CI run of commit d2ca4b0 (`bash .ci/run` on a clean clone, on an
+otherwise idle machine with 8 cores) gave SIGNOFF PASS on qpll_quad and
+SIGNOFF FAIL on qpll, because the new row iq_rail_passes failed and was not
+yet on the pending list; the pending list of the next commit holds it, and
+every other failing row stood there. It took 62 minutes of wall time, over
+the 60 that CI may take (spec rows 53 minutes, faults 9), because the skew
+bench takes about 15 CPU minutes a corner and the iq bench 9 to 14 a run.
+Its figures that moved or are new, besides the quadrature rows above, are
+given below (schematic with the extracted block unless marked model or
+flow).
 
 | Row | Limit | Figure over tt, slow and fast | Bench |
 |---|---|---|---|
-| Model agreement | ≤ 20% | 14.0, **21.6**, **26.6** | loop |
-| Bandwidth, model | 2 to 5 MHz | **5.69, 5.04, 7.98** | model |
-| Peaking, model | ≤ 1.5 dB | 0.69 to 0.92 | model |
-| Lock time from reset, model | ≤ 30 µs | 10.66 to 12.31 | model |
-| Lock on the settling run | ≤ 15 ps | 7.55 at tt, 0.76 to 9.25 | loop |
-| I/Q error after trim, 8 samples | ≤ 1.5° | **2.35 to 9.83** | iq |
-| I/Q error after trim, corners | ≤ 1.5° | 0.33 to 0.50 | iq |
-| Logic bench failures, cases | 0, ≥ 5 | 0, 18 | logic |
+| Model agreement | ≤ 20% | 18.7, 19.7, **27.1** | loop |
+| Bandwidth, model | 2 to 5 MHz | **5.69, 5.04, 7.73** | model |
+| Peaking, model | ≤ 1.5 dB | 0.69 to 0.85 | model |
+| Lock time from reset, model | ≤ 30 µs | 12.26 to 13.36 | model |
+| Lock on the settling run | ≤ 15 ps | 7.19, 9.23, 0.84 | loop |
+| Count and sign, ten cycles | 0, 1 | 0, 1 at every corner | ten |
+| Analog power in lock, ten cycles | | 30.8, 26.1, 36.0 mW | ten |
+| Logic bench failures, cases | 0, ≥ 5 | 0, 21 | logic |
+| Worst-path lock time, logic bench | ≤ 28 µs (plan) | 22.62, 25.57, 24.56 | logic |
 | Route violations, flow | 0 | 0 | flow |
-| Setup slack at slow, hold slack at fast, flow | ≥ 0 ns | 0.963, 0.103 | flow |
-| Pump sign on up and down (own rows, tt) | 1 | 1, 1 | cp |
-| Peaking at tt, linear model (own row) | ≤ 1.5 dB | 0.69 | model_linear |
+| Setup slack at slow, hold slack at fast, flow | ≥ 0 ns | 0.985, 0.104 | flow |
+| Reference spur | ≤ −42 dBc | −94.5, −89.4, −103.5 | spur |
 
-The agreement at slow moved from 17.0 to 21.6% in the revision that keeps
-the finger merge's junction areas per net (`doc/failures.rst` 12.10), the
-only change to the loop bench's netlist. The cause was not traced further,
-and the row stands in `signoff/pending`. The three planted faults of this configuration were
-caught: the pump's steering slip read an up sign of -1, the ripple
-capacitor four times its area 4.98 dB of linear peaking, and the trim chop
-11 logic failures. The logic bench's worst path takes 21.57, 24.51 and
-23.50 µs at the tt, slow and fast tables, and no search over 183 shifted
-tables kept a code more than one fine step from the best (`doc/runs.rst`
-1.24).
+The three planted faults of qpll were caught: the pump's steering slip read
+an up sign of −1, the ripple capacitor four times its area 4.98 dB of
+linear peaking, and the trim's second pass without its inversion 46 logic
+failures. The drawn block's fault read 3.74 to 3.77° against 1.5°. The
+analog power in lock rose from 26.5 to 30.8 mW at tt with the larger chains
+(the quadrature block alone 22.7 mW, div2 bench), still within the 36 mW
+row, and the power bench with the logic is not built yet.
 
 ## 3. Use
 
@@ -271,7 +283,8 @@ OpenROAD flow into `build/flow` and prints its violations and slack. `make layou
 its fingers back into the schematic's devices, and every bench that holds
 the block simulates that netlist. `make iq-logic` runs the trim at the
 logic's own 62.5 MHz timing and `make iq-duty-case` the duty case of review
-item R7, both at tt, and `make layout-plot` redraws
+item R7, both at tt, `make crossings` runs the div2 bench at slow process and
+−40 °C and at fast process and 125 °C (both 1.14 V), and `make layout-plot` redraws
 `doc/plots/quad_layout.png`. CI runs `bash .ci/run`, which installs the Python
 packages that the project imports and calls `make test`.
 
