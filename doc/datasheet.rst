@@ -149,11 +149,14 @@ divide-by-16. A chain is four AC-coupled inverting stages. The first three
 are split-biased: the NMOS gate is recentred from the stage's own output
 and the PMOS gate sits on a local mirror bias, so each stage keeps its
 overdrive at slow process and −40 °C, where a stage biased at its own trip
-point lost its gain. The driver (32/56 µm) is recentred from the output.
+point lost its gain. The driver (40/70 µm) is recentred from the output.
 
 Each chain has its own 5-bit binary cap_cmim bank, switched by NMOS, on the
 node ahead of the predriver (s2), so the output's edge rate moves little
 with the code. Code 0 is the fastest, and a larger code delays its phase.
+Each bank is placed beside its predriver, which keeps the wire on s2 short,
+and its capacitors (1.5 to 6.05 µm squares) are sized for the step on the
+drawn block.
 
 The figures below come from the CI run of d2ca4b0 on the extracted block
 (div2 and quad benches), with 8.0 GHz from the tank's source impedance, and

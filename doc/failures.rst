@@ -641,6 +641,13 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    but delayed out_i by 7 ps (10°). A 0.15/4 µm NMOS pull gives +1.01% duty
    and moves the rising edge by 0.97°.
 
+14.4 An iq run near its time-out
+   In the idle CI run of commit d2ca4b0 the iq run at fast took 837 s of
+   CPU against the bench's 15-minute limit, and the CI of the next commit
+   failed under load (recorded run 1.36). The limit is 25 minutes. A
+   shorter fast trim moved the codes by up to four steps at slow (recorded
+   run 1.37), so the run time was not cut that way.
+
 15. Logic flow
 ==============
 
@@ -689,7 +696,7 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    sets ``rshunt=1e10``, a 10 GΩ resistor on every node, whose time constant
    on 2 fF is about 20 µs.
 
-16.3 Output edge at slow (open, second attempt)
+16.3 Output edge at slow (closed at the third attempt)
    The first chains (predriver 16u/32u, driver 28u/56u, an 18 kΩ bias
    reference) gave a slowest 10 to 90% edge at slow of 60.2 ps at 8.0 GHz
    input and 70.5 ps at 9.2 GHz against 60 ps (row out_edge), and bank code
@@ -705,7 +712,18 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    block, with 19 fF of wire on each output and 39 fF on each s2, the slow
    edge reads 58.9 ps at 8.0 GHz and 69.2 ps at 9.2 GHz, and the row misses
    again (``signoff sim`` of div2 at slow, working tree of 1068c6c). That is
-   the second recorded attempt, and the row stays in ``signoff/pending``.
+   the second recorded attempt.
+
+   The third attempt went after the wire. Scaling the extracted wire showed
+   that the s2 wire and the bank's 100 µm feed cost most, the output wire
+   less. Each bank now stands in a column beside its s2 spine with its
+   switches in the NMOS row above, out leaves at the driver's drain, the
+   coupling capacitors of the predriver and driver have their top plates on
+   the driving node, and the predriver (20u/40u) and driver (40u/70u) are
+   25% wider. The wire on s2 fell from 38.9 to 31.4 fF. The slowest edge at
+   slow is 58.6 ps at 9.2 GHz and 51.7 ps at 8.0 GHz on the extracted block
+   (div2 bench, working tree after commit cd73867), for about 1.1 mW more
+   at every corner. The margin is 1.4 ps.
 
 16.4 Trim steps above 0.5 ps at low codes
    The bank's mean step at tt is 0.465 ps (14.3 ps over 31 steps), but the
@@ -722,6 +740,17 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    mirrored chain's feed, and coupled 5.0 fF between s2 of the I and Ib
    chains, two nodes in antiphase. The feed runs under the ground ties now,
    and the coupling is 1.2 fF.
+
+16.7 Trim range diluted by the wire on s2
+   On the drawn block of commit d2ca4b0 the bank stepped 0.375 ps at tt
+   (11.6 ps over 31 steps), so a signed code reached about ±6 ps against
+   the ±7.5 ps of the quadrature budget, because the wire on s2 and on the
+   bank's own nodes took part of each step. With the shorter s2 of note
+   16.3 and capacitors sized on the drawn block (1.5 to 6.05 µm squares)
+   the mean step is 0.488 ps at tt, 15.1 ps over 31 steps (div2 bench,
+   extracted). Single steps at the carries are larger: 0.70 ps from code 0
+   to 1, 0.85 ps from 7 to 8 and 0.59 ps from 15 to 16 at tt, in a scratch
+   run of a few codes.
 
 17. Skew sensor on the outputs
 ==============================
@@ -774,27 +803,58 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    A 40 fF capacitor on each output brings it to about 1 mV, with a pole at
    0.4 ns.
 
-17.8 Condition A in rotation 2 at slow (open)
-   At slow three decisions of condition A at one LSB are wrong, and the
-   preamplifier's mean output already has the wrong sign (+2.1, −1.0 and
-   +2.2 mV). In rotation 2 the two vectors one LSB either side differ by
-   0.85 mV against 2.7 mV in rotation 0, and with delayed sources the slope
-   is reversed. The cause lies in the windows, crossbar or filters in that
-   rotation and has not been traced.
+17.8 Condition A in rotation 2 at slow (open, second attempt)
+   At slow three decisions of condition A at one LSB were wrong, and the
+   preamplifier's mean output already had the wrong sign (+2.1, −1.0 and
+   +2.2 mV). Decided 12 ns after the release instead of 4 ns, all eight
+   decisions of A in rotations 0 and 2 were right, so the cause was the
+   release, not the windows or the crossbar. The 0.6 µm equalizing switches
+   could not hold the filters against the running windows and left about
+   6 mV of A's difference at release. Shorting the first filter capacitors
+   up to the release also started each of them 15 to 19 mV off its own
+   4 GHz waveform, 55 mV in A's combination, with a sign that turns with
+   rotation 2, so the two passes did not cancel it. The switches are 3 µm
+   now, and the first capacitors are shorted only for the first 0.5 ns of
+   rst, which still takes up the kick of a rotation change. At slow one
+   decision (A, rotation 2, delayed sources P) is still wrong at 4 ns and
+   right at 6 ns after the release (scratch run, schematic sensor).
 
-17.9 Settling after rst (open)
-   From the release of rst the filters come within half an LSB of a
-   full-scale step in 11.96 ns at tt and 11.89 ns at slow, against 10 ns.
-   The top level decides 16 ns after the release, so the logic is not
-   short of time, but the iq bench's fast trim allows only 6.5 ns.
+17.9 Settling after rst (open, slow by 0.03 ns)
+   The bench compared the filters' instantaneous difference with half an
+   LSB. Its 4 GHz ripple, 9 mV peak to peak at tt and 5.8 mV at slow, is far
+   larger than half an LSB (0.65 to 1.5 mV), so the figure could not fall
+   below the 12 ns that the bench watches and read 11.9 ns at every corner.
+   The comparator sees the filtered mean behind the preamplifier's own
+   pole, so the bench now averages the difference over one output period,
+   sliding in 25 ps steps, and prints the ripple at the preamplifier's
+   output as well. The limit and the half-LSB band are unchanged. With the
+   reset of 17.8 the sensor settles in 8.78, 10.03 and 8.05 ns at tt, slow
+   and fast (skew bench, schematic, the chains of commit cd73867). The slow
+   pole, about 2.5 to 3 ns from 16 kΩ into the preamplifier's 4/1 µm gate,
+   was not changed.
 
-17.10 Residue of the two passes (open)
+17.10 Residue of the two passes (open, attempts at the crossbar)
    Without mismatch at tt the nulls of A and B sit at −0.15 and −0.27 ps
    and at +0.11 and +0.11 ps in their two rotations, so their means keep
-   −0.21 and +0.11 ps against 0.065 ps a code. Errors that keep their sign
-   in the sensor cancel, so this part moves with the rotation: a difference
-   between the four inputs' paths through the crossbar, or between the
-   outputs' edges, has not been separated yet.
+   −0.21 and +0.11 ps against 0.065 ps a code. Under mismatch the two
+   passes leave up to about 2 ps (skew_null, 8 samples). The passes cancel
+   every error that belongs to a window, a filter, the mux or the
+   comparator, but not one that belongs to a pair of output and window
+   input, which is a crossbar switch. Its delay is Ron times the window
+   input's capacitance, mostly the four switches' junctions, about 24 ps,
+   and near vdd/2 the transmission gate's overdrive is small, so Vt
+   mismatch gives 0.35 to 0.55 ps of sigma a pair. Four sizings were tried
+   on a scratch deck of the crossbar and windows with ideal sources, the
+   residues predicted from the pair delays under mismatch (tt, seeds 1 to
+   3): 1/0.6 µm switches with low-threshold inputs (the window stopped
+   working at slow), 2/1 µm (A within −0.44 to −0.02 ps, B up to 0.85 ps,
+   41 fF of input load, A's offsets at slow worse), 2/0.5 µm with a
+   buffered window (A −0.90 ps, 34 fF, 498 µW) and 4/2 µm sensing at 0.35
+   vdd (A −0.33 ps on one seed, a large load). None came near 0.065 ps,
+   because a wider switch lowers Ron but adds the same share of junction,
+   and the output edge row cannot afford the load. The crossbar is
+   unchanged. A crossbar whose resistance drops out of the timing has not
+   been designed.
 
 17.11 The trim worsened the error (open)
    On the extracted block without mismatch the trim took the error from

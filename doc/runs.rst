@@ -374,3 +374,107 @@ with the changes that the next commit holds.
    of qpll were caught (up sign −1, linear peaking 4.98 dB, 46 logic
    failures). The figures are in the README, section 2.1, and the
    datasheet, section 4.
+
+1.36 CI run of commit cd73867
+   The project's CI on commit cd73867 ended with SIGNOFF FAIL on qpll after
+   4028 s, with the spec check failed and no row named in the part of its
+   output that was kept. The same benches had passed every unlisted row in
+   the idle run of 1.35, where the iq run at fast took 837 s of CPU against
+   the bench's 15-minute limit, so a time-out of an iq run under the CI's
+   load is the likeliest cause. This was not confirmed. The iq bench's
+   limit is now 25 minutes and the skew bench's 30.
+
+1.37 Timing of the fast trim
+   ``signoff sim signoff/qpll.toml iq --samples 0`` on copies of commit
+   cd73867 with the fast trim's timing changed, extracted block, six to
+   nine runs sharing the machine. The pass codes (A, B, C, two passes each)
+   and the CPU of the trim transient were as follows.
+
+   ========  =====  ======  =========================  ========
+   Corner    Reset  Settle  Passes A, B, C             Trim CPU
+   ========  =====  ======  =========================  ========
+   tt        2 ns   6.5 ns  1 1, 0 0, 0 0 (1.35)       517 s
+   tt        2 ns   4 ns    1 1, 1 1, 0 0              498 s
+   tt        1 ns   4 ns    1 1, 1 1, 0 0              421 s
+   tt        1 ns   3 ns    1 1, 1 1, 0 −1             336 s
+   slow      2 ns   6.5 ns  0 0, −1 −1, 0 0 (1.35)     432 s
+   slow      2 ns   4 ns    2 2, −3 −3, 4 4            391 s
+   slow      1 ns   4 ns    2 1, −3 −3, 2 2            362 s
+   slow      1 ns   3 ns    1 1, −2 −2, 2 2            281 s
+   fast      2 ns   6.5 ns  0 0, 0 0, −1 −1 (1.35)     759 s
+   fast      1 ns   3 ns    −1 0, 0 0, −1 −1           494 s
+   ========  =====  ======  =========================  ========
+
+   The runs with a 1 ns reset also clocked the comparator 1.25 ns ahead of
+   the logic's sample, against 1.5 ns. Both passes of a code move together,
+   so a shorter timing shifts the null itself, not the comparator's offset.
+   At slow the trimmed error grew from 0.73° to 2.75° with 4 ns of
+   settling. Two causes can act here and have not been separated: the
+   sensor's filter has a pole of about 2.7 ns at tt, and a code change moves
+   the chain's recentring bias (6.2 kΩ and 860 fF at the driver, 3.7 ns),
+   which the delayed sources of the skew bench do not show. The bench keeps
+   2 ns and 6.5 ns. A 20 ps step bound in place of 10 ps (1 ns, 3 ns, tt)
+   changed four passes by one code at the same CPU, and reltol 5e-3 saved
+   27% of the trim's CPU at tt with the same passes but changed one pass at
+   fast. Neither was taken.
+
+   ``signoff sim signoff/qpll.toml iq_logic --corner tt --samples 0`` (the
+   form of ``make iq-logic``) on the same commit, beside the runs above:
+   the logic's own timing gave passes A 0 0, B 0 0 and C −1 −1, so A and C
+   one code below the fast trim, and left 0.84° against 0.33° after the
+   fast trim and 0.42° untrimmed, in 4042 s of trim CPU. At slow the logic's
+   timing gave A 0 0, B 0 0 and C −1 −1 and 0.71°, against B −1 and C 0 and
+   0.73° from the fast trim and 0.53° untrimmed, in 3217 s. The fast trim
+   therefore does not stand in for the logic's timing code for code, and
+   the difference is listed in ``signoff/pending`` (iq_trim_timing).
+
+1.38 Logic bench, trim cases
+   ``python3 -m qpll.logic_bench --only nominal_tt,trim_rail,trim_range_high,trim_range_low,trim_bank_rail --jobs 1``
+   on commit cd73867: 0 failures in the 5 cases, 216 s CPU. On a copy with
+   ``trim_second_pass_not_inverted.patch`` applied it gave 32 failures in
+   212 s. The logic fault is now aimed at this bench's row
+   (logic_trim_failures), and the full bench keeps its locked rows.
+
+1.39 Generated sensor stimulus
+   ``python3 -m qpll.skew_stimulus`` now writes the source, control and
+   decision-time tables of the two sensor testbenches from their segment
+   plans. Its control tables equal, point for point, those that the decks
+   held before. Each delayed source now runs only around the segments that
+   use it, and the null testbench keeps one source a phase, so that idle
+   sources add no time points. ``signoff sim signoff/qpll.toml skew_null
+   --corner tt --samples 0`` on commit cd73867, schematic, two runs side by
+   side: 452 s CPU before and 276 s after, with the nulls of A, B and C at
+   −0.212, +0.109 and −0.000 ps before and −0.208, +0.112 and +0.003 ps
+   after.
+
+1.40 Chains and drawn block, third cut
+   ``signoff run signoff/qpll_quad.toml -j 2`` on the block of the working
+   tree after commit cd73867 (banks beside s2, wider predriver and
+   driver): SIGNOFF PASS, DRC and LVS clean, quad_layout_skew 0.429, 0.549
+   and 0.396° at tt, slow and fast (extracted), the fault
+   ``quad_long_q_wire`` caught with 3.50 to 3.75°. The block is 405.3 by
+   107.7 µm with 1361 fF of extracted wiring: 31.4 fF on each s2, 28.0 fF
+   on each s3 and 20.4 fF on each output. ``signoff sim`` of div2 on that
+   block, one corner a run, gave the following.
+
+   ======  ========  =========  ==============  =========  ==========  ===
+   Corner  Low, %    High, %    Edge 8.0/9.2    Mean step  Quad power  CPU
+   ======  ========  =========  ==============  =========  ==========  ===
+   tt      −0.96     101.83     33.5/34.0 ps    0.488 ps   23.75 mW    331 s
+   slow    1.63      98.53      51.7/58.6 ps    0.451 ps   18.98 mW    317 s
+   fast    −1.18     102.05     24.7/24.7 ps    0.435 ps   28.34 mW    348 s
+   ======  ========  =========  ==============  =========  ==========  ===
+
+   The block divides from 7.0 to 9.6 GHz at every corner, with an I/Q
+   error of 0.38 to 0.44° and duty of 49.2 to 49.5% at code 0. At slow,
+   code 31 slows the edge to 64.1 ps at 8 GHz input, which no row judges.
+
+1.41 Divide-by-2 at the crossings, drawn block
+   ``make crossings`` form (``signoff sim`` of div2 at slow with
+   ``--at temp=-40`` and at fast with vdd 1.14 V and 125 °C) on the
+   extracted block of 1.40. At ss, −40 °C and 1.14 V the block divides from
+   7.0 to 9.6 GHz, the outputs reach −0.08 and 101.32% of vdd, the edges
+   are 49.4 and 53.8 ps at 8.0 and 9.2 GHz (59.0 ps at bank code 31), the
+   mean bank step 0.488 ps, the I/Q error 0.36° and the power 18.81 mW. At
+   ff, 125 °C and 1.14 V it divides from 7.0 to 9.6 GHz, with −0.16 and
+   100.80%, 34.0 and 34.4 ps, 0.433 ps, 0.37° and 23.16 mW.

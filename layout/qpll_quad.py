@@ -524,7 +524,9 @@ def draw_core():
 # spine. Its Metal3 jogs to the transistors sit at one of the CHANNEL
 # heights between the NMOS and PMOS rows, chosen so that no two nets' jogs
 # overlap; a resistor's jog never crosses its own other end. The trim bank
-# and its port tracks are at the chain's outer end.
+# stands right of the s2 spine, between the second stage's caps and the
+# predriver's, and its switches sit in the NMOS row above it. The port
+# tracks run along the top to the chain's outer end.
 Y_VSS = (26.0, 27.5)
 Y_N = 28.06
 Y_P = 35.58
@@ -534,22 +536,24 @@ CHANNEL = [30.0, 30.6, 31.2, 31.8, 32.4]
 Y_RES = [39.1, 40.6, 42.1, 43.6, 45.1, 46.6]
 Y_PORT = {"out": 48.6, "fb": 49.4, "trim4": 50.2, "trim3": 51.0,
           "trim2": 51.8, "trim1": 52.6, "trim0": 53.4}
-Y_FEED = 25.9            # bank feed, between the caps and the ties
 
 # Trim bank, bit 0 first: MIM side and switch width, fingers
-BANK = [(1.28, 0.5, 1),
-        (1.82, 1.0, 1),
-        (2.57, 2.0, 1),
-        (3.64, 4.0, 2),
-        (5.15, 8.0, 4)]
+BANK = [(1.50, 0.5, 1),
+        (2.13, 1.0, 1),
+        (3.02, 2.0, 1),
+        (4.27, 4.0, 2),
+        (6.05, 8.0, 4)]
 
-# The bank stands in two columns whose top plates face a shared spine
-# between them; each column's switches sit beyond its bottom plates.
-BANK_LEFT = [4, 1]
-BANK_RIGHT = [3, 2, 0]
-BANK_X = 154.5           # left column's MIM edge
-BANK_GAP = 2.2           # clearance between stacked caps
-BANK_TOP = 24.8          # highest cap edge under the NMOS row's ties
+# One column of caps, the largest at the bottom, every top plate facing the
+# s2 spine on its left. Bits 0 and 1 switch from over the column, the others
+# from beside it, so that no bottom-plate spine passes a cap above it.
+X_S2 = 63.7              # s2 spine, just right of the h2 spine
+BANK_PLATE = 65.2        # top-plate pins, clear of c2p's TopMetal1
+BANK_ORDER = [4, 3, 2, 1, 0]
+BANK_NEAR = {0: 65.3, 1: 67.4}       # switch origins over the column
+BANK_FAR = [2, 3, 4]                 # switches beside the column
+BANK_GAP = 1.9           # clearance between stacked caps, TopMetal1 1.7 um apart
+BANK_TOP = 25.8          # highest cap edge, at the NMOS row's ties
 
 
 def inverter(cell, wn, ng, x, wp=None, ngp=None):
@@ -579,8 +583,11 @@ def split_inverter(cell, wn, ng, x):
             lambda level: (xd, CHANNEL[level], "Metal2"))
 
 
-def lying(cell, l, row, left):
-    """Horizontal rppd (w = 0.5 um) with its b end at left."""
+def lying(cell, l, row, left, flip=False):
+    """Horizontal rppd (w = 0.5 um) with its b end at left, or its a end
+    there when flipped."""
+    if flip:
+        return resistor(cell, 0.5, l, left + 0.28, Y_RES[row] + 0.5, rotation=3)
     return resistor(cell, 0.5, l, left + l + 0.28, Y_RES[row], rotation=1)
 
 
@@ -595,108 +602,102 @@ def stack(bits):
     return heights
 
 
-def draw_bank(cell, node):
-    """Five binary MIM caps from the node to their NMOS switches."""
-    widest_left = max(BANK[bit][0] for bit in BANK_LEFT)
-    widest_right = max(BANK[bit][0] for bit in BANK_RIGHT)
-    x_node = BANK_X + widest_left + 3.8
-    x_right = x_node + 3.8 + widest_right
+def draw_bank(cell):
+    """Five binary MIM caps from s2 to their NMOS switches. Returns the top
+    plates' pins, the leftmost trim riser and the bank's right edge."""
     caps = {}
-    for bit, y in stack(BANK_LEFT).items():
+    for bit, y in stack(BANK_ORDER).items():
         side = BANK[bit][0]
-        caps[bit] = capacitor(cell, side, side, BANK_X, y)                   # xct4, xct1
-    for bit, y in stack(BANK_RIGHT).items():
-        side = BANK[bit][0]
-        caps[bit] = capacitor(cell, side, side, x_right, y, mirror=True)     # xct3, xct2, xct0
+        caps[bit] = capacitor(cell, side, side, BANK_PLATE + 2.1 + side, y,
+                              mirror=True)                                  # xct0..xct4
 
-    # top plates onto the node's spine, fed above the coupling caps
-    spine(cell, x_node, [(x_node, Y_FEED, "Metal3")] + [caps[bit]["top"] for bit in caps])
-    wire(cell, "Metal3", node, Y_FEED, x_node, Y_FEED)
-
-    # switches: drain spine straight down to the bottom plate's height
+    # switches: near ones over the column, far ones past its widest tab
     switches = {}
-    x = BANK_X - 2.6
-    for bit in BANK_LEFT:
-        m = mos("nmos", BANK[bit][1], 0.13, BANK[bit][2])
-        x -= m.width + 2.2
+    for bit, x in BANK_NEAR.items():
         switches[bit] = transistor(cell, "nmos", BANK[bit][1], 0.13, BANK[bit][2], x, Y_N)
-    x = x_right + 2.6 + 1.2
-    for bit in BANK_RIGHT:
-        m = mos("nmos", BANK[bit][1], 0.13, BANK[bit][2])
+    x = max(caps[bit]["bot"][0] for bit in caps) + 1.0
+    for bit in BANK_FAR:
         switches[bit] = transistor(cell, "nmos", BANK[bit][1], 0.13, BANK[bit][2], x, Y_N)
-        x += m.width + 2.2
+        x += switches[bit].mos.width + 1.4
+    gates = []
     for bit, switch in switches.items():                                    # xms0..xms4
         spine(cell, switch["dr"][0], [caps[bit]["bot"], switch["dr"]])       # t0..t4
         gate = tab(cell, switch, -1)
         name = "trim%d" % bit
         spine(cell, gate[0], [gate, (gate[0], Y_PORT[name], "Metal3")])
-    return x
+        gates.append(gate[0])
+    right = max(switch["dr"][0] for switch in switches.values())
+    return [caps[bit]["top"] for bit in caps], min(gates), right
 
 
 def draw_obuf():
     cell = ly.create_cell("quad_obuf")
 
-    # coupling caps: bottom plate (tab) on the driving node, top plate on the gate
-    c1 = capacitor(cell, 10, 10, 1.9, 1.0)           # xc1
-    c1p = capacitor(cell, 10, 10, 17.2, 3.0)         # xc1p
-    c2 = capacitor(cell, 11, 11, 32.5, 1.0)          # xc2
-    c2p = capacitor(cell, 11, 11, 48.8, 3.0)         # xc2p
-    c3 = capacitor(cell, 14, 14, 65.1, 1.0)          # xc3
-    c3p = capacitor(cell, 14, 14, 84.4, 3.0)         # xc3p
-    c4 = capacitor(cell, 24, 24, 103.7, 1.0)         # xc4
-    cf = capacitor(cell, 4, 4, 133.0, 1.0)           # xcf
+    # trim bank first: the predriver and everything after it move right of it
+    tops, trim_left, bank_right = draw_bank(cell)
+    dx = round(bank_right + 2.6 - 65.1, 1)
+
+    # coupling caps: bottom plate (tab) on the driving node, top plate on the
+    # gate, except xc3, xc3p and xc4, whose bottom plates would load s2 and s3
+    c1 = capacitor(cell, 10, 10, 1.9, 1.0)                # xc1
+    c1p = capacitor(cell, 10, 10, 17.2, 3.0)              # xc1p
+    c2 = capacitor(cell, 11, 11, 32.5, 1.0)               # xc2
+    c2p = capacitor(cell, 11, 11, 48.8, 3.0)              # xc2p
+    c3 = capacitor(cell, 14, 14, 79.8 + dx, 1.0, mirror=True)     # xc3
+    c3p = capacitor(cell, 14, 14, 99.1 + dx, 3.0, mirror=True)    # xc3p
+    c4 = capacitor(cell, 24, 24, 128.4 + dx, 1.0, mirror=True)    # xc4
+    cf = capacitor(cell, 4, 4, 133.0 + dx, 1.0)           # xcf
 
     # transistors: gates and drains at channel heights
-    g1, h1, s1 = split_inverter(cell, 7, 7, 22.0)    # xm1n, xm1p
-    g2, h2, s2 = split_inverter(cell, 12, 12, 51.0)  # xm2n, xm2p
-    g3, h3, s3 = split_inverter(cell, 16, 16, 86.0)  # xm3n, xm3p
-    g4, out = inverter(cell, 32, 32, 108.0, 56, 28)  # xm4n, xm4p
-    gfa, fa = inverter(cell, 2, 2, 132.0)            # xmfan, xmfap
-    gfb, fb = inverter(cell, 2, 2, 135.5)            # xmfbn, xmfbp
-    ref = transistor(cell, "pmos", 2, 0.13, 2, 70.0, Y_P, flip=True)       # xmref
+    g1, h1, s1 = split_inverter(cell, 7, 7, 22.0)         # xm1n, xm1p
+    g2, h2, s2 = split_inverter(cell, 12, 12, 51.0)       # xm2n, xm2p
+    g3, h3, s3 = split_inverter(cell, 20, 20, 86.0 + dx)  # xm3n, xm3p
+    g4, out = inverter(cell, 40, 40, 108.0 + dx, 70, 35)  # xm4n, xm4p
+    gfa, fa = inverter(cell, 2, 2, 132.0 + dx)            # xmfan, xmfap
+    gfb, fb = inverter(cell, 2, 2, 135.5 + dx)            # xmfbn, xmfbp
+    ref = transistor(cell, "pmos", 2, 0.13, 2, 70.0 + dx, Y_P, flip=True)  # xmref
     ref_gate = tab(cell, ref, -1)
     wire(cell, "Metal1", ref_gate[0], ref_gate[1], ref_gate[0], CHANNEL[4], 0.26)
     wire(cell, "Metal2", ref["dr"][0], ref["d"][1], ref["dr"][0], CHANNEL[4], 0.26)
 
-    # resistors, lying in rows
-    r1 = lying(cell, 15, 0, 14.0)                    # xr1
-    r2 = lying(cell, 15, 0, 45.6)                    # xr2
-    r3 = lying(cell, 15, 0, 81.2)                    # xr3
-    r4 = lying(cell, 12, 0, 129.8)                   # xr4
-    r1p = lying(cell, 40, 1, 29.3)                   # xr1p
-    r2p = lying(cell, 40, 2, 61.9)                   # xr2p
-    r3p = lying(cell, 40, 3, 100.5 - 40.56)          # xr3p
-    rf = lying(cell, 40, 4, 139.1 - 40.56)           # xrf
-    rref = lying(cell, 20, 5, 75.86)                 # xrref
+    # resistors, lying in rows; xr4 starts at the driver's drain riser
+    x_out = out(2)[0]
+    r1 = lying(cell, 15, 0, 14.0)                         # xr1
+    r2 = lying(cell, 15, 0, 45.6)                         # xr2
+    r3 = lying(cell, 15, 0, 81.2 + dx)                    # xr3
+    r4 = lying(cell, 12, 0, x_out, flip=True)             # xr4
+    r1p = lying(cell, 40, 1, 29.3)                        # xr1p
+    r2p = lying(cell, 40, 2, 61.9)                        # xr2p
+    r3p = lying(cell, 40, 3, 100.5 + dx - 40.56)          # xr3p
+    rf = lying(cell, 40, 4, 139.1 + dx - 40.56)           # xrf
+    rref = lying(cell, 20, 5, 75.86 + dx)                 # xrref
 
     # nets
-    x_in, x_s2, x_pb, x_out = 0.5, 63.7, 75.86, r4["a"][0]
+    x_in, x_pb = 0.5, 75.86 + dx
     spine(cell, x_in, [c1["bot"], c1p["bot"]])                                # in
     spine(cell, 14.0, [c1["top"], g1, r1["b"]])                               # g1
     spine(cell, 29.3, [c1p["top"], h1, r1p["b"]])                             # h1
     spine(cell, 31.1, [c2["bot"], c2p["bot"], s1(2), r1["a"]])                # s1
     spine(cell, 45.6, [c2["top"], g2, r2["b"]])                               # g2
     spine(cell, 61.9, [c2p["top"], h2, r2p["b"]])                             # h2
-    spine(cell, x_s2, [(x_s2, Y_FEED, "Metal3"), c3["bot"], c3p["bot"],
-                       s2(2), r2["a"]])                                       # s2
-    spine(cell, 81.2, [c3["top"], g3, r3["b"]])                               # g3
-    spine(cell, 100.5, [c3p["top"], h3, r3p["a"]])                             # h3
-    spine(cell, 102.3, [cf["bot"], c4["bot"], s3(2), r3["a"]])                 # s3
-    spine(cell, 129.8, [c4["top"], g4(0), r4["b"]])                           # g4
+    spine(cell, X_S2, [c3["top"], s2(2), r2["a"]] + tops)                     # s2
+    spine(cell, c3["top"][0], [c3["top"], c3p["top"]])                        # s2
+    spine(cell, 81.2 + dx, [c3["bot"], g3, r3["b"]])                          # g3
+    spine(cell, 100.5 + dx, [c3p["bot"], h3, r3p["a"]])                       # h3
+    spine(cell, 102.3 + dx, [cf["bot"], c4["top"], s3(2), r3["a"]])           # s3
+    spine(cell, 129.8 + dx, [c4["bot"], g4(0), r4["b"]])                      # g4
     spine(cell, x_out, [out(2), r4["a"], (x_out, Y_PORT["out"], "Metal3")])   # out
     spine(cell, x_pb, [(ref_gate[0], CHANNEL[4], "Metal1"),
                        (ref["dr"][0], CHANNEL[4], "Metal2"),
                        r1p["a"], r2p["a"], r3p["b"], rref["b"]])              # pb
     spine(cell, fa(3)[0], [fa(3), gfb(3), rf["b"]])                           # fa
-    spine(cell, 139.1, [cf["top"], gfa(0), rf["a"]])                          # fg
+    spine(cell, 139.1 + dx, [cf["top"], gfa(0), rf["a"]])                     # fg
     spine(cell, fb(3)[0], [fb(3), (fb(3)[0], Y_PORT["fb"], "Metal3")])        # fb
     x_tie = rref["a"][0]
     spine(cell, x_tie, [(x_tie, sum(Y_VSS) / 2, "Metal1"), rref["a"]])        # vss
 
-    # trim bank on the second stage's output
-    end = draw_bank(cell, x_s2) + 1.0
-
     # rails and ties
+    end = round(cell.dbbox().right + 1.0, 2)
     rect(cell, "Metal1", -2.0, Y_VSS[0], end, Y_VSS[1])
     taps(cell, "ptap1", 0.0, end - 1, sum(Y_VSS) / 2)
     rect(cell, "Metal1", -2.8, Y_VDD[0], end, Y_VDD[1])
@@ -712,7 +713,7 @@ def draw_obuf():
         wire(cell, "Metal3", x - 0.5, y, x + 0.5, y)
     for bit in range(5):
         name = "trim%d" % bit
-        wire(cell, "Metal3", BANK_X - 16.0, Y_PORT[name], end, Y_PORT[name])
+        wire(cell, "Metal3", trim_left, Y_PORT[name], end, Y_PORT[name])
         pins[name] = (end, Y_PORT[name], "Metal3")
     return cell, pins
 

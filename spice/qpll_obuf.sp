@@ -16,10 +16,11 @@
 * corner instead of by the thresholds.
 *
 * The trim bank loads the second stage's output s2, two recentred stages
-* ahead of out, so the predriver restores the edge that the bank slows and
-* the output's edge moves by less than 1 ps over the whole code range at
-* tt and about 6 ps at slow, against 10 ps at tt with the bank on s3. A
-* larger code makes the phase later.
+* ahead of out, so the predriver restores most of the edge that the bank
+* slows. Over the whole code range the output's edge moves by 2.4 ps at tt
+* and 12.6 ps at slow on the drawn block at 8 GHz input. At slow and
+* 9.2 GHz, code 31 leaves out's low level just above 10% of vdd. A larger
+* code makes the phase later.
 
 .subckt qpll_obuf in out fb trim4 trim3 trim2 trim1 trim0 vdd vss
 
@@ -52,41 +53,44 @@ xc2p    h2     s1     cap_cmim w=11u l=11u
 xr2     g2     s2     vss         rppd w=0.5u l=15u
 xr2p    h2     pb     vss         rppd w=0.5u l=40u
 xm2n    s2     g2     vss    vss  sg13_lv_nmos w=12u l=0.13u ng=12  $ fan-out 1, to build up the swing at slow
-xm2p    s2     h2     vdd    vdd  sg13_lv_pmos w=24u l=0.13u ng=12  $ strong, so that a 1.2 um cap_cmim is one LSB
+xm2p    s2     h2     vdd    vdd  sg13_lv_pmos w=24u l=0.13u ng=12  $ strong, so that a 1.5 um cap_cmim is one LSB
 
 * ---------------------------------------------------------------------------
 * Predriver, split-biased
 * ---------------------------------------------------------------------------
 * DC-coupled from s2 it rests off its trip point and clips one side of the
-* edge at 9.2 GHz input, so it is recentred like the first two.
-xc3     g3     s2     cap_cmim w=14u l=14u                           $ 290 fF, 8x the PMOS gate
-xc3p    h3     s2     cap_cmim w=14u l=14u
+* edge at 9.2 GHz input, so it is recentred like the first two. xc3, xc3p
+* and xc4 have their top plates on the driving node, so that the bottom
+* plate's substrate capacitance loads the gate side instead of s2 and s3.
+xc3     s2     g3     cap_cmim w=14u l=14u                           $ 290 fF, 6x the PMOS gate
+xc3p    s2     h3     cap_cmim w=14u l=14u
 xr3     g3     s3     vss         rppd w=0.5u l=15u
 xr3p    h3     pb     vss         rppd w=0.5u l=40u
-xm3n    s3     g3     vss    vss  sg13_lv_nmos w=16u l=0.13u ng=16  $ fan-out 2 into the driver
-xm3p    s3     h3     vdd    vdd  sg13_lv_pmos w=32u l=0.13u ng=16
+xm3n    s3     g3     vss    vss  sg13_lv_nmos w=20u l=0.13u ng=20  $ fan-out 2 into the driver
+xm3p    s3     h3     vdd    vdd  sg13_lv_pmos w=40u l=0.13u ng=20
 
 * ---------------------------------------------------------------------------
 * Driver, recentred from its own output
 * ---------------------------------------------------------------------------
 * The feedback resistor holds the driver's gate at the mean of out, so out
 * stays centred on its trip point whatever the predriver's swing.
-xc4     g4     s3     cap_cmim w=24u l=24u                           $ 860 fF, 8x the driver's gate
+xc4     s3     g4     cap_cmim w=24u l=24u                           $ 860 fF, 6x the driver's gate
 xr4     g4     out    vss         rppd w=0.5u l=12u                  $ 6.2 kohm, 3.7 ns with xc4
-xm4n    out    g4     vss    vss  sg13_lv_nmos w=32u l=0.13u ng=32  $ wider than half the PMOS, the fall was the slower edge at slow
-xm4p    out    g4     vdd    vdd  sg13_lv_pmos w=56u l=0.13u ng=28
+xm4n    out    g4     vss    vss  sg13_lv_nmos w=40u l=0.13u ng=40  $ wider than half the PMOS, the fall was the slower edge at slow
+xm4p    out    g4     vdd    vdd  sg13_lv_pmos w=70u l=0.13u ng=35
 
 * ---------------------------------------------------------------------------
 * Skew trim bank
 * ---------------------------------------------------------------------------
-* Binary in area from a 1.28 um square (about 2.5 fF, near the kit's
-* smallest); each switch scales with its capacitor, so every bit has the
-* same RC.
-xct0    s2     t0     cap_cmim w=1.28u l=1.28u
-xct1    s2     t1     cap_cmim w=1.82u l=1.82u
-xct2    s2     t2     cap_cmim w=2.57u l=2.57u
-xct3    s2     t3     cap_cmim w=3.64u l=3.64u
-xct4    s2     t4     cap_cmim w=5.15u l=5.15u
+* Binary in area from a 1.5 um square (about 3.4 fF); each switch scales
+* with its capacitor, so every bit has the same RC. The extracted wire on s2
+* and on the bottom plates sets the sizes: they are drawn for the step on
+* the drawn block, not the schematic's.
+xct0    s2     t0     cap_cmim w=1.5u  l=1.5u
+xct1    s2     t1     cap_cmim w=2.13u l=2.13u
+xct2    s2     t2     cap_cmim w=3.02u l=3.02u
+xct3    s2     t3     cap_cmim w=4.27u l=4.27u
+xct4    s2     t4     cap_cmim w=6.05u l=6.05u
 xms0    t0     trim0  vss    vss  sg13_lv_nmos w=0.5u l=0.13u ng=1
 xms1    t1     trim1  vss    vss  sg13_lv_nmos w=1u   l=0.13u ng=1
 xms2    t2     trim2  vss    vss  sg13_lv_nmos w=2u   l=0.13u ng=1

@@ -191,35 +191,52 @@ xcf3b    filt3  vss             cap_cmim w=3u l=3u                $ 14 fF and th
 * -------------------------------------------------------------------------
 * Reset
 * -------------------------------------------------------------------------
-* While rst is high both capacitors of every filter are shorted to a
-* common node while the windows keep running. The filters then leave
-* reset at their common mean with no difference left from the previous
-* code, rotation or condition, and the difference that builds up has the
-* sign of the new skew from the start. The switches are small on purpose:
-* at 2/4 um they turned off at slightly different times and left a
-* difference of a few millivolts that took nanoseconds to die out.
+* While rst is high the second capacitors of the four filters are shorted
+* to a common node, so the filters leave reset with no difference from the
+* previous code, rotation or condition. The first capacitors are shorted
+* only for the first half nanosecond of rst (eqp), which takes up the kick
+* of a rotation change, and are then left to their windows. At release
+* each first capacitor already carries its own 4 GHz waveform and the new
+* level. Shorted up to release, they started 15 to 19 mV off their
+* waveforms, with a sign that turns with rotation 2, and at slow the
+* decision 4 ns later still held 1 to 3 mV of it. The equalizing switches
+* must hold the nodes against the running windows: at 0.6 um they left
+* 6 mV of condition A's difference at release.
 xmrb_p    rstb   rst    vdd    vdd  sg13_lv_pmos w=1.2u  l=0.13u
 xmrb_n    rstb   rst    vss    vss  sg13_lv_nmos w=0.6u  l=0.13u
 xmri_p    rsti   rstb   vdd    vdd  sg13_lv_pmos w=4u    l=0.13u
 xmri_n    rsti   rstb   vss    vss  sg13_lv_nmos w=2u    l=0.13u
 xmrj_p    rstbi  rsti   vdd    vdd  sg13_lv_pmos w=4u    l=0.13u
 xmrj_n    rstbi  rsti   vss    vss  sg13_lv_nmos w=2u    l=0.13u
-xmqa0_n   xf0    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqa0_p   xf0    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqb0_n   filt0  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqb0_p   filt0  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqa1_n   xf1    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqa1_p   xf1    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqb1_n   filt1  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqb1_p   filt1  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqa2_n   xf2    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqa2_p   xf2    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqb2_n   filt2  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqb2_p   filt2  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqa3_n   xf3    rsti   eqa    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqa3_p   xf3    rstbi  eqa    vdd  sg13_lv_pmos w=0.6u  l=0.13u
-xmqb3_n   filt3  rsti   eqb    vss  sg13_lv_nmos w=0.6u  l=0.13u
-xmqb3_p   filt3  rstbi  eqb    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+
+* first-capacitor pulse, eqp = rst and not rst delayed
+xrd       rstb   rdn    vss         rppd w=0.5u l=38u               $ 20 kohm
+xcd       rdn    vss            cap_cmim w=5u l=5u                $ 37 fF, about 0.5 ns of pulse
+xmrd_p    rdl    rdn    vdd    vdd  sg13_lv_pmos w=0.6u  l=0.13u
+xmrd_n    rdl    rdn    vss    vss  sg13_lv_nmos w=0.3u  l=0.13u
+xmpa_p1   pas    rstb   vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+xmpa_p2   eqp    rdl    pas    vdd  sg13_lv_pmos w=2u    l=0.13u
+xmpa_n1   eqp    rstb   vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmpa_n2   eqp    rdl    vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
+xmpb_p    eqpb   eqp    vdd    vdd  sg13_lv_pmos w=2u    l=0.13u
+xmpb_n    eqpb   eqp    vss    vss  sg13_lv_nmos w=1u    l=0.13u
+
+xmqa0_n   xf0    eqp    eqa    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqa0_p   xf0    eqpb   eqa    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqb0_n   filt0  rsti   eqb    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqb0_p   filt0  rstbi  eqb    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqa1_n   xf1    eqp    eqa    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqa1_p   xf1    eqpb   eqa    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqb1_n   filt1  rsti   eqb    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqb1_p   filt1  rstbi  eqb    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqa2_n   xf2    eqp    eqa    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqa2_p   xf2    eqpb   eqa    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqb2_n   filt2  rsti   eqb    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqb2_p   filt2  rstbi  eqb    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqa3_n   xf3    eqp    eqa    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqa3_p   xf3    eqpb   eqa    vdd  sg13_lv_pmos w=3u    l=0.13u
+xmqb3_n   filt3  rsti   eqb    vss  sg13_lv_nmos w=3u    l=0.13u
+xmqb3_p   filt3  rstbi  eqb    vdd  sg13_lv_pmos w=3u    l=0.13u
 
 * -------------------------------------------------------------------------
 * Condition mux and preamplifier

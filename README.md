@@ -277,7 +277,8 @@ every configuration in `signoff/`, then print `signoff/pending`:
     make test
 
 One bench runs at one corner with `make BENCH CORNER=tt` (vco, vco_plain,
-div2, div16, cp, skew, iq, spur, ten, model, model_linear, logic, and quad
+div2, div16, cp, skew, skew_null, iq, spur, ten, model, model_linear, logic,
+logic_trim, and quad
 for the drawn block). `make flow` takes the logic through the stock
 OpenROAD flow into `build/flow` and prints its violations and slack. `make layout` draws the quadrature block, extracts it and gathers
 its fingers back into the schematic's devices, and every bench that holds
@@ -285,7 +286,10 @@ the block simulates that netlist. `make iq-logic` runs the trim at the
 logic's own 62.5 MHz timing and `make iq-duty-case` the duty case of review
 item R7, both at tt, `make crossings` runs the div2 bench at slow process and
 −40 °C and at fast process and 125 °C (both 1.14 V), and `make layout-plot` redraws
-`doc/plots/quad_layout.png`. CI runs `bash .ci/run`, which installs the Python
+`doc/plots/quad_layout.png`. The source and control tables of the two sensor
+testbenches are generated from their segment plans by
+`python3 -m qpll.skew_stimulus`, and a unit test fails when a deck differs
+from its plan. CI runs `bash .ci/run`, which installs the Python
 packages that the project imports and calls `make test`.
 
 ## 4. Tools
