@@ -247,8 +247,11 @@ ck decides between them. The conditions are given below.
 
 Rotation 2 reverses A and B, and rotation 1 reverses C, while an error of
 a window, filter, the preamplifier or the comparator keeps its sign. rst
-shorts the filters together and stops the comparator, and sel, rot and the
-codes change only while it is high (at least 2 ns).
+stops the comparator and shorts the filters' second capacitors together
+for its whole length, and their first capacitors only for its first
+0.5 ns, so that each first capacitor leaves reset on its own window's
+waveform. sel, rot and the codes change only while rst is high (at least
+2 ns).
 
 4.3 Trim
 --------
@@ -268,8 +271,10 @@ through the two-flop synchroniser, and lasts 5 clk, so the trim takes
 The results are given below (iq bench, CI run of d2ca4b0, extracted block
 with the schematic sensor and the logic's own trim module in Icarus). The
 bench runs the trim at a 2 GHz clock with one decision a step and 6.5 ns
-of settling, where the top level allows 16 ns, and the run at the logic's
-own timing kept the same codes at tt (``doc/runs.rst`` 1.30).
+of settling, where the top level allows 16 ns. On the block and sensor of
+commit cd73867 the logic's own timing gave other codes at tt and slow
+(``doc/runs.rst`` 1.37), so the fast trim is an estimate of the trim at
+the logic's timing, not a copy of it.
 
 .. list-table::
    :header-rows: 1

@@ -1,13 +1,7 @@
 # ---------------------------------------------------------------------------
 # skew_stimulus.py  source and control tables of the sensor testbenches
 # ---------------------------------------------------------------------------
-"""Source and control tables of benches/skew.sp and benches/skew_null.sp.
-
-Each deck holds three generated blocks between marker lines: the phase
-sources, the control sources (rotation, condition, bank codes, rst, ck) and
-the decision times. ``python3 -m qpll.skew_stimulus`` rewrites them from the
-segment plans below; ``--check`` fails when a deck differs from its plan.
-"""
+"""Source and control tables of the sensor testbenches, from their segment plans."""
 
 import argparse
 import dataclasses

@@ -11,7 +11,6 @@ import pytest
 
 from qpll import iq_bench
 
-CASES = iq_bench.ROOT / "tests" / "cases"
 GIGAHERTZ = iq_bench.Timing("test", 1e9, (("RESET_CLK", 2), ("SETTLE_CLK", 11), ("VOTES", 1)),
                             False)
 
@@ -352,14 +351,268 @@ def test_supply_power():
 # ---------------------------------------------------------------------------
 # Trim events
 # ---------------------------------------------------------------------------
-# tests/cases/trim_events.vcd holds the logic's output bits in the form
-# ngspice's eprvcd writes, made up for these tests: skew_rst falls at 20 ns, a trial
+# TRIM_EVENTS holds the logic's output bits in the form ngspice's eprvcd
+# writes, made up for these tests: skew_rst falls at 20 ns, a trial
 # code at 50 ns, and done at 180 ns with A = 3, B = -5, C = 0, passes
 # a0 = 2, a1 = 4, b0 = -6, b1 = -4, c0 = -16 (railed), c1 = 15 (railed),
 # banks I 0, Q 0, Ib 3, Qb 0 (saturated, flagged).
 
-def test_trim_events():
-    events = iq_bench.trim_events(CASES / "trim_events.vcd")
+TRIM_EVENTS = r"""
+$date trim events written for the iq bench tests $end
+$version ngspice 45 $end
+$timescale 1 ps $end
+$var wire 1 ! trim_i_4_d $end
+$var wire 1 " trim_i_3_d $end
+$var wire 1 # trim_i_2_d $end
+$var wire 1 $ trim_i_1_d $end
+$var wire 1 % trim_i_0_d $end
+$var wire 1 & trim_q_4_d $end
+$var wire 1 ' trim_q_3_d $end
+$var wire 1 ( trim_q_2_d $end
+$var wire 1 ) trim_q_1_d $end
+$var wire 1 * trim_q_0_d $end
+$var wire 1 + trim_ib_4_d $end
+$var wire 1 , trim_ib_3_d $end
+$var wire 1 - trim_ib_2_d $end
+$var wire 1 . trim_ib_1_d $end
+$var wire 1 / trim_ib_0_d $end
+$var wire 1 0 trim_qb_4_d $end
+$var wire 1 1 trim_qb_3_d $end
+$var wire 1 2 trim_qb_2_d $end
+$var wire 1 3 trim_qb_1_d $end
+$var wire 1 4 trim_qb_0_d $end
+$var wire 1 5 skew_rot_1_d $end
+$var wire 1 6 skew_rot_0_d $end
+$var wire 1 7 skew_sel_1_d $end
+$var wire 1 8 skew_sel_0_d $end
+$var wire 1 9 skew_rst_d $end
+$var wire 1 : busy_d $end
+$var wire 1 ; done_d $end
+$var wire 1 < code_a_4_d $end
+$var wire 1 = code_a_3_d $end
+$var wire 1 > code_a_2_d $end
+$var wire 1 ? code_a_1_d $end
+$var wire 1 @ code_a_0_d $end
+$var wire 1 A code_b_4_d $end
+$var wire 1 B code_b_3_d $end
+$var wire 1 C code_b_2_d $end
+$var wire 1 D code_b_1_d $end
+$var wire 1 E code_b_0_d $end
+$var wire 1 F code_c_4_d $end
+$var wire 1 G code_c_3_d $end
+$var wire 1 H code_c_2_d $end
+$var wire 1 I code_c_1_d $end
+$var wire 1 J code_c_0_d $end
+$var wire 1 K pass_a0_4_d $end
+$var wire 1 L pass_a0_3_d $end
+$var wire 1 M pass_a0_2_d $end
+$var wire 1 N pass_a0_1_d $end
+$var wire 1 O pass_a0_0_d $end
+$var wire 1 P pass_a1_4_d $end
+$var wire 1 Q pass_a1_3_d $end
+$var wire 1 R pass_a1_2_d $end
+$var wire 1 S pass_a1_1_d $end
+$var wire 1 T pass_a1_0_d $end
+$var wire 1 U pass_b0_4_d $end
+$var wire 1 V pass_b0_3_d $end
+$var wire 1 W pass_b0_2_d $end
+$var wire 1 X pass_b0_1_d $end
+$var wire 1 Y pass_b0_0_d $end
+$var wire 1 Z pass_b1_4_d $end
+$var wire 1 [ pass_b1_3_d $end
+$var wire 1 \ pass_b1_2_d $end
+$var wire 1 ] pass_b1_1_d $end
+$var wire 1 ^ pass_b1_0_d $end
+$var wire 1 _ pass_c0_4_d $end
+$var wire 1 ` pass_c0_3_d $end
+$var wire 1 a pass_c0_2_d $end
+$var wire 1 b pass_c0_1_d $end
+$var wire 1 c pass_c0_0_d $end
+$var wire 1 d pass_c1_4_d $end
+$var wire 1 e pass_c1_3_d $end
+$var wire 1 f pass_c1_2_d $end
+$var wire 1 g pass_c1_1_d $end
+$var wire 1 h pass_c1_0_d $end
+$var wire 1 i pass_rail_5_d $end
+$var wire 1 j pass_rail_4_d $end
+$var wire 1 k pass_rail_3_d $end
+$var wire 1 l pass_rail_2_d $end
+$var wire 1 m pass_rail_1_d $end
+$var wire 1 n pass_rail_0_d $end
+$var wire 1 o bank_rail_3_d $end
+$var wire 1 p bank_rail_2_d $end
+$var wire 1 q bank_rail_1_d $end
+$var wire 1 r bank_rail_0_d $end
+$enddefinitions $end
+$dumpvars
+0!
+0"
+0#
+0$
+0%
+0&
+0'
+0(
+0)
+0*
+0+
+0,
+0-
+0.
+0/
+00
+01
+02
+03
+04
+05
+06
+07
+08
+19
+0:
+0;
+0<
+0=
+0>
+0?
+0@
+0A
+0B
+0C
+0D
+0E
+0F
+0G
+0H
+0I
+0J
+0K
+0L
+0M
+0N
+0O
+0P
+0Q
+0R
+0S
+0T
+0U
+0V
+0W
+0X
+0Y
+0Z
+0[
+0\
+0]
+0^
+0_
+0`
+0a
+0b
+0c
+0d
+0e
+0f
+0g
+0h
+0i
+0j
+0k
+0l
+0m
+0n
+0o
+0p
+0q
+0r
+$end
+#20000
+09
+#50000
+1&
+0'
+0(
+0)
+1*
+#180000
+0&
+0'
+0(
+0)
+0*
+0+
+0,
+0-
+1.
+1/
+0<
+0=
+0>
+1?
+1@
+1A
+1B
+0C
+1D
+1E
+0K
+0L
+0M
+1N
+0O
+0P
+0Q
+1R
+0S
+0T
+1U
+1V
+0W
+1X
+0Y
+1Z
+1[
+1\
+0]
+0^
+1_
+0`
+0a
+0b
+0c
+0d
+1e
+1f
+1g
+1h
+1i
+1j
+0k
+0l
+0m
+0n
+1o
+0p
+0q
+0r
+1;
+19
+#184000
+0;
+"""
+
+
+@pytest.fixture
+def events_file(tmp_path):
+    path = tmp_path / "trim_events.vcd"
+    path.write_text(TRIM_EVENTS.lstrip("\n"))
+    return path
+
+
+def test_trim_events(events_file):
+    events = iq_bench.trim_events(events_file)
     result = iq_bench.trim_result(events, 10e-9, 2e-9)
     assert result.done_s == pytest.approx(180e-9)
     assert result.released_s == pytest.approx(20e-9)
@@ -374,14 +627,14 @@ def test_trim_events():
     assert figures["pass_b0"] == -6 and figures["code_b"] == -5
 
 
-def test_trim_that_does_not_finish_fails():
-    events = iq_bench.trim_events(CASES / "trim_events.vcd")
+def test_trim_that_does_not_finish_fails(events_file):
+    events = iq_bench.trim_events(events_file)
     with pytest.raises(iq_bench.BenchError, match="did not finish"):
         iq_bench.trim_result(events, 181e-9, 2e-9)
 
 
-def test_a_code_before_the_start_fails():
-    events = iq_bench.trim_events(CASES / "trim_events.vcd")
+def test_a_code_before_the_start_fails(events_file):
+    events = iq_bench.trim_events(events_file)
     with pytest.raises(iq_bench.BenchError, match="before the start"):
         iq_bench.trim_result(events, 55e-9, 2e-9)
 
@@ -393,14 +646,14 @@ def test_a_code_before_the_start_fails():
 ])
 def test_bad_trim_events_fail(tmp_path, change):
     path = tmp_path / "events.vcd"
-    path.write_text(change((CASES / "trim_events.vcd").read_text()))
+    path.write_text(change(TRIM_EVENTS.lstrip("\n")))
     with pytest.raises(iq_bench.BenchError):
         iq_bench.trim_events(path)
 
 
 def test_unknown_code_at_done_fails(tmp_path):
     path = tmp_path / "events.vcd"
-    text = (CASES / "trim_events.vcd").read_text()
+    text = TRIM_EVENTS.lstrip("\n")
     path.write_text(text.replace("#184000\n", "#181000\nx@\n#184000\n"))
     events = iq_bench.trim_events(path)
     with pytest.raises(iq_bench.BenchError, match="unknown"):
