@@ -158,7 +158,7 @@ Each bank is placed beside its predriver, which keeps the wire on s2 short,
 and its capacitors (1.5 to 6.05 µm squares) are sized for the step on the
 drawn block.
 
-The figures below come from the CI run of d2ca4b0 on the extracted block
+The figures below come from the CI run of 9d45c55 on the extracted block
 (div2 and quad benches), with 8.0 GHz from the tank's source impedance, and
 each output loaded with 150 fF and the sensor.
 
@@ -170,40 +170,42 @@ each output loaded with 150 fF and the sensor.
      - slow
      - fast
    * - I/Q error, untrimmed, drawn block alone (quad)
-     - 0.42°
-     - 0.53°
-     - 0.38°
+     - 0.43°
+     - 0.55°
+     - 0.40°
    * - Lowest output high level, to 9.2 GHz input (div2)
-     - 101.4%
-     - 95.9%
-     - 101.9%
+     - 101.8%
+     - 98.5%
+     - 102.1%
    * - Highest output low level, to 9.2 GHz input (div2)
-     - −0.7%
-     - 4.1%
-     - −1.1%
+     - −1.0%
+     - 1.6%
+     - −1.2%
    * - Slowest 10 to 90% edge, to 9.2 GHz input (div2)
-     - 38.2 ps
-     - **69.2 ps**
-     - 27.6 ps
+     - 34.0 ps
+     - 58.6 ps
+     - 24.7 ps
    * - Bank step, mean of 31 (div2)
-     - 0.375 ps
-     - 0.364 ps
-     - 0.320 ps
+     - 0.488 ps
+     - 0.451 ps
+     - 0.435 ps
    * - Bank span, code 0 to 31 (div2)
-     - 11.6 ps
-     - 11.3 ps
-     - 9.9 ps
+     - 15.1 ps
+     - 14.0 ps
+     - 13.5 ps
    * - Quadrature block power (div2)
-     - 22.7 mW
-     - 17.9 mW
-     - 27.2 mW
+     - 23.8 mW
+     - 19.0 mW
+     - 28.3 mW
 
-The row on the edge asks at most 60 ps and misses at slow, where the
-schematic reads 56.0 ps (``doc/failures.rst`` 16.3). The wire on s2 (39 fF)
-lowers the bank's step from 0.47 ps on the schematic, so a signed code
-reaches about ±6 ps against the ±7.5 ps of the plan. The block measures
-454.2 by 107.7 µm and carries 1279 fF of extracted wiring, 19.2 fF on each
-output.
+The edge meets its 60 ps at slow with 1.4 ps to spare, and bank code 31
+slows it to 64.1 ps at 8.0 GHz input, which no row judges. A signed code
+reaches about ±7.5 ps. Single steps at the binary carries reach 0.70 to
+0.85 ps at tt (``doc/failures.rst`` 16.7). The block measures 405.3 by
+107.7 µm and carries 1361 fF of extracted wiring, 31.4 fF on each s2 and
+20.4 fF on each output. At the two crossings of the plan (slow process at
+−40 °C and fast process at 125 °C, 1.14 V) the block divides from 7.0 to
+9.6 GHz with edges of 53.8 and 34.4 ps (``doc/runs.rst`` 1.41).
 
 .. image:: plots/quad_layout.png
 
@@ -268,7 +270,7 @@ takes the comparator's decision at the first clk edge after its release
 through the two-flop synchroniser, and lasts 5 clk, so the trim takes
 151 clk (2.42 µs).
 
-The results are given below (iq bench, CI run of d2ca4b0, extracted block
+The results are given below (iq bench, CI run of 9d45c55, extracted block
 with the schematic sensor and the logic's own trim module in Icarus). The
 bench runs the trim at a 2 GHz clock with one decision a step and 6.5 ns
 of settling, where the top level allows 16 ns. On the block and sensor of
@@ -285,25 +287,25 @@ the logic's timing, not a copy of it.
      - fast
      - 8 samples at tt
    * - I/Q error, untrimmed
-     - 0.42°
-     - 0.53°
-     - 0.38°
-     - 1.76 to 6.70°
+     - 0.43°
+     - 0.55°
+     - 0.40°
+     - 0.92 to 5.16°
    * - I/Q error after trim
-     - 0.33°
-     - 0.73°
-     - 0.65°
-     - **0.95 to 4.79°**
+     - 0.43°
+     - 0.96°
+     - 1.00°
+     - **0.58 to 3.56°**
    * - Duty, worst output, untrimmed
-     - 49.17%
-     - 49.27%
-     - 49.46%
-     - 48.94 to 49.26%
+     - 49.12%
+     - 49.12%
+     - 49.44%
+     - 48.95 to 49.11%
    * - Passes at a rail
      - 0
      - 0
      - 0
-     - **0 to 2 (5 samples)**
+     - **0 to 1 (1 sample)**
    * - Bank codes saturated
      - 0
      - 0
@@ -311,14 +313,16 @@ the logic's timing, not a copy of it.
      - 0
 
 Under mismatch the trimmed error misses the specification's 1.5° in five
-of eight samples. The two passes of a code differ by up to 24 steps, so the
-sensor's own error under mismatch is several picoseconds, and a pass ends
-at a rail. The skew_null bench puts what the two passes leave at −1.94 to
-1.36 ps on the three conditions, where the plan allows a few hundredths
+of eight samples, two of them by less than 0.06°. The two passes of a code
+differ by up to 21 steps, so the sensor's own error under mismatch is
+several picoseconds. The skew_null bench puts what the two passes leave at
+−2.16 to 2.07 ps on the three conditions, where the plan allows a few
+hundredths, because the crossbar switches' own mismatch does not cancel
 (``doc/failures.rst`` 17.10). The sensor decides right at one step either
-side at tt and fast, and misses condition A in rotation 2 at slow (skew
-bench, 17.8). It settles in 11.9 to 12.0 ns after rst, draws 250 to
-420 µW, and loads each output with 17 to 25 fF.
+side at tt and fast and misses one decision of condition A in rotation 2
+at slow (skew bench, 17.8). Its filters settle within half a step in 8.1,
+9.4 and 7.5 ns at tt, slow and fast on a one-period mean, it draws 271 to
+444 µW, and it loads each output with 18 to 25 fF.
 
 5. Control logic
 ================

@@ -856,12 +856,19 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    unchanged. A crossbar whose resistance drops out of the timing has not
    been designed.
 
-17.11 The trim worsened the error (open)
+17.11 The trim worsened the error (open, third attempt at the samples)
    On the extracted block without mismatch the trim took the error from
    0.50 to 0.98° at slow and from 0.33 to 0.67° at fast, and with one
-   chain's duty 1.1% long from 1.44 to 2.51° at tt (iq bench). At slow the
-   A condition is wrong (17.8). The fast trim's 6.5 ns of settling (17.9) and
-   the sensor's accuracy have not been separated.
+   chain's duty 1.1% long from 1.44 to 2.51° at tt (iq bench). On the
+   chains' third cut and the sensor with its new reset it takes 0.55 to
+   0.96° at slow and 0.40 to 1.00° at fast, and leaves tt at 0.43° with
+   every code 0 (CI run of 9d45c55). Under mismatch the samples read 0.58 to
+   3.56° after trim against 0.92 to 5.16° before it, and one sample went
+   from 0.92 to 3.56°. The sensor's own error under mismatch (17.10) sets
+   this, and the fast trim's timing differs from the logic's (recorded run
+   1.37). This is the third recorded attempt at the mismatch row, after the
+   one-code trim on the taps (2.35 to 9.83°) and the first three-code trim
+   (0.95 to 4.79°).
 
 18. Trim logic
 ==============

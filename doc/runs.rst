@@ -478,3 +478,15 @@ with the changes that the next commit holds.
    mean bank step 0.488 ps, the I/Q error 0.36° and the power 18.81 mW. At
    ff, 125 °C and 1.14 V it divides from 7.0 to 9.6 GHz, with −0.16 and
    100.80%, 34.0 and 34.4 ps, 0.433 ps, 0.37° and 23.16 mW.
+
+1.42 CI run of commit 9d45c55
+   ``bash .ci/run`` on a clean clone of commit 9d45c55, with ``../shared``
+   beside it and an empty HOME, on an otherwise idle machine with 8 cores:
+   rc 0, SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll, every failing
+   row on the pending list. It took 3353 s of wall time, with the spec rows
+   3110 s and the faults 190 s of signoff's own time. The iq runs took 489
+   to 931 s of CPU, the skew runs about 800 s and skew_null about 320 s of
+   wall time. The three planted faults of qpll were caught (up sign −1,
+   linear peaking 4.98 dB, 32 failures of the trim cases), and the drawn
+   block's with 3.50 to 3.75°. The figures are in the README, section 2.1,
+   and the datasheet, section 4.

@@ -58,7 +58,7 @@ the figure is a schematic simulation with junction areas and estimated wire
 loads, with the quadrature block extracted from its drawn layout. Every
 figure comes from the CI run of `signoff run` on commit 1e755ec (bench
 named in the last column), except the quadrature block's, the sensor's and
-the trim's rows, which come from the CI run of d2ca4b0 (section 2.1), and
+the trim's rows, which come from the CI run of 9d45c55 (section 2.1), and
 where a note says otherwise. Bold figures miss their row and stand in `signoff/pending`.
 
 | Row | Limit | tt | slow | fast | Bench |
@@ -72,20 +72,20 @@ where a note says otherwise. Bold figures miss their row and stand in `signoff/p
 | Gate-oxide stress (own row) | ≤ 1.5 V | 1.46 | 1.39 | **1.51** | vco |
 | Divide-by-2 range, quadrature block, extracted | ≤ 7.8 and ≥ 8.2 GHz | 7.0 to 9.6 | 7.0 to 9.6 | 7.0 to 9.6 | div2 |
 | Divide-by-2 margin (own row), extracted | ≥ 9.2 GHz | 9.6 | 9.6 | 9.6 | div2 |
-| Output low and high level, to 9.2 GHz (own rows), extracted | ≤ 10%, ≥ 90% of vdd | −0.7, 101.4 | 4.1, 95.9 | −1.1, 101.9 | div2 |
-| Output edge, 10 to 90%, to 9.2 GHz (own row), extracted | ≤ 60 ps | 38.2 | **69.2** | 27.6 | div2 |
-| Trim bank step at tt (own row), extracted | ≤ 0.5 ps | 0.375 | | | div2 |
-| Drawn block I/Q error, untrimmed, extracted | ≤ 1.5° | 0.42 | 0.53 | 0.38 | quad |
-| I/Q error after trim, no mismatch, extracted block | ≤ 1.5° | 0.33 | 0.73 | 0.65 | iq |
-| I/Q error after trim, 8 mismatch samples | ≤ 1.5° | **0.95 to 4.79** | | | iq |
-| Trim passes at a rail (own rows) | 0 | 0, samples **0 to 2** | 0 | 0 | iq |
+| Output low and high level, to 9.2 GHz (own rows), extracted | ≤ 10%, ≥ 90% of vdd | −0.96, 101.83 | 1.63, 98.53 | −1.18, 102.05 | div2 |
+| Output edge, 10 to 90%, to 9.2 GHz (own row), extracted | ≤ 60 ps | 34.0 | 58.6 | 24.7 | div2 |
+| Trim bank step at tt (own row), extracted | ≤ 0.5 ps | 0.488 | | | div2 |
+| Drawn block I/Q error, untrimmed, extracted | ≤ 1.5° | 0.43 | 0.55 | 0.40 | quad |
+| I/Q error after trim, no mismatch, extracted block | ≤ 1.5° | 0.43 | 0.96 | 1.00 | iq |
+| I/Q error after trim, 8 mismatch samples | ≤ 1.5° | **0.58 to 3.56** | | | iq |
+| Trim passes at a rail (own rows) | 0 | 0, samples **0 to 1** | 0 | 0 | iq |
 | Bank codes saturated (own rows) | 0 | 0, samples 0 | 0 | 0 | iq |
-| Duty, worst output, untrimmed | 47.5 to 52.5% | 49.17 | 49.27 | 49.46 | iq |
-| Duty, 8 mismatch samples | 47.5 to 52.5% | 48.94 to 49.26 | | | iq |
-| Sensor wrong decisions at one step, bank codes and sources (own rows) | 0 | 0, 0 | **1, 2** | 0, 0 | skew |
-| Sensor settling after rst (own row) | ≤ 10 ns | **11.96** | **11.89** | **11.91** | skew |
-| Sensor power (own row) | ≤ 600 µW | 328 | 249 | 419 | skew |
-| Residue of each code's two passes, 8 samples (own rows) | ±0.065 ps | **−1.94 to 1.36** | | | skew_null |
+| Duty, worst output, untrimmed | 47.5 to 52.5% | 49.12 | 49.12 | 49.44 | iq |
+| Duty, 8 mismatch samples | 47.5 to 52.5% | 48.95 to 49.11 | | | iq |
+| Sensor wrong decisions at one step, bank codes and sources (own rows) | 0 | 0, 0 | 0, **1** | 0, 0 | skew |
+| Sensor settling after rst, one-period mean (own row) | ≤ 10 ns | 8.13 | 9.38 | 7.50 | skew |
+| Sensor power (own row) | ≤ 600 µW | 350 | 271 | 444 | skew |
+| Residue of each code's two passes, 8 samples (own rows) | ±0.065 ps | **−2.16 to 2.07** | | | skew_null |
 | Divide-by-16 range | ≤ 3.9 and ≥ 4.1 GHz | 2.0 to 7.0 | 2.0 to 6.0 | 2.0 to 7.0 | div16 |
 | Pump up/down mismatch (own row) | ≤ 3% | 0.26 | 0.99 | 0.71 | cp |
 | DAC settling into vfine, half a code | | 319 ns | 420 ns | 242 ns | cp |
@@ -181,35 +181,36 @@ quadrature block drew 17.9 mW (div2 bench) and the skew sensor 0.51 mW
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The CI run of commit e5ebbf7, on an otherwise idle machine with 8 cores,
-took 31 minutes of wall time, within the 60 that CI may take (unit tests
+The CI run of commit 9d45c55, on an otherwise idle machine with 8 cores,
+took 56 minutes of wall time, within the 60 that CI may take (unit tests
 and the layout first, then the rows, then the faults, each aimed at a
 short row at tt). Each run's time is shown below: CPU time as the command
-benches print it, and wall time for the decks, the logic bench and the
+benches print it, and wall time for the decks, the logic benches and the
 flow, with up to eight runs sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 4.1 min | 3.2 min | 3.9 min | wall |
-| vco_plain | 1.8 min | 1.8 min | 1.9 min | wall |
-| div2 | 1.1 min | 1.1 min | 1.2 min | wall |
-| div16 | 2.2 min | 2.3 min | 2.5 min | wall |
-| cp | 0.5 min | 0.6 min | 0.6 min | wall |
-| skew | 0.9 min | 0.9 min | 0.9 min | wall |
-| spur | 0.9 min | 0.8 min | 0.9 min | CPU |
-| iq | 4.7 min | 4.6 min | 4.6 min | CPU |
-| ten | 16.4 min | 14.7 min | 13.8 min | CPU |
-| loop | 16.1 min | 15.5 min | 14.4 min | CPU |
-| model | 4.3 min | 4.2 min | 4.3 min | CPU |
-| model_linear | 2.1 min | | | CPU |
-| logic | 4.6 min wall, once | | | wall |
-| flow | 4.3 min wall on 2 cores, once | | | wall |
+| vco | 3.9 min | 3.0 min | 4.0 min | wall |
+| vco_plain | 2.0 min | 1.8 min | 1.8 min | wall |
+| div2 | 5.7 min | 5.6 min | 5.7 min | wall |
+| div16 | 2.1 min | 2.0 min | 2.1 min | wall |
+| cp | 0.5 min | 0.5 min | 0.5 min | wall |
+| skew | 13.4 min | 13.8 min | 13.2 min | wall |
+| skew_null | 5.0 to 5.7 min a sample | | | wall |
+| spur | 1.0 min | 0.8 min | 1.0 min | CPU |
+| iq | 10.8 min, samples 10.8 to 11.8 | 8.1 min | 15.5 min | CPU |
+| ten | 17.6 min | 16.4 min | 14.7 min | CPU |
+| loop | 17.2 min | 17.2 min | 15.2 min | CPU |
+| model | 5.4 min | 5.4 min | 5.4 min | CPU |
+| model_linear | 3.3 min | | | CPU |
+| logic | 10.4 min wall, once | | | wall |
+| logic_trim | 2.0 min wall, once | | | wall |
+| flow | 7.2 min wall on 2 cores, once | | | wall |
 
-In the CI run of d2ca4b0 the new skew bench took about 15 CPU minutes a
-corner, skew_null about 6 a sample, div2 about 5 and iq 8 to 14 a run; the
-table has not been taken again from an idle run. The iq figures per sample at tt are not broken out here. The table of
-the CI run of 1e755ec, taken beside other simulations, gave about twice
-these times (`doc/runs.rst` 1.22).
+The iq runs are the longest rows: the trim's 30 steps take 8.5 ns each
+(`doc/runs.rst` 1.37), and the sensor triples the block's CPU time, so a
+run takes 8 to 16 CPU minutes against the 6 of the plan (listed in
+`signoff/pending` as iq_run_time).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
 from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
@@ -217,29 +218,27 @@ from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
 (`make noise-plot`), `lock_whole_tt.png` by the whole loop (`make loop`)
 and `quad_layout.png` by the layout script (`make layout-plot`).
 
-### 2.1 The CI run of d2ca4b0
+### 2.1 The CI run of 9d45c55
 
-The CI run of commit d2ca4b0 (`bash .ci/run` on a clean clone, on an
+The CI run of commit 9d45c55 (`bash .ci/run` on a clean clone, on an
 otherwise idle machine with 8 cores) gave SIGNOFF PASS on qpll_quad and
-SIGNOFF FAIL on qpll, because the new row iq_rail_passes failed and was not
-yet on the pending list; the pending list of the next commit holds it, and
-every other failing row stood there. It took 62 minutes of wall time, over
-the 60 that CI may take (spec rows 53 minutes, faults 9), because the skew
-bench takes about 15 CPU minutes a corner and the iq bench 9 to 14 a run.
-Its figures that moved or are new, besides the quadrature rows above, are
-given below (schematic with the extracted block unless marked model or
+SIGNOFF OPEN on qpll, with every failing row on the pending list. It took
+56 minutes of wall time (3353 s), within the 60 that CI may take. The
+quadrature rows above come from it. Its other figures that moved or are new
+are given below (schematic with the extracted block unless marked model or
 flow).
 
 | Row | Limit | Figure over tt, slow and fast | Bench |
 |---|---|---|---|
-| Model agreement | ≤ 20% | 18.7, 19.7, **27.1** | loop |
+| Model agreement | ≤ 20% | 17.4, **29.0**, **27.1** | loop |
 | Bandwidth, model | 2 to 5 MHz | **5.69, 5.04, 7.73** | model |
 | Peaking, model | ≤ 1.5 dB | 0.69 to 0.85 | model |
 | Lock time from reset, model | ≤ 30 µs | 12.26 to 13.36 | model |
-| Lock on the settling run | ≤ 15 ps | 7.19, 9.23, 0.84 | loop |
+| Lock on the settling run | ≤ 15 ps | 7.23, 9.11, 0.85 | loop |
 | Count and sign, ten cycles | 0, 1 | 0, 1 at every corner | ten |
-| Analog power in lock, ten cycles | | 30.8, 26.1, 36.0 mW | ten |
+| Analog power in lock, ten cycles | | 31.9, 27.2, 37.1 mW | ten |
 | Logic bench failures, cases | 0, ≥ 5 | 0, 21 | logic |
+| Trim cases of the logic bench, failures (own row) | 0 | 0 | logic_trim |
 | Worst-path lock time, logic bench | ≤ 28 µs (plan) | 22.62, 25.57, 24.56 | logic |
 | Route violations, flow | 0 | 0 | flow |
 | Setup slack at slow, hold slack at fast, flow | ≥ 0 ns | 0.985, 0.104 | flow |
@@ -247,11 +246,13 @@ flow).
 
 The three planted faults of qpll were caught: the pump's steering slip read
 an up sign of −1, the ripple capacitor four times its area 4.98 dB of
-linear peaking, and the trim's second pass without its inversion 46 logic
-failures. The drawn block's fault read 3.74 to 3.77° against 1.5°. The
-analog power in lock rose from 26.5 to 30.8 mW at tt with the larger chains
-(the quadrature block alone 22.7 mW, div2 bench), still within the 36 mW
-row, and the power bench with the logic is not built yet.
+linear peaking, and the trim's second pass without its inversion 32
+failures of the logic bench's trim cases. The drawn block's fault read 3.50
+to 3.75° against 1.5°. The model's agreement at slow moved from 19.7% to
+29.0% with the chains' third cut, and the cause has not been traced. The
+analog power in lock rose to 31.9 mW at tt with the wider drivers (the
+quadrature block alone 23.7 mW, div2 bench), and the power bench with the
+logic is not built yet.
 
 ## 3. Use
 
