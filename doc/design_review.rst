@@ -400,16 +400,16 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - The sensor sits on the outputs through a rotating crossbar.
      - Built: ``qpll_skew`` on the outputs, with a crossbar of four
        rotations (skew bench). Its open misses are listed as the rows
-       ``skew_wrong_bank``, ``skew_wrong_source``, ``skew_settle`` and
-       ``skew_residue_*`` (``doc/failures.rst`` 17.8 to 17.10).
+       ``skew_wrong_source`` (one decision at slow) and ``skew_residue_*``
+       (``doc/failures.rst`` 17.8 and 17.10); ``skew_wrong_bank`` and
+       ``skew_settle`` are met in the CI run of 9d45c55.
    * - V8
      - The loaded taps swing 0.17 to 0.97 V and the sensor's enable never
        rises at tt; the skew bench drove the sensor from an ideal source.
      - major
      - The taps go; the skew bench drives the sensor through real chains.
      - Built: the taps are gone, and the skew and skew_null benches
-       drive the sensor through real chains from CML stages at every corner
-       (at fast not yet run, ``skew_fast_corner``).
+       drive the sensor through real chains from CML stages at every corner.
    * - V9
      - At tt both trim passes rail and their mean lands on 0, so
        ``iq_trimmed_corners`` passes while the trim does not work.
@@ -418,17 +418,17 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        rail flags.
      - Built: rows ``iq_rail_passes``, ``iq_rail_passes_corners``,
        ``iq_bank_rails`` and ``iq_bank_rails_corners`` (iq bench), and the
-       status bits and registers of every pass. Five of eight samples rail a
-       pass (``iq_rail_passes``), none at the corners.
+       status bits and registers of every pass. One of eight samples rails
+       a pass (``iq_rail_passes``, CI run of 9d45c55), none at the corners.
    * - V10
      - At slow the outputs swing only 0.23 to 0.93 V into 150 fF.
      - major
      - Outputs below 10% and above 90% of vdd, edges of at most 60 ps at
        slow.
      - Built: rows ``out_low``, ``out_high`` and ``out_edge`` (div2
-       bench). The swing holds at every corner. The slow edge reads 69.2 ps
-       at 9.2 GHz on the extracted block against 60 ps after two attempts
-       (``doc/failures.rst`` 16.3).
+       bench). The swing holds at every corner. The slow edge reads 58.6 ps
+       at 9.2 GHz on the extracted block at the third attempt (CI run of
+       9d45c55, ``doc/failures.rst`` 16.3).
    * - V11
      - merge_fingers adds every finger's junction areas to the merged
        device whatever net they are on, so 77 of 101 nets change.
@@ -447,8 +447,10 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        with the logic-timing run.
      - The iq bench clocks the sensor at 2 GHz with one ck pulse a
        step through the logic's own synchroniser, and states it. The bench
-       iq_logic runs the top level's timing at tt: same applied codes
-       (``doc/runs.rst`` 1.30).
+       iq_logic runs the top level's timing. On the schematic block it gave
+       the same applied codes (``doc/runs.rst`` 1.30), and on the drawn
+       block of commit cd73867 other codes at tt and slow (1.37), which
+       ``signoff/pending`` lists as iq_trim_timing.
    * - V13
      - The search compares counts of windows of different length, so with
        the slow table it keeps a code 33.2 MHz off while another is 0.5 MHz
@@ -546,8 +548,10 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - major
      - The bank loads a node ahead of the driver.
      - Built: the bank is on s2, ahead of the predriver. Code 31 moves
-       the output's edge 0.4 ps at tt and 6.4 ps at slow (div2 bench,
-       schematic). The skew bench prints the nulls at vdd/2, −0.24, +0.13
+       the output's edge 0.4 ps at tt and 6.4 ps at slow on the schematic
+       of the second cut, and 1.9 ps at tt and 12.7 ps at slow at 8 GHz
+       input on the drawn block of the third cut, whose bank is larger
+       (div2 bench, CI run of 9d45c55). The skew bench prints the nulls at vdd/2, −0.24, +0.13
        and −0.00 ps for A, B and C at tt (``doc/runs.rst`` 1.33).
    * - W2
      - A sensor window of 0.15 ps by device size alone loads each output
@@ -565,9 +569,9 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - Banks hold each chain relative to the earliest one, ±7.5 ps on
        every code.
      - Built: the banks hold each chain relative to the earliest one,
-       with saturation flags. The bank spans 14.5 ps at tt on the schematic
-       and 11.3 ps at slow on the extracted block, against the ±7.5 ps of
-       each code. Logic bench cases at each code's range ends.
+       with saturation flags. The bank spans 15.1, 14.0 and 13.5 ps at tt,
+       slow and fast on the extracted block (CI run of 9d45c55), about
+       ±7.5 ps a code at tt. Logic bench cases at each code's range ends.
    * - W4
      - The bench targets come to 376 CPU minutes with faults, and the pump
        fault reran ten after every row.
@@ -576,8 +580,9 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        iq first, the trim at a looser step bound.
      - The pump fault and row order are built, and the trim runs at a
        10 ps step bound, which gave the codes of a 2.5 ps run
-       (``doc/runs.rst`` 1.29). An iq run takes 7 to 8 CPU minutes against
-       the 6 of the plan (``doc/failures.rst`` 17.5).
+       (``doc/runs.rst`` 1.29). An iq run takes 8 to 16 CPU minutes against
+       the 6 of the plan (CI run of 9d45c55, ``doc/failures.rst`` 17.5),
+       listed as iq_run_time.
    * - W5
      - Two more trim codes take the worst path to 30.5 µs.
      - minor
