@@ -549,7 +549,7 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - The bank loads a node ahead of the driver.
      - Built: the bank is on s2, ahead of the predriver. Code 31 moves
        the output's edge 0.4 ps at tt and 6.4 ps at slow on the schematic
-       of the second cut, and 1.9 ps at tt and 12.7 ps at slow at 8 GHz
+       of the second cut, and 2.4 ps at tt and 12.6 ps at slow at 8 GHz
        input on the drawn block of the third cut, whose bank is larger
        (div2 bench, CI run of 9d45c55). The skew bench prints the nulls at vdd/2, −0.24, +0.13
        and −0.00 ps for A, B and C at tt (``doc/runs.rst`` 1.33).
