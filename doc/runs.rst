@@ -490,3 +490,10 @@ with the changes that the next commit holds.
    linear peaking 4.98 dB, 32 failures of the trim cases), and the drawn
    block's with 3.50 to 3.75°. The figures are in the README, section 2.1,
    and the datasheet, section 4.
+
+1.43 CI run of commit 8a1a261
+   ``bash .ci/run`` on a clean clone of commit 8a1a261 (the pending list
+   and documents of 1.42 on top of 9d45c55), on an otherwise idle machine
+   with 8 cores: rc 0, SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll,
+   43 of 54 rows passed and every failing row on the pending list, the
+   faults caught, in 3187 s of wall time.
