@@ -181,8 +181,8 @@ quadrature block drew 17.9 mW (div2 bench) and the skew sensor 0.51 mW
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The CI run of commit 9d45c55, on an otherwise idle machine with 8 cores,
-took 56 minutes of wall time, within the 60 that CI may take (unit tests
+The CI run of commit 8a1a261, on an otherwise idle machine with 8 cores,
+took 53 minutes of wall time, within the 60 that CI may take (unit tests
 and the layout first, then the rows, then the faults, each aimed at a
 short row at tt). Each run's time is shown below: CPU time as the command
 benches print it, and wall time for the decks, the logic benches and the
@@ -190,26 +190,26 @@ flow, with up to eight runs sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 3.9 min | 3.0 min | 4.0 min | wall |
-| vco_plain | 2.0 min | 1.8 min | 1.8 min | wall |
-| div2 | 5.7 min | 5.6 min | 5.7 min | wall |
-| div16 | 2.1 min | 2.0 min | 2.1 min | wall |
-| cp | 0.5 min | 0.5 min | 0.5 min | wall |
-| skew | 13.4 min | 13.8 min | 13.2 min | wall |
-| skew_null | 5.0 to 5.7 min a sample | | | wall |
-| spur | 1.0 min | 0.8 min | 1.0 min | CPU |
-| iq | 10.8 min, samples 10.8 to 11.8 | 8.1 min | 15.5 min | CPU |
-| ten | 17.6 min | 16.4 min | 14.7 min | CPU |
-| loop | 17.2 min | 17.2 min | 15.2 min | CPU |
-| model | 5.4 min | 5.4 min | 5.4 min | CPU |
-| model_linear | 3.3 min | | | CPU |
-| logic | 10.4 min wall, once | | | wall |
-| logic_trim | 2.0 min wall, once | | | wall |
-| flow | 7.2 min wall on 2 cores, once | | | wall |
+| vco | 3.6 min | 2.9 min | 3.7 min | wall |
+| vco_plain | 1.8 min | 1.7 min | 1.7 min | wall |
+| div2 | 5.5 min | 5.4 min | 5.5 min | wall |
+| div16 | 1.9 min | 1.9 min | 2.0 min | wall |
+| cp | 0.4 min | 0.4 min | 0.4 min | wall |
+| skew | 11.2 min | 11.1 min | 10.9 min | wall |
+| skew_null | 4.0 to 4.9 min a sample | | | wall |
+| spur | 1.1 min | 0.9 min | 1.1 min | CPU |
+| iq | 11.6 min, samples 11.4 to 12.3 | 8.5 min | 14.2 min | CPU |
+| ten | 17.7 min | 17.3 min | 14.4 min | CPU |
+| loop | 17.8 min | 16.8 min | 15.5 min | CPU |
+| model | 5.0 min | 4.9 min | 4.8 min | CPU |
+| model_linear | 2.7 min | | | CPU |
+| logic | 9.1 min wall, once | | | wall |
+| logic_trim | 1.8 min wall, once | | | wall |
+| flow | 6.2 min wall on 2 cores, once | | | wall |
 
 The iq runs are the longest rows: the trim's 30 steps take 8.5 ns each
 (`doc/runs.rst` 1.37), and the sensor triples the block's CPU time, so a
-run takes 8 to 16 CPU minutes against the 6 of the plan (listed in
+run takes 8 to 15 CPU minutes against the 6 of the plan (listed in
 `signoff/pending` as iq_run_time).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
