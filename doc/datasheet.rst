@@ -312,17 +312,22 @@ the logic's timing, not a copy of it.
      - 0
      - 0
 
-Under mismatch the trimmed error misses the specification's 1.5° in five
-of eight samples, two of them by less than 0.06°. The two passes of a code
+Under mismatch the trimmed error misses the specification's 1.5° in five of
+eight samples, two of them by less than 0.06°. The two passes of a code
 differ by up to 21 steps, so the sensor's own error under mismatch is
 several picoseconds. The skew_null bench puts what the two passes leave at
 −2.16 to 2.07 ps on the three conditions, where the plan allows a few
-hundredths, because the crossbar switches' own mismatch does not cancel
+hundredths, because the crossbar switches' own mismatch does not cancel. A
+transmission-gate crossbar cannot bring its pair delay below about 18 ps in
+this PDK, against the 1 ps that the plan's figure needs
 (``doc/failures.rst`` 17.10). The sensor decides right at one step either
-side at tt and fast and misses one decision of condition A in rotation 2
-at slow (skew bench, 17.8). Its filters settle within half a step in 8.1,
-9.4 and 7.5 ns at tt, slow and fast on a one-period mean, it draws 271 to
-444 µW, and it loads each output with 18 to 25 fF.
+side at tt and fast and misses one decision of condition A in rotation 2 at
+slow (skew bench, 17.8). At slow the window inputs rise over about 80 ps
+behind the crossbar, so each window also reads its other input's falling
+edge, condition A reads part of Q's skew, and a chain's duty moves the
+null. Its filters settle within half a step in 8.1, 9.4 and 7.5 ns at tt,
+slow and fast on a one-period mean, it draws 271 to 444 µW, and it loads
+each output with 18 to 25 fF.
 
 5. Control logic
 ================

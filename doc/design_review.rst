@@ -81,8 +81,11 @@ or part that does not exist in this revision. Such items are listed in
        the next, which ignores falling edges while the duty stays within
        25% of half.
      - iq bench prints the rising-edge and fundamental error, trimmed and
-       untrimmed. The listed case with one chain's duty 1% long leaves
-       5.88° after trim at tt and stays listed (``iq_duty_case``).
+       untrimmed. On the third-cut block the listed case, with out_i's
+       duty 0.94% long, goes from 1.27 to 1.79° with the trim at tt
+       (``doc/runs.rst`` 1.45), because at the crossbar's edge rates each
+       window also reads its other input's falling edge
+       (``doc/failures.rst`` 17.8). It stays listed (``iq_duty_case``).
    * - R8
      - The iq trim at the logic's own timing and a 256-point VCO sweep blow the
        CI time budget.
@@ -402,7 +405,10 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        rotations (skew bench). Its open misses are listed as the rows
        ``skew_wrong_source`` (one decision at slow) and ``skew_residue_*``
        (``doc/failures.rst`` 17.8 and 17.10); ``skew_wrong_bank`` and
-       ``skew_settle`` are met in the CI run of 9d45c55.
+       ``skew_settle`` are met in the CI run of 9d45c55. At slow the
+       crossbar's slow edges let each window read its other input's
+       falling edge, and the residue is out of reach with a
+       transmission-gate crossbar (three attempts each).
    * - V8
      - The loaded taps swing 0.17 to 0.97 V and the sensor's enable never
        rises at tt; the skew bench drove the sensor from an ideal source.
@@ -449,8 +455,9 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        step through the logic's own synchroniser, and states it. The bench
        iq_logic runs the top level's timing. On the schematic block it gave
        the same applied codes (``doc/runs.rst`` 1.30), and on the drawn
-       block of commit cd73867 other codes at tt and slow (1.37), which
-       ``signoff/pending`` lists as iq_trim_timing.
+       block of commit cd73867 other codes at tt and slow (1.37), and on
+       the third-cut block one code apart on every condition at slow
+       (1.46), which ``signoff/pending`` lists as iq_trim_timing.
    * - V13
      - The search compares counts of windows of different length, so with
        the slow table it keeps a code 33.2 MHz off while another is 0.5 MHz
@@ -562,6 +569,9 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - Built: the rotating crossbar, with the second pass of each code
        in its reversing rotation. The two passes of A and B keep one sign
        without mismatch (``skew_residue_*``, ``doc/failures.rst`` 17.10).
+       The plan's pair delay of about 1 ps is below the 18 ps floor that
+       the switches' own junctions set in this kit, so the switches'
+       mismatch stays 0.4 to 0.7 ps a pair.
    * - W3
      - With I at mid-code every chain carries 16 LSB of standing load, and
        a ±5 ps range fails some sample.

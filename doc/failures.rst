@@ -648,6 +648,21 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    shorter fast trim moved the codes by up to four steps at slow (recorded
    run 1.37), so the run time was not cut that way.
 
+14.5 The iq run's CPU time (open, three attempts)
+   The plan gives an iq run 6 CPU minutes. The trim transient sets the
+   time: 30 steps of 2 ns reset and 6.5 ns settling with the sensor on the
+   block, and the sensor alone makes the block three times as costly to
+   simulate (17.5). Three attempts are recorded. A 10 ps step bound for the
+   trim kept the codes of a run at 2.5 ps and took 418 s against 668 s
+   (recorded run 1.29). Shorter steps (1 ns reset, 3 to 4 ns settling)
+   saved 20 to 35% of the trim's CPU and reltol 5e-3 saved 27%, but both
+   moved passes by one to four codes, and a 20 ps bound moved four passes
+   at the same CPU (recorded run 1.37). In the CI run of commit 9d45c55 the
+   runs took 489 to 931 s of CPU, eight sharing the machine. A step cannot
+   be shortened while the sensor's filter has a slow mode of about 3 ns
+   (17.8) and a code change moves the chains' recentring bias with a 3.7 ns
+   time constant, so the item stays pending.
+
 15. Logic flow
 ==============
 
@@ -803,7 +818,7 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    A 40 fF capacitor on each output brings it to about 1 mV, with a pole at
    0.4 ns.
 
-17.8 Condition A in rotation 2 at slow (open, second attempt)
+17.8 Condition A in rotation 2 at slow (open, three attempts)
    At slow three decisions of condition A at one LSB were wrong, and the
    preamplifier's mean output already had the wrong sign (+2.1, −1.0 and
    +2.2 mV). Decided 12 ns after the release instead of 4 ns, all eight
@@ -819,7 +834,33 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    decision (A, rotation 2, delayed sources P) is still wrong at 4 ns and
    right at 6 ns after the release (scratch run, schematic sensor).
 
-17.9 Settling after rst (open, slow by 0.03 ns)
+   The third attempt went after the windows (recorded run 1.44). Probe runs
+   of the skew bench with 16 ns segments read each filter's level. With
+   vector P (Q one LSB late, Ib one early) the window whose second input is
+   Q moved by 1.39 mV at slow and the window whose first input is Ib by
+   0.38 mV, where the design gives them equal shares (1.76 and 1.48 mV at
+   tt). At slow a window input lags its output by 38 ps through the
+   crossbar and rises over about 80 ps, while the second input falls only
+   62.5 ps ahead of the first input's rise, so the other input's falling
+   edge takes part at both ends of the window. Condition A then also moves
+   with Q, at about 60% of its weight on Ib, and with vector P the two
+   nearly cancel. A settles at 0.7 mV against B's 2.6 mV, while a release
+   transient of about 1 mV decays with the filter's slow mode of about 3
+   ns, so the decision 4 ns after the release takes the transient's sign.
+
+   A window inverter with a higher threshold (1.6/0.4 and 1.6/0.2 µm) made
+   it worse, with 6 and 9 wrong decisions at slow. Windows whose inputs are
+   first squared by inverters, two on the first input and three on the
+   second, decided right at every corner in six of seven sizings. The
+   sizings that settle within 10 ns at slow drew 630 to 773 µW at fast
+   against the 600 µW row, and the three that drew 527 to 562 µW settled in
+   10.03 to 10.30 ns. The squared windows still answered their two inputs
+   unequally at slow (0.46 against 1.28 mV), because the crossbar's slow
+   edges, not the window's gates, set the overlap. The sensor is unchanged
+   and the row stays pending after three attempts. The same overlap lets Q
+   into the reading of A and Ib into that of B at slow.
+
+17.9 Settling after rst (closed)
    The bench compared the filters' instantaneous difference with half an
    LSB. Its 4 GHz ripple, 9 mV peak to peak at tt and 5.8 mV at slow, is far
    larger than half an LSB (0.65 to 1.5 mV), so the figure could not fall
@@ -830,10 +871,11 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    output as well. The limit and the half-LSB band are unchanged. With the
    reset of 17.8 the sensor settles in 8.78, 10.03 and 8.05 ns at tt, slow
    and fast (skew bench, schematic, the chains of commit cd73867). The slow
-   pole, about 2.5 to 3 ns from 16 kΩ into the preamplifier's 4/1 µm gate,
-   was not changed.
+   mode of the two equal filter sections, about 2.6 times one section's
+   0.8 ns, was not changed. With the chains' third cut the sensor settles
+   in 8.13, 9.38 and 7.50 ns (CI run of commit 9d45c55), within the row.
 
-17.10 Residue of the two passes (open, attempts at the crossbar)
+17.10 Residue of the two passes (open, out of reach with this crossbar)
    Without mismatch at tt the nulls of A and B sit at −0.15 and −0.27 ps
    and at +0.11 and +0.11 ps in their two rotations, so their means keep
    −0.21 and +0.11 ps against 0.065 ps a code. Under mismatch the two
@@ -856,6 +898,24 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    unchanged. A crossbar whose resistance drops out of the timing has not
    been designed.
 
+   Analysis (third look, stop of 2026-12-24): the plan asks for an
+   on-resistance times window input of about 1 ps. In the skew bench's
+   probe runs (schematic, rotation 0) a window input crosses vdd/2 27 ps
+   after its output at tt and 38 ps after it at slow, so the pair delay is
+   about 27 ps at tt: about 3 kΩ into about 9 fF, of which the four
+   switches' own junctions are about 6 fF. Scaling every switch by k
+   divides Ron by k and multiplies their junctions by k, so the delay tends
+   to about 18 ps however wide the switches are. Near vdd/2 the gate
+   overdrive is about 0.25 V, so 5 to 10 mV of threshold mismatch moves Ron
+   by 2 to 4%, and the kit's per-instance length draw adds to that without
+   falling with area: 0.4 to 0.7 ps of sigma a pair at 18 to 27 ps, the
+   size of the 0.35 to 0.55 ps found above. A residue of 0.065 ps needs a
+   pair delay near 1 ps, about 18 times below the floor of a
+   transmission-gate crossbar in this kit. With the sensor built as the
+   plan gives it (switches ahead of the windows, so that the windows'
+   errors cancel) the row is out of reach; it stays pending with its best
+   figure after the built crossbar and the four sizings above.
+
 17.11 The trim worsened the error (open, third attempt at the samples)
    On the extracted block without mismatch the trim took the error from
    0.50 to 0.98° at slow and from 0.33 to 0.67° at fast, and with one
@@ -868,7 +928,14 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    this, and the fast trim's timing differs from the logic's (recorded run
    1.37). This is the third recorded attempt at the mismatch row, after the
    one-code trim on the taps (2.35 to 9.83°) and the first three-code trim
-   (0.95 to 4.79°).
+   (0.95 to 4.79°). On the third-cut block the duty case goes from 1.27 to
+   1.79° (recorded run 1.45). The windows answer the other input's falling
+   edge as well, strongly at slow and a little at tt (17.8), so a chain's
+   duty moves the null that the trim finds. Passes at a rail went the same
+   way over the three attempts: most samples railed both passes on the
+   taps, 5 of 8 railed a pass with the first three-code trim (recorded run
+   1.35), and 1 of 8 (sample 3, B0 at +15) railed after the banks' range
+   grew, so ``iq_rail_passes`` stays pending with it.
 
 18. Trim logic
 ==============

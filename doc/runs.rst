@@ -497,3 +497,60 @@ with the changes that the next commit holds.
    with 8 cores: rc 0, SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll,
    43 of 54 rows passed and every failing row on the pending list, the
    faults caught, in 3187 s of wall time.
+
+1.44 Sensor windows at slow
+   ``signoff sim signoff/qpll.toml skew`` on copies of commit 465d5b0 with
+   the sensor changed, schematic, six to eight runs sharing the machine.
+   Probe runs of the same bench with 16 ns segments and the filter nodes
+   saved read each filter's settled level. With vector P (Q one LSB late,
+   Ib one early) the window whose second input is Q moved by 1.39 mV at
+   slow and 1.76 mV at tt, and the window whose first input is Ib by 0.38
+   and 1.48 mV. Condition A settled at 0.66 mV at slow against 2.61 mV for
+   B, and its reading 4 ns after the release still held a transient of
+   about 1 mV. A window input crossed vdd/2 38 ps after its output at slow
+   and 27 ps after it at tt. The window variants gave the following.
+
+   =====================================  ===========  ========  =============
+   Window                                 Wrong, slow  Settle,   Power,
+                                          bank/source  slow      tt/fast
+   =====================================  ===========  ========  =============
+   as built (CI run of 9d45c55)           0/1          9.38 ns   350/444 µW
+   inverter 1.6/0.4 µm                    3/3          10.33 ns  356/454 µW
+   inverter 1.6/0.2 µm                    4/5          11.70 ns  327/431 µW
+   inputs squared, stages 0.6/0.3 µm      0/0          9.05 ns   644/773 µW
+   inputs squared, stages 0.3/0.15 µm     0/0          9.68 ns   534/654 µW
+   squared, second input faster           0/2          9.23 ns   slow only
+   squared, all stages 0.3/0.15 µm        0/0          9.45 ns   513/630 µW
+   the same, smaller nand                 0/0          10.30 ns  436/527 µW
+   the same, nand 0.4/0.6 µm              0/0          10.15 ns  464/562 µW
+   smaller nand, 13 kΩ first resistor     0/0          10.03 ns  435/528 µW
+   =====================================  ===========  ========  =============
+
+   The squared windows put two inverters on the first input and three on
+   the second ahead of the nand. Every run at tt and fast decided right.
+   The last row misses the settling row by 0.03 ns at slow. No squared
+   window was run in the iq or skew_null benches.
+   In scratch runs of faster filters, 8 kΩ filter resistors shrank A's
+   settled level at slow to 0.25 mV, and preamplifier inputs of 2/0.5 µm
+   alone moved A's reading at 4 ns by 0.1 mV. None was taken (failure
+   note 17.8).
+
+1.45 Duty case on the third-cut block
+   ``make iq-duty-case`` form (``signoff sim signoff/qpll.toml
+   iq_duty_case --corner tt --samples 0``) on a copy of commit 465d5b0,
+   extracted block, beside seven other runs: out_i's duty 50.32% against
+   49.37 to 49.41% for the other three, 1.27° untrimmed and 1.79° after
+   trim, passes A −3 and −3, B 0 and 0, C −3 and −3, bank codes I 3 and the
+   rest 0, no rail. The fundamental's error went from 0.49° to 3.43°. The
+   run took 837 s of wall time. The trim still makes the error worse, now
+   by 0.52° against 1.07° on the first drawn block (failure notes 17.8 and
+   17.11).
+
+1.46 Trim at the logic's own timing, third-cut block
+   ``signoff sim signoff/qpll.toml iq_logic --corner slow --samples 0``
+   (the form of ``make iq-logic``) on a copy of commit 465d5b0, extracted
+   block, beside six to eight other runs: passes A 0 and 0, B 0 and 0,
+   C −1 and −1, bank codes I 1, Ib 1 and the rest 0, 0.55° untrimmed and
+   1.09° after trim, in about 67 minutes of wall time. The fast trim of the
+   CI run of 9d45c55 gave A 1, B −1 and C 1 and 0.96° at slow, so the two
+   timings still differ by one code on every condition there.
