@@ -455,9 +455,10 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        step through the logic's own synchroniser, and states it. The bench
        iq_logic runs the top level's timing. On the schematic block it gave
        the same applied codes (``doc/runs.rst`` 1.30), and on the drawn
-       block of commit cd73867 other codes at tt and slow (1.37), and on
-       the third-cut block one code apart on every condition at slow
-       (1.46), which ``signoff/pending`` lists as iq_trim_timing.
+       block of commit cd73867 other codes at tt and slow (1.37). On the
+       third-cut block the logic's timing takes C one code low at tt and
+       slow and leaves 1.26 and 1.09° (1.46), which ``signoff/pending``
+       lists as iq_trim_timing.
    * - V13
      - The search compares counts of windows of different length, so with
        the slow table it keeps a code 33.2 MHz off while another is 0.5 MHz

@@ -898,23 +898,23 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    unchanged. A crossbar whose resistance drops out of the timing has not
    been designed.
 
-   Analysis (third look, stop of 2026-12-24): the plan asks for an
-   on-resistance times window input of about 1 ps. In the skew bench's
-   probe runs (schematic, rotation 0) a window input crosses vdd/2 27 ps
-   after its output at tt and 38 ps after it at slow, so the pair delay is
-   about 27 ps at tt: about 3 kΩ into about 9 fF, of which the four
-   switches' own junctions are about 6 fF. Scaling every switch by k
-   divides Ron by k and multiplies their junctions by k, so the delay tends
-   to about 18 ps however wide the switches are. Near vdd/2 the gate
-   overdrive is about 0.25 V, so 5 to 10 mV of threshold mismatch moves Ron
-   by 2 to 4%, and the kit's per-instance length draw adds to that without
-   falling with area: 0.4 to 0.7 ps of sigma a pair at 18 to 27 ps, the
-   size of the 0.35 to 0.55 ps found above. A residue of 0.065 ps needs a
-   pair delay near 1 ps, about 18 times below the floor of a
-   transmission-gate crossbar in this kit. With the sensor built as the
-   plan gives it (switches ahead of the windows, so that the windows'
-   errors cancel) the row is out of reach; it stays pending with its best
-   figure after the built crossbar and the four sizings above.
+   The third attempt is an analysis. The plan asks for an on-resistance
+   times window input of about 1 ps. In the skew bench's probe runs
+   (schematic, rotation 0) a window input crosses vdd/2 27 ps after its
+   output at tt and 38 ps after it at slow, so the pair delay is about 27
+   ps at tt: about 3 kΩ into about 9 fF, of which the four switches' own
+   junctions are about 6 fF. Scaling every switch by k divides Ron by k and
+   multiplies their junctions by k, so the delay tends to about 18 ps
+   however wide the switches are. Near vdd/2 the gate overdrive is about
+   0.25 V, so 5 to 10 mV of threshold mismatch moves Ron by 2 to 4%, and
+   the kit's per-instance length draw adds to that without falling with
+   area: 0.4 to 0.7 ps of sigma a pair at 18 to 27 ps, the size of the 0.35
+   to 0.55 ps found above. A residue of 0.065 ps needs a pair delay near 1
+   ps, about 18 times below the floor of a transmission-gate crossbar in
+   this kit. With the sensor built as the plan gives it (switches ahead of
+   the windows, so that the windows' errors cancel) the row is out of
+   reach; it stays pending with its best figure after the built crossbar
+   and the four sizings above.
 
 17.11 The trim worsened the error (open, third attempt at the samples)
    On the extracted block without mismatch the trim took the error from

@@ -547,10 +547,26 @@ with the changes that the next commit holds.
    17.11).
 
 1.46 Trim at the logic's own timing, third-cut block
-   ``signoff sim signoff/qpll.toml iq_logic --corner slow --samples 0``
-   (the form of ``make iq-logic``) on a copy of commit 465d5b0, extracted
-   block, beside six to eight other runs: passes A 0 and 0, B 0 and 0,
-   C −1 and −1, bank codes I 1, Ib 1 and the rest 0, 0.55° untrimmed and
-   1.09° after trim, in about 67 minutes of wall time. The fast trim of the
-   CI run of 9d45c55 gave A 1, B −1 and C 1 and 0.96° at slow, so the two
-   timings still differ by one code on every condition there.
+   ``signoff sim signoff/qpll.toml iq_logic --corner C --samples 0`` (the
+   form of ``make iq-logic``) at tt and slow on a copy of commit 465d5b0,
+   extracted block, beside six to eight other runs and, for the last 8
+   minutes at tt, the CI run of 1.47. Both corners gave passes A 0 and 0, B
+   0 and 0, C −1 and −1, bank codes I 1, Ib 1 and the rest 0. At tt the
+   error went from 0.43° to 1.26° in about 95 minutes of wall time, and at
+   slow from 0.55° to 1.09° in about 67 minutes. The fast trim of the CI
+   run of 9d45c55 kept every code at 0 at tt (0.43°) and gave A 1, B −1 and
+   C 1 at slow (0.96°). The logic's own timing takes C one code low at both
+   corners, as it did on the block of commit cd73867 (1.37), and the trim
+   then doubles the error, though within 1.5°.
+
+1.47 CI run of commit 4574835
+   ``bash .ci/run`` on a clean clone of commit 4574835, with ``../shared``
+   beside it and an empty HOME, 8 cores, its first 8 minutes beside the tt
+   run of 1.46: rc 0, SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll,
+   43 of 54 rows passed and every failing row on the pending list, the
+   three faults of qpll and the drawn block's fault caught. The failing
+   rows' figures equal those of 1.42. It took 3719 s of wall time, with the
+   spec rows 3460 s and the faults 189 s of signoff's own time, against
+   3187 and 3353 s for the same circuits on an idle machine (1.42, 1.43).
+   The iq trims took 567 to 853 s of CPU and the skew runs 721 to 746 s of
+   wall time.
