@@ -21,7 +21,7 @@ from typing import NamedTuple
 import numpy as np
 
 from qpll import measure
-from qpll.loop_bench import BenchError, spiceinit
+from qpll.loop_bench import TOP_WIRES, BenchError, spiceinit
 from qpll.model_params import BANDS, FINE_CODES, ModelParams
 
 TARGET_HZ = 8e9
@@ -178,6 +178,7 @@ class PumpCurrents:
     up: np.ndarray        # source current into vctrl, A
     dn: np.ndarray        # sink current out of vctrl, A
     vmid: float           # qpll_bias mid-supply output, V
+    c_vctrl: float = 0.0  # load on vctrl with both switches off, F
 
     def at(self, vctrl):
         """(up, dn) at vctrl, interpolated, inside the swept range only."""
@@ -204,12 +205,16 @@ def check_pump(vctrl, up, dn):
     return vctrl, up, dn
 
 
+PUMP_LOAD_HZ = 3e6        # near the loop's bandwidth
+
+
 def pump_currents(corner, low=WINDOW_V[0], high=WINDOW_V[1], step=0.025):
     """Static up and down currents of qpll_cp, fed by qpll_bias, over vctrl.
 
     Each sweep holds one switch pair on through the detector's own kind of
     driver, with vctrl held by a source, so the currents are those of a long
-    pulse with the replica loop settled.
+    pulse with the replica loop settled. The pump's own capacitance on vctrl,
+    both switches off, comes from an AC run at vmid.
     """
     vdd = corner.vdd
     body = [
@@ -219,7 +224,7 @@ def pump_currents(corner, low=WINDOW_V[0], high=WINDOW_V[1], step=0.025):
         "",
         *bias_lines(),
         "xcp     up upb dn dnb vctrl ibias_cp vdd 0 qpll_cp",
-        f"vc      vctrl 0 dc {0.5 * vdd:.4f}",
+        f"vc      vctrl 0 dc {0.5 * vdd:.4f} ac 1",
         "",
         "* switch drivers, static levels",
         "vpu     pu 0 dc 0",
@@ -238,6 +243,9 @@ def pump_currents(corner, low=WINDOW_V[0], high=WINDOW_V[1], step=0.025):
         "op",
         "let vm = v(vmid)",
         "echo @ vmid $&vm",
+        f"ac lin 1 {PUMP_LOAD_HZ:.4e} {PUMP_LOAD_HZ:.4e}",
+        f"let cin = imag(-i(vc)) / (2 * pi * {PUMP_LOAD_HZ:.4e})",
+        "echo @ cin $&cin",
         f"alter vpu dc = {vdd:.4f}",
         sweep,
         "let vs = v(vctrl)",
@@ -252,9 +260,12 @@ def pump_currents(corner, low=WINDOW_V[0], high=WINDOW_V[1], step=0.025):
     ]
     stem = "cp_dc"
     results = corner.simulate(stem, "qpll pump currents over vctrl", body, control, "pump")
-    vmid, vctrl, up, dn = need(results, ("vmid", "vctrl", "up", "dn"), stem)
+    vmid, vctrl, up, dn, cin = need(results, ("vmid", "vctrl", "up", "dn", "cin"), stem)
     vctrl, up, dn = check_pump(vctrl, up, dn)
-    return Figure(PumpCurrents(vctrl, up, dn, float(vmid[0])), corner.run_name(stem))
+    if not cin[0] > 0:
+        raise BenchError(f"{stem}: the pump's load on vctrl reads {cin[0]:.3g} F")
+    return Figure(PumpCurrents(vctrl, up, dn, float(vmid[0]), float(cin[0])),
+                  corner.run_name(stem))
 
 
 # ---------------------------------------------------------------------------
@@ -650,8 +661,19 @@ def window_frequency(time, differential, start=WINDOW_START_S, periods=3):
     return measure.frequency(edges[:periods + 1])
 
 
-def oscillator_lines(vdd):
-    """qpll_vco with its coil, DAC, bias and divider load, codes from sources."""
+def oscillator_lines(vdd, vctrl_lines=None):
+    """qpll_vco with its coil, DAC, bias and divider load, codes from sources.
+
+    vctrl comes from a source through the filter's shunt capacitor, as in the
+    vco bench, unless vctrl_lines drives it otherwise.
+    """
+    if vctrl_lines is None:
+        vctrl_lines = [
+            "* vctrl from a source through the filter's shunt capacitor, as in the vco bench",
+            f"vvc     s_vc 0 dc {0.5 * vdd:.4f}",
+            "rvc     s_vc vctrl 20",
+            "xcvc    vctrl 0 cap_cmim w=33u l=33u",
+        ]
     return [
         "vdd     vdd  0 {vdd}",
         *logic_level("en", 1, vdd),
@@ -666,10 +688,7 @@ def oscillator_lines(vdd):
         *[line for net in ("band2", "band1", "band0", "code3", "code2", "code1", "code0")
           for line in logic_level(net, 0, vdd)],
         "",
-        "* vctrl from a source through the filter's shunt capacitor, as in the vco bench",
-        f"vvc     s_vc 0 dc {0.5 * vdd:.4f}",
-        "rvc     s_vc vctrl 20",
-        "xcvc    vctrl 0 cap_cmim w=33u l=33u",
+        *vctrl_lines,
     ]
 
 
@@ -704,6 +723,88 @@ def vco_points(corner, stem, points):
         except ValueError as error:
             raise BenchError(f"{stem} point {index}: {error}") from None
     return np.array(frequencies)
+
+
+# ---------------------------------------------------------------------------
+# Load on vctrl
+# ---------------------------------------------------------------------------
+# The tank varactors hang on vctrl and add to the filter's C2. Their
+# capacitance is the average over the swing, so it is taken from the charge
+# that a small vctrl step draws while the oscillator runs, not from an AC
+# analysis at the operating point. The charge is integrated over whole tank
+# periods, because the varactors also pass ripple at twice the tank
+# frequency, and the mean current before the step is taken off.
+
+LOAD_OHM = 100.0
+LOAD_STEP_V = 0.05
+LOAD_STEP_S = 4e-9
+LOAD_AFTER_S = 2e-9
+LOAD_STOP_S = LOAD_STEP_S + LOAD_AFTER_S + 0.3e-9
+
+
+def step_capacitance(time, current, differential, step_s, step_v, after_s=LOAD_AFTER_S):
+    """Capacitance from the charge a step of step_v at step_s drew.
+
+    current flows from the stepped source into the load. The charge after
+    the step is integrated from the last rising tank crossing before the step
+    to the last one within after_s, less the mean current over the whole
+    periods before the step.
+    """
+    time = measure._increasing("time", time, minimum=3)
+    current = measure._samples("current", current, minimum=3)
+    differential = measure._samples("differential", differential, minimum=3)
+    if not (time.size == current.size == differential.size):
+        raise ValueError("time, current and differential differ in length")
+    if not np.isfinite(step_v) or step_v == 0:
+        raise ValueError("the step must be finite and non-zero")
+    edges = measure.crossings(time, differential, 0.0, "rise")
+    before = edges[edges < step_s]
+    after = edges[(edges > step_s) & (edges <= step_s + after_s)]
+    if before.size < 4 or after.size < 4:
+        raise ValueError("too few tank periods either side of the step")
+
+    def charge(start, stop):
+        keep = (time >= start) & (time <= stop)
+        grid = np.concatenate(([start], time[keep], [stop]))
+        values = np.interp(grid, time, current)
+        return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)))
+
+    baseline = charge(before[0], before[-1]) / (before[-1] - before[0])
+    moved = charge(before[-1], after[-1]) - baseline * (after[-1] - before[-1])
+    return moved / step_v
+
+
+def vctrl_load(corner, band, fine, vctrl, step_v=LOAD_STEP_V):
+    """Capacitance that qpll_vco puts on vctrl at a code and vctrl, running."""
+    vdd = corner.vdd
+    level = f"pwl(0 {vctrl:.5f} {LOAD_STEP_S:.4e} {vctrl:.5f} " \
+            f"{LOAD_STEP_S + 10e-12:.4e} {vctrl + step_v:.5f})"
+    body = oscillator_lines(vdd, [
+        "* vctrl from a stepped source alone, so its current is the varactors'",
+        f"vvc     s_vc 0 {level}",
+        f"rvc     s_vc vctrl {LOAD_OHM:g}",
+    ]) + ["ikick   tankp tankn pulse(0 1m 20p 10p 10p 30p 1)", ".option klu"]
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn) i(vvc)"]
+    for net, bit in code_bits(band, fine).items():
+        control.append(f"alter v_{net} dc = {bit * vdd:.4f}")
+    stem = "vctrl_load"
+    control += [
+        f"tran {STEP_S:.3e} {LOAD_STOP_S:.3e} 0 {STEP_S:.3e}",
+        "let vd = v(tankp) - v(tankn)",
+        "let iload = -i(vvc)",
+        f"wrdata {stem}.txt vd iload",
+        f"echo @ load {band} {fine} {vctrl:.5f}",
+    ]
+    results = corner.simulate(stem, "qpll oscillator load on vctrl", body, control, "vctrl_load")
+    need(results, ("load",), stem)
+    wave = corner.wave(f"{stem}.txt", LOAD_STOP_S)
+    try:
+        load = step_capacitance(wave["time"], wave["iload"], wave["vd"], LOAD_STEP_S, step_v)
+    except ValueError as error:
+        raise BenchError(f"{stem}: {error}") from None
+    if load <= 0:
+        raise BenchError(f"{stem}: the step drew no charge ({load:.3g} F)")
+    return Figure(load, corner.run_name(stem))
 
 
 # ---------------------------------------------------------------------------
@@ -904,14 +1005,23 @@ def characterise(corner):
 
 
 def model_params(corner, figures):
-    """ModelParams from the figures of characterise, each naming its run."""
+    """ModelParams from the figures of characterise, each naming its run.
+
+    With a figure "vctrl_load", C2 also holds the oscillator's varactors, the
+    pump's own load and the top level's wire on vctrl, as the loop sees them.
+    """
     pump, lpf, detector, divider, vco = (figures[name] for name in
                                          ("pump", "filter", "detector", "divider", "vco"))
     vmid = pump.value.vmid
     up, dn = detector.value.currents()
+    c2, c2_run = lpf.value.c2, lpf.run
+    if "vctrl_load" in figures:
+        c2 += (figures["vctrl_load"].value + pump.value.c_vctrl
+               + float(TOP_WIRES["vctrl"][:-1]) * 1e-15)
+        c2_run = f"{lpf.run}, {figures['vctrl_load'].run}, {pump.run}"
     runs = {
         "vmid": pump.run, "icp_up": detector.run, "icp_dn": detector.run,
-        "r": lpf.run, "c1": lpf.run, "c2": lpf.run,
+        "r": lpf.run, "c1": lpf.run, "c2": c2_run,
         "reset_overlap": detector.run, "pd_err_window": detector.run,
         "divider_delay": divider.run,
         "tuning_hz": vco.run, "law_v": vco.run, "law_hz": vco.run,
@@ -921,7 +1031,7 @@ def model_params(corner, figures):
         tuning_hz=vco.value.table.tolist(),
         law_v=vco.value.law_v.tolist(), law_hz=vco.value.law_hz.tolist(),
         icp_up=up, icp_dn=dn,
-        r=lpf.value.r, c1=lpf.value.c1, c2=lpf.value.c2,
+        r=lpf.value.r, c1=lpf.value.c1, c2=c2,
         reset_overlap=detector.value.overlap,
         divider_delay=divider.value,
         pd_err_window=detector.value.window,

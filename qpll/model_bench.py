@@ -32,12 +32,16 @@ KVCO_SPAN_X = (0.6, 1.7)
 KVCO_STEP_X = 0.01
 
 RUNS = {
-    "pump": "qpll_cp DC sweep over vctrl with qpll_bias (cp_dc, schematic)",
+    "pump": "qpll_cp DC sweep over vctrl with qpll_bias, and its load on vctrl by AC "
+            "(cp_dc, schematic)",
     "filter": "qpll_lpf admittance, AC (lpf_ac, schematic)",
     "detector": "qpll_pfd into qpll_cp, stepped phase offsets (pfd_tran, schematic)",
     "divider": "qpll_quad and qpll_div16 from an 8 GHz tank source (div_tran, schematic)",
     "vco": "qpll_vco codes and tuning law, one transient a point (vco_bands, vco_fine, "
            "vco_law, schematic)",
+    "vctrl_load": "qpll_vco running at the law's code, a 50 mV step on vctrl through 100 ohm, "
+                  "with the filter's C2, the pump's own load and the top level's wire "
+                  "(vctrl_load, schematic)",
     "cold_start": "behavioural loop from reset with the logic by d_cosim (qpll.model_loop, "
                   "model fitted to the runs above)",
     "search": "behavioural loop from reset with the logic by d_cosim until the search has "
@@ -54,7 +58,8 @@ RUNS = {
     "budget": "noise budget through the linear loop (qpll.noise, estimate from the "
               "schematic runs above)",
 }
-LINEAR_RUNS = ("pump", "filter", "detector", "divider", "vco", "search", "lock_point", "linear")
+LINEAR_RUNS = ("pump", "filter", "detector", "divider", "vco", "vctrl_load", "search", "lock_point",
+               "linear")
 FULL_RUNS = tuple(key for key in RUNS if key not in ("search", "lock_point"))
 
 
@@ -174,17 +179,22 @@ def fitted_model(corner, report, keys):
         raise BenchError(f"buffer chain: {error}") from None
     divider = characterise.divider_delay(corner, extra_nodes=stages.transient())
     vco = characterise.vco_tuning(corner, vmid)
-    figures = {"pump": pump, "filter": lpf, "detector": detector, "divider": divider, "vco": vco}
+    load = characterise.vctrl_load(corner, *vco.value.law_code, vmid)
+    figures = {"pump": pump, "filter": lpf, "detector": detector, "divider": divider, "vco": vco,
+               "vctrl_load": load}
     params = characterise.model_params(corner, figures)
     characterise.write_fit(params, corner.folder / "model_params.json")
-    for key in ("pump", "filter", "detector", "divider", "vco"):
+    for key in ("pump", "filter", "detector", "divider", "vco", "vctrl_load"):
         report.cpu[key] = corner.cpu.get(key, 0.0)
 
     report.add("icp_ua", params.icp * 1e6, "detector")
     report.add("vmid_v", vmid, "pump")
     report.add("r_kohm", params.r / 1e3, "filter")
     report.add("c1_pf", params.c1 * 1e12, "filter")
-    report.add("c2_pf", params.c2 * 1e12, "filter")
+    report.add("c2_pf", lpf.value.c2 * 1e12, "filter")
+    report.add("vctrl_varactor_ff", load.value * 1e15, "vctrl_load")
+    report.add("vctrl_pump_ff", pump.value.c_vctrl * 1e15, "pump")
+    report.add("c2_loop_pf", params.c2 * 1e12, "vctrl_load")
     report.add("reset_overlap_ps", params.reset_overlap * 1e12, "detector")
     report.add("pd_err_window_ps", params.pd_err_window * 1e12, "detector")
     report.add("divider_delay_ps", params.divider_delay * 1e12, "divider")

@@ -58,6 +58,53 @@ def test_pump_wrong_sign_fails():
 
 
 # ---------------------------------------------------------------------------
+# Load on vctrl
+# ---------------------------------------------------------------------------
+
+def step_wave(load, ripple=200e-6, step_v=0.05, step_s=4e-9, tau=50e-12):
+    """A running tank, and the current of a step into load through tau,
+    with ripple at twice the tank frequency."""
+    time = np.arange(0.0, 6.3e-9, 0.5e-12)
+    tank = np.sin(2 * np.pi * 8e9 * time)
+    after = np.clip(time - step_s, 0.0, None)
+    charging = np.where(time >= step_s, load * step_v / tau * np.exp(-after / tau), 0.0)
+    current = charging + ripple * np.sin(2 * np.pi * 16e9 * time + 0.4) + 3e-6
+    return time, current, tank
+
+
+@pytest.mark.parametrize("load", [0.25e-12, 0.5e-12])
+def test_step_capacitance_known_load(load):
+    time, current, tank = step_wave(load)
+    found = characterise.step_capacitance(time, current, tank, 4e-9, 0.05)
+    assert found == pytest.approx(load, rel=0.03)
+
+
+def test_step_capacitance_sign_follows_the_step():
+    time, current, tank = step_wave(0.5e-12, step_v=-0.05)
+    assert characterise.step_capacitance(time, current, tank, 4e-9, -0.05) == \
+        pytest.approx(0.5e-12, rel=0.03)
+    assert characterise.step_capacitance(time, current, tank, 4e-9, 0.05) < 0
+
+
+@pytest.mark.parametrize("step_s", [0.2e-9, 6.2e-9])
+def test_step_capacitance_needs_periods_either_side(step_s):
+    time, current, tank = step_wave(0.5e-12)
+    with pytest.raises(ValueError, match="periods"):
+        characterise.step_capacitance(time, current, tank, step_s, 0.05)
+
+
+def test_step_capacitance_garbled_fails():
+    time, current, tank = step_wave(0.5e-12)
+    with pytest.raises(ValueError):
+        characterise.step_capacitance(time, current[:-5], tank, 4e-9, 0.05)
+    current[100] = np.nan
+    with pytest.raises(ValueError):
+        characterise.step_capacitance(time, current, tank, 4e-9, 0.05)
+    with pytest.raises(ValueError):
+        characterise.step_capacitance(time, current, tank, 4e-9, 0.0)
+
+
+# ---------------------------------------------------------------------------
 # Filter
 # ---------------------------------------------------------------------------
 
@@ -243,3 +290,43 @@ def test_detector_currents_carry_the_charge_at_zero():
     assert timing.window == pytest.approx(280e-12)
     with pytest.raises(ValueError):
         characterise.DetectorTiming(0.0, 280e-12, 280e-12, 140e-6, 0.0).currents()
+
+
+# ---------------------------------------------------------------------------
+# Model parameters
+# ---------------------------------------------------------------------------
+
+class Tuned:
+    table = np.full((BANDS, FINE_CODES), 8e9)
+    law_v = np.array([0.0, 0.6, 1.2])
+    law_hz = np.array([-150e6, 0.0, 150e6])
+
+
+def block_figures():
+    Figure = characterise.Figure
+    return {
+        "pump": Figure(characterise.PumpCurrents(np.array([0.35, 0.85]), np.full(2, 120e-6),
+                                                 np.full(2, 120e-6), 0.6, 0.11e-12), "cp_dc"),
+        "filter": Figure(characterise.FilterValues(15e3, 50e-12, 1.7e-12, 0.0), "lpf_ac"),
+        "detector": Figure(characterise.DetectorTiming(100e-12, 250e-12, 250e-12, 120e-6),
+                           "pfd_tran"),
+        "divider": Figure(200e-12, "div_tran"),
+        "vco": Figure(Tuned(), "vco_law"),
+    }
+
+
+class Named:
+    name = "tt"
+    vdd = 1.2
+
+
+def test_model_c2_holds_the_varactor_load_and_wire():
+    figures = block_figures()
+    alone = characterise.model_params(Named(), figures)
+    assert alone.c2 == pytest.approx(1.7e-12)
+    figures["vctrl_load"] = characterise.Figure(0.48e-12, "vctrl_load")
+    loaded = characterise.model_params(Named(), figures)
+    wire = float(characterise.TOP_WIRES["vctrl"][:-1]) * 1e-15
+    assert loaded.c2 == pytest.approx(1.7e-12 + 0.48e-12 + 0.11e-12 + wire)
+    for run in ("vctrl_load", "lpf_ac", "cp_dc"):
+        assert run in loaded.runs["c2"]
