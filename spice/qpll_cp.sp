@@ -51,14 +51,17 @@ xrcr  rcomp rep   vss   rppd             w=1u   l=38.4u        $ 10 kohm
 * ---------------------------------------------------------------------------
 * Dummy-node follower
 * ---------------------------------------------------------------------------
-* While only one branch is on, the idle branch's full 120 uA flows through the
-* follower, so its tail carries more than Icp.
-xfa1  fdio  vctrl ftail vss sg13_lv_nmos w=160u l=0.5u  ng=16  $ weak inversion, low vgs
-xfa2  dummy dummy ftail vss sg13_lv_nmos w=160u l=0.5u  ng=16
-xfl1  fdio  fdio  vdd   vdd sg13_lv_pmos w=64u  l=0.5u  ng=8
-xfl2  dummy fdio  vdd   vdd sg13_lv_pmos w=64u  l=0.5u  ng=8
-xft   ftail ibias vss   vss sg13_lv_nmos w=72u  l=2u    ng=6   $ 216 uA
-xfc   dummy vss         cap_cmim         w=26u  l=26u          $ 1 pF, absorbs steering steps
+* The dummy capacitor takes the idle branch's charge during a pulse, about
+* 12 fC at 100 ps of phase error, and the follower restores it within the
+* cycle. The input pair is kept small, because its tail node recovers after
+* every pulse and drags charge into vctrl through the input gate. Ten times
+* wider, it delivered 7 to 8% of each pulse's charge 0.7 to 3 ns late.
+xfa1  fdio  vctrl ftail vss sg13_lv_nmos w=16u  l=0.5u  ng=2   $ weak inversion, low vgs
+xfa2  dummy dummy ftail vss sg13_lv_nmos w=16u  l=0.5u  ng=2
+xfl1  fdio  fdio  vdd   vdd sg13_lv_pmos w=16u  l=0.5u  ng=2
+xfl2  dummy fdio  vdd   vdd sg13_lv_pmos w=16u  l=0.5u  ng=2
+xft   ftail ibias vss   vss sg13_lv_nmos w=24u  l=2u    ng=2   $ 72 uA
+xfc   dummy vss         cap_cmim         w=36u  l=36u          $ 2 pF
 
 * wire loads
 cw_psrc   psrc   vss 10f
