@@ -9,15 +9,22 @@
 * The output qb falls at the ck edge and rises at the reset.
 
 .subckt qpll_pfd_edge ck rst qb vdd vss
-* arm and clear, small because a has a whole half period
-xp1  n1 rst vdd vdd sg13_lv_pmos w=1u     l=0.13u
-xp2  a  ck  n1  vdd sg13_lv_pmos w=1u     l=0.13u
-xn1  a  rst vss vss sg13_lv_nmos w=0.8u   l=0.13u
+* arm and clear
+* The arming stack is small, because a has a whole half period and rst
+* should carry little load. The clear is wide, because a drives the wide
+* output gates and sets most of the reset delay.
+xp1  n1 rst vdd vdd sg13_lv_pmos w=0.6u   l=0.13u
+xp2  a  ck  n1  vdd sg13_lv_pmos w=0.6u   l=0.13u
+xn1  a  rst vss vss sg13_lv_nmos w=2.4u   l=0.13u
 
-* output, wide because it closes the reset loop into 8 fF
-xp3  qb a   vdd vdd sg13_lv_pmos w=3u     l=0.13u
-xn2  qb ck  n2  vss sg13_lv_nmos w=2u     l=0.13u
-xn3  n2 a   vss vss sg13_lv_nmos w=2u     l=0.13u
+* output
+* Wide, so that qb settles within the shortest pulse and holds against the
+* reset gate's edge. With half these widths a pulse's end still moved with
+* its width up to about 250 ps, which raised the detector's gain by a quarter
+* for phase errors below 20 ps.
+xp3  qb a   vdd vdd sg13_lv_pmos w=6u     l=0.13u
+xn2  qb ck  n2  vss sg13_lv_nmos w=4u     l=0.13u
+xn3  n2 a   vss vss sg13_lv_nmos w=4u     l=0.13u
 
 * keeper on qb
 * A weak half-latch holds qb high while ck is low. Without it the floating
@@ -25,7 +32,7 @@ xn3  n2 a   vss vss sg13_lv_nmos w=2u     l=0.13u
 * false output pulse (seen at fs, 125 C and 1.14 V).
 xp5  k  qb  vdd vdd sg13_lv_pmos w=0.3u   l=0.13u
 xn5  k  qb  vss vss sg13_lv_nmos w=0.15u  l=0.13u
-xp6  qb k   vdd vdd sg13_lv_pmos w=0.15u  l=0.5u     $ weak, the 2 um stack wins
+xp6  qb k   vdd vdd sg13_lv_pmos w=0.15u  l=0.5u     $ weak, the 4 um stack wins
 
 cw_a  a  vss 0.3f
 cw_qb qb vss 0.5f
@@ -105,11 +112,13 @@ xfdn fb  rst dnl vdd vss qpll_pfd_edge
 * reset when both outputs are high or en is low
 * This OAI gate is the AND of the two outputs (a NAND and an inverter in
 * one stage) with en. No delay stage is added because the loop through it
-* and the flip-flops already keeps both outputs high for 130 to 150 ps at tt
-* (90 ps at ff), which the pump needs to leave no dead zone. The PMOS stack
-* is wide because its rising edge sets most of that time.
-xp1  rst   upl   n1   vdd sg13_lv_pmos w=3u    l=0.13u
-xp2  n1    dnl   vdd  vdd sg13_lv_pmos w=3u    l=0.13u
+* and the flip-flops already keeps both outputs high for about 160 ps at tt
+* (110 ps at ff, 220 ps at ss), which the pump needs to leave no dead zone.
+* The PMOS stack is kept narrow, because its gate-drain capacitance kicks
+* the later output as rst rises. At 3 um that kick alone moved the later
+* pulse's start by 5 ps.
+xp1  rst   upl   n1   vdd sg13_lv_pmos w=1.75u l=0.13u
+xp2  n1    dnl   vdd  vdd sg13_lv_pmos w=1.75u l=0.13u
 xp3  rst   en    vdd  vdd sg13_lv_pmos w=0.6u  l=0.13u
 xn1  rst   upl   n2   vss sg13_lv_nmos w=0.4u  l=0.13u
 xn2  rst   dnl   n2   vss sg13_lv_nmos w=0.4u  l=0.13u
