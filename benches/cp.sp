@@ -112,7 +112,8 @@ cload vfine1 0 1p
 * ---------------------------------------------------------------------------
 * The second transient holds this circuit alone, with vctrl at vdd/2. fb
 * follows the reference by 0, 5, 10, 20, 40, 70 and 100 ps, then by -5 to
-* -100 ps, three cycles each, so each error arrives after one of the same sign.
+* -100 ps, three cycles each, so the last cycle of every train carries the
+* memory of the cycles of the same sign before it.
 vtrn  vtrn 0 {vdd}
 xbiast en tbias_vco tbias_div tbias_cp tvmid vtrn 0 qpll_bias
 xltvco tbias_vco tbias_vco 0 0 sg13_lv_nmos w=12u l=1u ng=4   $ like the VCO's mirror
