@@ -8,18 +8,25 @@
 * Supply, bias and coil
 * -------------------------------------------------------------------------
 vdd     vdd     0       {vdd}
+vquad   vdd_quad 0      {vdd}
 ibias   vdd     ibias   dc 200u
-ibdiv   vdd     ibdiv   dc 100u
+ibdiv   vdd_quad ibdiv  dc 100u
 xcoil   tankp   tankn   vdd     0       qpll_coil
 
 * -------------------------------------------------------------------------
-* Divider load and its own loads
+* Quadrature block and its loads, as at the top level
 * -------------------------------------------------------------------------
-xdiv    tankp   tankn   di      dib     dq      dqb     ibdiv   vdd 0 qpll_div2
-xcli    di      0       cap_cmim w=4u l=4u
-xclib   dib     0       cap_cmim w=4u l=4u
-xclq    dq      0       cap_cmim w=4u l=4u
-xclqb   dqb     0       cap_cmim w=4u l=4u
+* The drawn block loads the tank through its divider's input and wiring.
+* It has its own supply, so i(vdd) is the oscillator's, with its DAC and
+* bias reference. The 5 fF on fbclk stands in for the divide-by-16.
+xquad   tankp tankn out_i out_q out_ib out_qb fbclk
++       0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++       ibdiv vdd_quad 0 qpll_quad
+cli     out_i   0       150f
+clq     out_q   0       150f
+clib    out_ib  0       150f
+clqb    out_qb  0       150f
+cfb     fbclk   0       5f
 
 * -------------------------------------------------------------------------
 * Codes
@@ -319,8 +326,14 @@ end
 * -------------------------------------------------------------------------
 * Gain at the locked code
 * -------------------------------------------------------------------------
-* One run steps vctrl through the window edges and vdd/2 +-25 mV, and waits
-* 1.15 ns after each step.
+* One run holds vctrl at 0.35 V for 5 ns while the oscillation and the bias
+* nodes settle, then steps it by 50 mV every 2 ns up to 0.85 V, and last
+* returns to vdd/2 for 2 ns, where swing, source ratio and supply current
+* are taken. Each level is measured over four periods in the last 0.7 ns
+* of its dwell. A step also moves the tank varactors' gates through their
+* own capacitance, and that part decays with their bias resistors (about
+* 11 ns). It is small: at tt a 2 ns dwell read 359 MHz/V from 0.55 to
+* 0.60 V against 353 after 14 ns.
 let band = floor(lockk/16)
 let fine = lockk - 16*band
 let bit2 = floor(band/4)
@@ -339,113 +352,170 @@ alter vsc1 dc = $&bit1
 alter vsc0 dc = $&bit0
 let lockband = band
 let lockfine = fine
-let level = vector(7)
-let level[0] = 0.35
-let level[1] = 0.40
-let level[2] = vmid - 0.025
-let level[3] = vmid
-let level[4] = vmid + 0.025
-let level[5] = 0.80
-let level[6] = 0.85
-let l0 = level[0]
-let l1 = level[1]
-let l2 = level[2]
-let l3 = level[3]
-let l4 = level[4]
-let l5 = level[5]
-let l6 = level[6]
-alter @vvc[pwl] = [ 0 $&l0 3.6n $&l0 3.7n $&l1 5.4n $&l1 5.5n $&l2 7.2n $&l2 7.3n $&l3 9.0n $&l3 9.1n $&l4 10.8n $&l4 10.9n $&l5 12.6n $&l5 12.7n $&l6 ]
-tran 2p 14.4n 0 2p
+let nlevel = 11
+let level = 0.35 + 0.05*vector(11)
+alter @vvc[pwl] = [ 0 0.35 5n 0.35 5.05n 0.40 7n 0.40 7.05n 0.45 9n 0.45 9.05n 0.50 11n 0.50 11.05n 0.55 13n 0.55 13.05n 0.60 15n 0.60 15.05n 0.65 17n 0.65 17.05n 0.70 19n 0.70 19.05n 0.75 21n 0.75 21.05n 0.80 23n 0.80 23.05n 0.85 25n 0.85 25.05n $&vmid ]
+save v(xdut.sp) v(xdut.sn) i(vdd)
+tran 2p 27n 0 2p
 let vd = v(tankp) - v(tankn)
-let freq = vector(7)
+let vs = v(xdut.sp) - v(xdut.sn)
+let freq = vector(12)
 let n = 0
-while n < 7
-  let t0 = 2.85e-9 + 1.8e-9*n
+while n < 12
+  let t0 = 4.3e-9 + 2e-9*n
   let ta = -1
   let tb = -1
   meas tran ta when vd=0 rise=1 td=$&t0
   meas tran tb when vd=0 rise=5 td=$&t0
-  if ta < 0 or tb < ta or tb > t0 + 0.72e-9
+  if ta < 0 or tb < ta or tb > t0 + 0.7e-9
     let const.ok = 0
-    echo "gain window $&n failed"
+    echo "gain level $&n failed"
   end
   let freq[n] = 4/(tb - ta)
   let n = n + 1
 end
-let vmax = -1
-let vmin = 1
-meas tran vmax max vd from=8.2n to=8.9n
-meas tran vmin min vd from=8.2n to=8.9n
-if vmax < 0 or vmin > 0
-  let const.ok = 0
-end
-let swing = vmax - vmin
-let kvco = (freq[4] - freq[2])/0.05
-let kvlow = (freq[1] - freq[0])/0.05
-let kvhigh = (freq[6] - freq[5])/0.05
-let flock = freq[3]
 
-* vctrl for 8.0 GHz by interpolation between bracketing levels
-let v8 = -1
+* least and greatest slope over the 50 mV segments
+let kvlow = 1e15
+let kvhigh = -1e15
 let n = 0
-while n < 6
+while n < nlevel - 1
+  let slope = (freq[n+1] - freq[n])/0.05
+  let kvlow = min(kvlow, slope)
+  let kvhigh = max(kvhigh, slope)
+  let n = n + 1
+end
+
+* vctrl for 8.0 GHz by interpolation between bracketing levels, and the
+* gain of the segment that holds it (of the segment at vdd/2 when no level
+* of the window gives 8.0 GHz)
+let v8 = -1
+let kvco = -1e15
+let n = 0
+while n < nlevel - 1
   if freq[n] <= 8e9 and freq[n+1] > 8e9
     let v8 = level[n] + (8e9 - freq[n])*(level[n+1] - level[n])/(freq[n+1] - freq[n])
+    let kvco = (freq[n+1] - freq[n])/0.05
   end
   let n = n + 1
 end
+if v8 < 0
+  let n = 0
+  while n < nlevel - 1
+    if level[n] <= vmid and level[n+1] > vmid
+      let kvco = (freq[n+1] - freq[n])/0.05
+    end
+    let n = n + 1
+  end
+end
+let flock = freq[11]
+
+let vmax = -1
+let vmin = 1
+let smax = -1
+let smin = 1
+let idd = 1
+meas tran vmax max vd from=26.3n to=27n
+meas tran vmin min vd from=26.3n to=27n
+meas tran smax max vs from=26.3n to=27n
+meas tran smin min vs from=26.3n to=27n
+meas tran idd avg i(vdd) from=26.3n to=27n
+if vmax < 0 or vmin > 0 or smax < 0 or smin > 0 or idd > 0 or kvco < -1e14
+  let const.ok = 0
+end
+let swing = vmax - vmin
+let ratio = (smax - smin)/swing
+let iddma = -idd*1e3
 set run = $curplot
 setplot const
 let freq = {$run}.freq
-let swing = {$run}.swing
-let kvco = {$run}.kvco
 let kvlow = {$run}.kvlow
 let kvhigh = {$run}.kvhigh
-let flock = {$run}.flock
+let kvco = {$run}.kvco
 let v8 = {$run}.v8
+let flock = {$run}.flock
+let swing = {$run}.swing
+let ratio = {$run}.ratio
+let iddma = {$run}.iddma
 destroy $run
 
 * -------------------------------------------------------------------------
 * Start-up ratio
 * -------------------------------------------------------------------------
-* The tank admittance at 8 GHz with the tails on and off. The difference is
-* the core's conductance, and the off value is the loss of the tank, its
-* varactors, the bank and the divider load.
+* The tank admittance with the tails on and off, at the four corner codes at
+* their own frequency and last at the locked code at 8 GHz, which the stress
+* cases below keep, with vctrl at vdd/2.
+* The difference is the core's conductance, and the off value is the loss
+* of the tank, its varactors, the bank and the quadrature block's input.
+* startup_ratio is the least of the five.
 alter @vvc[pwl] = [ 0 $&vmid 1n $&vmid ]
-ac lin 1 8e9 8e9
-let gon = real(1/(v(tankp) - v(tankn)))
-set run = $curplot
-setplot const
-let gon = {$run}.gon
-destroy $run
-alter ibias dc = 0
-ac lin 1 8e9 8e9
-let goff = real(1/(v(tankp) - v(tankn)))
-set run = $curplot
-setplot const
-let goff = {$run}.goff
-destroy $run
-alter ibias dc = 200u
-if goff <= 0
-  let const.ok = 0
+let sucode = vector(5)
+let sucode[0] = 0
+let sucode[1] = 15
+let sucode[2] = 112
+let sucode[3] = 127
+let sucode[4] = lockk
+let startup = 1e12
+let n = 0
+while n < 5
+  let k = sucode[n]
+  let fsu = 8e9
+  if n < 4
+    let fsu = (flo[k] + fhi[k])/2
+  end
+  let band = floor(k/16)
+  let fine = k - 16*band
+  let bit2 = floor(band/4)
+  let bit1 = floor(band/2) - 2*bit2
+  let bit0 = band - 2*floor(band/2)
+  alter vsb2 dc = $&bit2
+  alter vsb1 dc = $&bit1
+  alter vsb0 dc = $&bit0
+  let bit3 = floor(fine/8)
+  let bit2 = floor(fine/4) - 2*bit3
+  let bit1 = floor(fine/2) - 2*floor(fine/4)
+  let bit0 = fine - 2*floor(fine/2)
+  alter vsc3 dc = $&bit3
+  alter vsc2 dc = $&bit2
+  alter vsc1 dc = $&bit1
+  alter vsc0 dc = $&bit0
+  ac lin 1 $&fsu $&fsu
+  let gon = real(1/(v(tankp) - v(tankn)))
+  set run = $curplot
+  setplot const
+  let gon = {$run}.gon
+  destroy $run
+  alter ibias dc = 0
+  ac lin 1 $&fsu $&fsu
+  let goff = real(1/(v(tankp) - v(tankn)))
+  set run = $curplot
+  setplot const
+  let goff = {$run}.goff
+  destroy $run
+  alter ibias dc = 200u
+  if goff <= 0 or fsu < 1e9
+    let const.ok = 0
+  end
+  let startup = min(startup, (goff - gon)/goff)
+  let n = n + 1
 end
-let startup = (goff - gon)/goff
 
 * -------------------------------------------------------------------------
 * Device stress
 * -------------------------------------------------------------------------
-* Peak voltage across any two terminals of a thin-oxide device, at the
-* locked code and at band 0 fine 0 (largest swing), with vctrl at 0 and at
-* vdd. stress_oxide_v counts only gate to source or drain, the oxide
-* stress while a channel is formed. The core's drains and gates ride on vdd,
-* so drain to bulk and gate to bulk exceed it by the peak swing.
-save v(xdut.sp) v(xdut.sn) v(xdut.tp) v(xdut.tn) v(vctrl) v(band2) v(band1) v(band0) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n)
+* Peak voltage across any two terminals of a thin-oxide device at band 0
+* fine 0, with vctrl at 0 and at vdd. That code has the largest swing and
+* every bank switch open, so the locked code adds no case. stress_oxide_v
+* counts only gate to source or drain, the oxide stress while a channel is
+* formed. The core's drains and gates ride on vdd, so drain to bulk and gate
+* to bulk exceed it by the peak swing.
+save v(xdut.sp) v(xdut.sn) v(xdut.tp) v(xdut.tn) v(xdut.tlp) v(xdut.tln) v(vctrl) v(band2) v(band1) v(band0) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n)
 if dsvar = 1
   save v(xdut.gp) v(xdut.gn) v(xdut.dp) v(xdut.dn)
 end
 let stress = 0
 let gstress = 0
-let case = 0
+let case = 2
 while case < 4
   if case = 2
     alter vsb2 dc = 0
@@ -461,7 +531,7 @@ while case < 4
   tran 2p 3.6n 0 2p
   let gate = 0
   let any = 0
-  foreach e v(tankp)-v(tankn) v(tankn)-v(xdut.sp) v(tankp)-v(xdut.sn) v(xdut.tp)-v(vctrl) v(xdut.tn)-v(vctrl) v(xdut.k2p)-v(band2) v(xdut.k2n)-v(band2) v(xdut.k1p)-v(band1) v(xdut.k1n)-v(band1) v(xdut.k0p)-v(band0) v(xdut.k0n)-v(band0)
+  foreach e v(tankp)-v(tankn) v(tankn)-v(xdut.sp) v(tankp)-v(xdut.sn) v(xdut.tp)-v(vctrl) v(xdut.tn)-v(vctrl) v(xdut.tlp)-v(vctrl) v(xdut.tln)-v(vctrl) v(xdut.k2p)-v(band2) v(xdut.k2n)-v(band2) v(xdut.k1p)-v(band1) v(xdut.k1n)-v(band1) v(xdut.k0p)-v(band0) v(xdut.k0n)-v(band0)
     let dv = abs($e)
     let peak = -1
     meas tran peak max dv from=1.5n to=3.6n
@@ -482,7 +552,7 @@ while case < 4
     end
   end
   let any = gate
-  foreach e v(tankp) v(tankn) v(xdut.tp) v(xdut.tn) v(tankp)-v(xdut.sp) v(tankn)-v(xdut.sn) v(xdut.sp) v(xdut.sn) v(xdut.k2p)-v(xdut.k2n) v(xdut.k1p)-v(xdut.k1n) v(xdut.k0p)-v(xdut.k0n) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n) v(vctrl)
+  foreach e v(tankp) v(tankn) v(xdut.tp) v(xdut.tn) v(xdut.tlp) v(xdut.tln) v(tankp)-v(xdut.sp) v(tankn)-v(xdut.sn) v(xdut.sp) v(xdut.sn) v(xdut.k2p)-v(xdut.k2n) v(xdut.k1p)-v(xdut.k1n) v(xdut.k0p)-v(xdut.k0n) v(xdut.k2p) v(xdut.k2n) v(xdut.k1p) v(xdut.k1n) v(xdut.k0p) v(xdut.k0n) v(vctrl)
     let dv = abs($e)
     let peak = -1
     meas tran peak max dv from=1.5n to=3.6n
@@ -522,6 +592,8 @@ if ok = 1
   echo "overlap_mhz = $&out"
   echo "range_pct = $&range"
   echo "swing_vpp = $&swing"
+  echo "source_ratio = $&ratio"
+  echo "idd_ma = $&iddma"
   let out = span/1e6
   echo "fine_span_mhz = $&out"
   let out = step/1e6

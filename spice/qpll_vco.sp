@@ -15,23 +15,26 @@ xcb    ibias vss   cap_cmim w=10u l=10u
 * -------------------------------------------------------------------------
 * Cross-coupled pair
 * -------------------------------------------------------------------------
-xm1    outp  outn  sp    vss  sg13_lv_nmos w=96u   l=0.13u ng=48  $ start-up ratio 2 at slow
-xm2    outn  outp  sn    vss  sg13_lv_nmos w=96u   l=0.13u ng=48
+xm1    outp  outn  sp    vss  sg13_lv_nmos w=152u  l=0.13u ng=76  $ start-up ratio 2 at slow with Cs below
+xm2    outn  outp  sn    vss  sg13_lv_nmos w=152u  l=0.13u ng=76
 
-* Cs holds each source near RF ground. With 0.5 pF the degeneration costs
-* a third of the negative conductance, so it is 2 pF.
-xcs1   sp    vss   cap_cmim w=36.5u l=36.5u                        $ 2 pF
-xcs2   sn    vss   cap_cmim w=36.5u l=36.5u
+* Cs and the drain-source varactor path divide the drain swing onto the
+* source. The smallest Cs that keeps the start-up ratio at 2 at slow in
+* band 7 sets the source swing.
+xcs1   sp    vss   cap_cmim w=28.3u l=28.3u                        $ 1.2 pF
+xcs2   sn    vss   cap_cmim w=28.3u l=28.3u
 
 * -------------------------------------------------------------------------
 * Drain-source varactors on vfine
 * -------------------------------------------------------------------------
-* Gate side to the drain, channel side to the source, both through 2 pF.
-* The channel side sits at vss through 570 ohm and the gate side at vfine
+* Gate side to the drain, channel side to the source, both through 3 pF,
+* so that less of the varactor's change is lost in series. Ten a side keep
+* the least fine span at twice the largest coarse step at every corner. The
+* channel side sits at vss through 570 ohm and the gate side at vfine
 * through 2.6 kohm. Larger bias resistors leave the bias nodes drifting for
 * tens of nanoseconds after every change of swing.
-xcd1   outp  gp    cap_cmim w=36.5u l=36.5u                        $ 2 pF
-xcd2   sp    dp    cap_cmim w=36.5u l=36.5u
+xcd1   outp  gp    cap_cmim w=44.7u l=44.7u                        $ 3 pF
+xcd2   sp    dp    cap_cmim w=44.7u l=44.7u
 xrd1   gp    vfine vss   rppd w=1u   l=10u
 xrd2   dp    vss   vss   rppd w=2u   l=2.2u
 xvd1   dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
@@ -42,48 +45,66 @@ xvd5   dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd6   dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd7   dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd8   dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
+xvd9   dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
+xvd10  dp    gp    dp    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 
-xcd3   outn  gn    cap_cmim w=36.5u l=36.5u
-xcd4   sn    dn    cap_cmim w=36.5u l=36.5u
+xcd3   outn  gn    cap_cmim w=44.7u l=44.7u
+xcd4   sn    dn    cap_cmim w=44.7u l=44.7u
 xrd3   gn    vfine vss   rppd w=1u   l=10u
 xrd4   dn    vss   vss   rppd w=2u   l=2.2u
-xvd9   dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
-xvd10  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd11  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd12  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd13  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd14  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd15  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 xvd16  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
+xvd17  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
+xvd18  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
+xvd19  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
+xvd20  dn    gn    dn    vss  sg13_lv_nmos w=32u   l=0.15u ng=16 rfmode=1
 
 * vfine bypass, so that gp and gn settle through their own resistors
-xcv    vfine vss   cap_cmim w=45u l=45u                            $ 3 pF
+xcv    vfine vss   cap_cmim w=36.5u l=36.5u                        $ 2 pF
 
 * -------------------------------------------------------------------------
 * Tank varactors on vctrl
 * -------------------------------------------------------------------------
-* Channel at vctrl, gate AC-coupled and held at 0.85 vdd, so the gain is
-* positive and vctrl railed at 0 V leaves the oxide below 1.5 V at the
-* swing's peak.
+* Channel at vctrl and gate AC-coupled, so the gain is positive. Two groups
+* with gates held at vdd and at 0.76 vdd put the centres of their C-V curves
+* about 0.3 V apart, so their sum stays steep and nearly straight over the
+* 0.35 to 0.85 V window at every corner. Their sizes set Kvco near 300 MHz/V
+* at 8 GHz. The vdd group's gate peaks at vdd plus the swing when vctrl
+* rails at 0 V.
 xct1   outp  tp    cap_cmim w=25.8u l=25.8u                        $ 1 pF
 xct2   outn  tn    cap_cmim w=25.8u l=25.8u
-xrt1   tp    vtb   vss   rppd w=0.5u l=20u
-xrt2   tn    vtb   vss   rppd w=0.5u l=20u
-xrt3   vdd   vtb   vss   rppd w=0.5u l=15.9u                      $ 0.85 vdd tap
-xrt4   vtb   vbm   vss   rppd w=0.5u l=45u
-xrt5   vbm   vss   vss   rppd w=0.5u l=45u                        $ 0.42 vdd tap
+xrt1   tp    vdd   vss   rppd w=0.5u l=20u
+xrt2   tn    vdd   vss   rppd w=0.5u l=20u
+xvt1   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt2   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt3   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt4   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt5   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt6   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt7   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt8   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+
+xct3   outp  tlp   cap_cmim w=25.8u l=25.8u                        $ 1 pF
+xct4   outn  tln   cap_cmim w=25.8u l=25.8u
+xrt3   tlp   vtl   vss   rppd w=0.5u l=20u
+xrt4   tln   vtl   vss   rppd w=0.5u l=20u
+xvt9   vctrl tlp   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt10  vctrl tlp   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt11  vctrl tlp   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt12  vctrl tln   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt13  vctrl tln   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt14  vctrl tln   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+
+* bias string: vtl at 0.76 vdd, vbm at 0.42 vdd
+xrb1   vdd   vtl   vss   rppd w=0.5u l=21.6u
+xrb2   vtl   vbm   vss   rppd w=0.5u l=30.6u
+xrb3   vbm   vss   vss   rppd w=0.5u l=37.8u
+xcbl   vtl   vss   cap_cmim w=25.8u l=25.8u
 xcbm   vbm   vss   cap_cmim w=10u l=10u
-xct3   vtb   vss   cap_cmim w=25.8u l=25.8u
-xvt1   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt2   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt3   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt4   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt5   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt6   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt7   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt8   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt9   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt10  vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
 
 * -------------------------------------------------------------------------
 * Coarse bank
@@ -116,10 +137,8 @@ xr2p   k2p   b2n   vss   rppd w=0.5u l=20u
 xr2n   k2n   b2n   vss   rppd w=0.5u l=20u
 
 * -------------------------------------------------------------------------
-* Fixed tank capacitance and wire loads
+* Wire loads
 * -------------------------------------------------------------------------
-xcf1   outp  vss   cap_cmim w=11u l=11u                            $ centres the bands
-xcf2   outn  vss   cap_cmim w=11u l=11u
 cw_outp outp vss 8f
 cw_outn outn vss 8f
 cw_sp   sp   vss 4f

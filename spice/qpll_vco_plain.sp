@@ -15,46 +15,61 @@ xcb    ibias vss   cap_cmim w=10u l=10u
 * -------------------------------------------------------------------------
 * Cross-coupled pair
 * -------------------------------------------------------------------------
-xm1    outp  outn  sp    vss  sg13_lv_nmos w=96u   l=0.13u ng=48  $ start-up ratio 2 at slow
-xm2    outn  outp  sn    vss  sg13_lv_nmos w=96u   l=0.13u ng=48
+xm1    outp  outn  sp    vss  sg13_lv_nmos w=152u  l=0.13u ng=76  $ as in qpll_vco
+xm2    outn  outp  sn    vss  sg13_lv_nmos w=152u  l=0.13u ng=76
 
-* Cs holds each source near RF ground. With 0.5 pF the degeneration costs
-* a third of the negative conductance, so it is 2 pF.
-xcs1   sp    vss   cap_cmim w=36.5u l=36.5u                        $ 2 pF
-xcs2   sn    vss   cap_cmim w=36.5u l=36.5u
+* Cs as in the full oscillator, where it divides the drain swing onto the
+* source with the drain-source varactor path.
+xcs1   sp    vss   cap_cmim w=28.3u l=28.3u                        $ 1.2 pF
+xcs2   sn    vss   cap_cmim w=28.3u l=28.3u
 
 * -------------------------------------------------------------------------
 * Fine input
 * -------------------------------------------------------------------------
-* No drain-source varactors here. vfine keeps the bypass so that the DAC
-* sees the same load.
-xcv    vfine vss   cap_cmim w=45u l=45u                            $ 3 pF
+* No drain-source varactors here. vfine keeps its bypass, and a fixed
+* capacitor in place of the varactor path puts the centre frequency on the
+* full oscillator's.
+xcv    vfine vss   cap_cmim w=36.5u l=36.5u                        $ 2 pF
+xcf1   outp  vss   cap_cmim w=13.4u l=13.4u                        $ 270 fF
+xcf2   outn  vss   cap_cmim w=13.4u l=13.4u
 
 * -------------------------------------------------------------------------
 * Tank varactors on vctrl
 * -------------------------------------------------------------------------
-* Channel at vctrl, gate AC-coupled and held at 0.85 vdd, so the gain is
-* positive and vctrl railed at 0 V leaves the oxide below 1.5 V at the
-* swing's peak.
+* Channel at vctrl and gate AC-coupled, so the gain is positive. Two groups
+* with gates held at vdd and at 0.76 vdd put the centres of their C-V curves
+* about 0.3 V apart, so their sum stays steep and nearly straight over the
+* 0.35 to 0.85 V window at every corner.
 xct1   outp  tp    cap_cmim w=25.8u l=25.8u                        $ 1 pF
 xct2   outn  tn    cap_cmim w=25.8u l=25.8u
-xrt1   tp    vtb   vss   rppd w=0.5u l=20u
-xrt2   tn    vtb   vss   rppd w=0.5u l=20u
-xrt3   vdd   vtb   vss   rppd w=0.5u l=15.9u                      $ 0.85 vdd tap
-xrt4   vtb   vbm   vss   rppd w=0.5u l=45u
-xrt5   vbm   vss   vss   rppd w=0.5u l=45u                        $ 0.42 vdd tap
+xrt1   tp    vdd   vss   rppd w=0.5u l=20u
+xrt2   tn    vdd   vss   rppd w=0.5u l=20u
+xvt1   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt2   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt3   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt4   vctrl tp    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt5   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt6   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt7   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt8   vctrl tn    vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+
+xct3   outp  tlp   cap_cmim w=25.8u l=25.8u                        $ 1 pF
+xct4   outn  tln   cap_cmim w=25.8u l=25.8u
+xrt3   tlp   vtl   vss   rppd w=0.5u l=20u
+xrt4   tln   vtl   vss   rppd w=0.5u l=20u
+xvt9   vctrl tlp   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt10  vctrl tlp   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt11  vctrl tlp   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt12  vctrl tln   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt13  vctrl tln   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+xvt14  vctrl tln   vctrl vss  sg13_lv_nmos w=11u   l=0.15u ng=8  rfmode=1
+
+* bias string: vtl at 0.76 vdd, vbm at 0.42 vdd
+xrb1   vdd   vtl   vss   rppd w=0.5u l=21.6u
+xrb2   vtl   vbm   vss   rppd w=0.5u l=30.6u
+xrb3   vbm   vss   vss   rppd w=0.5u l=37.8u
+xcbl   vtl   vss   cap_cmim w=25.8u l=25.8u
 xcbm   vbm   vss   cap_cmim w=10u l=10u
-xct3   vtb   vss   cap_cmim w=25.8u l=25.8u
-xvt1   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt2   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt3   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt4   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt5   vctrl tp    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt6   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt7   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt8   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt9   vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
-xvt10  vctrl tn    vctrl vss  sg13_lv_nmos w=12u   l=0.15u ng=8  rfmode=1
 
 * -------------------------------------------------------------------------
 * Coarse bank
@@ -87,10 +102,8 @@ xr2p   k2p   b2n   vss   rppd w=0.5u l=20u
 xr2n   k2n   b2n   vss   rppd w=0.5u l=20u
 
 * -------------------------------------------------------------------------
-* Fixed tank capacitance and wire loads
+* Wire loads
 * -------------------------------------------------------------------------
-xcf1   outp  vss   cap_cmim w=15.9u l=15.9u                        $ replaces the varactor path
-xcf2   outn  vss   cap_cmim w=15.9u l=15.9u
 cw_outp outp vss 8f
 cw_outn outn vss 8f
 cw_sp   sp   vss 4f
