@@ -19,35 +19,36 @@ xi3n  c3b   code3 vss   vss sg13_lv_nmos w=0.5u l=0.13u
 * ---------------------------------------------------------------------------
 * Resistor string
 * ---------------------------------------------------------------------------
-* Sixteen taps one 1.5 kohm unit apart, about 29 uA. The end resistors put
+* Sixteen taps one 1 kohm unit apart, about 43 uA. The end resistors put
 * tap 0 at 0.125 vdd and tap 15 at 0.667 vdd, the drain-source varactors'
 * steep region, so that every code moves the frequency. The short units
-* keep the source resistance at mid-code near the first cut's 10 kohm.
-xrb   vss  t0   vss rppd w=1u l=19.5u                 $ 3.46 units
-xr01  t0   t1   vss rppd w=1u l=5.64u
-xr02  t1   t2   vss rppd w=1u l=5.64u
-xr03  t2   t3   vss rppd w=1u l=5.64u
-xr04  t3   t4   vss rppd w=1u l=5.64u
-xr05  t4   t5   vss rppd w=1u l=5.64u
-xr06  t5   t6   vss rppd w=1u l=5.64u
-xr07  t6   t7   vss rppd w=1u l=5.64u
-xr08  t7   t8   vss rppd w=1u l=5.64u
-xr09  t8   t9   vss rppd w=1u l=5.64u
-xr10  t9   t10  vss rppd w=1u l=5.64u
-xr11  t10  t11  vss rppd w=1u l=5.64u
-xr12  t11  t12  vss rppd w=1u l=5.64u
-xr13  t12  t13  vss rppd w=1u l=5.64u
-xr14  t13  t14  vss rppd w=1u l=5.64u
-xr15  t14  t15  vss rppd w=1u l=5.64u
-xrt   t15  vdd  vss rppd w=1u l=52u                   $ 9.22 units
+* keep the settling into the vfine network within the fine wait, although
+* its half-code band is now 22 mV.
+xrb   vss  t0   vss rppd w=1u l=13u                   $ 3.46 units
+xr01  t0   t1   vss rppd w=1u l=3.76u
+xr02  t1   t2   vss rppd w=1u l=3.76u
+xr03  t2   t3   vss rppd w=1u l=3.76u
+xr04  t3   t4   vss rppd w=1u l=3.76u
+xr05  t4   t5   vss rppd w=1u l=3.76u
+xr06  t5   t6   vss rppd w=1u l=3.76u
+xr07  t6   t7   vss rppd w=1u l=3.76u
+xr08  t7   t8   vss rppd w=1u l=3.76u
+xr09  t8   t9   vss rppd w=1u l=3.76u
+xr10  t9   t10  vss rppd w=1u l=3.76u
+xr11  t10  t11  vss rppd w=1u l=3.76u
+xr12  t11  t12  vss rppd w=1u l=3.76u
+xr13  t12  t13  vss rppd w=1u l=3.76u
+xr14  t13  t14  vss rppd w=1u l=3.76u
+xr15  t14  t15  vss rppd w=1u l=3.76u
+xrt   t15  vdd  vss rppd w=1u l=34.7u                 $ 9.22 units
 
 * ---------------------------------------------------------------------------
 * Switch tree
 * ---------------------------------------------------------------------------
 * Taps up to 0.34 vdd pass through NMOS alone. Paths that carry taps 6 to 15
-* use transmission gates, because body effect leaves a lone device too weak
-* between 0.4 and 0.7 V. Those carrying taps 6 to 9 are three times wider to
-* settle a falling step in time at the slow corner.
+* use transmission gates, three times wider, because body effect leaves a
+* lone device too weak between 0.4 and 0.7 V and a step must settle within
+* the fine wait at the slow corner.
 
 * bit 0
 xa0   s00   c0b   t0    vss sg13_lv_nmos w=1u   l=0.13u
@@ -64,18 +65,18 @@ xa8n  s04   c0b   t8    vss sg13_lv_nmos w=3u   l=0.13u
 xa8p  s04   code0 t8    vdd sg13_lv_pmos w=6u   l=0.13u
 xa9n  s04   code0 t9    vss sg13_lv_nmos w=3u   l=0.13u
 xa9p  s04   c0b   t9    vdd sg13_lv_pmos w=6u   l=0.13u
-xa10n s05   c0b   t10   vss sg13_lv_nmos w=1u   l=0.13u
-xa10p s05   code0 t10   vdd sg13_lv_pmos w=2u   l=0.13u
-xa11n s05   code0 t11   vss sg13_lv_nmos w=1u   l=0.13u
-xa11p s05   c0b   t11   vdd sg13_lv_pmos w=2u   l=0.13u
-xa12n s06   c0b   t12   vss sg13_lv_nmos w=1u   l=0.13u
-xa12p s06   code0 t12   vdd sg13_lv_pmos w=2u   l=0.13u
-xa13n s06   code0 t13   vss sg13_lv_nmos w=1u   l=0.13u
-xa13p s06   c0b   t13   vdd sg13_lv_pmos w=2u   l=0.13u
-xa14n s07   c0b   t14   vss sg13_lv_nmos w=1u   l=0.13u
-xa14p s07   code0 t14   vdd sg13_lv_pmos w=2u   l=0.13u
-xa15n s07   code0 t15   vss sg13_lv_nmos w=1u   l=0.13u
-xa15p s07   c0b   t15   vdd sg13_lv_pmos w=2u   l=0.13u
+xa10n s05   c0b   t10   vss sg13_lv_nmos w=3u   l=0.13u
+xa10p s05   code0 t10   vdd sg13_lv_pmos w=6u   l=0.13u
+xa11n s05   code0 t11   vss sg13_lv_nmos w=3u   l=0.13u
+xa11p s05   c0b   t11   vdd sg13_lv_pmos w=6u   l=0.13u
+xa12n s06   c0b   t12   vss sg13_lv_nmos w=3u   l=0.13u
+xa12p s06   code0 t12   vdd sg13_lv_pmos w=6u   l=0.13u
+xa13n s06   code0 t13   vss sg13_lv_nmos w=3u   l=0.13u
+xa13p s06   c0b   t13   vdd sg13_lv_pmos w=6u   l=0.13u
+xa14n s07   c0b   t14   vss sg13_lv_nmos w=3u   l=0.13u
+xa14p s07   code0 t14   vdd sg13_lv_pmos w=6u   l=0.13u
+xa15n s07   code0 t15   vss sg13_lv_nmos w=3u   l=0.13u
+xa15p s07   c0b   t15   vdd sg13_lv_pmos w=6u   l=0.13u
 
 * bit 1
 xb0   s10   c1b   s00   vss sg13_lv_nmos w=1u   l=0.13u
@@ -85,12 +86,12 @@ xb3n  s11   code1 s03   vss sg13_lv_nmos w=3u   l=0.13u
 xb3p  s11   c1b   s03   vdd sg13_lv_pmos w=6u   l=0.13u
 xb4n  s12   c1b   s04   vss sg13_lv_nmos w=3u   l=0.13u
 xb4p  s12   code1 s04   vdd sg13_lv_pmos w=6u   l=0.13u
-xb5n  s12   code1 s05   vss sg13_lv_nmos w=1u   l=0.13u
-xb5p  s12   c1b   s05   vdd sg13_lv_pmos w=2u   l=0.13u
-xb6n  s13   c1b   s06   vss sg13_lv_nmos w=1u   l=0.13u
-xb6p  s13   code1 s06   vdd sg13_lv_pmos w=2u   l=0.13u
-xb7n  s13   code1 s07   vss sg13_lv_nmos w=1u   l=0.13u
-xb7p  s13   c1b   s07   vdd sg13_lv_pmos w=2u   l=0.13u
+xb5n  s12   code1 s05   vss sg13_lv_nmos w=3u   l=0.13u
+xb5p  s12   c1b   s05   vdd sg13_lv_pmos w=6u   l=0.13u
+xb6n  s13   c1b   s06   vss sg13_lv_nmos w=3u   l=0.13u
+xb6p  s13   code1 s06   vdd sg13_lv_pmos w=6u   l=0.13u
+xb7n  s13   code1 s07   vss sg13_lv_nmos w=3u   l=0.13u
+xb7p  s13   c1b   s07   vdd sg13_lv_pmos w=6u   l=0.13u
 
 * bit 2
 xc0   s20   c2b   s10   vss sg13_lv_nmos w=1u   l=0.13u
@@ -98,8 +99,8 @@ xc1n  s20   code2 s11   vss sg13_lv_nmos w=3u   l=0.13u
 xc1p  s20   c2b   s11   vdd sg13_lv_pmos w=6u   l=0.13u
 xc2n  s21   c2b   s12   vss sg13_lv_nmos w=3u   l=0.13u
 xc2p  s21   code2 s12   vdd sg13_lv_pmos w=6u   l=0.13u
-xc3n  s21   code2 s13   vss sg13_lv_nmos w=1u   l=0.13u
-xc3p  s21   c2b   s13   vdd sg13_lv_pmos w=2u   l=0.13u
+xc3n  s21   code2 s13   vss sg13_lv_nmos w=3u   l=0.13u
+xc3p  s21   c2b   s13   vdd sg13_lv_pmos w=6u   l=0.13u
 
 * bit 3
 xd0n  vfine c3b   s20   vss sg13_lv_nmos w=3u   l=0.13u
