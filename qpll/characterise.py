@@ -845,6 +845,10 @@ class VcoTuning:
     misfit: float             # largest table misfit at the measured codes, Hz
     points: dict              # (band, fine, vctrl) -> measured Hz
 
+    @property
+    def tuning_hz(self):
+        return self.table
+
 
 def law_levels(vmid, vdd):
     levels = {0.0, WINDOW_V[0], 0.475, vmid, 0.725, WINDOW_V[1], vdd}
@@ -927,6 +931,123 @@ def model_params(corner, figures):
         pd_err_window=detector.value.window,
         runs=runs,
     )
+
+
+# ---------------------------------------------------------------------------
+# Preset codes
+# ---------------------------------------------------------------------------
+# The top-level benches start at a code chosen over the table measured at
+# their own corner, either by the logic's search over the fitted model or
+# by the nearest entry to 8.0 GHz at vmid, which is what the search counts
+# for. The preset vctrl is where the law brings that code to 8.0 GHz. The
+# top level loads the tank more than these runs do, so a bench that finds
+# its lock point outside the control window passes the offset it measured
+# back here for another fine code of the same band.
+
+PRESET_MARGIN_V = 0.05    # kept from the window, for the law's error in Kvco
+
+
+class Preset(NamedTuple):
+    band: int
+    fine: int
+    vctrl: float          # V, where the table and law give 8.0 GHz
+    kvco: float           # Hz/V, slope of the law at vctrl
+    run: str
+
+
+def check_tuning(tuning):
+    """Table and law of a VcoTuning or ModelParams, checked."""
+    table = np.asarray(tuning.tuning_hz, dtype=float)
+    if table.shape != (BANDS, FINE_CODES):
+        raise ValueError(f"the tuning table must be {BANDS} by {FINE_CODES}, got {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("the tuning table holds a value that is not a positive frequency")
+    law_v = measure._increasing("law_v", tuning.law_v, minimum=2)
+    law_hz = measure._samples("law_hz", tuning.law_hz, minimum=2)
+    if law_hz.size != law_v.size:
+        raise ValueError("the tuning law's voltages and frequencies differ in length")
+    if np.any(np.diff(law_hz) <= 0):
+        raise ValueError("the tuning law must rise with vctrl")
+    return table, law_v, law_hz
+
+
+def code_vctrl(tuning, band, fine, offset_hz=0.0, target=TARGET_HZ):
+    """vctrl at which the law brings a code, offset_hz above its table entry,
+    to target; None where that lies beyond the law."""
+    table, law_v, law_hz = check_tuning(tuning)
+    shift = target - offset_hz - table[band][fine]
+    if not law_hz[0] <= shift <= law_hz[-1]:
+        return None
+    return float(np.interp(shift, law_hz, law_v))
+
+
+def window_code(tuning, band, fine, offset_hz=0.0, window=WINDOW_V, margin=PRESET_MARGIN_V,
+                skip=()):
+    """Fine code of the band nearest `fine` whose vctrl for 8.0 GHz lies
+    inside the window less the margin; codes in skip are passed over."""
+    if not (0 <= band < BANDS and 0 <= fine < FINE_CODES):
+        raise ValueError(f"no code band {band} fine {fine}")
+    low, high = window[0] + margin, window[1] - margin
+    if low >= high:
+        raise ValueError(f"the window {window} leaves nothing inside a margin of {margin} V")
+    for code in sorted(range(FINE_CODES), key=lambda code: (abs(code - fine), code)):
+        if code in skip:
+            continue
+        vctrl = code_vctrl(tuning, band, code, offset_hz)
+        if vctrl is not None and low <= vctrl <= high:
+            return code
+    raise ValueError(f"no fine code of band {band} reaches 8.0 GHz between {low:.3f} and "
+                     f"{high:.3f} V with {offset_hz / 1e6:.1f} MHz of offset")
+
+
+def preset(tuning, band, fine, run, offset_hz=0.0, skip=()):
+    """Preset at the code, or at the nearest fine code whose vctrl is inside
+    the window; run names what chose the code."""
+    from qpll import model_bench
+
+    code = window_code(tuning, band, fine, offset_hz, skip=skip)
+    vctrl = code_vctrl(tuning, band, code, offset_hz)
+    kvco = model_bench.kvco_slope(tuning, vctrl)
+    if not kvco > 0:
+        raise ValueError(f"the law's slope at {vctrl:.3f} V is {kvco:.4g} Hz/V")
+    if code != fine:
+        run += f", fine {fine} stepped to {code} for the control window"
+    return Preset(band, code, vctrl, kvco, run)
+
+
+def table_offset(tuning, band, fine, vctrl, frequency):
+    """Frequency that a loaded oscillator adds to the table and law at the code."""
+    table, law_v, law_hz = check_tuning(tuning)
+    return float(frequency - table[band][fine] - np.interp(vctrl, law_v, law_hz))
+
+
+def table_preset(corner):
+    """Preset at the code nearest 8.0 GHz at vmid in the table measured at the
+    corner, and the tuning it came from."""
+    pump = pump_currents(corner)
+    vco = vco_tuning(corner, pump.value.vmid)
+    table, _, _ = check_tuning(vco.value)
+    band, fine = nearest_code(table)
+    chosen = preset(vco.value, band, fine, f"code nearest 8.0 GHz at vmid in the table of "
+                    f"{vco.run}")
+    return chosen, vco.value
+
+
+def logic_preset(corner, folder):
+    """Preset at the code that the logic's search keeps over the model fitted
+    to the corner's block runs, with the block figures and the fit."""
+    from qpll import model_bench
+
+    figures = characterise(corner)
+    params = model_params(corner, figures)
+    write_fit(params, corner.folder / "model_params.json")
+    result, band, fine, released = model_bench.kept_code(params, folder)
+    corner.cpu["search"] = result.cpu_s
+    chosen = preset(params, int(band), int(fine),
+                    f"the logic's search by d_cosim over the model fitted to "
+                    f"{', '.join(figure.run for figure in figures.values())}, hold released "
+                    f"at {released * 1e6:.2f} us")
+    return chosen, params, figures
 
 
 def write_fit(params, path):

@@ -38,19 +38,6 @@ VCO_HZ = REF_HZ * DIVIDE
 PERIOD = 1.0 / REF_HZ
 PHASES = ("i", "q", "ib", "qb")
 
-# Preset codes and the vctrl where the search for the lock point starts.
-# tt and fast take the vco bench's code nearest 8.0 GHz at vdd/2, and slow a
-# code some 30 MHz higher, because the top level's wire loads pull the tank
-# below the bench. The vctrl presets are the lock points that open runs of
-# the top level with qpll_quad found, so that few preset steps are needed.
-# Kvco sizes the preset steps only: it is the top level's own, from the
-# twelve closed cycles of the loop bench on qpll_quad (commit 63d4c3e).
-PRESETS = {
-    "tt":   {"band": 4, "fine": 4,  "vctrl": 0.742, "kvco": 154e6},
-    "slow": {"band": 3, "fine": 4,  "vctrl": 0.614, "kvco": 167e6},
-    "fast": {"band": 2, "fine": 11, "vctrl": 0.735, "kvco": 232e6},
-}
-
 STEP_PS = 2.5             # 50 points a VCO cycle
 KICK_V = 0.05             # tank start offset, small because the operating
                           # point shorts the coil and turns it into current
@@ -71,6 +58,9 @@ PRESET_ITERATIONS = 8
 DRIFT_LIMIT = 0.1e15      # Hz/s; a faster drift means the start-up is not over
 PRESET_TRUST_V = 10e-3    # a step this small is taken at the enable unchecked:
                           # a 20% error in Kvco leaves under 2 mV, 0.3 MHz
+SECANT_MIN_V = 5e-3       # smaller preset steps keep the Kvco they were sized by
+SECANT_RANGE_X = 3.0      # a secant beyond this factor of the law's Kvco is noise
+WINDOW_RESTARTS = 2
 
 # The oscillator reaches its amplitude within 3 ns of the kick, and the fb
 # divider's first edge comes at about 5 ns. The tank varactor bias networks
@@ -111,6 +101,16 @@ class BenchError(RuntimeError):
 
 class SimulationError(BenchError):
     """ngspice reported an error or stopped short."""
+
+
+class OutsideWindow(BenchError):
+    """The lock point at the preset code lies outside the control window."""
+
+    def __init__(self, target, vctrl, frequency):
+        super().__init__(f"lock point {target:.4f} V is outside the control window")
+        self.target = target
+        self.vctrl = vctrl
+        self.frequency = frequency
 
 
 # ---------------------------------------------------------------------------
@@ -400,6 +400,22 @@ class TuningFit:
         return self.a + self.kvco * (vctrl - self.v0) + self.drift * (at_s - self.t0)
 
 
+def secant_kvco(before, after, drift, kvco, previous):
+    """Kvco through two open-loop fb periods at different presets.
+
+    Each point is (time, vctrl, frequency); the drift between them is taken
+    out. A step under SECANT_MIN_V, or a slope beyond SECANT_RANGE_X of
+    kvco either way, keeps the previous slope.
+    """
+    (t_before, v_before, f_before), (t_after, v_after, f_after) = before, after
+    if abs(v_after - v_before) < SECANT_MIN_V:
+        return previous
+    slope = (f_after - f_before - drift * (t_after - t_before)) / (v_after - v_before)
+    if not kvco / SECANT_RANGE_X <= slope <= kvco * SECANT_RANGE_X:
+        return previous
+    return slope
+
+
 def reference_delay(fb_edge, refo_edge, delay_now, offset_s, period=PERIOD):
     """Pulse delay that puts a refo edge offset_s ahead of fb_edge.
 
@@ -483,7 +499,7 @@ class ClosedWindow:
 class TopRun:
     """qpll_top in one transient: preset, open-loop fit, closed windows."""
 
-    def __init__(self, folder, header, netlist, codes, vdd, stem="top"):
+    def __init__(self, folder, header, netlist, codes, vdd, vctrl, stem="top"):
         self.folder = Path(folder)
         self.header = header
         self.netlist = netlist
@@ -492,7 +508,7 @@ class TopRun:
         self.stem = stem
         self.points = []
         self.delay = 0.0
-        self.preset = codes["vctrl"]
+        self.preset = vctrl
         self.engaged = True
         self.transient = None
         self.open_spans = [(0.0, np.inf)]
@@ -576,7 +592,7 @@ class TopRun:
         """Open-loop fb periods that began after the last preset step."""
         return [row for row in self.points if row[0] - PERIOD / 2 > self.step_s]
 
-    def find_lock(self, aim_s, kvco, anchor=None):
+    def find_lock(self, aim_s, kvco, anchor=None, window=None):
         """The tuning fit at the preset, for a lock point aim_s from now.
 
         A step on vctrl moves the tank varactors' AC-coupled gates, which
@@ -586,7 +602,10 @@ class TopRun:
         window), from one period and the anchor corrected by Kvco for the
         step between them; after a step of the search it is kept. A lock
         point within PRESET_TRUST_V of the preset is returned for the enable
-        to step to; a larger step is taken and measured again.
+        to step to; a larger step is taken and measured again. kvco sizes
+        the first step, and each later one takes the secant through the last
+        periods of the two presets before it. Given a window, a lock point
+        outside it raises OutsideWindow.
         """
         need = 2 if anchor is None else 1
         for _ in range(need + 2):
@@ -596,6 +615,8 @@ class TopRun:
         else:
             raise BenchError("no whole fb period at the preset")
         drift = None
+        before = None
+        slope = kvco
         for _ in range(PRESET_ITERATIONS):
             clean = self.clean_points()
             time_s, vctrl, frequency = clean[-1]
@@ -605,17 +626,22 @@ class TopRun:
             elif drift is None:
                 t_first, v_first, f_first = anchor
                 drift = (frequency - kvco * (vctrl - v_first) - f_first) / (time_s - t_first)
-            fit = TuningFit(a=frequency, kvco=kvco, drift=drift, v0=self.preset, t0=time_s,
+            if before is not None:
+                slope = secant_kvco(before, clean[-1], drift, kvco, slope)
+            fit = TuningFit(a=frequency, kvco=slope, drift=drift, v0=self.preset, t0=time_s,
                             residual=0.0)
             target = fit.lock_point(self.now + aim_s)
             self.note(f"preset {self.preset:.5f} V gives {frequency / 1e6:.3f} MHz at "
                       f"{time_s * 1e9:.1f} ns, lock point {target:.5f} V, "
-                      f"drift {drift / 1e15:.4f} MHz/ns")
+                      f"drift {drift / 1e15:.4f} MHz/ns, Kvco {slope / 1e6:.1f} MHz/V")
             if abs(drift) > DRIFT_LIMIT:
                 self.advance_one_period()
                 continue
+            if window is not None and not window[0] <= target <= window[1]:
+                raise OutsideWindow(target, vctrl, frequency)
             if abs(target - self.preset) < PRESET_TRUST_V:
                 return fit
+            before = clean[-1]
             self.set_preset(target)
             self.advance_one_period()
             self.advance_one_period()
@@ -830,7 +856,7 @@ def vctrl_load(wave, v_before, v_after, step_s):
 # Model runs
 # ---------------------------------------------------------------------------
 
-def model_parameters(corner, folder, header, netlist, vdd, codes, law, runs):
+def model_parameters(corner, folder, header, netlist, vdd, codes, law, runs, figures=None):
     """ModelParams of the loop at the corner, for the runs without the logic.
 
     Pump, filter, detector and divider delay come from their block runs at
@@ -840,16 +866,21 @@ def model_parameters(corner, folder, header, netlist, vdd, codes, law, runs):
     against 0.73 fC at vmid (failure note 9.6).
     Only the preset code's entry of the tuning table is measured here, and
     the runs without the logic use no other, so every entry holds it.
+    Given the figures of the code search's block runs, their pump, filter
+    and divider are taken from there.
     """
     from qpll import characterise
     from qpll.model_params import BANDS, FINE_CODES, ModelParams
 
     blocks = characterise.Corner(folder, header, netlist, vdd, corner)
-    pump = characterise.pump_currents(blocks)
+    if figures is None:
+        pump = characterise.pump_currents(blocks)
+        lpf = characterise.filter_values(blocks, pump.value.vmid)
+        divider = characterise.divider_delay(blocks)
+    else:
+        pump, lpf, divider = (figures[name] for name in ("pump", "filter", "divider"))
     vmid = pump.value.vmid
-    lpf = characterise.filter_values(blocks, vmid)
     detector = characterise.detector_timing(blocks, law.v_lock)
-    divider = characterise.divider_delay(blocks)
     up, dn = detector.value.currents()
     at_vmid = law.frequency(vmid)
     params = ModelParams(
@@ -923,12 +954,11 @@ def top_description(corner, codes):
 
 
 def ten_bench(context, args, report):
-    run = context.top_run("ten")
     offset = args.offset_ps * 1e-12
     aim = TEN_CYCLES * PERIOD / 2 + 2 * PERIOD
-    run.start()
-    fit = run.find_lock(aim, context.codes["kvco"])
+    run, fit = started_run(context, "ten", "ten", aim, report)
     late = run.close(fit, offset, TEN_CYCLES)
+    preset_rows(context, report, late.v_preset, fit.kvco, "ten")
     late_ok, moved_late = late_corrected(late.errors, offset)
     if not late_ok:
         # the sign is decided; the count row gets no figure and so fails
@@ -938,13 +968,11 @@ def ten_bench(context, args, report):
         report.add("correction_sign", -1, "ten")
         report.add("late_moved_ps", moved_late * 1e12, "ten")
         report.add("late_start_ps", late.errors[0] * 1e12, "ten")
-        report.add("vctrl_preset_v", late.v_preset, "ten")
         return
     # the late window's lock point, not the fit carried 50 ns on: the drift
     # slows, and the search measures the rest from the anchor
     anchor = run.reopen(late.v_lock)
-    early = run.close(run.find_lock(aim, context.codes["kvco"], anchor=anchor), -offset,
-                      TEN_CYCLES)
+    early = run.close(run.find_lock(aim, fit.kvco, anchor=anchor), -offset, TEN_CYCLES)
     wave = run.wave()
     report.cpu["ten"] = run.transient.cpu_s
 
@@ -959,7 +987,6 @@ def ten_bench(context, args, report):
     report.add("early_moved_ps", moved_early * 1e12, "ten")
     report.add("late_start_ps", late.errors[0] * 1e12, "ten")
     report.add("early_start_ps", early.errors[0] * 1e12, "ten")
-    report.add("vctrl_preset_v", late.v_preset, "ten")
     inside = (wave["time"] >= late.enable_s) & (wave["time"] <= late.stop_s)
     current = measure.settled_value(wave["time"][inside], -wave["vdd#branch"][inside],
                                     late.enable_s)
@@ -999,12 +1026,12 @@ def ten_bench(context, args, report):
 
 def loop_bench(context, args, report):
     """Settling run, twelve transistor cycles and the model from both starts."""
-    codes = context.codes
     offset = args.offset_ps * 1e-12
-    run = context.top_run("loop")
-    run.start()
-    fit = run.find_lock(TWELVE_CYCLES * PERIOD / 2 + 2 * PERIOD, codes["kvco"])
+    run, fit = started_run(context, "loop", "loop", TWELVE_CYCLES * PERIOD / 2 + 2 * PERIOD,
+                           report)
+    codes = context.codes
     twelve = run.close(fit, offset, TWELVE_CYCLES)
+    preset_rows(context, report, twelve.v_preset, fit.kvco, "open")
 
     # Kvco and lock point as the closed loop sees them, one fb period at a time
     wave = run.wave()
@@ -1032,7 +1059,7 @@ def loop_bench(context, args, report):
     blocks = context.folder / "blocks"
     params, block_cpu = model_parameters(context.corner, blocks, context.header,
                                          context.netlist, context.vdd, codes, law,
-                                         {"open": "twelve"})
+                                         {"open": "twelve"}, context.figures)
     report.cpu["blocks"] = block_cpu
     report.add("model_icp_ua", params.icp * 1e6, "blocks")
     report.add("divider_delay_ps", params.divider_delay * 1e12, "blocks")
@@ -1088,13 +1115,13 @@ def loop_bench(context, args, report):
 
 def whole_bench(context, args, report):
     """The whole top level from a 50 ps step until settled."""
-    run = context.top_run("whole")
     offset = args.offset_ps * 1e-12
     cycles = int(round(args.settle_ns * 1e-9 / PERIOD))
-    run.start()
-    fit = run.find_lock(TEN_CYCLES * PERIOD / 2 + 2 * PERIOD, context.codes["kvco"])
+    run, fit = started_run(context, "whole", "whole", TEN_CYCLES * PERIOD / 2 + 2 * PERIOD,
+                           report)
     window = run.close(fit, offset, cycles, preset_error_v=args.preset_error_mv * 1e-3,
                        aim_cycles=TEN_CYCLES)
+    preset_rows(context, report, window.v_preset, fit.kvco, "whole")
     wave = run.wave()
     report.cpu["whole"] = run.transient.cpu_s
 
@@ -1104,7 +1131,6 @@ def whole_bench(context, args, report):
     report.add("start_error_ps", window.errors[0] * 1e12, "whole")
     report.add("preset_error_mv", args.preset_error_mv, "whole")
     report.add("vctrl_lock_v", window.v_lock, "whole")
-    report.add("vctrl_preset_v", window.v_preset, "whole")
     report.add("vctrl_settled_v",
                measure.settled_value(wave["time"], wave["xtop.vctrl"], last), "whole")
     current = measure.settled_value(wave["time"], -wave["vdd#branch"], last)
@@ -1160,12 +1186,87 @@ class Context:
     netlist: str
     corner: str
     vdd: float
-    codes: dict
+    preset: object = None     # characterise.Preset
+    tuning: object = None     # the table and law the preset came from
+    figures: dict = None      # block figures of the logic's search
+    restarts: int = 0
+
+    @property
+    def codes(self):
+        return {"band": self.preset.band, "fine": self.preset.fine}
 
     def top_run(self, stem, extra_saves=()):
-        run = TopRun(self.folder, self.header, self.netlist, self.codes, self.vdd, stem)
+        run = TopRun(self.folder, self.header, self.netlist, self.codes, self.vdd,
+                     self.preset.vctrl, stem)
         run.saves = TOP_SAVES + list(extra_saves)
         return run
+
+
+def choose_preset(context, bench, report):
+    """Codes, vctrl and Kvco of the first preset, from runs at the corner.
+
+    The loop and whole benches take the logic's search over the fitted
+    model. The ten bench takes the table's code nearest 8.0 GHz, which the
+    search counts for, because the search's block runs and cold start would
+    add about 3.6 CPU minutes to its 18.
+    """
+    from qpll import characterise
+
+    corner = characterise.Corner(context.folder / "search", context.header, context.netlist,
+                                 context.vdd, context.corner)
+    if bench == "ten":
+        context.preset, context.tuning = characterise.table_preset(corner)
+    else:
+        context.preset, context.tuning, context.figures = characterise.logic_preset(
+            corner, corner.folder / "cold")
+    report.cpu["search"] = sum(corner.cpu.values())
+
+
+def started_run(context, bench, stem, aim_s, report):
+    """Top run at the preset code and its first tuning fit.
+
+    The top level loads the tank more than the block runs do, so its lock
+    point can fall outside the control window at the chosen code. The run
+    then starts again at the fine code that the table, moved by the offset
+    measured at the preset, puts inside the window.
+    """
+    from qpll import characterise
+
+    tried = []
+    for attempt in range(WINDOW_RESTARTS + 1):
+        run = context.top_run(stem if attempt == 0 else f"{stem}_fine{context.preset.fine}")
+        run.start()
+        try:
+            fit = run.find_lock(aim_s, context.preset.kvco, window=characterise.WINDOW_V)
+            return run, fit
+        except OutsideWindow as outside:
+            band, fine = context.preset.band, context.preset.fine
+            tried.append(fine)
+            offset = characterise.table_offset(context.tuning, band, fine, outside.vctrl,
+                                               outside.frequency)
+            run.note(f"{outside} at fine {fine}, the top level {offset / 1e6:.1f} MHz off "
+                     "the table")
+            context.restarts += 1
+            report.cpu["restarts"] = report.cpu.get("restarts", 0.0) + run.transient.cpu_s
+            if attempt == WINDOW_RESTARTS:
+                break
+            try:
+                context.preset = characterise.preset(
+                    context.tuning, band, fine, context.preset.run, offset_hz=offset,
+                    skip=tried)
+            except ValueError as error:
+                raise BenchError(f"{outside} at band {band} fine {fine}: {error}") from None
+            register_runs(context, bench, report)
+    raise BenchError(f"the lock point stays outside the control window at fine codes {tried}")
+
+
+def preset_rows(context, report, v_preset, kvco, run):
+    report.add("locked_band", context.preset.band, "search")
+    report.add("locked_fine", context.preset.fine, "search")
+    report.add("window_restarts", context.restarts, "search")
+    report.add("vctrl_table_v", context.preset.vctrl, "search")
+    report.add("vctrl_preset_v", v_preset, run)
+    report.add("preset_kvco_mhz_v", kvco / 1e6, run)
 
 
 BENCHES = {"ten": ten_bench, "loop": loop_bench, "whole": whole_bench}
@@ -1174,7 +1275,8 @@ RUNS = {
     "loop": {
         "open": "{top}: open-loop presets with the pump off",
         "twelve": "{top}: twelve closed cycles from a 50 ps step, same transient",
-        "blocks": "pump, filter and detector block runs (qpll.characterise, schematic)",
+        "blocks": "detector block run at the lock point of run twelve, with the pump, "
+                  "filter and divider of run search (qpll.characterise, schematic)",
         "settling": "settling run, transistor detector, pump, filter, bias and reference "
                     "buffer with the oscillator model fitted to run twelve (schematic and model)",
         "model_twelve": "behavioural loop (qpll.model_loop, model) from the start of twelve",
@@ -1183,6 +1285,12 @@ RUNS = {
     },
     "whole": {"whole": "{top}: closed from a 50 ps step"},
 }
+
+
+def register_runs(context, bench, report):
+    report.run("search", f"codes and first preset at {context.corner}: {context.preset.run}")
+    for key, text in RUNS[bench].items():
+        report.run(key, text.format(top=top_description(context.corner, context.codes)))
 
 
 def main(argv=None):
@@ -1199,14 +1307,11 @@ def main(argv=None):
     report = Report()
     try:
         env = environment()
-        corner = env["SIGNOFF_CORNER"]
-        if corner not in PRESETS:
-            raise BenchError(f"no preset codes for corner {corner}")
         context = Context(Path(env["SIGNOFF_DIR"]).resolve(), env["SIGNOFF_HEADER"],
-                          env["SIGNOFF_NETLIST"], corner, float(env["SIGNOFF_VDD"]),
-                          PRESETS[corner])
-        for key, text in RUNS[args.bench].items():
-            report.run(key, text.format(top=top_description(corner, context.codes)))
+                          env["SIGNOFF_NETLIST"], env["SIGNOFF_CORNER"],
+                          float(env["SIGNOFF_VDD"]))
+        choose_preset(context, args.bench, report)
+        register_runs(context, args.bench, report)
         BENCHES[args.bench](context, args, report)
     except (BenchError, ValueError, OSError) as error:
         report.write()

@@ -12,8 +12,8 @@ import sys
 import numpy as np
 
 from qpll import measure
-from qpll.characterise import Corner, driver_lines, logic_level, vco_points
-from qpll.loop_bench import PRESETS, REF_HZ, TOP_WIRES, BenchError, Report
+from qpll.characterise import Corner, driver_lines, logic_level, table_preset, vco_points
+from qpll.loop_bench import REF_HZ, TOP_WIRES, BenchError, Report
 
 # ---------------------------------------------------------------------------
 # Bench constants
@@ -321,9 +321,13 @@ def main(argv=None):
     report = Report()
     try:
         corner = Corner.from_environment()
-        if corner.name not in PRESETS:
-            raise BenchError(f"no preset codes for corner {corner.name}")
-        codes = PRESETS[corner.name]
+        preset, _ = table_preset(corner)
+        corner.cpu["search"] = corner.cpu.pop("pump", 0.0) + corner.cpu.pop("vco", 0.0)
+        report.run("search", f"codes at {corner.name}: {preset.run}")
+        report.add("locked_band", preset.band, "search")
+        report.add("locked_fine", preset.fine, "search")
+        report.add("vctrl_preset_v", preset.vctrl, "search")
+        codes = {"band": preset.band, "fine": preset.fine}
         spurs, offsets = [], []
         for name in WINDOW:
             spur, offset = window_edge(corner, codes, name, report)
