@@ -75,6 +75,11 @@ WINDOW_RESTARTS = 2
 # that edge and the reference edge 50 ps either side of it.
 CLOSE_MARGIN_S = 0.5e-9
 
+# The reference buffer's flip-flops leave no operating point at ss and
+# -40 C with either solver. The last deck tried puts 1 Tohm on every node,
+# 0.6 pA on vctrl against the pump's 150 uA, which converges.
+SHUNT_OHM = 1e12
+
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -316,8 +321,9 @@ def preset_fixture(vctrl_node, c1_node, vctrl):
             f"rpre_c s_pre {c1_node} {PRESET_OHM['c1']:g}"]
 
 
-def top_deck(header, netlist, codes, vdd, vctrl, klu=True):
-    """qpll_top with the logic's nets, spine loads and the preset fixture."""
+def top_deck(header, netlist, codes, vdd, vctrl, klu=True, shunt=False):
+    """qpll_top with the logic's nets, spine loads and the preset fixture;
+    shunt puts 1 Tohm from every node to ground."""
     lines = [
         "* qpll top level, open-loop preset then closed loop",
         f".include {header}",
@@ -346,6 +352,7 @@ def top_deck(header, netlist, codes, vdd, vctrl, klu=True):
         "",
         "* KLU is about a quarter faster here and no .noise runs in this deck",
         ".option klu" if klu else "* default sparse solver",
+        f".option rshunt={SHUNT_OHM:g}" if shunt else "* no shunt",
         "",
         ".control",
         "set num_threads=1",
@@ -517,18 +524,20 @@ class TopRun:
 
     def start(self):
         """First stop past the start-up, with KLU, or the default solver if
-        KLU finds the operating point singular (seen at the fast corner)."""
-        for klu in (True, False):
-            deck = top_deck(self.header, self.netlist, self.codes, self.vdd, self.preset, klu)
-            self.transient = Transient(self.folder, self.stem if klu else self.stem + "_sparse",
-                                       deck, self.saves)
+        KLU finds the operating point singular (seen at the fast corner), or
+        KLU with a shunt on every node where neither finds it (slow at -40 C)."""
+        tries = ((True, False, ""), (False, False, "_sparse"), (True, True, "_shunt"))
+        for index, (klu, shunt, suffix) in enumerate(tries):
+            deck = top_deck(self.header, self.netlist, self.codes, self.vdd, self.preset, klu,
+                            shunt)
+            self.transient = Transient(self.folder, self.stem + suffix, deck, self.saves)
             try:
                 self.transient.run_to(FIRST_WINDOW_S + PERIOD + 0.5e-9)
                 return
             except SimulationError as error:
-                if not klu:
+                if index == len(tries) - 1:
                     raise
-                self.note(f"{error}; again with the default solver")
+                self.note(f"{error}; again with the {tries[index + 1][2][1:]} deck")
 
     def note(self, text):
         print(f"# {self.stem}: {text}", file=sys.stderr)

@@ -35,6 +35,11 @@ LOCK_RUNS = 4
 
 KVCO_DELTA_V = 0.05
 
+# The reference buffer's flip-flops leave no operating point at ss and
+# -40 C (gmin and source stepping fail, every node NaN). A failed run is
+# repeated with 1 Tohm on every node, 0.6 pA on vctrl, which converges.
+SHUNT_OHM = 1e12
+
 
 # ---------------------------------------------------------------------------
 # Ripple and spur
@@ -155,8 +160,9 @@ def code_lines(codes, vdd):
     return [line for net, level in levels.items() for line in logic_level(net, level, vdd)]
 
 
-def lock_body(codes, vdd, vctrl, delay_s):
-    """Detector, pump and filter at vctrl, the reference delayed by delay_s."""
+def lock_body(codes, vdd, vctrl, delay_s, shunt=False):
+    """Detector, pump and filter at vctrl, the reference delayed by delay_s;
+    shunt puts 1 Tohm from every node to ground."""
     edge = EDGE_NS * 1e-9
     high = PERIOD / 2 - 100e-12
     return [
@@ -194,7 +200,7 @@ def lock_body(codes, vdd, vctrl, delay_s):
         f".ic v(vctrl)={vctrl:.6f} v(xlpf.c1top)={vctrl:.6f}",
         "",
         "* edge times to a tenth of a picosecond at the 20 ps step bound",
-        ".option reltol=1e-4",
+        ".option reltol=1e-4" + (f" rshunt={SHUNT_OHM:g}" if shunt else ""),
     ]
 
 
@@ -239,8 +245,13 @@ def lock_run(corner, codes, vctrl, delay_s, stem, part):
     control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
                f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p",
                f"wrdata {stem}.txt {vectors}"]
-    corner.simulate(stem, "qpll spur lock run", lock_body(codes, corner.vdd, vctrl, delay_s),
-                    control, part)
+    try:
+        corner.simulate(stem, "qpll spur lock run",
+                        lock_body(codes, corner.vdd, vctrl, delay_s), control, part)
+    except BenchError as error:
+        print(f"# {stem}: {error}; again with rshunt", file=sys.stderr)
+        corner.simulate(stem, "qpll spur lock run",
+                        lock_body(codes, corner.vdd, vctrl, delay_s, shunt=True), control, part)
     return analyse_lock_run(corner.wave(f"{stem}.txt", stop), corner.vdd, ENABLE_NS * 1e-9)
 
 

@@ -243,3 +243,92 @@ def test_detector_currents_carry_the_charge_at_zero():
     assert timing.window == pytest.approx(280e-12)
     with pytest.raises(ValueError):
         characterise.DetectorTiming(0.0, 280e-12, 280e-12, 140e-6, 0.0).currents()
+
+
+# ---------------------------------------------------------------------------
+# Preset codes
+# ---------------------------------------------------------------------------
+# Bands 150 MHz apart and fine codes 20 MHz apart, falling from 8.4 GHz, so
+# band 2 fine 5 is exactly 8.0 GHz at vmid; the law is 200 MHz/V about 0.6 V.
+
+def known_tuning(law_hz=None):
+    table = np.array([[8.4e9 - 150e6 * band - 20e6 * fine for fine in range(FINE_CODES)]
+                      for band in range(BANDS)])
+    law_v = np.array([0.0, 0.35, 0.6, 0.85, 1.2])
+    law_hz = 200e6 * (law_v - 0.6) if law_hz is None else np.asarray(law_hz)
+    return characterise.VcoTuning(table, law_v, law_hz, (2, 6), 0.0, {})
+
+
+def test_preset_known_code():
+    tuning = known_tuning()
+    assert characterise.nearest_code(tuning.table) == (2, 5)
+    chosen = characterise.preset(tuning, 2, 5, "table")
+    assert (chosen.band, chosen.fine) == (2, 5)
+    assert chosen.vctrl == pytest.approx(0.6)
+    assert chosen.kvco == pytest.approx(200e6)
+    assert chosen.run == "table"
+
+
+def test_preset_steps_fine_into_the_window_both_ways():
+    tuning = known_tuning()
+    # 50 MHz slow at the top level: 0.85 V at fine 5, so one code faster
+    slow = characterise.preset(tuning, 2, 5, "table", offset_hz=-50e6)
+    assert (slow.band, slow.fine) == (2, 4)
+    assert slow.vctrl == pytest.approx(0.75)
+    assert "fine 5 stepped to 4" in slow.run
+    # 70 MHz fast: 0.25 V at fine 5, and 0.35 V at fine 6 is inside the margin
+    fast = characterise.preset(tuning, 2, 5, "table", offset_hz=70e6)
+    assert (fast.band, fast.fine) == (2, 7)
+    assert fast.vctrl == pytest.approx(0.45)
+
+
+def test_preset_skips_codes_already_tried():
+    tuning = known_tuning()
+    chosen = characterise.preset(tuning, 2, 5, "table", offset_hz=-50e6, skip=(4,))
+    assert chosen.fine == 3
+    assert chosen.vctrl == pytest.approx(0.65)
+
+
+def test_window_code_fails_when_no_code_reaches_the_window():
+    with pytest.raises(ValueError, match="no fine code of band 2"):
+        characterise.window_code(known_tuning(), 2, 5, offset_hz=-600e6)
+
+
+def test_table_offset_known():
+    tuning = known_tuning()
+    assert characterise.table_offset(tuning, 2, 5, 0.65, 7.98e9) == pytest.approx(-30e6)
+
+
+@pytest.mark.parametrize("table", [[], np.full((BANDS, FINE_CODES - 1), 8e9),
+                                   np.where(np.eye(BANDS, FINE_CODES) > 0, np.nan, 8e9),
+                                   np.where(np.eye(BANDS, FINE_CODES) > 0, -1.0, 8e9),
+                                   [[8e9] * FINE_CODES] * (BANDS - 1) + [[8e9] * 3]])
+def test_preset_refuses_a_garbled_table(table):
+    tuning = known_tuning()
+    garbled = characterise.VcoTuning(table, tuning.law_v, tuning.law_hz, (2, 6), 0.0, {})
+    with pytest.raises(ValueError):
+        characterise.preset(garbled, 2, 5, "table")
+
+
+def test_preset_refuses_a_falling_or_short_law():
+    with pytest.raises(ValueError):
+        characterise.preset(known_tuning(-200e6 * (np.array([0.0, 0.35, 0.6, 0.85, 1.2]) - 0.6)),
+                            2, 5, "table")
+    short = characterise.VcoTuning(known_tuning().table, np.array([0.6]), np.array([0.0]),
+                                   (2, 6), 0.0, {})
+    with pytest.raises(ValueError):
+        characterise.preset(short, 2, 5, "table")
+
+
+def test_table_preset_from_the_measured_table(monkeypatch, tmp_path):
+    tuning = known_tuning()
+    # the block runs, standing in with known figures
+    monkeypatch.setattr(characterise, "pump_currents", lambda corner: characterise.Figure(
+        characterise.PumpCurrents(np.array([0.35, 0.85]), np.array([1e-4, 1e-4]),
+                                  np.array([1e-4, 1e-4]), 0.6), "cp_dc.sp at tt"))
+    monkeypatch.setattr(characterise, "vco_tuning", lambda corner, vmid: characterise.Figure(
+        tuning, "vco_bands.sp at tt"))
+    chosen, measured = characterise.table_preset(object())
+    assert (chosen.band, chosen.fine, chosen.vctrl) == (2, 5, pytest.approx(0.6))
+    assert "vco_bands.sp at tt" in chosen.run
+    assert measured is tuning

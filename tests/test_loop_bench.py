@@ -147,3 +147,91 @@ def test_late_corrected_needs_five_percent_the_right_way():
 def test_late_corrected_needs_a_late_start():
     with pytest.raises(loop_bench.BenchError):
         loop_bench.late_corrected(np.array([-40, -37]) * PS, 40 * PS)
+
+
+# ---------------------------------------------------------------------------
+# Preset search
+# ---------------------------------------------------------------------------
+
+def test_secant_kvco_takes_the_drift_out():
+    # 150 MHz/V over a 50 mV step while the tank drifts -0.05 MHz/ns for 10 ns
+    before = (20 * NS, 0.60, 7.99e9)
+    after = (30 * NS, 0.65, 7.99e9 + 150e6 * 0.05 - 0.05e15 * 10 * NS)
+    assert loop_bench.secant_kvco(before, after, -0.05e15, 250e6, 250e6) == \
+        pytest.approx(150e6, rel=1e-9)
+    # the same points in the other order give the same slope
+    assert loop_bench.secant_kvco(after, before, -0.05e15, 250e6, 250e6) == \
+        pytest.approx(150e6, rel=1e-9)
+
+
+def test_secant_kvco_keeps_the_previous_slope_on_a_small_step_or_noise():
+    before = (20 * NS, 0.60, 7.99e9)
+    assert loop_bench.secant_kvco(before, (30 * NS, 0.602, 8.0e9), 0.0, 250e6, 180e6) == 180e6
+    assert loop_bench.secant_kvco(before, (30 * NS, 0.65, 7.98e9), 0.0, 250e6, 180e6) == 180e6
+    assert loop_bench.secant_kvco(before, (30 * NS, 0.65, 8.05e9), 0.0, 250e6, 180e6) == 180e6
+
+
+class FakeRun:
+    """A top run whose lock point lies 0.9 V off the window at fine 5 alone."""
+
+    started = []
+
+    def __init__(self, fine, stem):
+        self.fine = fine
+        self.stem = stem
+        self.transient = type("T", (), {"cpu_s": 60.0})()
+
+    def start(self):
+        FakeRun.started.append((self.stem, self.fine))
+
+    def note(self, text):
+        pass
+
+    def find_lock(self, aim_s, kvco, window=None):
+        assert window == (0.35, 0.85)
+        if self.fine == 5:
+            # the top level is 50 MHz below the table at 0.6 V
+            raise loop_bench.OutsideWindow(0.9, 0.6, 7.95e9)
+        return ("fit", self.fine, kvco)
+
+
+def test_started_run_steps_the_fine_code_with_the_offset(monkeypatch, tmp_path):
+    from tests.test_characterise import known_tuning
+    from qpll import characterise
+
+    tuning = known_tuning()
+    context = loop_bench.Context(tmp_path, "h", "n", "slow", 1.14,
+                                 preset=characterise.preset(tuning, 2, 5, "table"),
+                                 tuning=tuning)
+    monkeypatch.setattr(loop_bench.Context, "top_run",
+                        lambda self, stem: FakeRun(self.preset.fine, stem))
+    FakeRun.started = []
+    report = loop_bench.Report()
+    loop_bench.register_runs(context, "ten", report)
+    run, fit = loop_bench.started_run(context, "ten", "ten", 12 * PERIOD, report)
+    assert FakeRun.started == [("ten", 5), ("ten_fine4", 4)]
+    assert fit == ("fit", 4, pytest.approx(200e6))
+    assert context.preset.vctrl == pytest.approx(0.75)
+    assert context.restarts == 1
+    assert "band 2 fine 4" in report.runs["ten"]
+
+
+def test_started_run_fails_when_every_code_stays_outside(monkeypatch, tmp_path):
+    from tests.test_characterise import known_tuning
+    from qpll import characterise
+
+    class Outside(FakeRun):
+        def find_lock(self, aim_s, kvco, window=None):
+            raise loop_bench.OutsideWindow(0.9, 0.6, 8.0e9 - 20e6 * (5 - self.fine) - 50e6)
+
+    tuning = known_tuning()
+    context = loop_bench.Context(tmp_path, "h", "n", "slow", 1.14,
+                                 preset=characterise.preset(tuning, 2, 5, "table"),
+                                 tuning=tuning)
+    monkeypatch.setattr(loop_bench.Context, "top_run",
+                        lambda self, stem: Outside(self.preset.fine, stem))
+    report = loop_bench.Report()
+    loop_bench.register_runs(context, "ten", report)
+    with pytest.raises(BenchError, match="stays outside"):
+        loop_bench.started_run(context, "ten", "ten", 12 * PERIOD, report)
+    assert context.restarts == loop_bench.WINDOW_RESTARTS + 1
