@@ -521,6 +521,7 @@ class TopRun:
         self.open_spans = [(0.0, np.inf)]
         self.saves = list(TOP_SAVES)
         self.step_s = 0.0
+        self.shunted = False
 
     def start(self):
         """First stop past the start-up, with KLU, or the default solver if
@@ -533,6 +534,7 @@ class TopRun:
             self.transient = Transient(self.folder, self.stem + suffix, deck, self.saves)
             try:
                 self.transient.run_to(FIRST_WINDOW_S + PERIOD + 0.5e-9)
+                self.shunted = shunt
                 return
             except SimulationError as error:
                 if index == len(tries) - 1:
@@ -957,9 +959,9 @@ class Report:
             print(f"# {name} from run {run}", file=stream)
 
 
-def top_description(corner, codes):
+def top_description(corner, codes, shunted=False):
     return (f"qpll_top on transistors at {corner}, band {codes['band']} fine {codes['fine']}, "
-            "one transient (schematic)")
+            f"one transient (schematic{', 1 Tohm on every node' if shunted else ''})")
 
 
 def ten_bench(context, args, report):
@@ -1247,6 +1249,7 @@ def started_run(context, bench, stem, aim_s, report):
         run.start()
         try:
             fit = run.find_lock(aim_s, context.preset.kvco, window=characterise.WINDOW_V)
+            register_runs(context, bench, report, run.shunted)
             return run, fit
         except OutsideWindow as outside:
             band, fine = context.preset.band, context.preset.fine
@@ -1296,10 +1299,11 @@ RUNS = {
 }
 
 
-def register_runs(context, bench, report):
+def register_runs(context, bench, report, shunted=False):
     report.run("search", f"codes and first preset at {context.corner}: {context.preset.run}")
     for key, text in RUNS[bench].items():
-        report.run(key, text.format(top=top_description(context.corner, context.codes)))
+        report.run(key, text.format(top=top_description(context.corner, context.codes,
+                                                        shunted)))
 
 
 def main(argv=None):

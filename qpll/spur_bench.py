@@ -39,6 +39,7 @@ KVCO_DELTA_V = 0.05
 # -40 C (gmin and source stepping fail, every node NaN). A failed run is
 # repeated with 1 Tohm on every node, 0.6 pA on vctrl, which converges.
 SHUNT_OHM = 1e12
+SHUNTED = set()           # run folders whose lock runs needed the shunt
 
 
 # ---------------------------------------------------------------------------
@@ -245,11 +246,15 @@ def lock_run(corner, codes, vctrl, delay_s, stem, part):
     control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
                f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p",
                f"wrdata {stem}.txt {vectors}"]
+    shunt = corner.folder in SHUNTED
     try:
         corner.simulate(stem, "qpll spur lock run",
-                        lock_body(codes, corner.vdd, vctrl, delay_s), control, part)
+                        lock_body(codes, corner.vdd, vctrl, delay_s, shunt), control, part)
     except BenchError as error:
-        print(f"# {stem}: {error}; again with rshunt", file=sys.stderr)
+        if shunt:
+            raise
+        print(f"# {stem}: {error}; again with rshunt, and so every later run", file=sys.stderr)
+        SHUNTED.add(corner.folder)
         corner.simulate(stem, "qpll spur lock run",
                         lock_body(codes, corner.vdd, vctrl, delay_s, shunt=True), control, part)
     return analyse_lock_run(corner.wave(f"{stem}.txt", stop), corner.vdd, ENABLE_NS * 1e-9)
@@ -307,7 +312,8 @@ def window_edge(corner, codes, name, report):
                f"(spur_vco_{name}.sp at {corner.name}, schematic)")
     report.run(lock, f"PFD, pump, filter, bias and reference buffer, qpll_vco as the load "
                f"with its tank still, at vctrl {vctrl} V, {len(stems)} runs on the reference "
-               f"delay ({stems[0]} to {stems[-1]} at {corner.name}, schematic)")
+               f"delay ({stems[0]} to {stems[-1]} at {corner.name}, schematic"
+               f"{', 1 Tohm on every node' if corner.folder in SHUNTED else ''})")
     report.add(f"kvco_{name}_mhz_v", kvco / 1e6, vco_run)
     report.add(f"ripple_{name}_uv", abs(ripple[0]) * 1e6, lock)
     report.add(f"vctrl_{name}_v", held, lock)
