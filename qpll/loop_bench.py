@@ -75,11 +75,6 @@ WINDOW_RESTARTS = 2
 # that edge and the reference edge 50 ps either side of it.
 CLOSE_MARGIN_S = 0.5e-9
 
-# The reference buffer's flip-flops leave no operating point at ss and
-# -40 C with either solver. The last deck tried puts 1 Tohm on every node,
-# 0.6 pA on vctrl against the pump's 150 uA, which converges.
-SHUNT_OHM = 1e12
-
 # ---------------------------------------------------------------------------
 # Benches
 # ---------------------------------------------------------------------------
@@ -321,9 +316,8 @@ def preset_fixture(vctrl_node, c1_node, vctrl):
             f"rpre_c s_pre {c1_node} {PRESET_OHM['c1']:g}"]
 
 
-def top_deck(header, netlist, codes, vdd, vctrl, klu=True, shunt=False):
-    """qpll_top with the logic's nets, spine loads and the preset fixture;
-    shunt puts 1 Tohm from every node to ground."""
+def top_deck(header, netlist, codes, vdd, vctrl, klu=True):
+    """qpll_top with the logic's nets, spine loads and the preset fixture."""
     lines = [
         "* qpll top level, open-loop preset then closed loop",
         f".include {header}",
@@ -352,7 +346,6 @@ def top_deck(header, netlist, codes, vdd, vctrl, klu=True, shunt=False):
         "",
         "* KLU is about a quarter faster here and no .noise runs in this deck",
         ".option klu" if klu else "* default sparse solver",
-        f".option rshunt={SHUNT_OHM:g}" if shunt else "* no shunt",
         "",
         ".control",
         "set num_threads=1",
@@ -521,25 +514,21 @@ class TopRun:
         self.open_spans = [(0.0, np.inf)]
         self.saves = list(TOP_SAVES)
         self.step_s = 0.0
-        self.shunted = False
 
     def start(self):
         """First stop past the start-up, with KLU, or the default solver if
-        KLU finds the operating point singular (seen at the fast corner), or
-        KLU with a shunt on every node where neither finds it (slow at -40 C)."""
-        tries = ((True, False, ""), (False, False, "_sparse"), (True, True, "_shunt"))
-        for index, (klu, shunt, suffix) in enumerate(tries):
-            deck = top_deck(self.header, self.netlist, self.codes, self.vdd, self.preset, klu,
-                            shunt)
-            self.transient = Transient(self.folder, self.stem + suffix, deck, self.saves)
+        KLU finds the operating point singular (seen at the fast corner)."""
+        for klu in (True, False):
+            deck = top_deck(self.header, self.netlist, self.codes, self.vdd, self.preset, klu)
+            self.transient = Transient(self.folder, self.stem if klu else self.stem + "_sparse",
+                                       deck, self.saves)
             try:
                 self.transient.run_to(FIRST_WINDOW_S + PERIOD + 0.5e-9)
-                self.shunted = shunt
                 return
             except SimulationError as error:
-                if index == len(tries) - 1:
+                if not klu:
                     raise
-                self.note(f"{error}; again with the {tries[index + 1][2][1:]} deck")
+                self.note(f"{error}; again with the default solver")
 
     def note(self, text):
         print(f"# {self.stem}: {text}", file=sys.stderr)
@@ -959,9 +948,9 @@ class Report:
             print(f"# {name} from run {run}", file=stream)
 
 
-def top_description(corner, codes, shunted=False):
+def top_description(corner, codes):
     return (f"qpll_top on transistors at {corner}, band {codes['band']} fine {codes['fine']}, "
-            f"one transient (schematic{', 1 Tohm on every node' if shunted else ''})")
+            "one transient (schematic)")
 
 
 def ten_bench(context, args, report):
@@ -1249,7 +1238,6 @@ def started_run(context, bench, stem, aim_s, report):
         run.start()
         try:
             fit = run.find_lock(aim_s, context.preset.kvco, window=characterise.WINDOW_V)
-            register_runs(context, bench, report, run.shunted)
             return run, fit
         except OutsideWindow as outside:
             band, fine = context.preset.band, context.preset.fine
@@ -1299,11 +1287,10 @@ RUNS = {
 }
 
 
-def register_runs(context, bench, report, shunted=False):
+def register_runs(context, bench, report):
     report.run("search", f"codes and first preset at {context.corner}: {context.preset.run}")
     for key, text in RUNS[bench].items():
-        report.run(key, text.format(top=top_description(context.corner, context.codes,
-                                                        shunted)))
+        report.run(key, text.format(top=top_description(context.corner, context.codes)))
 
 
 def main(argv=None):

@@ -175,7 +175,6 @@ class FakeRun:
     """A top run whose lock point lies 0.9 V off the window at fine 5 alone."""
 
     started = []
-    shunted = False
 
     def __init__(self, fine, stem):
         self.fine = fine
@@ -238,12 +237,9 @@ def test_started_run_fails_when_every_code_stays_outside(monkeypatch, tmp_path):
     assert context.restarts == loop_bench.WINDOW_RESTARTS + 1
 
 
-def test_top_deck_shunt_only_when_asked():
-    codes = {"band": 2, "fine": 5}
-    plain = loop_bench.top_deck("h.spice", "n.spice", codes, 1.2, 0.6)
-    shunted = loop_bench.top_deck("h.spice", "n.spice", codes, 1.2, 0.6, shunt=True)
-    assert "rshunt" not in plain
-    assert ".option rshunt=1e+12" in shunted
+def test_top_deck_sets_the_preset_code():
+    plain = loop_bench.top_deck("h.spice", "n.spice", {"band": 2, "fine": 5}, 1.2, 0.6)
     # band 2 is 010 and fine 5 is 0101 on the logic's nets
     assert "v_band1 s_band1 0 dc 1.2000" in plain and "v_band2 s_band2 0 dc 0.0000" in plain
     assert "v_fine2 s_fine2 0 dc 1.2000" in plain and "v_fine1 s_fine1 0 dc 0.0000" in plain
+    assert "vpre s_pre 0 dc 0.600000" in plain
