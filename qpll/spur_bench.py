@@ -35,9 +35,9 @@ LOCK_RUNS = 4
 
 KVCO_DELTA_V = 0.05
 
-# The reference buffer's flip-flops leave no operating point at ss and
-# -40 C (gmin and source stepping fail, every node NaN). A failed run is
-# repeated with 1 Tohm on every node, 0.6 pA on vctrl, which converges.
+# The lock deck has no operating point at ss and -40 C (gmin and source
+# stepping fail, every node NaN). A failed run is repeated with 1 Tohm on
+# every node, 0.6 pA on vctrl, which converges.
 SHUNT_OHM = 1e12
 SHUNTED = set()           # run folders whose lock runs needed the shunt
 
