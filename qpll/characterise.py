@@ -941,17 +941,17 @@ def model_params(corner, figures):
 # by the nearest entry to 8.0 GHz at vmid, which is what the search counts
 # for. The preset vctrl is where the law brings that code to 8.0 GHz. The
 # top level loads the tank more than these runs do, so a bench that finds
-# its lock point outside the control window passes the offset it measured
-# back here for another fine code of the same band.
+# its lock point outside the control window moves to another code with the
+# frequency and Kvco it measured there and the table's steps between codes.
 
-PRESET_MARGIN_V = 0.05    # kept from the window, for the law's error in Kvco
+PRESET_MARGIN_V = 0.05    # kept from the window, for the error in Kvco
 
 
 class Preset(NamedTuple):
     band: int
     fine: int
-    vctrl: float          # V, where the table and law give 8.0 GHz
-    kvco: float           # Hz/V, slope of the law at vctrl
+    vctrl: float          # V, where the code is expected at 8.0 GHz
+    kvco: float           # Hz/V, sizes the first preset step
     run: str
 
 
@@ -971,42 +971,41 @@ def check_tuning(tuning):
     return table, law_v, law_hz
 
 
-def code_vctrl(tuning, band, fine, offset_hz=0.0, target=TARGET_HZ):
-    """vctrl at which the law brings a code, offset_hz above its table entry,
-    to target; None where that lies beyond the law."""
+def code_vctrl(tuning, band, fine, target=TARGET_HZ):
+    """vctrl at which the law brings a code to target; None beyond the law."""
     table, law_v, law_hz = check_tuning(tuning)
-    shift = target - offset_hz - table[band][fine]
+    shift = target - table[band][fine]
     if not law_hz[0] <= shift <= law_hz[-1]:
         return None
     return float(np.interp(shift, law_hz, law_v))
 
 
-def window_code(tuning, band, fine, offset_hz=0.0, window=WINDOW_V, margin=PRESET_MARGIN_V,
-                skip=()):
-    """Fine code of the band nearest `fine` whose vctrl for 8.0 GHz lies
-    inside the window less the margin; codes in skip are passed over."""
-    if not (0 <= band < BANDS and 0 <= fine < FINE_CODES):
-        raise ValueError(f"no code band {band} fine {fine}")
+def inner_window(window=WINDOW_V, margin=PRESET_MARGIN_V):
     low, high = window[0] + margin, window[1] - margin
     if low >= high:
         raise ValueError(f"the window {window} leaves nothing inside a margin of {margin} V")
-    for code in sorted(range(FINE_CODES), key=lambda code: (abs(code - fine), code)):
-        if code in skip:
-            continue
-        vctrl = code_vctrl(tuning, band, code, offset_hz)
-        if vctrl is not None and low <= vctrl <= high:
-            return code
-    raise ValueError(f"no fine code of band {band} reaches 8.0 GHz between {low:.3f} and "
-                     f"{high:.3f} V with {offset_hz / 1e6:.1f} MHz of offset")
+    return low, high
 
 
-def preset(tuning, band, fine, run, offset_hz=0.0, skip=()):
-    """Preset at the code, or at the nearest fine code whose vctrl is inside
-    the window; run names what chose the code."""
+def check_code(band, fine):
+    if not (0 <= band < BANDS and 0 <= fine < FINE_CODES):
+        raise ValueError(f"no code band {band} fine {fine}")
+
+
+def preset(tuning, band, fine, run):
+    """Preset at the code, or at the nearest fine code of its band whose
+    vctrl by the law lies inside the window; run names what chose the code."""
     from qpll import model_bench
 
-    code = window_code(tuning, band, fine, offset_hz, skip=skip)
-    vctrl = code_vctrl(tuning, band, code, offset_hz)
+    check_code(band, fine)
+    low, high = inner_window()
+    for code in sorted(range(FINE_CODES), key=lambda code: (abs(code - fine), code)):
+        vctrl = code_vctrl(tuning, band, code)
+        if vctrl is not None and low <= vctrl <= high:
+            break
+    else:
+        raise ValueError(f"no fine code of band {band} reaches 8.0 GHz between {low:.3f} and "
+                         f"{high:.3f} V by the law")
     kvco = model_bench.kvco_slope(tuning, vctrl)
     if not kvco > 0:
         raise ValueError(f"the law's slope at {vctrl:.3f} V is {kvco:.4g} Hz/V")
@@ -1015,10 +1014,39 @@ def preset(tuning, band, fine, run, offset_hz=0.0, skip=()):
     return Preset(band, code, vctrl, kvco, run)
 
 
-def table_offset(tuning, band, fine, vctrl, frequency):
-    """Frequency that a loaded oscillator adds to the table and law at the code."""
-    table, law_v, law_hz = check_tuning(tuning)
-    return float(frequency - table[band][fine] - np.interp(vctrl, law_v, law_hz))
+def moved_preset(tuning, band, fine, vctrl, frequency, kvco, run, skip=(), target=TARGET_HZ):
+    """Preset at another code, from a lock point outside the window.
+
+    The oscillator ran at frequency at vctrl with code (band, fine), and
+    kvco is its slope there. Each code is expected to shift that by the
+    table's step between the codes. The nearest fine code of the band whose
+    expected vctrl lies inside the window is taken, or, where the band has
+    none, the code of another band expected nearest the window's middle.
+    Codes in skip, as (band, fine), are passed over.
+    """
+    table, _, _ = check_tuning(tuning)
+    check_code(band, fine)
+    if not kvco > 0:
+        raise ValueError(f"Kvco must be positive, got {kvco}")
+    low, high = inner_window()
+
+    def expected(code_band, code_fine):
+        step = table[code_band][code_fine] - table[band][fine]
+        return vctrl + (target - frequency - step) / kvco
+
+    inside = [(b, f) for b in range(BANDS) for f in range(FINE_CODES)
+              if (b, f) not in skip and low <= expected(b, f) <= high]
+    same = [code for code in inside if code[0] == band]
+    if same:
+        chosen = min(same, key=lambda code: (abs(code[1] - fine), code[1]))
+    elif inside:
+        chosen = min(inside, key=lambda code: (abs(expected(*code) - 0.5 * (low + high)), code))
+    else:
+        raise ValueError(f"no code reaches 8.0 GHz between {low:.3f} and {high:.3f} V from "
+                         f"{frequency / 1e6:.1f} MHz at {vctrl:.3f} V")
+    return Preset(chosen[0], chosen[1], float(expected(*chosen)), kvco,
+                  run + f", band {band} fine {fine} moved to band {chosen[0]} fine {chosen[1]} "
+                        f"for the control window")
 
 
 def table_preset(corner):

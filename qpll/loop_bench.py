@@ -106,11 +106,12 @@ class SimulationError(BenchError):
 class OutsideWindow(BenchError):
     """The lock point at the preset code lies outside the control window."""
 
-    def __init__(self, target, vctrl, frequency):
+    def __init__(self, target, vctrl, frequency, kvco):
         super().__init__(f"lock point {target:.4f} V is outside the control window")
         self.target = target
         self.vctrl = vctrl
         self.frequency = frequency
+        self.kvco = kvco
 
 
 # ---------------------------------------------------------------------------
@@ -638,7 +639,7 @@ class TopRun:
                 self.advance_one_period()
                 continue
             if window is not None and not window[0] <= target <= window[1]:
-                raise OutsideWindow(target, vctrl, frequency)
+                raise OutsideWindow(target, vctrl, frequency, slope)
             if abs(target - self.preset) < PRESET_TRUST_V:
                 return fit
             before = clean[-1]
@@ -1227,37 +1228,36 @@ def started_run(context, bench, stem, aim_s, report):
 
     The top level loads the tank more than the block runs do, so its lock
     point can fall outside the control window at the chosen code. The run
-    then starts again at the fine code that the table, moved by the offset
-    measured at the preset, puts inside the window.
+    then starts again at the code that the frequency and Kvco seen there,
+    with the table's steps between codes, put inside the window.
     """
     from qpll import characterise
 
     tried = []
     for attempt in range(WINDOW_RESTARTS + 1):
-        run = context.top_run(stem if attempt == 0 else f"{stem}_fine{context.preset.fine}")
+        run = context.top_run(stem if attempt == 0 else
+                              f"{stem}_code{context.preset.band}_{context.preset.fine}")
         run.start()
         try:
             fit = run.find_lock(aim_s, context.preset.kvco, window=characterise.WINDOW_V)
             return run, fit
         except OutsideWindow as outside:
             band, fine = context.preset.band, context.preset.fine
-            tried.append(fine)
-            offset = characterise.table_offset(context.tuning, band, fine, outside.vctrl,
-                                               outside.frequency)
-            run.note(f"{outside} at fine {fine}, the top level {offset / 1e6:.1f} MHz off "
-                     "the table")
+            tried.append((band, fine))
+            run.note(f"{outside} at band {band} fine {fine}, {outside.frequency / 1e6:.3f} MHz "
+                     f"at {outside.vctrl:.4f} V, Kvco {outside.kvco / 1e6:.1f} MHz/V")
             context.restarts += 1
             report.cpu["restarts"] = report.cpu.get("restarts", 0.0) + run.transient.cpu_s
             if attempt == WINDOW_RESTARTS:
                 break
             try:
-                context.preset = characterise.preset(
-                    context.tuning, band, fine, context.preset.run, offset_hz=offset,
-                    skip=tried)
+                context.preset = characterise.moved_preset(
+                    context.tuning, band, fine, outside.vctrl, outside.frequency, outside.kvco,
+                    context.preset.run, skip=tried)
             except ValueError as error:
                 raise BenchError(f"{outside} at band {band} fine {fine}: {error}") from None
             register_runs(context, bench, report)
-    raise BenchError(f"the lock point stays outside the control window at fine codes {tried}")
+    raise BenchError(f"the lock point stays outside the control window at codes {tried}")
 
 
 def preset_rows(context, report, v_preset, kvco, run):

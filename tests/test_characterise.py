@@ -269,34 +269,49 @@ def test_preset_known_code():
     assert chosen.run == "table"
 
 
-def test_preset_steps_fine_into_the_window_both_ways():
+def test_preset_steps_fine_where_the_law_leaves_the_window():
+    # at 160 MHz/V fine 9 needs 1.1 V and fine 7 0.85 V; fine 6 needs 0.725 V
+    law_v = np.array([0.0, 0.35, 0.6, 0.85, 1.2])
+    chosen = characterise.preset(known_tuning(160e6 * (law_v - 0.6)), 2, 9, "table")
+    assert (chosen.band, chosen.fine) == (2, 6)
+    assert chosen.vctrl == pytest.approx(0.725)
+    assert "fine 9 stepped to 6" in chosen.run
+
+
+def test_moved_preset_steps_fine_both_ways():
     tuning = known_tuning()
-    # 50 MHz slow at the top level: 0.85 V at fine 5, so one code faster
-    slow = characterise.preset(tuning, 2, 5, "table", offset_hz=-50e6)
+    # 50 MHz slow at 0.6 V and 200 MHz/V: 0.85 V at fine 5, so one code faster
+    slow = characterise.moved_preset(tuning, 2, 5, 0.6, 7.95e9, 200e6, "table")
     assert (slow.band, slow.fine) == (2, 4)
     assert slow.vctrl == pytest.approx(0.75)
-    assert "fine 5 stepped to 4" in slow.run
+    assert slow.kvco == 200e6
+    assert "band 2 fine 5 moved to band 2 fine 4" in slow.run
     # 70 MHz fast: 0.25 V at fine 5, and 0.35 V at fine 6 is inside the margin
-    fast = characterise.preset(tuning, 2, 5, "table", offset_hz=70e6)
+    fast = characterise.moved_preset(tuning, 2, 5, 0.6, 8.07e9, 200e6, "table")
     assert (fast.band, fast.fine) == (2, 7)
     assert fast.vctrl == pytest.approx(0.45)
 
 
-def test_preset_skips_codes_already_tried():
-    tuning = known_tuning()
-    chosen = characterise.preset(tuning, 2, 5, "table", offset_hz=-50e6, skip=(4,))
-    assert chosen.fine == 3
+def test_moved_preset_skips_codes_already_tried():
+    chosen = characterise.moved_preset(known_tuning(), 2, 5, 0.6, 7.95e9, 200e6, "table",
+                                       skip=((2, 4),))
+    assert (chosen.band, chosen.fine) == (2, 3)
     assert chosen.vctrl == pytest.approx(0.65)
 
 
-def test_window_code_fails_when_no_code_reaches_the_window():
-    with pytest.raises(ValueError, match="no fine code of band 2"):
-        characterise.window_code(known_tuning(), 2, 5, offset_hz=-600e6)
+def test_moved_preset_crosses_bands_to_the_window_middle():
+    # 100 MHz slow at fine 0: no fine code of band 2 is fast enough; band 1
+    # fine 2 and 3 expect 0.55 and 0.65 V, band 0 fine 10 exactly 0.6 V
+    chosen = characterise.moved_preset(known_tuning(), 2, 0, 0.6, 7.9e9, 200e6, "table")
+    assert (chosen.band, chosen.fine) == (0, 10)
+    assert chosen.vctrl == pytest.approx(0.6)
 
 
-def test_table_offset_known():
-    tuning = known_tuning()
-    assert characterise.table_offset(tuning, 2, 5, 0.65, 7.98e9) == pytest.approx(-30e6)
+def test_moved_preset_fails_when_no_code_reaches_the_window():
+    with pytest.raises(ValueError, match="no code reaches"):
+        characterise.moved_preset(known_tuning(), 2, 5, 0.6, 5e9, 200e6, "table")
+    with pytest.raises(ValueError):
+        characterise.moved_preset(known_tuning(), 2, 5, 0.6, 7.95e9, -200e6, "table")
 
 
 @pytest.mark.parametrize("table", [[], np.full((BANDS, FINE_CODES - 1), 8e9),
@@ -308,6 +323,8 @@ def test_preset_refuses_a_garbled_table(table):
     garbled = characterise.VcoTuning(table, tuning.law_v, tuning.law_hz, (2, 6), 0.0, {})
     with pytest.raises(ValueError):
         characterise.preset(garbled, 2, 5, "table")
+    with pytest.raises(ValueError):
+        characterise.moved_preset(garbled, 2, 5, 0.6, 7.95e9, 200e6, "table")
 
 
 def test_preset_refuses_a_falling_or_short_law():

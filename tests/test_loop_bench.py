@@ -191,7 +191,7 @@ class FakeRun:
         assert window == (0.35, 0.85)
         if self.fine == 5:
             # the top level is 50 MHz below the table at 0.6 V
-            raise loop_bench.OutsideWindow(0.9, 0.6, 7.95e9)
+            raise loop_bench.OutsideWindow(0.9, 0.6, 7.95e9, 200e6)
         return ("fit", self.fine, kvco)
 
 
@@ -209,7 +209,7 @@ def test_started_run_steps_the_fine_code_with_the_offset(monkeypatch, tmp_path):
     report = loop_bench.Report()
     loop_bench.register_runs(context, "ten", report)
     run, fit = loop_bench.started_run(context, "ten", "ten", 12 * PERIOD, report)
-    assert FakeRun.started == [("ten", 5), ("ten_fine4", 4)]
+    assert FakeRun.started == [("ten", 5), ("ten_code2_4", 4)]
     assert fit == ("fit", 4, pytest.approx(200e6))
     assert context.preset.vctrl == pytest.approx(0.75)
     assert context.restarts == 1
@@ -222,7 +222,7 @@ def test_started_run_fails_when_every_code_stays_outside(monkeypatch, tmp_path):
 
     class Outside(FakeRun):
         def find_lock(self, aim_s, kvco, window=None):
-            raise loop_bench.OutsideWindow(0.9, 0.6, 8.0e9 - 20e6 * (5 - self.fine) - 50e6)
+            raise loop_bench.OutsideWindow(0.9, 0.6, 7.9e9, 200e6)
 
     tuning = known_tuning()
     context = loop_bench.Context(tmp_path, "h", "n", "slow", 1.14,
