@@ -2,6 +2,8 @@
 # test_characterise.py  block characterisation fits and measurements
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -349,3 +351,24 @@ def test_table_preset_from_the_measured_table(monkeypatch, tmp_path):
     assert (chosen.band, chosen.fine, chosen.vctrl) == (2, 5, pytest.approx(0.6))
     assert "vco_bands.sp at tt" in chosen.run
     assert measured is tuning
+
+
+def test_logic_preset_takes_the_kept_code(monkeypatch):
+    from qpll import model_bench
+
+    tuning = known_tuning()
+    figures = {"vco": characterise.Figure(tuning, "vco_bands.sp at tt")}
+    corner = type("C", (), {"folder": Path("search"), "cpu": {}})()
+    monkeypatch.setattr(characterise, "characterise", lambda corner: figures)
+    monkeypatch.setattr(characterise, "model_params", lambda corner, figures: tuning)
+    monkeypatch.setattr(characterise, "write_fit", lambda params, path: path)
+    # the search keeps band 2 fine 6, a step slow of the table's nearest
+    result = type("R", (), {"cpu_s": 90.0})()
+    monkeypatch.setattr(model_bench, "kept_code",
+                        lambda params, folder: (result, 2, 6, 9.8e-6))
+    chosen, params, returned = characterise.logic_preset(corner, "search")
+    assert (chosen.band, chosen.fine) == (2, 6)
+    assert chosen.vctrl == pytest.approx(0.7)
+    assert params is tuning and returned is figures
+    assert corner.cpu["search"] == 90.0
+    assert "logic's search" in chosen.run and "9.80 us" in chosen.run
