@@ -1021,8 +1021,9 @@ def moved_preset(tuning, band, fine, vctrl, frequency, kvco, run, skip=(), targe
     kvco is its slope there. Each code is expected to shift that by the
     table's step between the codes. The nearest fine code of the band whose
     expected vctrl lies inside the window is taken, or, where the band has
-    none, the code of another band expected nearest the window's middle.
-    Codes in skip, as (band, fine), are passed over.
+    none, the code of the nearest band that has one expected nearest the
+    window's middle, as the logic's search settles the band before the fine
+    code. Codes in skip, as (band, fine), are passed over.
     """
     table, _, _ = check_tuning(tuning)
     check_code(band, fine)
@@ -1040,7 +1041,8 @@ def moved_preset(tuning, band, fine, vctrl, frequency, kvco, run, skip=(), targe
     if same:
         chosen = min(same, key=lambda code: (abs(code[1] - fine), code[1]))
     elif inside:
-        chosen = min(inside, key=lambda code: (abs(expected(*code) - 0.5 * (low + high)), code))
+        chosen = min(inside, key=lambda code: (abs(code[0] - band),
+                                               abs(expected(*code) - 0.5 * (low + high)), code))
     else:
         raise ValueError(f"no code reaches 8.0 GHz between {low:.3f} and {high:.3f} V from "
                          f"{frequency / 1e6:.1f} MHz at {vctrl:.3f} V")

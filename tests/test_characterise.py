@@ -301,12 +301,17 @@ def test_moved_preset_skips_codes_already_tried():
     assert chosen.vctrl == pytest.approx(0.65)
 
 
-def test_moved_preset_crosses_bands_to_the_window_middle():
-    # 100 MHz slow at fine 0: no fine code of band 2 is fast enough; band 1
-    # fine 2 and 3 expect 0.55 and 0.65 V, band 0 fine 10 exactly 0.6 V
-    chosen = characterise.moved_preset(known_tuning(), 2, 0, 0.6, 7.9e9, 200e6, "table")
-    assert (chosen.band, chosen.fine) == (0, 10)
+def test_moved_preset_crosses_to_the_nearest_band_at_its_middle():
+    # 90 MHz slow at fine 0: no fine code of band 2 is fast enough; band 1
+    # fine 3 expects 0.6 V and band 0 fine 10 and 11 0.55 and 0.65 V, and
+    # the nearer band wins
+    chosen = characterise.moved_preset(known_tuning(), 2, 0, 0.6, 7.91e9, 200e6, "table")
+    assert (chosen.band, chosen.fine) == (1, 3)
     assert chosen.vctrl == pytest.approx(0.6)
+    # 110 MHz fast at band 5 fine 15: band 6 fine 13 expects 0.6 V
+    fast = characterise.moved_preset(known_tuning(), 5, 15, 0.6, 8.11e9, 200e6, "table")
+    assert (fast.band, fast.fine) == (6, 13)
+    assert fast.vctrl == pytest.approx(0.6)
 
 
 def test_moved_preset_fails_when_no_code_reaches_the_window():
