@@ -1248,6 +1248,9 @@ def started_run(context, bench, stem, aim_s, report):
                      f"at {outside.vctrl:.4f} V, Kvco {outside.kvco / 1e6:.1f} MHz/V")
             context.restarts += 1
             report.cpu["restarts"] = report.cpu.get("restarts", 0.0) + run.transient.cpu_s
+            report.run("restarts", f"qpll_top on transistors at {context.corner}, stopped with "
+                       "the lock point outside the control window at "
+                       + ", ".join(f"band {b} fine {f}" for b, f in tried) + " (schematic)")
             if attempt == WINDOW_RESTARTS:
                 break
             try:

@@ -214,6 +214,8 @@ def test_started_run_steps_the_fine_code_with_the_offset(monkeypatch, tmp_path):
     assert context.preset.vctrl == pytest.approx(0.75)
     assert context.restarts == 1
     assert "band 2 fine 4" in report.runs["ten"]
+    assert "band 2 fine 5" in report.runs["restarts"]
+    assert report.cpu["restarts"] == 60.0
 
 
 def test_started_run_fails_when_every_code_stays_outside(monkeypatch, tmp_path):
