@@ -946,6 +946,10 @@ class VcoTuning:
     misfit: float             # largest table misfit at the measured codes, Hz
     points: dict              # (band, fine, vctrl) -> measured Hz
 
+    @property
+    def tuning_hz(self):
+        return self.table
+
 
 def law_levels(vmid, vdd):
     levels = {0.0, WINDOW_V[0], 0.475, vmid, 0.725, WINDOW_V[1], vdd}
@@ -1037,6 +1041,153 @@ def model_params(corner, figures):
         pd_err_window=detector.value.window,
         runs=runs,
     )
+
+
+# ---------------------------------------------------------------------------
+# Preset codes
+# ---------------------------------------------------------------------------
+# The top-level benches start at a code chosen over the table measured at
+# their own corner, either by the logic's search over the fitted model or
+# by the nearest entry to 8.0 GHz at vmid, which is what the search counts
+# for. The preset vctrl is where the law brings that code to 8.0 GHz. The
+# top level loads the tank more than these runs do, so a bench that finds
+# its lock point outside the control window moves to another code with the
+# frequency and Kvco it measured there and the table's steps between codes.
+
+PRESET_MARGIN_V = 0.05    # kept from the window, for the error in Kvco
+
+
+class Preset(NamedTuple):
+    band: int
+    fine: int
+    vctrl: float          # V, where the code is expected at 8.0 GHz
+    kvco: float           # Hz/V, sizes the first preset step
+    run: str
+
+
+def check_tuning(tuning):
+    """Table and law of a VcoTuning or ModelParams, checked."""
+    table = np.asarray(tuning.tuning_hz, dtype=float)
+    if table.shape != (BANDS, FINE_CODES):
+        raise ValueError(f"the tuning table must be {BANDS} by {FINE_CODES}, got {table.shape}")
+    if not np.all(np.isfinite(table)) or np.any(table <= 0):
+        raise ValueError("the tuning table holds a value that is not a positive frequency")
+    law_v = measure._increasing("law_v", tuning.law_v, minimum=2)
+    law_hz = measure._samples("law_hz", tuning.law_hz, minimum=2)
+    if law_hz.size != law_v.size:
+        raise ValueError("the tuning law's voltages and frequencies differ in length")
+    if np.any(np.diff(law_hz) <= 0):
+        raise ValueError("the tuning law must rise with vctrl")
+    return table, law_v, law_hz
+
+
+def code_vctrl(tuning, band, fine, target=TARGET_HZ):
+    """vctrl at which the law brings a code to target; None beyond the law."""
+    table, law_v, law_hz = check_tuning(tuning)
+    shift = target - table[band][fine]
+    if not law_hz[0] <= shift <= law_hz[-1]:
+        return None
+    return float(np.interp(shift, law_hz, law_v))
+
+
+def inner_window(window=WINDOW_V, margin=PRESET_MARGIN_V):
+    low, high = window[0] + margin, window[1] - margin
+    if low >= high:
+        raise ValueError(f"the window {window} leaves nothing inside a margin of {margin} V")
+    return low, high
+
+
+def check_code(band, fine):
+    if not (0 <= band < BANDS and 0 <= fine < FINE_CODES):
+        raise ValueError(f"no code band {band} fine {fine}")
+
+
+def preset(tuning, band, fine, run):
+    """Preset at the code, or at the nearest fine code of its band whose
+    vctrl by the law lies inside the window; run names what chose the code."""
+    from qpll import model_bench
+
+    check_code(band, fine)
+    low, high = inner_window()
+    for code in sorted(range(FINE_CODES), key=lambda code: (abs(code - fine), code)):
+        vctrl = code_vctrl(tuning, band, code)
+        if vctrl is not None and low <= vctrl <= high:
+            break
+    else:
+        raise ValueError(f"no fine code of band {band} reaches 8.0 GHz between {low:.3f} and "
+                         f"{high:.3f} V by the law")
+    kvco = model_bench.kvco_slope(tuning, vctrl)
+    if not kvco > 0:
+        raise ValueError(f"the law's slope at {vctrl:.3f} V is {kvco:.4g} Hz/V")
+    if code != fine:
+        run += f", fine {fine} stepped to {code} for the control window"
+    return Preset(band, code, vctrl, kvco, run)
+
+
+def moved_preset(tuning, band, fine, vctrl, frequency, kvco, run, skip=(), target=TARGET_HZ):
+    """Preset at another code, from a lock point outside the window.
+
+    The oscillator ran at frequency at vctrl with code (band, fine), and
+    kvco is its slope there. Each code is expected to shift that by the
+    table's step between the codes. The nearest fine code of the band whose
+    expected vctrl lies inside the window is taken, or, where the band has
+    none, the code of the nearest band that has one expected nearest the
+    window's middle, as the logic's search settles the band before the fine
+    code. Codes in skip, as (band, fine), are passed over.
+    """
+    table, _, _ = check_tuning(tuning)
+    check_code(band, fine)
+    if not kvco > 0:
+        raise ValueError(f"Kvco must be positive, got {kvco}")
+    low, high = inner_window()
+
+    def expected(code_band, code_fine):
+        step = table[code_band][code_fine] - table[band][fine]
+        return vctrl + (target - frequency - step) / kvco
+
+    inside = [(b, f) for b in range(BANDS) for f in range(FINE_CODES)
+              if (b, f) not in skip and low <= expected(b, f) <= high]
+    same = [code for code in inside if code[0] == band]
+    if same:
+        chosen = min(same, key=lambda code: (abs(code[1] - fine), code[1]))
+    elif inside:
+        chosen = min(inside, key=lambda code: (abs(code[0] - band),
+                                               abs(expected(*code) - 0.5 * (low + high)), code))
+    else:
+        raise ValueError(f"no code reaches 8.0 GHz between {low:.3f} and {high:.3f} V from "
+                         f"{frequency / 1e6:.1f} MHz at {vctrl:.3f} V")
+    return Preset(chosen[0], chosen[1], float(expected(*chosen)), kvco,
+                  run + f", band {band} fine {fine} moved to band {chosen[0]} fine {chosen[1]} "
+                        f"for the control window")
+
+
+def table_preset(corner):
+    """Preset at the code nearest 8.0 GHz at vmid in the table measured at the
+    corner, and the tuning it came from."""
+    pump = pump_currents(corner)
+    vco = vco_tuning(corner, pump.value.vmid)
+    table, _, _ = check_tuning(vco.value)
+    band, fine = nearest_code(table)
+    chosen = preset(vco.value, band, fine, f"code nearest 8.0 GHz at vmid in the table of "
+                    f"{vco.run}")
+    return chosen, vco.value
+
+
+def logic_preset(corner, folder):
+    """Preset at the code that the logic's search keeps over the model fitted
+    to the corner's block runs, with the block figures and the fit."""
+    from qpll import model_bench
+
+    figures = characterise(corner)
+    params = model_params(corner, figures)
+    write_fit(params, corner.folder / "model_params.json")
+    result, band, fine, released = model_bench.kept_code(params, folder)
+    corner.cpu["search"] = result.cpu_s
+    chosen = preset(params, int(band), int(fine),
+                    f"the logic's search by d_cosim over the model fitted to "
+                    f"{', '.join(figure.run for figure in figures.values())}, hold released "
+                    f"at {released * 1e6:.2f} us")
+    return chosen, params, figures
 
 
 def write_fit(params, path):

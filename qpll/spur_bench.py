@@ -12,8 +12,8 @@ import sys
 import numpy as np
 
 from qpll import measure
-from qpll.characterise import Corner, driver_lines, logic_level, vco_points
-from qpll.loop_bench import PRESETS, REF_HZ, TOP_WIRES, BenchError, Report
+from qpll.characterise import Corner, driver_lines, logic_level, table_preset, vco_points
+from qpll.loop_bench import REF_HZ, TOP_WIRES, BenchError, Report
 
 # ---------------------------------------------------------------------------
 # Bench constants
@@ -34,6 +34,12 @@ CHARGE_TOLERANCE_PS = 2.0
 LOCK_RUNS = 4
 
 KVCO_DELTA_V = 0.05
+
+# The lock deck has no operating point at ss and -40 C (gmin and source
+# stepping fail, every node NaN). A failed run is repeated with 1 Tohm on
+# every node, 0.6 pA on vctrl, which converges.
+SHUNT_OHM = 1e12
+SHUNTED = set()           # run folders whose lock runs needed the shunt
 
 
 # ---------------------------------------------------------------------------
@@ -155,8 +161,9 @@ def code_lines(codes, vdd):
     return [line for net, level in levels.items() for line in logic_level(net, level, vdd)]
 
 
-def lock_body(codes, vdd, vctrl, delay_s):
-    """Detector, pump and filter at vctrl, the reference delayed by delay_s."""
+def lock_body(codes, vdd, vctrl, delay_s, shunt=False):
+    """Detector, pump and filter at vctrl, the reference delayed by delay_s;
+    shunt puts 1 Tohm from every node to ground."""
     edge = EDGE_NS * 1e-9
     high = PERIOD / 2 - 100e-12
     return [
@@ -194,7 +201,7 @@ def lock_body(codes, vdd, vctrl, delay_s):
         f".ic v(vctrl)={vctrl:.6f} v(xlpf.c1top)={vctrl:.6f}",
         "",
         "* edge times to a tenth of a picosecond at the 20 ps step bound",
-        ".option reltol=1e-4",
+        ".option reltol=1e-4" + (f" rshunt={SHUNT_OHM:g}" if shunt else ""),
     ]
 
 
@@ -239,8 +246,17 @@ def lock_run(corner, codes, vctrl, delay_s, stem, part):
     control = ["set wr_singlescale", "set wr_vecnames", f"save {vectors}",
                f"tran {STEP_PS}p {stop:.6e} 0 {STEP_PS}p",
                f"wrdata {stem}.txt {vectors}"]
-    corner.simulate(stem, "qpll spur lock run", lock_body(codes, corner.vdd, vctrl, delay_s),
-                    control, part)
+    shunt = corner.folder in SHUNTED
+    try:
+        corner.simulate(stem, "qpll spur lock run",
+                        lock_body(codes, corner.vdd, vctrl, delay_s, shunt), control, part)
+    except BenchError as error:
+        if shunt:
+            raise
+        print(f"# {stem}: {error}; again with rshunt, and so every later run", file=sys.stderr)
+        SHUNTED.add(corner.folder)
+        corner.simulate(stem, "qpll spur lock run",
+                        lock_body(codes, corner.vdd, vctrl, delay_s, shunt=True), control, part)
     return analyse_lock_run(corner.wave(f"{stem}.txt", stop), corner.vdd, ENABLE_NS * 1e-9)
 
 
@@ -296,7 +312,8 @@ def window_edge(corner, codes, name, report):
                f"(spur_vco_{name}.sp at {corner.name}, schematic)")
     report.run(lock, f"PFD, pump, filter, bias and reference buffer, qpll_vco as the load "
                f"with its tank still, at vctrl {vctrl} V, {len(stems)} runs on the reference "
-               f"delay ({stems[0]} to {stems[-1]} at {corner.name}, schematic)")
+               f"delay ({stems[0]} to {stems[-1]} at {corner.name}, schematic"
+               f"{', 1 Tohm on every node' if corner.folder in SHUNTED else ''})")
     report.add(f"kvco_{name}_mhz_v", kvco / 1e6, vco_run)
     report.add(f"ripple_{name}_uv", abs(ripple[0]) * 1e6, lock)
     report.add(f"vctrl_{name}_v", held, lock)
@@ -321,9 +338,13 @@ def main(argv=None):
     report = Report()
     try:
         corner = Corner.from_environment()
-        if corner.name not in PRESETS:
-            raise BenchError(f"no preset codes for corner {corner.name}")
-        codes = PRESETS[corner.name]
+        preset, _ = table_preset(corner)
+        corner.cpu["search"] = corner.cpu.pop("pump", 0.0) + corner.cpu.pop("vco", 0.0)
+        report.run("search", f"codes at {corner.name}: {preset.run}")
+        report.add("locked_band", preset.band, "search")
+        report.add("locked_fine", preset.fine, "search")
+        report.add("vctrl_preset_v", preset.vctrl, "search")
+        codes = {"band": preset.band, "fine": preset.fine}
         spurs, offsets = [], []
         for name in WINDOW:
             spur, offset = window_edge(corner, codes, name, report)

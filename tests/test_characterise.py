@@ -2,6 +2,8 @@
 # test_characterise.py  block characterisation fits and measurements
 # ---------------------------------------------------------------------------
 
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -330,3 +332,135 @@ def test_model_c2_holds_the_varactor_load_and_wire():
     assert loaded.c2 == pytest.approx(1.7e-12 + 0.48e-12 + 0.11e-12 + wire)
     for run in ("vctrl_load", "lpf_ac", "cp_dc"):
         assert run in loaded.runs["c2"]
+
+
+# ---------------------------------------------------------------------------
+# Preset codes
+# ---------------------------------------------------------------------------
+# Bands 150 MHz apart and fine codes 20 MHz apart, falling from 8.4 GHz, so
+# band 2 fine 5 is exactly 8.0 GHz at vmid; the law is 200 MHz/V about 0.6 V.
+
+def known_tuning(law_hz=None):
+    table = np.array([[8.4e9 - 150e6 * band - 20e6 * fine for fine in range(FINE_CODES)]
+                      for band in range(BANDS)])
+    law_v = np.array([0.0, 0.35, 0.6, 0.85, 1.2])
+    law_hz = 200e6 * (law_v - 0.6) if law_hz is None else np.asarray(law_hz)
+    return characterise.VcoTuning(table, law_v, law_hz, (2, 6), 0.0, {})
+
+
+def test_preset_known_code():
+    tuning = known_tuning()
+    assert characterise.nearest_code(tuning.table) == (2, 5)
+    chosen = characterise.preset(tuning, 2, 5, "table")
+    assert (chosen.band, chosen.fine) == (2, 5)
+    assert chosen.vctrl == pytest.approx(0.6)
+    assert chosen.kvco == pytest.approx(200e6)
+    assert chosen.run == "table"
+
+
+def test_preset_steps_fine_where_the_law_leaves_the_window():
+    # at 160 MHz/V fine 9 needs 1.1 V and fine 7 0.85 V; fine 6 needs 0.725 V
+    law_v = np.array([0.0, 0.35, 0.6, 0.85, 1.2])
+    chosen = characterise.preset(known_tuning(160e6 * (law_v - 0.6)), 2, 9, "table")
+    assert (chosen.band, chosen.fine) == (2, 6)
+    assert chosen.vctrl == pytest.approx(0.725)
+    assert "fine 9 stepped to 6" in chosen.run
+
+
+def test_moved_preset_steps_fine_both_ways():
+    tuning = known_tuning()
+    # 50 MHz slow at 0.6 V and 200 MHz/V: 0.85 V at fine 5, so one code faster
+    slow = characterise.moved_preset(tuning, 2, 5, 0.6, 7.95e9, 200e6, "table")
+    assert (slow.band, slow.fine) == (2, 4)
+    assert slow.vctrl == pytest.approx(0.75)
+    assert slow.kvco == 200e6
+    assert "band 2 fine 5 moved to band 2 fine 4" in slow.run
+    # 70 MHz fast: 0.25 V at fine 5, and 0.35 V at fine 6 is inside the margin
+    fast = characterise.moved_preset(tuning, 2, 5, 0.6, 8.07e9, 200e6, "table")
+    assert (fast.band, fast.fine) == (2, 7)
+    assert fast.vctrl == pytest.approx(0.45)
+
+
+def test_moved_preset_skips_codes_already_tried():
+    chosen = characterise.moved_preset(known_tuning(), 2, 5, 0.6, 7.95e9, 200e6, "table",
+                                       skip=((2, 4),))
+    assert (chosen.band, chosen.fine) == (2, 3)
+    assert chosen.vctrl == pytest.approx(0.65)
+
+
+def test_moved_preset_crosses_to_the_nearest_band_at_its_middle():
+    # 90 MHz slow at fine 0: no fine code of band 2 is fast enough; band 1
+    # fine 3 expects 0.6 V and band 0 fine 10 and 11 0.55 and 0.65 V, and
+    # the nearer band wins
+    chosen = characterise.moved_preset(known_tuning(), 2, 0, 0.6, 7.91e9, 200e6, "table")
+    assert (chosen.band, chosen.fine) == (1, 3)
+    assert chosen.vctrl == pytest.approx(0.6)
+    # 110 MHz fast at band 5 fine 15: band 6 fine 13 expects 0.6 V
+    fast = characterise.moved_preset(known_tuning(), 5, 15, 0.6, 8.11e9, 200e6, "table")
+    assert (fast.band, fast.fine) == (6, 13)
+    assert fast.vctrl == pytest.approx(0.6)
+
+
+def test_moved_preset_fails_when_no_code_reaches_the_window():
+    with pytest.raises(ValueError, match="no code reaches"):
+        characterise.moved_preset(known_tuning(), 2, 5, 0.6, 5e9, 200e6, "table")
+    with pytest.raises(ValueError):
+        characterise.moved_preset(known_tuning(), 2, 5, 0.6, 7.95e9, -200e6, "table")
+
+
+@pytest.mark.parametrize("table", [[], np.full((BANDS, FINE_CODES - 1), 8e9),
+                                   np.where(np.eye(BANDS, FINE_CODES) > 0, np.nan, 8e9),
+                                   np.where(np.eye(BANDS, FINE_CODES) > 0, -1.0, 8e9),
+                                   [[8e9] * FINE_CODES] * (BANDS - 1) + [[8e9] * 3]])
+def test_preset_refuses_a_garbled_table(table):
+    tuning = known_tuning()
+    garbled = characterise.VcoTuning(table, tuning.law_v, tuning.law_hz, (2, 6), 0.0, {})
+    with pytest.raises(ValueError):
+        characterise.preset(garbled, 2, 5, "table")
+    with pytest.raises(ValueError):
+        characterise.moved_preset(garbled, 2, 5, 0.6, 7.95e9, 200e6, "table")
+
+
+def test_preset_refuses_a_falling_or_short_law():
+    with pytest.raises(ValueError):
+        characterise.preset(known_tuning(-200e6 * (np.array([0.0, 0.35, 0.6, 0.85, 1.2]) - 0.6)),
+                            2, 5, "table")
+    short = characterise.VcoTuning(known_tuning().table, np.array([0.6]), np.array([0.0]),
+                                   (2, 6), 0.0, {})
+    with pytest.raises(ValueError):
+        characterise.preset(short, 2, 5, "table")
+
+
+def test_table_preset_from_the_measured_table(monkeypatch, tmp_path):
+    tuning = known_tuning()
+    # the block runs, standing in with known figures
+    monkeypatch.setattr(characterise, "pump_currents", lambda corner: characterise.Figure(
+        characterise.PumpCurrents(np.array([0.35, 0.85]), np.array([1e-4, 1e-4]),
+                                  np.array([1e-4, 1e-4]), 0.6), "cp_dc.sp at tt"))
+    monkeypatch.setattr(characterise, "vco_tuning", lambda corner, vmid: characterise.Figure(
+        tuning, "vco_bands.sp at tt"))
+    chosen, measured = characterise.table_preset(object())
+    assert (chosen.band, chosen.fine, chosen.vctrl) == (2, 5, pytest.approx(0.6))
+    assert "vco_bands.sp at tt" in chosen.run
+    assert measured is tuning
+
+
+def test_logic_preset_takes_the_kept_code(monkeypatch):
+    from qpll import model_bench
+
+    tuning = known_tuning()
+    figures = {"vco": characterise.Figure(tuning, "vco_bands.sp at tt")}
+    corner = type("C", (), {"folder": Path("search"), "cpu": {}})()
+    monkeypatch.setattr(characterise, "characterise", lambda corner: figures)
+    monkeypatch.setattr(characterise, "model_params", lambda corner, figures: tuning)
+    monkeypatch.setattr(characterise, "write_fit", lambda params, path: path)
+    # the search keeps band 2 fine 6, a step slow of the table's nearest
+    result = type("R", (), {"cpu_s": 90.0})()
+    monkeypatch.setattr(model_bench, "kept_code",
+                        lambda params, folder: (result, 2, 6, 9.8e-6))
+    chosen, params, returned = characterise.logic_preset(corner, "search")
+    assert (chosen.band, chosen.fine) == (2, 6)
+    assert chosen.vctrl == pytest.approx(0.7)
+    assert params is tuning and returned is figures
+    assert corner.cpu["search"] == 90.0
+    assert "logic's search" in chosen.run and "9.80 us" in chosen.run
