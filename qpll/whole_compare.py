@@ -21,7 +21,7 @@ from pathlib import Path
 import numpy as np
 
 from qpll import agreement
-from qpll.loop_bench import PRESETS, VCO_HZ, BenchError, model_errors
+from qpll.loop_bench import VCO_HZ, BenchError, model_errors
 from qpll.model_params import ModelParams
 
 FIGURE = re.compile(r"^([a-z_]+) = (\S+)$")
@@ -71,12 +71,14 @@ def read_transient(path):
 def compare(whole_run, loop_run, out):
     whole_run, loop_run = Path(whole_run), Path(loop_run)
     corner = whole_run.name
-    if loop_run.name != corner or corner not in PRESETS:
+    if loop_run.name != corner:
         raise BenchError(f"runs at {corner} and {loop_run.name}: compare one corner")
-    codes = PRESETS[corner]
     figures = printed_figures(whole_run / "command.log")
-    if "preset_error_mv" not in figures:
-        raise BenchError(f"{whole_run / 'command.log'} has no preset_error_mv")
+    missing = [name for name in ("preset_error_mv", "locked_band", "locked_fine")
+               if name not in figures]
+    if missing:
+        raise BenchError(f"{whole_run / 'command.log'} has no {', '.join(missing)}")
+    codes = {"band": int(figures["locked_band"]), "fine": int(figures["locked_fine"])}
     params = ModelParams.from_json(loop_run / "blocks" / "model_params.json")
     refo, errors = read_transient(whole_run / "lock_transient.txt")
     v_start = lock_point(params, codes["band"], codes["fine"]) + figures["preset_error_mv"] * 1e-3
