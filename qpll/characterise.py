@@ -145,13 +145,12 @@ def logic_level(net, level, vdd):
     return [f"v_{net} s_{net} 0 dc {level * vdd:.4f}", f"r_{net} s_{net} {net} 1k"]
 
 
-def bias_lines(divider_load=True):
-    """qpll_bias with diodes like the VCO's and the divider's mirrors; the
-    divider's is left out where the deck holds qpll_quad itself."""
-    lines = [
-        "xbias   en ibias_vco ibias_div ibias_cp vmid vdd 0 qpll_bias",
-        "xlvco   ibias_vco ibias_vco 0 0 sg13_lv_nmos w=12u l=1u ng=4",
-    ]
+def bias_lines(divider_load=True, vco_load=True):
+    """qpll_bias with diodes like the VCO's and the divider's mirrors; each
+    is left out where the deck holds that block itself."""
+    lines = ["xbias   en ibias_vco ibias_div ibias_cp vmid vdd 0 qpll_bias"]
+    if vco_load:
+        lines.append("xlvco   ibias_vco ibias_vco 0 0 sg13_lv_nmos w=12u l=1u ng=4")
     if divider_load:
         lines.append("xldiv   ibias_div ibias_div 0 0 sg13_lv_nmos w=6u  l=1u ng=2")
     return lines
@@ -650,15 +649,18 @@ def window_frequency(time, differential, start=WINDOW_START_S, periods=3):
     return measure.frequency(edges[:periods + 1])
 
 
-def oscillator_lines(vdd):
-    """qpll_vco with its coil, DAC, bias and divider load, codes from sources."""
+def oscillator_lines(vdd, cell="qpll_vco", vco_load=True):
+    """An oscillator cell (qpll_vco by default) with its coil, DAC, bias and
+    divider load, codes from sources. With vco_load the stand-in diode stays
+    on ibias_vco beside the oscillator's own mirror and takes a share of its
+    current."""
     return [
         "vdd     vdd  0 {vdd}",
         *logic_level("en", 1, vdd),
-        *bias_lines(divider_load=False),
+        *bias_lines(divider_load=False, vco_load=vco_load),
         "xlcp    ibias_cp ibias_cp 0 0 sg13_lv_nmos w=40u l=2u ng=4",
         "",
-        "xvco    tankp tankn vctrl vfine band2 band1 band0 ibias_vco vdd 0 qpll_vco",
+        f"xvco    tankp tankn vctrl vfine band2 band1 band0 ibias_vco vdd 0 {cell}",
         "xcoil   tankp tankn vdd 0 qpll_coil",
         "xdiv    tankp tankn di dib dq dqb ibias_div vdd 0 qpll_div2",
         *[f"xcl{name} {name} 0 cap_cmim w=4u l=4u" for name in ("di", "dib", "dq", "dqb")],

@@ -366,7 +366,8 @@ def code_alters(band, fine, vdd):
             for net, bit in characterise.code_bits(band, fine).items()]
 
 
-def vco_kicks(corner, band, fine, vctrl, frequency, kicks=KICKS):
+def vco_kicks(corner, band, fine, vctrl, frequency, kicks=KICKS, cell="qpll_vco",
+              vco_load=True):
     """Impulse sensitivity of the tank from charge kicks in one transient."""
     vdd = corner.vdd
     period = 1 / frequency
@@ -379,7 +380,7 @@ def vco_kicks(corner, band, fine, vctrl, frequency, kicks=KICKS):
                    f"{start + 2 * KICK_EDGE_S + KICK_FLAT_S:.6e} 0"]
     source = ["ikick tankp tankn pwl(" + points[0]] + [f"+ {point}" for point in points[1:]]
     source[-1] += ")"
-    body = characterise.oscillator_lines(vdd) + [
+    body = characterise.oscillator_lines(vdd, cell, vco_load) + [
         "* start-up kick, then the sensitivity kicks",
         "istart  tankp tankn pulse(0 1m 20p 10p 10p 30p 1)",
         *source,
@@ -420,7 +421,7 @@ class VcoNoise:
     coil_conductance: float   # coil loss across the tank at the oscillation, S
 
 
-def vco_noise(corner, band, fine, vctrl, kicks, frequency):
+def vco_noise(corner, band, fine, vctrl, kicks, frequency, cell="qpll_vco", vco_load=True):
     """Tank noise current at each bias point of the cycle, coil apart.
 
     The tank nodes are held by sources at each bias point and the noise
@@ -429,7 +430,7 @@ def vco_noise(corner, band, fine, vctrl, kicks, frequency):
     from its admittance in a copy of it beside the oscillator.
     """
     vdd = corner.vdd
-    body = [line for line in characterise.oscillator_lines(vdd)
+    body = [line for line in characterise.oscillator_lines(vdd, cell, vco_load)
             if not line.startswith("xcoil")]
     body += [
         "vfp     tankp 0 dc {vdd} ac 1",

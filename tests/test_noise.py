@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from qpll import loopcalc, noise
+from qpll import characterise, loopcalc, noise
 
 PLAN = loopcalc.PLAN
 CASES = Path(__file__).parent / "cases"
@@ -142,6 +142,41 @@ def test_oscillator_psd_garbled_fails():
         noise.oscillator_timing_psd([1e6], [1.0, 2.0], [1.0], [0.0, 0.0])
     with pytest.raises(ValueError):
         noise.oscillator_timing_psd([1e6], [1.0, 2.0], [1.0, -1.0], [0.0, 0.0])
+
+
+class RecordingCorner:
+    """Keeps each deck body and stops at the first simulation."""
+    vdd = 1.2
+    name = "tt"
+
+    def __init__(self):
+        self.bodies = []
+
+    def simulate(self, stem, title, body, control, part):
+        self.bodies.append(body)
+        raise characterise.BenchError(f"{stem}: stopped")
+
+
+def oscillator_instances(body):
+    """The oscillator's cell and the devices on its bias net."""
+    cell = [line.split()[-1] for line in body if line.startswith("xvco")]
+    return cell, [line.split()[0] for line in body if " ibias_vco " in f" {line} "]
+
+
+@pytest.mark.parametrize("options, cell, bias", [
+    ({}, "qpll_vco", ["xbias", "xlvco", "xvco"]),
+    ({"cell": "qpll_vco_plain"}, "qpll_vco_plain", ["xbias", "xlvco", "xvco"]),
+    ({"cell": "qpll_vco_plain", "vco_load": False}, "qpll_vco_plain", ["xbias", "xvco"]),
+])
+def test_oscillator_decks_hold_the_named_cell(options, cell, bias):
+    corner = RecordingCorner()
+    kicks = noise.VcoKicks(np.array([0.0, 0.5]), np.array([1e2, -1e2]), 125e-12, 0.0,
+                           np.array([0.0, 0.5]), np.array([1.5, 0.9]), np.array([0.9, 1.5]))
+    with pytest.raises(characterise.BenchError, match="vco_kicks: stopped"):
+        noise.vco_kicks(corner, 2, 10, 0.65, 8e9, **options)
+    with pytest.raises(characterise.BenchError, match="vco_noise: stopped"):
+        noise.vco_noise(corner, 2, 10, 0.65, kicks, 8e9, **options)
+    assert [oscillator_instances(body) for body in corner.bodies] == [([cell], bias)] * 2
 
 
 # ---------------------------------------------------------------------------
