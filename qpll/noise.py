@@ -37,6 +37,8 @@ KICKS = 20
 KICK_A = 1.5e-3
 KICK_FLAT_S = 4e-12
 KICK_EDGE_S = 1e-12
+KICK_READ = 3                     # edges read ahead of each kick, against a free run
+PERIOD_CYCLES = 8                 # cycles after the settling that give the free period
 BIAS_POINTS = 8
 NOISE_SWEEP = "dec 5 1k 20g"
 FLICKER_TOP_HZ = 100e3            # flicker coefficient from the sweep below this
@@ -237,6 +239,44 @@ def kick_delays(edges, kicks, order=3):
     return delays, phases, period, float(np.sqrt(np.mean(residual ** 2)))
 
 
+def kick_steps(kicked, free, kicks, read=KICK_READ):
+    """Settled edge delay of each kick, against a run without kicks.
+
+    kicked and free hold the rising edges of the same start-up with and
+    without the kicks, so their difference holds the kicks alone and no
+    drift has to be fitted. A kick's delay is the change of that difference
+    from the read edges ahead of it to the read edges ahead of the next kick
+    (or the end), by when the tank's amplitude has recovered and the
+    frequency shift that comes with it has died away. Returns (delays s,
+    phases in [0, 1) after the rising edge, period s, rms spread of the
+    difference over the read edges s).
+    """
+    kicked = measure._increasing("kicked edges", kicked, minimum=8)
+    free = measure._increasing("free edges", free, minimum=8)
+    kicks = measure._increasing("kicks", kicks, minimum=2)
+    if read < 1 or read != int(read):
+        raise ValueError(f"read must be a count of edges, got {read!r}")
+    count = min(kicked.size, free.size)
+    if abs(kicked.size - free.size) > 1:
+        raise ValueError(f"the runs have {kicked.size} and {free.size} edges")
+    kicked, free = kicked[:count], free[:count]
+    period = float(np.median(np.diff(free)))
+    difference = kicked - free
+    if np.max(np.abs(difference)) > period / 4:
+        raise ValueError("the kicked run's edges do not pair with the free run's")
+    if kicks[0] <= kicked[read] or kicks[-1] >= kicked[-read]:
+        raise ValueError(f"every kick needs {read} edges before and after it")
+    after = np.searchsorted(kicked, kicks)
+    bounds = np.append(after, count)
+    if np.any(np.diff(bounds) < read + 1):
+        raise ValueError(f"kicks closer than {read + 1} cycles")
+    windows = [difference[bound - read:bound] for bound in bounds]
+    levels = np.array([window.mean() for window in windows])
+    spread = np.concatenate([window - level for window, level in zip(windows, levels)])
+    phases = (kicks - kicked[after - 1]) / (kicked[after] - kicked[after - 1])
+    return np.diff(levels), phases, period, float(np.sqrt(np.mean(spread ** 2)))
+
+
 def periodic_interp(phases, values, points):
     """Linear interpolation over one cycle that wraps from 1 back to 0."""
     phases = np.asarray(phases, dtype=float)
@@ -355,7 +395,7 @@ class VcoKicks:
     phases: np.ndarray        # kick phase after the rising tank crossing
     sensitivity: np.ndarray   # edge delay per kick charge, s/C
     period: float             # s
-    residual: float           # rms misfit of the edge fit, s
+    residual: float           # rms misfit of the edge fit, or spread of the read edges, s
     bias_phases: np.ndarray   # phases of the bias points
     bias_p: np.ndarray        # tankp at the bias points, V
     bias_n: np.ndarray        # tankn at the bias points, V
@@ -366,30 +406,82 @@ def code_alters(band, fine, vdd):
             for net, bit in characterise.code_bits(band, fine).items()]
 
 
+def vco_period(corner, band, fine, vctrl, frequency, cell="qpll_vco", vco_load=True):
+    """Free period of the oscillator at a code and vctrl, from the cycles
+    that follow the kicks' settling time.
+
+    The kicks step through the cycle only if they are placed with the
+    period that the kick run itself will have. A frequency taken from
+    another bench or fixture can be 0.5% off, which at four cycles a kick
+    leaves a third of the cycle without a kick.
+    """
+    vdd = corner.vdd
+    stop = float(f"{SETTLE_S + (PERIOD_CYCLES + 2) / frequency:.4e}")
+    body = characterise.oscillator_lines(vdd, cell, vco_load) + [
+        "istart  tankp tankn pulse(0 1m 20p 10p 10p 30p 1)",
+        ".option klu",
+    ]
+    control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)",
+               *code_alters(band, fine, vdd), f"alter vvc dc = {vctrl:.5f}",
+               f"tran {STEP_S:.4e} {stop:.4e} 0 {STEP_S:.4e}",
+               "wrdata vco_period.txt v(tankp) v(tankn)", "echo @ done 1"]
+    stem = "vco_period"
+    results = corner.simulate(stem, "qpll oscillator free period", body, control, stem)
+    characterise.need(results, ("done",), stem)
+    wave = corner.wave("vco_period.txt", stop)
+    try:
+        edges = measure.crossings(wave["time"], wave["v(tankp)"] - wave["v(tankn)"], 0.0,
+                                  "rise")
+        edges = edges[edges > SETTLE_S]
+        if edges.size < PERIOD_CYCLES:
+            raise ValueError(f"only {edges.size} tank edges after {SETTLE_S:.3g} s")
+    except ValueError as error:
+        raise characterise.BenchError(f"{stem}: {error}") from None
+    return characterise.Figure((edges[-1] - edges[0]) / (edges.size - 1),
+                               corner.run_name(stem))
+
+
 def vco_kicks(corner, band, fine, vctrl, frequency, kicks=KICKS, cell="qpll_vco",
-              vco_load=True):
-    """Impulse sensitivity of the tank from charge kicks in one transient."""
+              vco_load=True, spacing=KICK_SPACING, free_run=False):
+    """Impulse sensitivity of the tank from charge kicks in one transient.
+
+    With free_run the same start-up runs again with the kicks at zero, and
+    each delay is read against it by kick_steps, spacing cycles apart.
+    Otherwise the edges are fitted by kick_delays.
+    """
     vdd = corner.vdd
     period = 1 / frequency
-    starts = kick_times(SETTLE_S, period, kicks)
-    stop = starts[-1] + (KICK_SPACING + 3) * period
+    starts = kick_times(SETTLE_S, period, kicks, spacing)
+    stop = float(f"{starts[-1] + (spacing + 3) * period:.4e}")
     points = ["0 0"]
     for start in starts:
         points += [f"{start:.6e} 0", f"{start + KICK_EDGE_S:.6e} {KICK_A:.4e}",
                    f"{start + KICK_EDGE_S + KICK_FLAT_S:.6e} {KICK_A:.4e}",
                    f"{start + 2 * KICK_EDGE_S + KICK_FLAT_S:.6e} 0"]
-    source = ["ikick tankp tankn pwl(" + points[0]] + [f"+ {point}" for point in points[1:]]
-    source[-1] += ")"
+
+    # The free run keeps the kicks' breakpoints, so both runs take the same
+    # time steps, and only the transconductance that makes them current is
+    # set to zero.
+    if free_run:
+        source = ["vkick kick 0 pwl(" + points[0]] + [f"+ {point}" for point in points[1:]]
+        source[-1] += ")"
+        source.append("gkick tankp tankn kick 0 1")
+    else:
+        source = ["ikick tankp tankn pwl(" + points[0]] + [f"+ {point}" for point in points[1:]]
+        source[-1] += ")"
     body = characterise.oscillator_lines(vdd, cell, vco_load) + [
         "* start-up kick, then the sensitivity kicks",
         "istart  tankp tankn pulse(0 1m 20p 10p 10p 30p 1)",
         *source,
         ".option klu",
     ]
+    transient = f"tran {STEP_S:.4e} {stop:.4e} 0 {STEP_S:.4e}"
     control = ["set wr_singlescale", "set wr_vecnames", "save v(tankp) v(tankn)",
                *code_alters(band, fine, vdd), f"alter vvc dc = {vctrl:.5f}",
-               f"tran {STEP_S:.4e} {stop:.4e} 0 {STEP_S:.4e}",
-               "wrdata vco_kicks.txt v(tankp) v(tankn)", "echo @ done 1"]
+               transient, "wrdata vco_kicks.txt v(tankp) v(tankn)"]
+    if free_run:
+        control += ["alter @gkick[gain] = 0", transient, "wrdata vco_free.txt v(tankp) v(tankn)"]
+    control.append("echo @ done 1")
     stem = "vco_kicks"
     results = corner.simulate(stem, "qpll oscillator impulse sensitivity", body, control,
                               stem)
@@ -400,7 +492,14 @@ def vco_kicks(corner, band, fine, vctrl, frequency, kicks=KICKS, cell="qpll_vco"
     try:
         edges = measure.crossings(time, tankp - tankn, 0.0, "rise")
         edges = edges[edges > 0.6 * SETTLE_S]
-        delays, phases, measured, residual = kick_delays(edges, centres)
+        if free_run:
+            free = corner.wave("vco_free.txt", stop)
+            free_edges = measure.crossings(free["time"], free["v(tankp)"] - free["v(tankn)"],
+                                           0.0, "rise")
+            free_edges = free_edges[free_edges > 0.6 * SETTLE_S]
+            delays, phases, measured, residual = kick_steps(edges, free_edges, centres)
+        else:
+            delays, phases, measured, residual = kick_delays(edges, centres)
         before = edges[edges < starts[0]]
         if before.size < 2:
             raise ValueError("no whole cycle before the first kick")

@@ -34,6 +34,8 @@ BENCHES = {
     "vco_plain": ("benches/vco_plain.sp", "qpll_vco_plain"),
 }
 OFFSET_HZ = 1e6
+KICK_SPACING = 8          # cycles a kick; the amplitude needs about five to recover
+PHASE_GAP_MAX = 0.15      # of a cycle, three kicks' steps
 DECK_FAILED = "vco sweep failed"
 INCLUDE_DEPTH = 4
 
@@ -163,6 +165,14 @@ def lock_point(figures, vdd, source="deck"):
 # Phase noise
 # ---------------------------------------------------------------------------
 
+def largest_gap(phases):
+    """Widest share of the cycle, wrapping from 1 to 0, that holds no kick."""
+    phases = np.sort(np.asarray(phases, dtype=float) % 1.0)
+    if phases.size < 2:
+        raise ValueError("fewer than two kick phases")
+    return float(np.max(np.diff(np.append(phases, phases[0] + 1.0))))
+
+
 def phase_noise_dbc(s_tau, carrier_hz):
     """L(f) in dBc/Hz of a timing PSD (s^2/Hz) at a carrier."""
     if not carrier_hz > 0:
@@ -176,20 +186,26 @@ def phase_noise_dbc(s_tau, carrier_hz):
 def oscillator_noise(corner, report, cell, band, fine, vctrl, frequency, temperature):
     # qpll_bias feeds the oscillator alone, as in qpll_top, so no stand-in
     # diode shares its reference current
-    kicks = noise.vco_kicks(corner, band, fine, vctrl, frequency, cell=cell, vco_load=False)
-    tank = noise.vco_noise(corner, band, fine, vctrl, kicks.value, frequency, cell=cell,
+    period = noise.vco_period(corner, band, fine, vctrl, frequency, cell=cell, vco_load=False)
+    carrier = 1 / period.value
+    kicks = noise.vco_kicks(corner, band, fine, vctrl, carrier, cell=cell, vco_load=False,
+                            spacing=KICK_SPACING, free_run=True)
+    tank = noise.vco_noise(corner, band, fine, vctrl, kicks.value, carrier, cell=cell,
                            vco_load=False)
-    report.cpu["kicks"] = corner.cpu.get("vco_kicks", 0.0)
+    report.cpu["kicks"] = corner.cpu.get("vco_period", 0.0) + corner.cpu.get("vco_kicks", 0.0)
     report.cpu["noise"] = corner.cpu.get("vco_noise", 0.0)
-    carrier = 1 / kicks.value.period
+    gap = largest_gap(kicks.value.phases)
+    if gap > PHASE_GAP_MAX:
+        raise BenchError(f"kicks: {gap:.2f} of the cycle holds no kick")
     try:
         free = noise.vco_timing_psd(np.array([OFFSET_HZ]), kicks.value, tank.value, temperature,
-                                    frequency)
+                                    carrier)
         level = float(phase_noise_dbc(free, carrier)[0])
     except ValueError as error:
         raise BenchError(f"phase noise: {error}") from None
     report.add("pn_vctrl_v", vctrl, "lock_point")
     report.add("pn_f_ghz", carrier / 1e9, "kicks")
+    report.add("kick_phase_gap", gap, "kicks")
     report.add("kick_residual_fs", kicks.value.residual * 1e15, "kicks")
     report.add("pn_1mhz_dbc", level, "noise")
 
