@@ -119,6 +119,82 @@ def test_kick_delays_bad_spacing_fails():
         noise.kick_delays(edges, [1e-9, 2e-9])
 
 
+def kicked_pair(period, delays, kicks, settle=1.0, count=200):
+    """Free and kicked edges of one drifting start-up; each kick's delay
+    builds up over a few cycles, as the tank's amplitude recovers."""
+    n = np.arange(count)
+    free = 1e-9 + n * period + 3e-17 * n ** 2
+    kicked = free.copy()
+    for kick, delay in zip(kicks, delays):
+        later = free > kick
+        cycles = np.cumsum(later) - 1.0
+        kicked[later] += delay * (1 - 0.5 * np.exp(-cycles[later] / settle))
+    return kicked, free
+
+
+def test_kick_steps_recovers_size_sign_and_phase():
+    period = 125.5e-12
+    kicks = noise.kick_times(2.5e-9, period, kicks=12, spacing=8) + 40e-12
+    truth = 20e-15 + 300e-15 * np.cos(2 * np.pi * np.arange(12) / 12)
+    kicked, free = kicked_pair(period, truth, kicks)
+    delays, phases, measured, spread = noise.kick_steps(kicked, free, kicks)
+    assert delays == pytest.approx(truth, abs=3e-15)
+    assert measured == pytest.approx(period, rel=1e-3)
+    assert spread < 3e-15
+    assert np.diff(phases) % 1 == pytest.approx(np.full(11, 1 / 12), abs=0.01)
+    # the same kicks the other way round
+    kicked, free = kicked_pair(period, -truth, kicks)
+    assert noise.kick_steps(kicked, free, kicks)[0] == pytest.approx(-truth, abs=3e-15)
+
+
+def test_kick_steps_bad_runs_fail():
+    period = 125e-12
+    kicks = noise.kick_times(2.5e-9, period, kicks=6, spacing=8) + 40e-12
+    kicked, free = kicked_pair(period, np.full(6, 100e-15), kicks)
+    with pytest.raises(ValueError, match="edges"):
+        noise.kick_steps(kicked[:-5], free, kicks)
+    with pytest.raises(ValueError, match="pair"):
+        noise.kick_steps(kicked + 40e-12, free, kicks)
+    with pytest.raises(ValueError, match="closer"):
+        noise.kick_steps(kicked, free, [kicks[0], kicks[0] + 2 * period])
+    with pytest.raises(ValueError, match="before and after"):
+        noise.kick_steps(kicked, free, [free[1] + 10e-12, kicks[1]])
+
+
+class WaveCorner:
+    """Writes a differential tank sine at a known frequency for every run."""
+    vdd = 1.2
+    name = "tt"
+    wave = characterise.Corner.wave
+    run_name = characterise.Corner.run_name
+
+    def __init__(self, folder, frequency):
+        self.folder = folder
+        self.frequency = frequency
+        self.cpu = {}
+
+    def simulate(self, stem, title, body, control, part):
+        stop = float(next(line for line in control if line.startswith("tran")).split()[2])
+        time = np.arange(0, stop + 1e-12, 0.625e-12)
+        swing = 0.9 * np.sin(2 * np.pi * self.frequency * time)
+        table = np.column_stack([time, 1.2 + swing / 2, 1.2 - swing / 2])
+        np.savetxt(self.folder / f"{stem}.txt", table, header="time v(tankp) v(tankn)",
+                   comments="")
+        return {"done": np.array([1.0])}
+
+
+def test_vco_period_known_answer(tmp_path):
+    # placed with 8.0 GHz, the run reads its own 7.95 GHz
+    period = noise.vco_period(WaveCorner(tmp_path, 7.95e9), 2, 10, 0.65, 8e9)
+    assert period.value == pytest.approx(1 / 7.95e9, rel=1e-5)
+    assert period.run == "vco_period.sp at tt"
+
+
+def test_vco_period_too_short_fails(tmp_path):
+    with pytest.raises(characterise.BenchError, match="tank edges"):
+        noise.vco_period(WaveCorner(tmp_path, 2e9), 2, 10, 0.65, 8e9)
+
+
 def test_periodic_interp_wraps():
     value = noise.periodic_interp([0.1, 0.6], [1.0, 3.0], [0.85, 0.35, 1.1])
     assert value == pytest.approx([2.0, 2.0, 1.0])

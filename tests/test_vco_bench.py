@@ -138,6 +138,14 @@ def test_phase_noise_level_known_answer():
     assert vco_bench.phase_noise_dbc([2 * s_tau], 8e9)[0] == pytest.approx(-96.9897, abs=1e-3)
 
 
+def test_largest_gap_wraps_the_cycle():
+    assert vco_bench.largest_gap([0.1, 0.3, 0.9]) == pytest.approx(0.6)
+    assert vco_bench.largest_gap([0.95, 0.05, 0.5]) == pytest.approx(0.45)
+    assert vco_bench.largest_gap(np.arange(20) / 20 + 0.01) == pytest.approx(0.05)
+    with pytest.raises(ValueError):
+        vco_bench.largest_gap([0.5])
+
+
 @pytest.mark.parametrize("s_tau, carrier", [([0.0], 8e9), ([np.nan], 8e9), ([1e-30], 0.0)])
 def test_phase_noise_level_of_a_bad_input_fails(s_tau, carrier):
     with pytest.raises(ValueError):
@@ -219,11 +227,11 @@ def test_bench_outside_signoff_fails(monkeypatch, capsys):
 def test_noise_failure_fails_the_bench_after_the_deck_figures(monkeypatch, capsys, tmp_path):
     signoff_environment(monkeypatch, tmp_path, DECK_LOG.read_text())
 
-    def vco_kicks(*args, **options):
-        raise characterise.BenchError("vco_kicks: two kicks fall within one cycle")
-    monkeypatch.setattr(noise, "vco_kicks", vco_kicks)
+    def vco_period(*args, **options):
+        raise characterise.BenchError("vco_period: only 3 tank edges after 2.5e-09 s")
+    monkeypatch.setattr(noise, "vco_period", vco_period)
     assert vco_bench.main(["vco"]) == 1
     captured = capsys.readouterr()
     assert "f_low_ghz = 7.38409" in captured.out
     assert "pn_1mhz_dbc" not in captured.out
-    assert "two kicks" in captured.err
+    assert "only 3 tank edges" in captured.err
