@@ -249,7 +249,8 @@ def kick_steps(kicked, free, kicks, read=KICK_READ):
     (or the end), by when the tank's amplitude has recovered and the
     frequency shift that comes with it has died away. Returns (delays s,
     phases in [0, 1) after the rising edge, period s, rms spread of the
-    difference over the read edges s).
+    difference over the read edges s). An edge within a quarter period
+    ahead of a kick can be crossing while the kick flows, so it is not read.
     """
     kicked = measure._increasing("kicked edges", kicked, minimum=8)
     free = measure._increasing("free edges", free, minimum=8)
@@ -267,10 +268,10 @@ def kick_steps(kicked, free, kicks, read=KICK_READ):
     if kicks[0] <= kicked[read] or kicks[-1] >= kicked[-read]:
         raise ValueError(f"every kick needs {read} edges before and after it")
     after = np.searchsorted(kicked, kicks)
-    bounds = np.append(after, count)
-    if np.any(np.diff(bounds) < read + 1):
-        raise ValueError(f"kicks closer than {read + 1} cycles")
-    windows = [difference[bound - read:bound] for bound in bounds]
+    ends = np.append(np.searchsorted(kicked, kicks - period / 4), count)
+    if ends[0] < read or np.any(ends[1:] - read < after + 1):
+        raise ValueError(f"kicks closer than {read + 2} cycles")
+    windows = [difference[end - read:end] for end in ends]
     levels = np.array([window.mean() for window in windows])
     spread = np.concatenate([window - level for window, level in zip(windows, levels)])
     phases = (kicks - kicked[after - 1]) / (kicked[after] - kicked[after - 1])

@@ -7,11 +7,11 @@
 
 The bench deck runs first, as signoff would run it, and every figure that
 it prints is printed again. At the code and vctrl that the deck locked,
-charge kicks in one transient then give the impulse sensitivity and .noise
-at the cycle's bias points gives the noise sources. ngspice has no periodic
-noise analysis and its devices are silent in a transient, so pn_1mhz_dbc is
-an estimate from the schematic. It is given at the oscillator's own
-frequency in the kick run.
+charge kicks read against the same start-up without them give the impulse
+sensitivity, and .noise at the cycle's bias points gives the noise sources.
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so pn_1mhz_dbc is an estimate from the schematic. It is given at
+the oscillator's own frequency in the kick run.
 """
 
 import argparse
@@ -229,8 +229,8 @@ def run(bench, corner, report):
     report.run("deck", f"{path} at {corner.name} (schematic)")
     report.cpu["deck"] = corner.cpu["deck"]
     report.run("lock_point", f"code and vctrl that {path} locked at {corner.name}")
-    report.run("kicks", f"{cell} charge kicks at the locked code, one transient "
-                        f"(vco_kicks, schematic)")
+    report.run("kicks", f"{cell} free period, then charge kicks at the locked code against "
+                        f"a run without them (vco_period, vco_kicks, schematic)")
     report.run("noise", f".noise of {cell} at the bias points of its cycle, with the kicks "
                         f"(vco_noise, estimate from the schematic)")
     oscillator_noise(corner, report, cell, band, fine, vctrl, frequency, temperature)

@@ -147,6 +147,20 @@ def test_kick_steps_recovers_size_sign_and_phase():
     assert noise.kick_steps(kicked, free, kicks)[0] == pytest.approx(-truth, abs=3e-15)
 
 
+def test_kick_steps_leaves_out_an_edge_crossing_during_a_kick():
+    period = 125e-12
+    kicks = noise.kick_times(2.5e-9, period, kicks=6, spacing=8) + 40e-12
+    truth = np.array([300e-15, -200e-15, 100e-15, 250e-15, -300e-15, 50e-15])
+    kicked, free = kicked_pair(period, truth, kicks)
+    # the third kick lands 2 ps after a crossing that it has already moved by half
+    edge = np.searchsorted(free, kicks[2]) - 1
+    kicks[2] = free[edge] + 2e-12
+    kicked, free = kicked_pair(period, truth, kicks)
+    kicked[edge] += truth[2] / 2
+    delays = noise.kick_steps(kicked, free, kicks)[0]
+    assert delays == pytest.approx(truth, abs=3e-15)
+
+
 def test_kick_steps_bad_runs_fail():
     period = 125e-12
     kicks = noise.kick_times(2.5e-9, period, kicks=6, spacing=8) + 40e-12
