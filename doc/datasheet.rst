@@ -50,13 +50,19 @@ against 1.27 µs, overshoot 9.4% against 9.2%).
 2.1 Topology
 ------------
 
-The core is an NMOS cross-coupled pair with a tail source on each side and a
-2 pF cap_cmim Cs from each source to vss. Inversion-mode sg13_lv_nmos
-varactors (rfmode=1) sit between drain and source of each core device,
-coupled through 2 pF on both sides, so that vfine alone sets their bias. They
-set the fine bands inside the coarse bands of a 3-bit binary cap_cmim bank,
-while AC-coupled tank varactors take vctrl. The coil is an external pi model
-(``qpll_coil``) of 0.8 nH differential, whose series R follows its Q.
+The core is an NMOS cross-coupled pair (152 µm a side) with a 2.5 mA tail
+source on each side and a 1.2 pF cap_cmim Cs from each source to vss.
+Inversion-mode sg13_lv_nmos varactors (rfmode=1, ten 32 µm devices a side)
+sit between drain and source of each core device, coupled through 3 pF on
+both sides, so that vfine alone sets their bias. They set the fine bands
+inside the coarse bands of a 3-bit binary cap_cmim bank. Two groups of
+AC-coupled tank varactors take vctrl, one with its gates held at vdd and one
+at 0.76 vdd, so that their C-V curves add into a straight slope over the
+0.35 to 0.85 V window. The fine DAC is a string of 1 kΩ rppd units whose taps
+run from 0.125 to 0.667 vdd, over the drain-source varactors' steep region.
+The coil is an external pi model (``qpll_coil``) of 0.8 nH differential, whose
+series R follows its Q. The oscillator draws 5.1 to 5.6 mA with its
+reference and DAC, 6.4 mW at tt (vco bench, ``doc/runs.rst`` 1.48).
 
 2.2 Changes from the published K-band design
 --------------------------------------------
@@ -79,7 +85,7 @@ pair), section "Proposed VCO". The changes are listed below.
        under each side and the bias can set the current.
    * - Frequency
      - 20.53 to 24.68 GHz
-     - 7.3 to 8.7 GHz over the bands
+     - 7.25 to 8.64 GHz over the bands and corners
      - An 8 GHz tank divided by two gives 4 GHz quadrature.
    * - Varactors
      - accumulation MOS (ratio 3.3)
@@ -92,25 +98,100 @@ pair), section "Proposed VCO". The changes are listed below.
      - vfine sets the fine band while the pump moves only vctrl.
    * - Source node
      - source inductor
-     - 2 pF Cs to vss with a tail source per side
+     - 1.2 pF Cs to vss with a tail source per side
      - Without Cs the source is a small parasitic and the pair does not start
-       at coil Q of 10.
+       at coil Q of 10. Cs is the smallest that keeps the start-up ratio at 2
+       at slow.
    * - Coil
      - on-chip, Q 18.6 at 24 GHz
      - external pi model, Q 10 to 12 at 8 GHz
      - The kit has no inductor model, and the coil sits outside the drawn
        block.
 
-2.3 Swing and the drain-source varactors
-----------------------------------------
+2.3 Tuning
+----------
+
+The table below gives the oscillator on the drawn quadrature block's load at
+each corner (vco bench, schematic, ``doc/runs.rst`` 1.48). Kvco is taken at
+the code nearest 8.0 GHz with vctrl at vmid, which is the code that the band
+search keeps, over 50 mV segments of the control window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Range, GHz
+     - 7.258 to 8.527
+     - 7.253 to 8.644
+     - 7.247 to 8.381
+   * - Least band overlap, MHz
+     - 343
+     - 340
+     - 333
+   * - Least fine span, largest coarse step, MHz
+     - 306, 139
+     - 317, 158
+     - 283, 119
+   * - Least fine step, MHz
+     - 16.9
+     - 9.2
+     - 23.3
+   * - Kvco at the lock point, MHz/V
+     - 336
+     - 329
+     - 356
+   * - Kvco over the window, MHz/V
+     - 217 to 350
+     - 182 to 349
+     - 220 to 361
+   * - Start-up ratio, least of five codes
+     - 2.47
+     - 2.06
+     - 2.76
+
+2.4 Swing, noise and the drain-source varactors
+-----------------------------------------------
 
 In the published design the drain-source varactors enlarge the swing. Here
-they reduce it (vco bench, tt, schematic: 1.88 V against 2.26 V
-peak-to-peak differential without them, vco_plain before its last stress
-change). The rfmode=1 model gives each finger a fixed gate resistance of about
-40 Ω, so each varactor's Q is only 8 to 20 at 8 GHz and the extra loss
-outweighs the Colpitts-like feedback. The varactors still add the fine tuning
-path (fine span 311 MHz at tt).
+they reduce it, at equal tail current and a centre frequency 0.5% apart
+(vco and vco_plain benches, schematic, ``doc/runs.rst`` 1.48 and 1.50).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (slow, fast)
+     - With the varactors
+     - Without
+   * - Swing, Vppd
+     - 1.69 (1.61, 1.72)
+     - 2.17 (2.03, 2.32)
+   * - Source swing over drain swing
+     - 0.140 (0.130, 0.151)
+     - 0.120 (0.111, 0.129)
+   * - Tuning range
+     - 16.1% (17.5, 14.5)
+     - 10.3% (11.2, 9.4)
+   * - Phase noise at 1 MHz, estimate, dBc/Hz
+     - −111.3 (−109.8, −110.8)
+     - −109.2 (−109.4, −109.6)
+
+The source swings only 0.13 to 0.15 of the drain, under the quarter to a
+third that the Colpitts-like feedback needs, because a smaller Cs drops the
+start-up ratio below 2 at slow. Each device's switching current enters its
+source, and the share that returns through the varactor path flows back into
+its own drain, so the tank receives less of the fundamental current and the
+current-limited swing falls. With this coil and inversion-mode devices at
+8 GHz the feedback does not raise the swing (``doc/failures.rst`` 19.1). The
+varactors add the fine tuning path, which widens the range by 6 points, and
+the phase noise estimate is 0.2 to 2 dB lower with them.
+
+The phase noise is estimated from twenty charge kicks in one transient, read
+against a second transient without kicks, and ``.noise`` at eight points of
+the cycle. ngspice has no periodic noise analysis and its devices are silent
+in a transient, so the figures are estimates.
 
 3. Jitter estimate
 ==================

@@ -203,16 +203,21 @@ belongs to later work and is listed in ``signoff/pending``.
      - major
      - Cs sized for a source swing of a quarter to a third of the drain's,
        with a larger drain-source varactor.
-     - *Not built yet*. The vco and vco_plain benches still print the first
-       cut's figures.
+     - Built, and the finding stands: Cs of 1.2 pF, the least that keeps
+       start-up at 2 at slow, gives a source ratio of 0.13 to 0.15 and
+       1.69 against 2.17 Vppd at tt (vco and vco_plain, ``doc/runs.rst``
+       1.48). The feedback cannot raise the swing with this coil and these
+       devices (``doc/failures.rst`` 19.1). Phase noise of both from the
+       kicks and ``.noise`` (1.50).
    * - T2
      - Kvco at the upper window edge is 107 MHz/V at slow, so bandwidth falls
        below 2 MHz after drift.
      - major
      - Tank varactor bias on the steep part of the C-V curve.
-     - *Not built yet*. The spur bench's open runs at the window edges print
-       Kvco of 32 to 39 MHz/V at 0.85 V at every corner, which confirms the
-       finding.
+     - Built: two tank varactor groups with gates at vdd and 0.76 vdd. Kvco
+       182 to 361 MHz/V over the window at every corner (rows
+       ``vco_kvco_low`` and ``vco_kvco_high``, ``doc/runs.rst`` 1.48). The
+       model's Kvco sweep is later work.
    * - T3
      - The divide-by-2 with its buffers does not divide at 8.0 GHz at slow.
      - blocker
@@ -278,7 +283,9 @@ belongs to later work and is listed in ``signoff/pending``.
      - Fine codes 10 to 15 hardly move the frequency.
      - minor
      - DAC end voltages across the varactors' steep region.
-     - *Not built yet*.
+     - Built: taps from 0.125 to 0.667 vdd on 1 kΩ units. Least fine step
+       9.2 to 23.3 MHz over the corners (row ``vco_fine_step``), DAC
+       settling 350 ns at tt and 471 ns at slow (``doc/runs.rst`` 1.48).
 
 4. Review of the amended plan
 =============================
@@ -309,7 +316,10 @@ locked limits, by hand calculation. The table gives the state of each case.
        falls below twice the coarse step and start-up at slow falls to 2.
      - major
      - Cs as small as start-up allows, with a larger drain-source varactor.
-     - *Not built yet*.
+     - Built: Cs 1.2 pF, ten 32 µm varactors a side with 3 pF couplings.
+       Least fine span 306, 317 and 283 MHz against coarse steps of 139, 158
+       and 119 MHz, start-up 2.06 at slow (``doc/runs.rst`` 1.48). The stress
+       rows stay pending (``doc/failures.rst`` 19.3).
    * - U3
      - Tap inverters outside the chop leave 0.88° (1σ) after trim.
      - major
@@ -359,13 +369,18 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - Kvco measured on the tank as the top level loads it, at the kept code
        and the vctrl of lock, with the window on the straight part of the
        curve.
-     - *Not built yet* (``kvco_at_lock`` in ``signoff/pending``).
+     - Built: the vco bench loads the tank with the extracted quadrature
+       block and 150 fF a phase, and reads Kvco at the kept code at the vctrl
+       of 8.0 GHz, 336, 329 and 356 MHz/V (``doc/runs.rst`` 1.48). The
+       bandwidth row is still pending on the model's loop.
    * - V2
      - The model bench's C2 leaves out the 0.48 pF of tank varactors and
        wire on vctrl. With it, peaking at fast is 1.78 dB.
      - major
      - C2 includes the varactor and wire load in every calculation.
-     - *Not built yet* (``model_c2_varactor_load``).
+     - Built: the model bench's C2 holds the running oscillator's varactors,
+       the pump's own load and the top level's wire, each from a block run
+       (205, 209 and 15 fF at tt on the first cut, ``doc/runs.rst`` 1.52).
    * - V3
      - The model's Kvco is fitted from twelve closed cycles while the tank
        drifts, so it reads 149 against 206 MHz/V and the model stands
@@ -386,7 +401,12 @@ cover that belongs to later work and is listed in ``signoff/pending``.
        above 100 ps, with 7 to 8% of each pulse's charge 0.7 to 3 ns late.
      - major
      - Remove the tail's source; characterise with pulse trains of one sign.
-     - *Not built yet* (``pump_charge_tail``).
+     - Built: a small follower with a 2 pF dummy capacitor, and a detector
+       whose pulse ends no longer move with the width. Gain spread 4.7 to
+       7.8% and late charge 0.7 to 1.1% over the corners (rows
+       ``cp_gain_spread`` and ``cp_late_charge``, ``doc/runs.rst`` 1.51). The
+       model's pump does not follow the curve yet
+       (``model_from_block_runs``).
    * - V6
      - The trim moves only the I pair against the Q pair, while the chains'
        I-to-Ib and Q-to-Qb skews spread 2.21 and 1.58 ps rms: 2.36 to 9.75°
@@ -549,7 +569,11 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - minor
      - Presets from the logic's search over the vco bench's table and the
        bench's own secant.
-     - *Not built yet* (``presets_from_design``).
+     - Built: loop and whole take the logic's kept code by d_cosim over the
+       model fitted at the corner, ten and spur the table's nearest code,
+       and all take vctrl from the law and their own secant. spur ran at
+       slow process and −40 °C, where the top level has no operating point
+       (``doc/runs.rst`` 1.54, ``doc/failures.rst`` 19.10).
    * - W1
      - A trim bank on the output slows its edge with the code, so the
        sensor's null moves by about 17% of every correction.

@@ -955,3 +955,122 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
 18.3 Worst-path case stopped before the trim ended
    At the slow table the case stopped at 7.5 µs, before the three-code trim
    ended. It stops at 9 µs.
+
+19. Loop second cut
+===================
+
+19.1 The drain-source varactors still lower the swing (open)
+   With Cs at 1.2 pF, a drain-source varactor of ten 32 µm devices a side
+   and 3 pF couplings, the swing at tt is 1.69 Vppd against 2.17 Vppd for
+   the oscillator without them, at equal tail current and a centre
+   frequency 0.5% apart (recorded run 1.48). The source swings 0.13 to 0.15
+   of the drain, under the quarter to a third that the feedback needs,
+   because the start-up ratio sets Cs: 1.0, 0.9 and 0.6 pF gave 2.00, 1.97
+   and about 1.8 at slow. Each device's switching current enters its
+   source, and the share that returns through the varactor path flows back
+   into its own drain, so the tank receives only the rest of the
+   fundamental current. Both oscillators are current-limited, so the swing
+   falls with that share. At tt, band 4 and Cs of 0.6 pF, the source ratio
+   rose from 0.21 to 0.27 over the fine codes while the swing fell from
+   1.59 to 1.41 Vppd (scratch runs). The oscillator without the varactors
+   already swings its source by 0.12 to 0.16 of the drain through the
+   pair's gate-source capacitance. With this coil and inversion-mode
+   devices at 8 GHz the feedback does not raise the swing, and the
+   datasheet says so.
+
+19.2 Lock point on the knee of the tank varactors (closed)
+   A single group of tank varactors with its gate at 0.85 vdd gave
+   271 MHz/V below 0.725 V and 48 MHz/V above at tt, with the lock point on
+   the knee. With gate bias a fixed fraction of vdd the C-V centre also
+   moves with vdd, from about 0.52 V at slow to 0.65 V at fast. Two groups
+   now sit on the tank, one with its gate at vdd and one at 0.76 vdd,
+   about 0.3 V apart, and their sum gives 182 to 361 MHz/V over the whole
+   window at every corner (recorded run 1.48).
+
+19.3 Oxide and drain stress (open, three attempts)
+   The upper tank varactor group's gate rests at vdd and peaks at vdd plus
+   the swing with vctrl railed at 0 V (1.53 to 1.66 V), and the core's
+   drain to bulk reaches vdd plus the swing (1.57 to 1.71 V). Three
+   attempts were made at fast on scratch decks (recorded run 1.49). A gate
+   at 0.95 vdd behind 0.35 pF gave 1.47 V but Kvco at slow of 173 to
+   433 MHz/V. A coil centre tap 0.2 V below vdd gave 1.48 V of drain peak
+   but left the oxide at 1.64 V. The same tap with the upper group's bias
+   taken from the tank's DC level met both rows at fast but dropped Kvco
+   at slow to 51 MHz/V near 0.85 V. SG13G2 Process Specification,
+   section 2.1, gives the thin-oxide NMOS parameters at V_GS up to 1.65 V
+   and a drain-source breakdown of at least 2.0 V. Both rows stay pending.
+   A gate bias that does not follow vdd, with a lowered centre tap, is the
+   next step.
+
+19.4 Late charge from the pump's follower (closed)
+   The dummy-node follower's input device (160 µm by 0.5 µm) has its gate
+   on vctrl. During a pulse the idle branch pulls the dummy node down a few
+   millivolts, the follower's tail follows, and as the tail recovers over
+   0.7 to 3 ns its gate-source capacitance drags charge into vctrl (about
+   1 fC of 14 fC at 100 ps, tt). The dummy capacitor is now 2 pF, and a
+   follower of a tenth of the width on a third of the current restores the
+   node within the cycle. The late charge fell from 3.9% to 0.65% of a
+   100 ps pulse's charge (recorded run 1.51).
+
+19.5 Detector width transfer (closed)
+   The difference of the up and down widths grew 1.24 ps for each ps of
+   phase error near zero against 1.0 at 100 ps, so the pump's incremental
+   gain read 171 µA at 5 to 10 ps against 124 µA at 70 to 100 ps at tt. The
+   reset gate's 3 µm PMOS stack kicked the later flip-flop output as rst
+   rose, and the pulse ends moved with the pulse's own width. Stiffer
+   flip-flop outputs, a wider clear, a smaller arming stack and a 1.75 µm
+   reset stack bring the spread to 4.7 to 7.8% over the corners. The
+   overlap rose from 140 to 158 ps at tt. A 2 µm stack gave 150 ps of
+   overlap but 10.07% at fast.
+
+19.6 Fine DAC too slow into the larger vfine network (closed)
+   With the taps moved onto the steep region the first string of 1.5 kΩ
+   units settled in 639 ns at tt, over the logic's 560 ns fine wait. The
+   string now has 1 kΩ units and the upper-tap gates are wider: 350 ns at
+   tt and 471 ns at slow (cp bench, recorded run 1.48).
+
+19.7 The block runs starved the oscillator (closed)
+   The fixture of the model's oscillator runs kept the stand-in diode on
+   ibias_vco beside the oscillator's own mirror, so only 67.5 µA of the
+   200 µA reached it at tt. The swing fell to 0.70 Vppd, the tuning law
+   read 437 MHz/V where the top level's secant reads 205 MHz/V, and the
+   table's code nearest 8.0 GHz was about 77 MHz off in the top level. The
+   diode is now left out wherever the oscillator is present.
+
+19.8 Kicks placed by an assumed period (closed for the VCO benches)
+   Kicks spaced 4 + 1/20 of an assumed period step through the cycle only
+   if the period is right. At vco_plain slow the fixture ran 0.45% off and
+   a third of the cycle had no kick, and the edge fit after each kick could
+   not follow the amplitude's recovery, which moved the estimate by up to
+   5 dB. The VCO benches measure the free period first, and read each
+   kick's delay from a second transient without kicks, which leaves 1 to
+   7 fs of spread. The model bench still places its kicks by the fitted
+   law's frequency.
+
+19.9 The top level's tank drifts through vfine and the varactor bias (open)
+   An open run of the top level at tt (recorded run 1.53) fell 0.025 MHz/ns
+   from 8 to 72 ns with vctrl held. vfine rose 2 mV over that time towards
+   its tap, and the tank varactors' gate bias 1.9 mV. Both are pulled off
+   at start-up by charge that the swing pumps through the AC couplings, and
+   recover through the DAC's output resistance into about 8 pF (about
+   70 ns) and through the bias divider into 3 pF. Every other bias node and
+   the supply current were flat after 10 ns. The twelve-cycle run still
+   starts at 16 ns, so the model's fit carries the drift.
+
+19.10 No operating point at slow process and −40 °C (open)
+   The top level finds no operating point at ss and −40 °C with KLU, the
+   default solver or 1 TΩ on every node, and neither does the spur bench's
+   lock deck without the shunt (recorded run 1.54). The same happens on the
+   circuits before this cut. Removing any one of the reference buffer, the
+   detector with the pump, the filter or the oscillator from the spur deck
+   does not cure it, so the cause is not found. The spur bench repeats a
+   failed lock run with the shunt and says so. The ten, loop and whole
+   benches cannot run there.
+
+19.11 Agreement at the logic's own code (open)
+   With the code that the logic's search keeps at tt (band 2, fine 9) the
+   loop bench read 33.45% of agreement against 17.42% for the typed code
+   band 4, fine 4 on the same tree, before the second cut (recorded run
+   1.54). The transistor loop corrected 19.1 ps in the twelve cycles and
+   the model fitted to them 13.0 ps. The cause is not traced. The model's
+   parameters are still fitted to those cycles.

@@ -570,3 +570,112 @@ with the changes that the next commit holds.
    3187 and 3353 s for the same circuits on an idle machine (1.42, 1.43).
    The iq trims took 567 to 853 s of CPU and the skew runs 721 to 746 s of
    wall time.
+
+1.48 Oscillator second cut at every corner
+   ``signoff sim signoff/qpll.toml vco --corner C`` at tt, slow and fast on
+   commit 3832a38, and vco_plain on commit 2dfcf95 (the later commit changes
+   only the DAC), both deck benches before the phase-noise runs were added,
+   schematic with the extracted quadrature block and 150 fF a phase as the
+   tank's load, beside other simulations. CPU is user time a run.
+
+   ===================== ======= ======= ======= ======= ======= =======
+   Figure                vco tt  slow    fast    plain   slow    fast
+   ===================== ======= ======= ======= ======= ======= =======
+   f_low_ghz             7.258   7.253   7.247   7.451   7.419   7.466
+   f_high_ghz            8.527   8.644   8.381   8.259   8.302   8.198
+   overlap_mhz           342.7   339.9   332.7   2.3     −9.4    13.2
+   range_pct             16.09   17.49   14.51   10.28   11.23   9.35
+   swing_vpp             1.685   1.611   1.720   2.172   2.025   2.319
+   source_ratio          0.140   0.130   0.151   0.120   0.111   0.129
+   idd_ma                5.37    5.13    5.58    5.23    5.07    5.41
+   fine_span_mhz         306.3   317.1   283.4
+   coarse_step_mhz       139.1   157.9   119.2   116.4   126.3   105.2
+   fine_min_step_mhz     16.9    9.21    23.3
+   kvco_mhz_v            335.5   329.4   356.0   211.3   240.2   238.8
+   kvco_low_mhz_v        217.1   182.0   220.3   186.6   161.8   196.1
+   kvco_high_mhz_v       349.9   349.4   360.7   253.1   264.9   247.9
+   vctrl_8ghz_v          0.644   0.582   0.651   0.718   0.609   0.473
+   startup_ratio         2.464   2.060   2.757   3.152   2.574   3.563
+   stress_v              1.647   1.571   1.711   1.817   1.702   1.922
+   stress_oxide_v        1.596   1.527   1.655   1.718   1.624   1.803
+   CPU, min              10.7    9.1     10.9    7.0     6.4     6.4
+   ===================== ======= ======= ======= ======= ======= =======
+
+   The oscillator without drain-source varactors has no fine span, so its
+   overlap comes from vctrl alone. The fine span at slow is twice the coarse
+   step with no margin (317.1 against 315.7 MHz). The cp bench on commit
+   3832a38 settled the DAC into the vfine network (about 8.8 pF behind
+   2.6 kΩ a side) in 350, 471 and 259 ns at tt, slow and fast, with taps from
+   0.148 to 0.814 V at tt. The first string of this cut (1.5 kΩ units)
+   settled in 639 ns at tt.
+
+1.49 Stress attempts on the second cut
+   Scratch decks at fast, band 0, fine 0, vctrl at 0 V, the tank loaded by
+   the extracted quadrature block (failure note 19.3). Upper tank varactor
+   group at 0.95 vdd behind 0.35 pF: oxide 1.47 V, drain 1.70 V, Kvco at
+   slow 173 to 433 MHz/V. Coil centre tap at vdd − 0.2 V from a source: drain
+   1.48 V, oxide 1.64 V, swing 1.76 to 1.83 Vppd. The same tap with the
+   upper group biased from the tank's DC level: oxide 1.43 V, drain 1.48 V,
+   Kvco at slow 75 and 51 MHz/V over 0.75 to 0.85 V. None was taken.
+
+1.50 Phase-noise estimate of both oscillators
+   ``signoff sim signoff/qpll.toml vco --corner C`` and vco_plain on the
+   command form of the benches, commit 6cdcf44 (slow of vco on babc1da),
+   schematic, with the second cut's oscillator and the divider's load in the
+   noise fixture. Estimates at the oscillator's own frequency from twenty
+   kicks and .noise at eight points of the cycle. vco: −111.30, −109.83 and
+   −110.82 dBc/Hz at 1 MHz at tt, slow and fast (kick spread 0.95 to
+   2.03 fs). vco_plain: −109.23, −109.38 and −109.57 dBc/Hz (2.8 to
+   7.2 fs). The noise part took 160 to 232 s of CPU a run. The waveforms of
+   the 6cdcf44 runs, read again with babc1da, moved by 0.02 dB or less.
+
+1.51 Pump and detector charge curve
+   ``signoff sim signoff/qpll.toml cp --corner C`` at tt, slow and fast,
+   commit 4b460b3, schematic, 87 to 96 s of CPU a run. Gain spread 5.77,
+   4.67 and 7.84%, mean incremental gain 128.2, 106.9 and 155.2 µA, late
+   charge 0.85, 0.72 and 1.09%, overlap 158.2, 218.3 and 112.1 ps, pump
+   mismatch 0.225, 0.981 and 0.677%. The same bench on the circuits of
+   1731efb (scratch copy, tt) read 16.19% of spread, step gains from 171.2
+   to 124.1 µA and 4.95% of late charge. Kit Monte Carlo of the trains
+   (MOS mismatch only, seeds 1 to 8, tt, scratch deck, run after the design
+   was chosen): spread 4.73 to 6.64%, late charge at most 1.24%, the
+   follower's offset 0.8 to 6.2 mV and the charge at zero error −0.10 to
+   1.69 fC. The trains alone at fs, 125 °C; ss, −40 °C; and ff, 125 °C, all
+   at 1.14 V (scratch): spread 4.75, 4.04 and 7.95%, overlap 181, 218 and
+   136 ps.
+
+1.52 Varactor and pump load on vctrl in the model
+   ``signoff sim signoff/qpll.toml model_linear --corner tt`` on commit
+   ab1ce0c (first-cut oscillator and pump), schematic, 227 s of CPU. The
+   running oscillator put 205 fF on vctrl and the pump 209 fF, so C2 in the
+   model rose from 1.73 to 2.16 pF, peaking from 0.91 to 1.14 dB and
+   bandwidth fell from 5.57 to 5.45 MHz at Kvco 362 MHz/V.
+
+1.53 Open-loop drift of the top level, by node
+   qpll_top at tt on a scratch deck of the loop bench's form, first-cut
+   oscillator (commit ab1ce0c), band 4, fine 4, vctrl held at 0.742 V by the
+   preset fixture, pump off, 80 ns, 746 s of CPU. The frequency over
+   32-period windows fell from 7998.34 MHz at 4 ns to 7997.56 at 20 ns and
+   7996.32 at 72 ns. vfine rose from 0.33319 to 0.33516 V between 10 and
+   72 ns towards its tap of 0.3375 V, and the tank varactors' gate bias
+   from 1.01596 to 1.01782 V. The tank varactor gates settled by 30 ns, and
+   ibias_vco, ibias_div, vmid and the supply current were flat after 10 ns
+   (failure note 19.9).
+
+1.54 Codes and presets from the corner's own runs
+   Runs of the preset selection on the first-cut oscillator and pump
+   (branch commits 177bc9a and earlier), schematic. spur at tt, slow and
+   fast: codes 5/1, 2/8 and 2/11 from the table's search, −94.84, −89.52 and
+   −103.49 dBc, 104 to 119 s of CPU. spur at slow process and −40 °C
+   (``--at temp=-40``): code 1/9, −86.25 dBc, 7.85 ps of static offset,
+   with the shunt. ten at the same corner: no operating point (129 s). ten
+   at slow process and 27 °C: code 1/12, count 0, sign 1, late 8.56 ps and
+   early 13.60 ps corrected, Kvco 299 MHz/V, 1695 s with the default solver.
+   ten at tt: the table's code 5/1 put the lock point outside the window,
+   and the restart at 4/4 gave count 0, sign 1, 16.32 and 9.41 ps
+   corrected, 1652 s of CPU (348 s of it the abandoned run). An earlier
+   form of the restart (commit 73c3a5f) went to 1/15 and read sign −1,
+   because the start-up drift of 0.0395 MHz/ns aimed the window 1 MHz
+   slow. loop at tt with the logic's kept code 2/9: lock error 4.97 ps,
+   agreement 33.45% (settling 17.21%), Kvco 195 MHz/V, 1391 s of CPU. The
+   same tree with the typed code 4/4 read 17.42% and 7.23 ps.
