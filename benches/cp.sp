@@ -301,7 +301,7 @@ let id[1] = -dn2 * 1e6
 let id[2] = -dn3 * 1e6
 let icpmean = (iu + id) / 2
 let mism = 100 * abs(iu - id) / icpmean
-let err  = 100 * abs(icpmean - 90) / 90
+let err  = 100 * abs(icpmean - 120) / 120
 let rfilter = -v(rtop)[0] / ir
 let icpr = icpmean[1] * 1e-6 * rfilter
 let rkohm = rfilter / 1000
@@ -326,8 +326,8 @@ echo "icp_dn_ua = $&idvmid"
 * into vctrl and -1 when it sinks, dn_sign +1 when down sinks from vctrl and
 * -1 when it sources. A current under a tenth of Icp, or signs that differ
 * between points, give 0, so a dead switch never passes.
-let upsign = vecmin(iu gt 9) - vecmin(iu lt -9)
-let dnsign = vecmin(id gt 9) - vecmin(id lt -9)
+let upsign = vecmin(iu gt 12) - vecmin(iu lt -12)
+let dnsign = vecmin(id gt 12) - vecmin(id lt -12)
 echo "up_sign = $&upsign"
 echo "dn_sign = $&dnsign"
 let mx = vecmax(mism)

@@ -29,7 +29,7 @@ ENABLE_NS = 4.0          # a quarter cycle before the second edges
 SKIP_CYCLES = 1          # after the enable, before the window
 CYCLES = 2               # reference cycles in the window
 STEP_PS = 20.0
-ICP_GUESS = 90e-6        # aims the second run only
+ICP_GUESS = 120e-6       # aims the second run only
 CHARGE_TOLERANCE_PS = 2.0
 LOCK_RUNS = 4
 

@@ -47,7 +47,7 @@ xovco ibias_vco vp vdd vdd sg13_lv_pmos w=40u l=1u ng=10   $ 200 uA
 xodiv ibias_div vp vdd vdd sg13_lv_pmos w=20u l=1u ng=5    $ 100 uA
 
 * ---------------------------------------------------------------------------
-* Pump current, vmid across 6.67 kohm of filter units
+* Pump current, vmid across one 5 kohm unit
 * ---------------------------------------------------------------------------
 * Amplifier with the sense node on the mirror-diode side, so its output
 * (pcp) rises with vsense.
@@ -58,24 +58,8 @@ xap2 pcp  ndio   vdd   vdd sg13_lv_pmos w=4u  l=1u
 xat  atail vn    vss   vss sg13_lv_nmos w=2u  l=1u      $ 20 uA
 xcc  pcp  vdd            cap_cmim     w=36u l=36u       $ 2 pF dominant pole
 
-xcpi vsense pcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8    $ 90 uA at vmid
-
-* Three strings of four filter units, so Icp*R is 2.25 vmid. The loop's
-* bandwidth at the oscillator's measured Kvco of 330 to 360 MHz/V then
-* stays within 2.5 to 4 MHz at every corner.
-xcra1 vsense cra1 vss   rppd         w=1u  l=19.19u
-xcra2 cra1   cra2 vss   rppd         w=1u  l=19.19u
-xcra3 cra2   cra3 vss   rppd         w=1u  l=19.19u
-xcra4 cra3   vss  vss   rppd         w=1u  l=19.19u
-xcrb1 vsense crb1 vss   rppd         w=1u  l=19.19u
-xcrb2 crb1   crb2 vss   rppd         w=1u  l=19.19u
-xcrb3 crb2   crb3 vss   rppd         w=1u  l=19.19u
-xcrb4 crb3   vss  vss   rppd         w=1u  l=19.19u
-xcrc1 vsense crc1 vss   rppd         w=1u  l=19.19u
-xcrc2 crc1   crc2 vss   rppd         w=1u  l=19.19u
-xcrc3 crc2   crc3 vss   rppd         w=1u  l=19.19u
-xcrc4 crc3   vss  vss   rppd         w=1u  l=19.19u
-
+xcpi vsense pcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8    $ 120 uA at vmid
+xcrs vsense vss vss     rppd         w=1u  l=19.19u     $ same unit as the filter R
 xcpo ibias_cp pcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 xcoff pcp en vdd vdd    sg13_lv_pmos w=1u  l=0.13u
 

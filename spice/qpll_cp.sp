@@ -8,7 +8,7 @@
 * Sink mirror
 * ---------------------------------------------------------------------------
 * Long gates hold the sink within a few percent from vctrl = 0.35 to 0.85 V.
-xmnd  ibias ibias vss   vss sg13_lv_nmos w=40u  l=2u    ng=4   $ 90 uA at 0.37 V
+xmnd  ibias ibias vss   vss sg13_lv_nmos w=40u  l=2u    ng=4   $ 120 uA at 0.4 V
 xmns  nsink ibias vss   vss sg13_lv_nmos w=40u  l=2u    ng=4   $ 1:1 sink
 xmnr  nrep  ibias vss   vss sg13_lv_nmos w=10u  l=2u           $ replica, 1:4
 
