@@ -11,7 +11,7 @@ SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
 BENCHES := vco vco_plain div2 div16 cp skew skew_null iq spur ten model model_linear logic logic_trim
 
-.PHONY: all flow layout layout-plot iq-logic iq-duty-case quad crossings loop loop-preset-error loop-compare vco-table plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
+.PHONY: all flow layout layout-plot iq-logic iq-duty-case quad crossings loop loop-preset-error loop-compare vco-table tuning-case plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 
 all: loop
 
@@ -53,6 +53,20 @@ crossings: layout
 # The full tuning table of the oscillator, whose log gives the logic's cases
 vco-table:
 	$(call SIM,vco_table)
+	$(MAKE) tuning-case RUN=build/sim/vco_table
+
+# The logic bench's tuning table at CORNER, written from a vco_table run's log
+RUN    ?= build/sim/vco_table
+COMMIT ?= $(shell git rev-parse --short HEAD)
+tuning-case:
+	{ echo "* Tuning of every band and fine code of qpll_vco at the $(CORNER) corner, written by"; \
+	  echo "* make tuning-case from the log of the vco_table bench run"; \
+	  echo "* \`signoff sim signoff/qpll.toml vco_table --corner $(CORNER)\` of commit $(COMMIT) on"; \
+	  echo "* the schematic with the extracted quadrature block as the tank's load (run folder"; \
+	  echo "* $(RUN)/spec/vco_table/$(CORNER)). low is the frequency at vctrl = 0.35 V and high"; \
+	  echo "* at 0.85 V, in Hz."; \
+	  grep '^tuning band' $(RUN)/spec/vco_table/$(CORNER)/run.log; } > tests/cases/vco_tuning_$(CORNER).log
+	test "$$(grep -c '^tuning band' tests/cases/vco_tuning_$(CORNER).log)" -eq 128
 
 # Datasheet plots, generated here and committed under doc/plots
 plots: vco-table settling-plot noise-plot

@@ -53,11 +53,17 @@ xid2n dn  dnb  0    0    sg13_lv_nmos w=2u l=0.13u
 * ---------------------------------------------------------------------------
 * Filter resistor copy
 * ---------------------------------------------------------------------------
-* The three units of qpll_lpf, biased at vmid, give R at this corner.
+* The nine units of qpll_lpf, biased at vmid, give R at this corner.
 vr   rtop 0 {vdd/2}
-xrf1 rtop rf12 0 rppd w=1u l=19.19u
-xrf2 rf12 rf23 0 rppd w=1u l=19.19u
-xrf3 rf23 0    0 rppd w=1u l=19.19u
+xrf1 rtop rf12 0 rppd w=1u l=4.7u
+xrf2 rf12 rf23 0 rppd w=1u l=4.7u
+xrf3 rf23 rf34 0 rppd w=1u l=4.7u
+xrf4 rf34 rf45 0 rppd w=1u l=4.7u
+xrf5 rf45 rf56 0 rppd w=1u l=4.7u
+xrf6 rf56 rf67 0 rppd w=1u l=4.7u
+xrf7 rf67 rf78 0 rppd w=1u l=4.7u
+xrf8 rf78 rf89 0 rppd w=1u l=4.7u
+xrf9 rf89 0    0 rppd w=1u l=4.7u
 
 * ---------------------------------------------------------------------------
 * Oscillator as the DAC's load

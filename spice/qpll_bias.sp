@@ -47,7 +47,7 @@ xovco ibias_vco vp vdd vdd sg13_lv_pmos w=40u l=1u ng=10   $ 200 uA
 xodiv ibias_div vp vdd vdd sg13_lv_pmos w=20u l=1u ng=5    $ 100 uA
 
 * ---------------------------------------------------------------------------
-* Pump current, vmid across one 5 kohm unit
+* Pump current, vmid across four 1.25 kohm filter units
 * ---------------------------------------------------------------------------
 * Amplifier with the sense node on the mirror-diode side, so its output
 * (pcp) rises with vsense.
@@ -59,7 +59,10 @@ xat  atail vn    vss   vss sg13_lv_nmos w=2u  l=1u      $ 20 uA
 xcc  pcp  vdd            cap_cmim     w=36u l=36u       $ 2 pF dominant pole
 
 xcpi vsense pcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8    $ 120 uA at vmid
-xcrs vsense vss vss     rppd         w=1u  l=19.19u     $ same unit as the filter R
+xcr1 vsense cr12 vss    rppd         w=1u  l=4.7u       $ same unit as the filter R
+xcr2 cr12   cr23 vss    rppd         w=1u  l=4.7u
+xcr3 cr23   cr34 vss    rppd         w=1u  l=4.7u
+xcr4 cr34   vss  vss    rppd         w=1u  l=4.7u
 xcpo ibias_cp pcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 xcoff pcp en vdd vdd    sg13_lv_pmos w=1u  l=0.13u
 
