@@ -286,8 +286,7 @@ def test_never_counts_only_inside_its_span():
 
 def test_table_source_names_the_run():
     assert logic_bench.table_source("slow") == (
-        "tests/cases/vco_tuning_slow.log, vco bench at slow, commit 86ef53c, "
-        "run build/rec/vco_table_slow/spec/vco_table/slow")
+        "tests/cases/vco_tuning_slow.log, vco bench at slow, commit c42574f, run build/rec/vco_slow")
 
 
 def test_table_without_its_run_fails(tmp_path, monkeypatch):
