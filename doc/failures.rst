@@ -1074,3 +1074,22 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    1.54). The transistor loop corrected 19.1 ps in the twelve cycles and
    the model fitted to them 13.0 ps. The cause is not traced. The model's
    parameters are still fitted to those cycles.
+
+19.12 Logic bench cases on the second cut's tables (open)
+   On the second cut's tuning tables three checks of the logic bench fail
+   (recorded run 1.55). In band_zero the target sits at band 0, fine 0 of
+   the slow table, and the search keeps fine 1, which is 7 to 8 MHz away
+   while a fine count resolves 15.6 MHz. In divider_stop the target falls
+   in band 6 at tt, so the coarse search tries band 7 for its last bit,
+   which the check counts as an extreme band visited only to bracket. In
+   worst_path the fast table no longer drives the fine search into its
+   repeat. The bench still reads the first cut's tables, and these cases
+   are to be reworked with the search's resolution against the smaller
+   fine steps.
+
+19.13 A lower pump current widened the pump's spread (closed)
+   Icp of 90 µA, to bring the bandwidth at fast from 5.29 MHz under 4 MHz,
+   raised the gain spread at fast to 10.64% and the mismatch at slow to
+   2.77%, because the switches' charge injection does not scale with the
+   current (recorded run 1.56). Icp stays at 120 µA, and R and C1 were
+   scaled instead, with the zero kept at 750 ns.

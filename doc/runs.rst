@@ -679,3 +679,43 @@ with the changes that the next commit holds.
    slow. loop at tt with the logic's kept code 2/9: lock error 4.97 ps,
    agreement 33.45% (settling 17.21%), Kvco 195 MHz/V, 1391 s of CPU. The
    same tree with the typed code 4/4 read 17.42% and 7.23 ps.
+
+1.55 Tuning tables of the second cut and the logic bench on them
+   ``signoff sim signoff/qpll.toml vco_table --corner C`` at tt, slow and
+   fast on commit 86ef53c, schematic with the extracted quadrature block as
+   the tank's load, about 41 CPU minutes a run beside other simulations.
+   The full sweeps give the least fine step of every band as 8.06, 7.20
+   and 4.55 MHz at tt, slow and fast, and the frequency falls with every
+   fine code. ``make tuning-case`` wrote the three logs, and the logic bench
+   (``signoff sim signoff/qpll.toml logic``, commit fd20002) read 3 failed
+   checks of 21 cases on them: band_zero kept (0, 1), divider_stop visited
+   band 7 with the kept code in band 6, and worst_path at fast did not
+   repeat its fine search. search_shifts missed one shift at tt. The worst
+   path took 23.37 µs. The bench was put back on the first cut's tables
+   (failure note 19.12).
+
+1.56 Loop filter for the second cut
+   ``signoff sim signoff/qpll.toml model --corner C`` and cp at tt, slow
+   and fast, schematic. With Icp at 120 µA, R 15 kΩ and C1 50 pF (commit
+   1fbd227) the model read 4.32, 3.76 and 5.29 MHz of bandwidth and 0.78,
+   0.81 and 0.82 dB of peaking. With Icp cut to 90 µA (commit e511762) the
+   cp bench read 10.64% of gain spread at fast and 2.77% of mismatch at slow,
+   so that change was reverted (failure note 19.13). With R of nine 1.25 kΩ
+   units (11.49 kΩ at tt), C1 of 66.9 pF and Icp set by four of the same
+   units (commit b4f9239) the model read 3.30, 2.91 and 4.09 MHz and 0.68,
+   0.64 and 0.68 dB at Kvco 321, 301 and 368 MHz/V, with C2 on vctrl 2.21,
+   2.37 and 2.05 pF (397 to 410 fF of it the varactors, 64 to 67 fF the
+   pump). The jitter estimate was 0.152, 0.200 and 0.119 ps, and the cp
+   bench kept 5.81, 4.69 and 7.91% of gain spread and 0.22 to 1.05% of
+   mismatch, with Icp 120.6, 101.9 and 143.8 µA.
+
+1.57 Ten cycles and the settling run at tt on the second cut
+   ``signoff sim signoff/qpll.toml ten --corner tt`` and loop on commit
+   1fbd227 (second-cut oscillator, first loop filter), schematic, beside
+   seven other runs. ten: code 3/4 from the table without a restart, count
+   0, sign 1, 20.28 ps corrected from 40 ps late and 8.97 ps from 40 ps
+   early, 31.7 mW, 1495 s of CPU. The table put the lock point at 0.589 V
+   and the top level at 0.750 V, about 47 MHz apart. loop: the logic's code
+   restarted once to 2/8, lock error 8.45 ps, agreement 3.30% (twelve
+   cycles) and 1.72% (settling), Kvco 191 MHz/V from the twelve cycles,
+   1763 s of CPU.
