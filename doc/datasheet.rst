@@ -17,32 +17,42 @@ loop through a TSPC phase-frequency detector, a current-steering pump and a
 passive second-order filter. The process is IHP SG13G2 with its thin-oxide
 sg13_lv devices, rppd resistors and cap_cmim capacitors.
 
-The loop values are those of the table below. The pump current is vmid across
-an rppd resistor matched to the filter's R, so Icp·R follows the supply and
-not the resistor corner.
+The loop values are those of the table below. The pump current is vmid
+across four rppd units of the kind that make the filter's R, so Icp·R is
+2.25 vmid and follows the supply, not the resistor corner. The values were
+chosen from the oscillator's Kvco at the kept code, 320 to 370 MHz/V over
+the corners, for a bandwidth of 2.5 to 4 MHz. C2 on vctrl holds the
+filter's 1.73 pF, the tank varactors (about 400 fF), the pump's own load
+(about 65 fF) and wiring.
 
 .. list-table::
    :header-rows: 1
 
    * - Parameter
-     - Value
+     - Value at tt
    * - Pump current Icp
-     - 120 µA at tt
-   * - Filter R, C1, C2
-     - 15 kΩ, 50 pF, 1.7 pF
-   * - Kvco at the locked code (design range)
-     - 250 MHz/V (175 to 375 MHz/V)
-   * - Bandwidth and peaking, linear loop at 250 MHz/V
-     - 3.15 MHz, 0.71 dB
-   * - Phase margin
-     - 66°
+     - 120 µA (102 and 144 µA at slow and fast)
+   * - Filter R, C1
+     - 11.5 kΩ (nine 1.25 kΩ units), 66.9 pF
+   * - C2 on vctrl, with varactors, pump and wiring
+     - 2.21 pF
+   * - Kvco at the kept code
+     - 321 MHz/V
+   * - Bandwidth, peaking, phase margin
+     - 3.30 MHz, 0.68 dB, 66°
    * - Control window
      - 0.35 to 0.85 V
 
-The linear figures come from ``python3 -m qpll.loopcalc``, the loop formula
-with the plan's values, and agree within 2% with the behavioural loop deck
-``model/loop_beh.sp`` (phase step of 50 ps: settling to 1 ps in 1.29 µs
-against 1.27 µs, overshoot 9.4% against 9.2%).
+The loop figures are the model bench's at tt (``doc/runs.rst`` 1.56). Over
+the corners the bandwidth is 2.91 to 4.09 MHz and the peaking 0.64 to
+0.68 dB, and at tt both rows hold for Kvco from 0.63 to 1.51 times the
+measured value.
+
+The pump is driven by the detector with a reset overlap of 158 ps at tt.
+Trains of pulses of one sign through the detector give an incremental gain
+within 5.8% of its mean from 5 to 100 ps of phase error at tt (4.7 and 7.9%
+at slow and fast), and under 1.1% of each pulse's charge arrives more than
+0.7 ns after it (cp bench, ``doc/runs.rst`` 1.51 and 1.56).
 
 2. Oscillator
 =============
