@@ -76,9 +76,14 @@ class Corner:
         lines = [f"* {title}", f".include {self.header}", f".include {self.netlist}", "",
                  *body, "", ".control", "set num_threads=1", *control, "quit", ".endc",
                  ".end"]
+        text = self.run("\n".join(lines) + "\n", stem, part)
+        return read_results(text, f"{stem}.sp")
+
+    def run(self, text, stem, part):
+        """Run a deck's text as stem.sp in the folder and return its log."""
         deck = self.folder / f"{stem}.sp"
         log = self.folder / f"{stem}.log"
-        deck.write_text("\n".join(lines) + "\n")
+        deck.write_text(text)
 
         # ngspice's notes on stderr are unbuffered and would split the
         # buffered result lines, so the two streams go to separate files
@@ -98,7 +103,7 @@ class Corner:
         for line in (text + "\n" + errors.read_text(errors="replace")).splitlines():
             if line.startswith("Error") or "simulation(s) aborted" in line:
                 raise BenchError(f"{deck.name}: {line.strip()}")
-        return read_results(text, deck.name)
+        return text
 
     def wave(self, name, minimum_stop):
         wave = measure.read_wrdata(self.folder / name, drop_repeated_times=True)

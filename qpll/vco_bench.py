@@ -18,8 +18,6 @@ import argparse
 import math
 import os
 import re
-import resource
-import subprocess
 import sys
 from pathlib import Path
 
@@ -80,26 +78,7 @@ def deck_text(path, header, netlist):
 
 def run_deck(corner, path, stem="deck"):
     """Run the bench deck in the corner's folder and return what it printed."""
-    deck = corner.folder / f"{stem}.sp"
-    log = corner.folder / f"{stem}.log"
-    errors = corner.folder / f"{stem}.err"
-    deck.write_text(deck_text(path, corner.header, corner.netlist))
-
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    with open(log, "w") as stream, open(errors, "w") as error_stream:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=corner.folder,
-                                stdout=stream, stderr=error_stream)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    corner.cpu[stem] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    print(f"# {stem}: {corner.cpu[stem]:.1f} s CPU", file=sys.stderr)
-
-    text = log.read_text(errors="replace")
-    if result.returncode != 0:
-        raise BenchError(f"ngspice failed on {deck.name} (exit {result.returncode})")
-    for line in (text + "\n" + errors.read_text(errors="replace")).splitlines():
-        if line.startswith("Error") or "simulation(s) aborted" in line:
-            raise BenchError(f"{deck.name}: {line.strip()}")
-    return text
+    return corner.run(deck_text(path, corner.header, corner.netlist), stem, stem)
 
 
 def deck_figures(text, source="deck"):
