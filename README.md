@@ -267,10 +267,16 @@ runs it with the preset 10 mV off:
 `make loop-compare` then runs the model, as the loop bench at the same
 corner fitted it (`make settling-plot`), from the whole run's start and
 prints its agreement over the whole settling. `make vco-table` sweeps all
-128 codes of the oscillator; its log gives the logic bench's tuning tables
-and the least fine step of every band. The vco bench in CI runs the band
-ends and the codes either side of 8.0 GHz only, which hold every vco row
-because the fine tuning falls monotonically in each recorded full sweep.
+128 codes of the oscillator at `CORNER` and writes the logic bench's tuning
+table for that corner (`tests/cases/vco_tuning_CORNER.log`, through
+`make tuning-case`), and its log gives the least fine step of every band.
+The vco bench in CI runs the band ends and the codes either side of 8.0 GHz
+only, which hold every vco row because the fine tuning falls monotonically
+in each recorded full sweep. Both oscillator benches then estimate the
+phase noise at the kept code from charge kicks and `.noise`. The loop, ten,
+whole and spur benches choose their codes at the corner they run at, from
+the logic's search (loop, whole) or the nearest code of a tuning table they
+measure (ten, spur), so they also run at a crossing (`--at temp=-40`).
 
 The tests run the measurement library's unit tests, then `signoff run` on
 every configuration in `signoff/`, then print `signoff/pending`:
