@@ -719,3 +719,18 @@ with the changes that the next commit holds.
    restarted once to 2/8, lock error 8.45 ps, agreement 3.30% (twelve
    cycles) and 1.72% (settling), Kvco 191 MHz/V from the twelve cycles,
    1763 s of CPU.
+
+1.58 Ten cycles and the settling run with the second cut's loop
+   ``signoff sim signoff/qpll.toml ten --corner C`` at tt, slow and fast,
+   loop at fast, and spur at tt, commit 2c16049, schematic, seven runs
+   sharing the machine. ten: codes 3/4, 3/6 and 1/8 from the table without
+   a restart, count 0 and sign 1 at every corner, 18.27, 7.89 and 23.96 ps
+   corrected from 40 ps late and 7.89, 4.67 and 12.39 ps from 40 ps early,
+   analog power 31.7, 27.2 and 36.8 mW, 1634, 1600 and 1562 s of CPU. The
+   top level locked at 0.750, 0.800 and 0.795 V where the table put 0.589,
+   0.564 and 0.620 V, so it runs 45 to 65 MHz below the block runs' fixture.
+   loop at fast: code 1/8 without a restart, lock error 2.41 ps, agreement
+   27.90% (twelve cycles) and 5.83% (settling), 1629 s of CPU. spur at tt:
+   −92.67 dBc. The loop runs at tt and slow restarted once each, because
+   the logic's code put the lock point at 0.860 and 0.909 V, and were
+   stopped unfinished to free the machine for CI.
