@@ -90,7 +90,10 @@ LOOP_LEVER_V = -0.03      # preset step after the twelve cycles, for the load on
 # tail of the settling holds C1; a phase step alone hardly does (C1 halved
 # moves it by under 5% of the step).
 SETTLE_FREQ_ERROR_HZ = -6e6
-SETTLE_CYCLES = 300
+# The second cut's loop, with its lower bandwidth and the zero kept at
+# 750 ns, leaves a tail of about 170 cycles at slow that 300 cycles did
+# not outlast.
+SETTLE_CYCLES = 600
 
 WHOLE_SETTLE_NS = 600.0
 
