@@ -1093,3 +1093,14 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    2.77%, because the switches' charge injection does not scale with the
    current (recorded run 1.56). Icp stays at 120 µA, and R and C1 were
    scaled instead, with the zero kept at 750 ns.
+
+19.14 Settling run too short for the second cut's loop (closed, model check only)
+   With the bandwidth brought to 2.9 to 4.1 MHz and the zero kept at
+   750 ns, the loop's tail after a 50 ps and 6 MHz start lasts about 170
+   reference cycles at slow. In the CI run of b180d0a the settling run's
+   last 20 of 300 cycles held 32.9 ps at slow and 15.06 ps at tt, over the
+   15 ps of both lock rows (recorded run 1.59). The settling run now lasts
+   600 cycles. The fitted model, which followed the transistor settling
+   within 0.9 to 2.7% in that run, gives 3.49, 2.36 and 4.16 ps over the
+   last 20 of 600 cycles at slow, tt and fast from the same starts. The
+   transistor settling run has not yet run at 600 cycles.

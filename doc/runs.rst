@@ -734,3 +734,24 @@ with the changes that the next commit holds.
    −92.67 dBc. The loop runs at tt and slow restarted once each, because
    the logic's code put the lock point at 0.860 and 0.909 V, and were
    stopped unfinished to free the machine for CI.
+
+1.59 CI run of commit b180d0a (stopped short of its end)
+   ``bash .ci/run`` on a clean clone of commit b180d0a with ``../shared``
+   beside it and an empty HOME, 8 cores, started at an idle machine. The
+   unit tests passed. Figures of the benches that had finished after about
+   60 minutes, schematic with the extracted block: vco f_low 7.258, 7.253
+   and 7.247 GHz, f_high 8.527, 8.644 and 8.381 GHz, Kvco over the window
+   217 to 350, 182 to 349 and 220 to 361 MHz/V, start-up 2.46, 2.06 and
+   2.76, phase noise −108.96, −108.21 and −109.67 dBc/Hz at 1 MHz
+   (estimate), 742 to 797 s of CPU; vco_plain swing 2.17, 2.03 and 2.32 V,
+   phase noise −107.16, −106.92 and −108.35 dBc/Hz, 527 to 562 s; model
+   bandwidth 3.30, 2.91 and 4.09 MHz, peaking 0.68, 0.64 and 0.68 dB,
+   jitter 0.152, 0.200 and 0.119 ps, lock time 13.87, 12.26 and 13.43 µs;
+   spur −92.67, −89.16 and −92.58 dBc; ten count 0 and sign 1 at every
+   corner without a restart, 1423 to 1480 s; logic 0 failures of 21
+   cases. The loop bench read lock errors of 15.06, 32.90 and 2.41 ps at
+   tt, slow and fast and agreement of 2.66, 0.93 and 27.90%, after a
+   window restart at tt and slow, 1791 s of CPU at slow. The lock rows
+   missed at tt and slow, so the run would have failed (failure note
+   19.14). At about 60 minutes the skew and skew_null runs were still going,
+   so the whole run takes over the 60 minutes that CI may take.
