@@ -254,6 +254,43 @@ analog power in lock rose to 31.9 mW at tt with the wider drivers (the
 quadrature block alone 23.7 mW, div2 bench), and the power bench with the
 logic is not built yet.
 
+### 2.2 The loop's second cut
+
+The oscillator, the pump and detector, the loop filter and the benches'
+presets changed after the runs above, and the rows below supersede the
+table's. They come from the CI run of b180d0a (schematic with the extracted
+block, `doc/runs.rst` 1.59) unless marked. That run did not finish within
+60 minutes, and its settling runs of 300 cycles missed the lock rows at tt
+and slow. The settling run now lasts 600 cycles, which the fitted model
+predicts settles to 2.4 to 4.2 ps (`doc/failures.rst` 19.14); the
+transistor settling run has not run at that length yet.
+
+| Row | Limit | tt | slow | fast | Bench |
+|---|---|---|---|---|---|
+| VCO lowest and highest frequency | ≤ 7.8, ≥ 8.2 GHz | 7.258, 8.527 | 7.253, 8.644 | 7.247, 8.381 | vco |
+| Kvco at the lock point (own row) | 175 to 375 MHz/V | 335 | 329 | 356 | vco |
+| Kvco over the window (own rows) | 175 to 375 MHz/V | 217 to 350 | 182 to 349 | 220 to 361 | vco |
+| Start-up ratio, least of five codes (own row) | ≥ 2 | 2.46 | 2.06 | 2.76 | vco |
+| Device stress (own row) | ≤ 1.5 V | **1.65** | **1.57** | **1.71** | vco |
+| Gate-oxide stress (own row) | ≤ 1.5 V | **1.60** | **1.53** | **1.66** | vco |
+| Swing with and without the drain-source varactors | | 1.68, 2.17 V | 1.61, 2.03 V | 1.72, 2.32 V | vco, vco_plain |
+| Phase noise at 1 MHz, estimate, with and without | | −109.0, −107.2 | −108.2, −106.9 | −109.7, −108.4 dBc/Hz | vco, vco_plain |
+| Pump gain spread, 5 to 100 ps (own row) | ≤ 10% | 5.81 | 4.69 | 7.91 | cp (`doc/runs.rst` 1.56) |
+| Bandwidth | 2 to 5 MHz | 3.30 | 2.91 | 4.09 | model |
+| Peaking | ≤ 1.5 dB | 0.68 | 0.64 | 0.68 | model |
+| Integrated jitter, estimate | ≤ 1.5 ps | 0.152 | 0.200 | 0.119 | model |
+| Lock time from reset | ≤ 30 µs | 13.87 | 12.26 | 13.43 | model |
+| Reference spur | ≤ −42 dBc | −92.7 | −89.2 | −92.6 | spur |
+| Count and sign, ten cycles | 0, 1 | 0, 1 | 0, 1 | 0, 1 | ten |
+| Model agreement | ≤ 20% | 2.66 | 0.93 | **27.90** | loop |
+
+The bandwidth now meets its row at every corner, because the oscillator's
+Kvco is measured at the kept code on the drawn block's load and the loop
+was set from it: Icp stays at 120 µA, R is 11.5 kΩ and C1 66.9 pF, with C2
+on vctrl holding the varactors' and the pump's load (datasheet, section
+1). The drain-source varactors still lower the swing (`doc/failures.rst`
+19.1). The analog power in lock was 31.7, 27.2 and 36.8 mW (ten bench).
+
 ## 3. Use
 
 The main job closes the whole transistor loop at one corner (tt unless
