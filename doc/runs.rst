@@ -735,7 +735,7 @@ with the changes that the next commit holds.
    the logic's code put the lock point at 0.860 and 0.909 V, and were
    stopped unfinished to free the machine for CI.
 
-1.59 CI run of commit b180d0a (stopped short of its end)
+1.59 CI run of commit b180d0a
    ``bash .ci/run`` on a clean clone of commit b180d0a with ``../shared``
    beside it and an empty HOME, 8 cores, started at an idle machine. The
    unit tests passed. Figures of the benches that had finished after about
@@ -751,7 +751,9 @@ with the changes that the next commit holds.
    corner without a restart, 1423 to 1480 s; logic 0 failures of 21
    cases. The loop bench read lock errors of 15.06, 32.90 and 2.41 ps at
    tt, slow and fast and agreement of 2.66, 0.93 and 27.90%, after a
-   window restart at tt and slow, 1791 s of CPU at slow. The lock rows
-   missed at tt and slow, so the run would have failed (failure note
-   19.14). At about 60 minutes the skew and skew_null runs were still going,
-   so the whole run takes over the 60 minutes that CI may take.
+   window restart at tt and slow, 1791 s of CPU at slow. The run ended
+   with rc 2 after 76.8 minutes of wall time (spec rows 4271 s): SIGNOFF
+   PASS on qpll_quad and SIGNOFF FAIL on qpll, 47 of 59 items passed, the
+   three faults of qpll and the drawn block's fault caught. The only misses
+   outside the pending list were the two lock rows at tt and slow (failure
+   note 19.14); every other miss was on it.

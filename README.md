@@ -259,9 +259,8 @@ logic is not built yet.
 The oscillator, the pump and detector, the loop filter and the benches'
 presets changed after the runs above, and the rows below supersede the
 table's. They come from the CI run of b180d0a (schematic with the extracted
-block, `doc/runs.rst` 1.59) unless marked. That run did not finish within
-60 minutes, and its settling runs of 300 cycles missed the lock rows at tt
-and slow. The settling run now lasts 600 cycles, which the fitted model
+block, `doc/runs.rst` 1.59) unless marked. That run took 76.8 minutes,
+and its settling runs of 300 cycles missed the lock rows at tt and slow. The settling run now lasts 600 cycles, which the fitted model
 predicts settles to 2.4 to 4.2 ps (`doc/failures.rst` 19.14); the
 transistor settling run has not run at that length yet.
 
