@@ -9,7 +9,7 @@ PYTHON  ?= python3
 KLAYOUT  = KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 SIM      = signoff sim $(CONFIG) $(1) --corner $(CORNER) --out build/sim/$(1)
 
-BENCHES := vco vco_plain div2 div16 cp skew skew_null iq spur ten model model_linear logic logic_trim
+BENCHES := vco vco_plain vco_bias div2 div16 cp skew skew_null iq spur ten model model_linear logic logic_trim
 
 .PHONY: all flow layout layout-plot iq-logic iq-duty-case quad crossings loop loop-preset-error loop-compare vco-table tuning-case plots settling-plot noise-plot test pytest signoff pending clean $(BENCHES)
 

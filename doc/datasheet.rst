@@ -74,6 +74,17 @@ The coil is an external pi model (``qpll_coil``) of 0.8 nH differential, whose
 series R follows its Q. The oscillator draws 5.1 to 5.6 mA with its
 reference and DAC, 6.4 mW at tt (vco bench, ``doc/runs.rst`` 1.48).
 
+The vco and vco_plain benches feed the oscillator's reference 200 µA. In
+qpll_top it comes from qpll_bias in two shares: one from the self-biased
+reference, which rises with temperature and keeps the pair's gain at slow,
+and one of vmid across rppd, which is flat in temperature. They give
+204 µA at tt, 203 µA at slow and 217 µA at fast, and 153 to 293 µA over
+the 27 crossings of process, supply and temperature (DC runs of the
+schematic, ``doc/runs.rst`` 1.60). Where the current is largest, at fast
+process, 125 °C and 1.26 V, the top of band 0 is 8.259 GHz with coil Q 10
+and 8.200 GHz with Q 12 (vco_bias bench, schematic with the extracted
+block, ``doc/runs.rst`` 1.60).
+
 2.2 Changes from the published K-band design
 --------------------------------------------
 
@@ -122,7 +133,8 @@ pair), section "Proposed VCO". The changes are listed below.
 ----------
 
 The table below gives the oscillator on the drawn quadrature block's load at
-each corner (vco bench, schematic, ``doc/runs.rst`` 1.48). Kvco is taken at
+each corner with 200 µA into its reference (vco bench, schematic,
+``doc/runs.rst`` 1.48; the same figures in 1.60). Kvco is taken at
 the code nearest 8.0 GHz with vctrl at vmid, which is the code that the band
 search keeps, over 50 mV segments of the control window.
 

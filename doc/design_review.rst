@@ -626,3 +626,22 @@ cover that belongs to later work and is listed in ``signoff/pending``.
      - Logic bench case ``worst_path`` with the three-code trim: 22.62,
        25.57 and 24.56 µs at the tt, slow and fast tables, within 28 µs
        (``doc/runs.rst`` 1.32).
+
+6. Faults found after the reviews
+=================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Cover
+   * - Y1
+     - At fast process, 125 °C and 1.26 V qpll_bias fed 350 µA, and band 0's
+       top fell to 8.18 GHz.
+     - minor
+     - VCO current in two shares, self-biased and vmid/R.
+     - vco_bias bench, row vco_bias_high.

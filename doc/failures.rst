@@ -1104,3 +1104,27 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    within 0.9 to 2.7% in that run, gives 3.49, 2.36 and 4.16 ps over the
    last 20 of 600 cycles at slow, tt and fast from the same starts. The
    transistor settling run has not yet run at 600 cycles.
+
+20. Bias block
+==============
+
+20.1 Band 0's top under 8.2 GHz at fast process and 125 °C (closed)
+   At ff with bcs passives, 125 °C, 1.26 V and coil Q 10, band 0 at fine 0
+   and vctrl 0.85 V reached only 8.18 GHz with the oscillator fed by
+   qpll_bias (vco_bias bench on commit a1f4e7d's circuit, recorded run
+   1.60). The self-biased reference alone set ibias_vco. Its current rises
+   with temperature and falls with the passives' resistance, 350 µA there
+   against 204 µA at tt, and the larger swing raised the tank varactors'
+   mean capacitance. The vco bench feeds an ideal 200 µA and runs fast
+   only at −40 °C, so it did not see it.
+
+   A vmid/R share alone, centred at tt, gave 166 µA at slow, where the
+   start-up ratio falls to about 1.88 (AC run of the vco bench's start-up
+   at band 7, fine 15, scratch deck); scaled to 200 µA at slow it took the
+   fast corner to 275 µA. A self-biased reference on rsil, whose positive
+   temperature coefficient cancels the mobility's, was flat in temperature
+   but spread 156 to 276 µA with process. The fix sums about half from
+   each: the self-biased share holds the pair's gain at slow and the
+   vmid/R share is flat in temperature. ibias_vco is 203 µA at slow,
+   217 µA at fast and at most 293 µA over the crossings, and band 0's top
+   at the failing case is 8.259 GHz (8.200 GHz with coil Q 12).

@@ -757,3 +757,48 @@ with the changes that the next commit holds.
    three faults of qpll and the drawn block's fault caught. The only misses
    outside the pending list were the two lock rows at tt and slow (failure
    note 19.14); every other miss was on it.
+
+1.60 The oscillator's current from the bias block
+   ``signoff sim signoff/qpll.toml vco_bias --corner fast --at temp=125
+   --at vdd=1.26 --at coil_q=10`` on commit a1f4e7d (the self-biased
+   reference alone feeding ibias_vco), schematic with the extracted
+   block: band 0's top 8.183 GHz with 350.5 µA into ibias_vco and a swing
+   of 2.17 Vppd; the row vco_bias_high missed. A scratch run of the same
+   deck at coil Q 12 gave 8.120 GHz.
+
+   A DC run of qpll_bias alone into a diode like the oscillator's
+   reference (scratch deck, not committed) at tt, ss and ff with their
+   passives, −40, 27 and 125 °C and 1.14, 1.2 and 1.26 V gave 129 to
+   350 µA before the change, 230.6 µA at slow, 204.4 µA at tt and
+   196.2 µA at fast. A vmid/R share alone gave 166 to 227 µA, and a
+   self-biased reference on rsil 156 to 276 µA. The vco bench's start-up
+   deck (AC at band 7, fine 15, and band 0, fine 0, scratch copy) at slow
+   gave 1.88, 2.06 and 2.22 at 171, 200 and 230 µA for band 7.
+
+   With ibias_vco in two shares (self-biased 20 µm, vmid/R 56 µm), the
+   same DC run gave 152.9 to 293.3 µA over the 27 crossings, 202.6 µA at
+   slow, 204.0 µA at tt and 217.2 µA at fast; the pump's current was
+   unchanged (117.5 µA at tt). Runs of ``signoff sim`` on the changed
+   circuit, one bench and corner a run, up to eleven sharing 8 cores,
+   schematic with the extracted block:
+
+   - vco_bias at fast, 125 °C, 1.26 V: 8.259 GHz at coil Q 10 with
+     293.3 µA and 1.97 Vppd (row met), 8.200 GHz at Q 12. With the row's
+     temperature and supply at tt and ss process: 8.412 and 8.549 GHz.
+   - vco (ideal 200 µA, unchanged rows): f_low 7.258, 7.253 and
+     7.247 GHz, f_high 8.527, 8.644 and 8.381 GHz, Kvco at the lock point
+     335, 329 and 356 MHz/V, start-up 2.46, 2.06 and 2.76, stress 1.65,
+     1.57 and 1.71 V, oxide 1.60, 1.53 and 1.66 V at tt, slow and fast;
+     phase noise −108.97, −108.33 and −109.52 dBc/Hz (estimate, bias block
+     in the noise runs); 825 to 930 s wall.
+   - vco_plain phase noise −107.13, −106.65 and −108.87 dBc/Hz, swing
+     2.17, 2.03 and 2.32 V.
+   - model: bandwidth 3.32, 3.21 and 3.71 MHz, peaking 0.67, 0.60 and
+     0.73 dB, jitter 0.146, 0.197 and 0.122 ps, lock time 13.87, 12.26
+     and 18.29 µs; model_linear peaking at tt 0.67 dB.
+   - spur −92.64, −88.65 and −92.48 dBc.
+   - cp: mismatch 0.22, 1.05 and 0.67%, gain spread 5.81, 4.69 and
+     7.91%, late charge 0.83, 0.71 and 1.08%, both signs 1.
+   - ten: count 0 and sign 1 at every corner, analog power in lock 31.72,
+     26.34 and 37.62 mW, one window restart at slow, 1514, 1752 and
+     1332 s of CPU.

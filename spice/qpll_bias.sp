@@ -41,9 +41,8 @@ xoffp vp  en   vdd  vdd sg13_lv_pmos w=1u   l=0.13u
 xoffn vn  enb  vss  vss sg13_lv_nmos w=1u   l=0.13u
 
 * ---------------------------------------------------------------------------
-* VCO and divider currents
+* Divider current
 * ---------------------------------------------------------------------------
-xovco ibias_vco vp vdd vdd sg13_lv_pmos w=40u l=1u ng=10   $ 200 uA
 xodiv ibias_div vp vdd vdd sg13_lv_pmos w=20u l=1u ng=5    $ 100 uA
 
 * ---------------------------------------------------------------------------
@@ -65,6 +64,17 @@ xcr3 cr23   cr34 vss    rppd         w=1u  l=4.7u
 xcr4 cr34   vss  vss    rppd         w=1u  l=4.7u
 xcpo ibias_cp pcp vdd vdd sg13_lv_pmos w=64u l=2u ng=8
 xcoff pcp en vdd vdd    sg13_lv_pmos w=1u  l=0.13u
+
+* ---------------------------------------------------------------------------
+* VCO current, 204 uA at tt, two shares
+* ---------------------------------------------------------------------------
+* The self-biased share rises with temperature, as the pair's mobility
+* falls, and keeps 203 uA at slow (125 C), where the vco bench's start-up
+* ratio of 2 is taken with 200 uA. The vmid/R share is flat in temperature,
+* so the total stays at 293 uA or less at fast process, 125 C and 1.26 V,
+* where a larger swing would pull band 0's top under 8.2 GHz.
+xovr  ibias_vco pcp vdd vdd sg13_lv_pmos w=56u l=2u ng=7    $ 7/8 of the pump's mirror, about 103 uA at tt
+xovco ibias_vco vp  vdd vdd sg13_lv_pmos w=20u l=1u ng=5    $ as the divider's, about 100 uA at tt
 
 * wire loads
 cw_vp    vp    vss 20f

@@ -267,6 +267,7 @@ transistor settling run has not run at that length yet.
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
 | VCO lowest and highest frequency | ≤ 7.8, ≥ 8.2 GHz | 7.258, 8.527 | 7.253, 8.644 | 7.247, 8.381 | vco |
+| Band 0's top with qpll_bias, fast process, 125 °C, 1.26 V, coil Q 10 (own row) | ≥ 8.2 GHz | | | 8.259 | vco_bias (`doc/runs.rst` 1.60) |
 | Kvco at the lock point (own row) | 175 to 375 MHz/V | 335 | 329 | 356 | vco |
 | Kvco over the window (own rows) | 175 to 375 MHz/V | 217 to 350 | 182 to 349 | 220 to 361 | vco |
 | Start-up ratio, least of five codes (own row) | ≥ 2 | 2.46 | 2.06 | 2.76 | vco |
@@ -320,7 +321,7 @@ every configuration in `signoff/`, then print `signoff/pending`:
     make test
 
 One bench runs at one corner with `make BENCH CORNER=tt` (vco, vco_plain,
-div2, div16, cp, skew, skew_null, iq, spur, ten, model, model_linear, logic,
+vco_bias, div2, div16, cp, skew, skew_null, iq, spur, ten, model, model_linear, logic,
 logic_trim, and quad
 for the drawn block). `make flow` takes the logic through the stock
 OpenROAD flow into `build/flow` and prints its violations and slack. `make layout` draws the quadrature block, extracts it and gathers
