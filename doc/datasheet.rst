@@ -37,15 +37,15 @@ filter's 1.73 pF, the tank varactors (about 400 fF), the pump's own load
    * - C2 on vctrl, with varactors, pump and wiring
      - 2.21 pF
    * - Kvco at the kept code
-     - 321 MHz/V
+     - 323 MHz/V
    * - Bandwidth, peaking, phase margin
-     - 3.30 MHz, 0.68 dB, 66°
+     - 3.32 MHz, 0.67 dB, 66°
    * - Control window
      - 0.35 to 0.85 V
 
-The loop figures are the model bench's at tt (``doc/runs.rst`` 1.56). Over
-the corners the bandwidth is 2.91 to 4.09 MHz and the peaking 0.64 to
-0.68 dB, and at tt both rows hold for Kvco from 0.63 to 1.51 times the
+The loop figures are the model bench's at tt (``doc/runs.rst`` 1.60). Over
+the corners the bandwidth is 3.21 to 3.71 MHz and the peaking 0.60 to
+0.73 dB, and at tt both rows hold for Kvco from 0.63 to 1.51 times the
 measured value.
 
 The pump is driven by the detector with a reset overlap of 158 ps at tt.
