@@ -46,7 +46,10 @@ filter's 1.73 pF, the tank varactors (about 400 fF), the pump's own load
 The loop figures are the model bench's at tt (``doc/runs.rst`` 1.60). Over
 the corners the bandwidth is 3.21 to 3.71 MHz and the peaking 0.60 to
 0.73 dB, and at tt both rows hold for Kvco from 0.63 to 1.51 times the
-measured value.
+measured value. At slow a lock point in the window's upper part, where
+Kvco is lowest, gives a bandwidth under 2 MHz: Kvco falls to 182 MHz/V
+there, and at slow both rows hold only down to 0.65 times the kept
+code's 333 MHz/V (model bench, ``doc/runs.rst`` 1.60).
 
 The pump is driven by the detector with a reset overlap of 158 ps at tt.
 Trains of pulses of one sign through the detector give an incremental gain
@@ -308,7 +311,10 @@ reaches about ±7.5 ps. Single steps at the binary carries reach 0.70 to
 107.7 µm and carries 1361 fF of extracted wiring, 31.4 fF on each s2 and
 20.4 fF on each output. At the two crossings of the plan (slow process at
 −40 °C and fast process at 125 °C, 1.14 V) the block divides from 7.0 to
-9.6 GHz with edges of 53.8 and 34.4 ps (``doc/runs.rst`` 1.41).
+9.6 GHz with edges of 53.8 and 34.4 ps (``doc/runs.rst`` 1.41). At slow
+process and −40 °C fbclk does not drive the divide-by-16: its swing is too
+small there, the divide-by-16 does not divide and the loop cannot lock
+(``doc/failures.rst`` 20.2).
 
 .. image:: plots/quad_layout.png
 
@@ -379,7 +385,9 @@ bench runs the trim at a 2 GHz clock with one decision a step and 6.5 ns
 of settling, where the top level allows 16 ns. On the block and sensor of
 commit cd73867 the logic's own timing gave other codes at tt and slow
 (``doc/runs.rst`` 1.37), so the fast trim is an estimate of the trim at
-the logic's timing, not a copy of it.
+the logic's timing, not a copy of it. The row at the logic's own timing
+comes from the block and sensor of commit 465d5b0 (``doc/runs.rst`` 1.46),
+where that timing took C one code low at both corners.
 
 .. list-table::
    :header-rows: 1
@@ -394,11 +402,16 @@ the logic's timing, not a copy of it.
      - 0.55°
      - 0.40°
      - 0.92 to 5.16°
-   * - I/Q error after trim
+   * - I/Q error after the bench's 2 GHz trim
      - 0.43°
      - 0.96°
      - 1.00°
      - **0.58 to 3.56°**
+   * - I/Q error after the trim at the logic's own timing
+     - 1.26°
+     - 1.09°
+     - not run
+     - not run
    * - Duty, worst output, untrimmed
      - 49.12%
      - 49.12%

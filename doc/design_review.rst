@@ -163,8 +163,9 @@ table gives the state of each in this revision.
      - major
      - Drift after calibration belongs in the range budget, and vfine may need
        temperature compensation.
-     - *Still open*. The run that measures the vctrl needed by a code kept at
-       one end at the other end is not built yet.
+     - *Fails*. At tt process a code kept at 27 °C and 1.2 V needs more
+       than 0.85 V at 125 °C and 1.14 V, and at slow the bandwidth falls
+       under 2 MHz in the window's upper part.
    * - S4
      - With the reference lost, the logic clock stops, so ``locked`` stays
        asserted and ``lol`` low while the outputs drift far from 4.0 GHz.

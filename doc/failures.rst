@@ -1128,3 +1128,17 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    vmid/R share is flat in temperature. ibias_vco is 203 µA at slow,
    217 µA at fast and at most 293 µA over the crossings, and band 0's top
    at the failing case is 8.259 GHz (8.200 GHz with coil Q 12).
+
+20.2 The divide-by-16 does not divide at slow process and −40 °C (open)
+   At ss with wcs passives, −40 °C and 1.14 V, with the extracted
+   quadrature block driven at 8.0 GHz and qpll_div16 on fbclk as in
+   qpll_top, fbclk swings only a small part of the supply about
+   mid-supply, the divide-by-16's first stage never toggles and fb stays
+   at vdd, while the outputs still divide. The loop cannot lock there.
+   The feedback buffer in qpll_obuf is two small inverters biased at
+   their own trip point and AC-coupled from the chain, and with the drawn
+   block's wiring on its nodes its gain at 4 GHz falls to about one. The
+   div2 bench counts fbclk's crossings of vdd/2, which a small swing
+   about mid-supply passes, and does not check fb; the div16 bench drives
+   the divider rail to rail. This case was found outside the project's
+   benches, and no bench of the project runs it yet.

@@ -76,7 +76,8 @@ where a note says otherwise. Bold figures miss their row and stand in `signoff/p
 | Output edge, 10 to 90%, to 9.2 GHz (own row), extracted | ≤ 60 ps | 34.0 | 58.6 | 24.7 | div2 |
 | Trim bank step at tt (own row), extracted | ≤ 0.5 ps | 0.488 | | | div2 |
 | Drawn block I/Q error, untrimmed, extracted | ≤ 1.5° | 0.43 | 0.55 | 0.40 | quad |
-| I/Q error after trim, no mismatch, extracted block | ≤ 1.5° | 0.43 | 0.96 | 1.00 | iq |
+| I/Q error after the bench's 2 GHz trim, no mismatch, extracted block | ≤ 1.5° | 0.43 | 0.96 | 1.00 | iq |
+| I/Q error after the trim at the logic's own timing, no mismatch, extracted block | ≤ 1.5° | 1.26 | 1.09 | not run | iq_logic (`doc/runs.rst` 1.46) |
 | I/Q error after trim, 8 mismatch samples | ≤ 1.5° | **0.58 to 3.56** | | | iq |
 | Trim passes at a rail (own rows) | 0 | 0, samples **0 to 1** | 0 | 0 | iq |
 | Bank codes saturated (own rows) | 0 | 0, samples 0 | 0 | 0 | iq |
