@@ -1094,7 +1094,7 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    current (recorded run 1.56). Icp stays at 120 µA, and R and C1 were
    scaled instead, with the zero kept at 750 ns.
 
-19.14 Settling run too short for the second cut's loop (closed, model check only)
+19.14 Settling run too short for the second cut's loop (closed)
    With the bandwidth brought to 2.9 to 4.1 MHz and the zero kept at
    750 ns, the loop's tail after a 50 ps and 6 MHz start lasts about 170
    reference cycles at slow. In the CI run of b180d0a the settling run's
@@ -1103,7 +1103,9 @@ taken. Notes marked *open* have no fix yet, and their rows stay in
    600 cycles. The fitted model, which followed the transistor settling
    within 0.9 to 2.7% in that run, gives 3.49, 2.36 and 4.16 ps over the
    last 20 of 600 cycles at slow, tt and fast from the same starts. The
-   transistor settling run has not yet run at 600 cycles.
+   transistor settling runs of 600 cycles read 1.81, 1.96 and 4.38 ps at
+   slow, tt and fast (recorded run 1.60, with the bias block's later VCO
+   current).
 
 20. Bias block
 ==============

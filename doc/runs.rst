@@ -795,10 +795,17 @@ with the changes that the next commit holds.
      2.17, 2.03 and 2.32 V.
    - model: bandwidth 3.32, 3.21 and 3.71 MHz, peaking 0.67, 0.60 and
      0.73 dB, jitter 0.146, 0.197 and 0.122 ps, lock time 13.87, 12.26
-     and 18.29 µs; model_linear peaking at tt 0.67 dB.
+     and 18.29 µs, Kvco at the kept code 323, 333 and 337 MHz/V, both
+     rows holding from 0.63 to 1.51, 0.65 to 1.6 and 0.6 to 1.33 times
+     it; model_linear peaking at tt 0.67 dB. The first model and loop
+     runs stopped at their plots because matplotlib was not yet installed
+     on this machine, and were run again.
    - spur −92.64, −88.65 and −92.48 dBc.
    - cp: mismatch 0.22, 1.05 and 0.67%, gain spread 5.81, 4.69 and
      7.91%, late charge 0.83, 0.71 and 1.08%, both signs 1.
    - ten: count 0 and sign 1 at every corner, analog power in lock 31.72,
      26.34 and 37.62 mW, one window restart at slow, 1514, 1752 and
      1332 s of CPU.
+   - loop, settling run of 600 cycles: lock error 1.96, 1.81 and 4.38 ps,
+     agreement 2.38, 5.59 and 23.07% at tt, slow and fast, a window
+     restart at tt and slow, 1732, 1743 and 1486 s of CPU.

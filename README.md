@@ -261,9 +261,10 @@ The oscillator, the pump and detector, the loop filter and the benches'
 presets changed after the runs above, and the rows below supersede the
 table's. They come from the CI run of b180d0a (schematic with the extracted
 block, `doc/runs.rst` 1.59) unless marked. That run took 76.8 minutes,
-and its settling runs of 300 cycles missed the lock rows at tt and slow. The settling run now lasts 600 cycles, which the fitted model
-predicts settles to 2.4 to 4.2 ps (`doc/failures.rst` 19.14); the
-transistor settling run has not run at that length yet.
+and its settling runs of 300 cycles missed the lock rows at tt and slow.
+The settling run now lasts 600 cycles, and the rows marked 1.60 come from
+runs after the bias block's change of the oscillator's current
+(`doc/runs.rst` 1.60).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
@@ -277,20 +278,22 @@ transistor settling run has not run at that length yet.
 | Swing with and without the drain-source varactors | | 1.68, 2.17 V | 1.61, 2.03 V | 1.72, 2.32 V | vco, vco_plain |
 | Phase noise at 1 MHz, estimate, with and without | | −109.0, −107.2 | −108.2, −106.9 | −109.7, −108.4 dBc/Hz | vco, vco_plain |
 | Pump gain spread, 5 to 100 ps (own row) | ≤ 10% | 5.81 | 4.69 | 7.91 | cp (`doc/runs.rst` 1.56) |
-| Bandwidth | 2 to 5 MHz | 3.30 | 2.91 | 4.09 | model |
-| Peaking | ≤ 1.5 dB | 0.68 | 0.64 | 0.68 | model |
-| Integrated jitter, estimate | ≤ 1.5 ps | 0.152 | 0.200 | 0.119 | model |
-| Lock time from reset | ≤ 30 µs | 13.87 | 12.26 | 13.43 | model |
-| Reference spur | ≤ −42 dBc | −92.7 | −89.2 | −92.6 | spur |
-| Count and sign, ten cycles | 0, 1 | 0, 1 | 0, 1 | 0, 1 | ten |
-| Model agreement | ≤ 20% | 2.66 | 0.93 | **27.90** | loop |
+| Bandwidth | 2 to 5 MHz | 3.32 | 3.21 | 3.71 | model (1.60) |
+| Peaking | ≤ 1.5 dB | 0.67 | 0.60 | 0.73 | model (1.60) |
+| Integrated jitter, estimate | ≤ 1.5 ps | 0.146 | 0.197 | 0.122 | model (1.60) |
+| Lock time from reset | ≤ 30 µs | 13.87 | 12.26 | 18.29 | model (1.60) |
+| Reference spur | ≤ −42 dBc | −92.6 | −88.6 | −92.5 | spur (1.60) |
+| Count and sign, ten cycles | 0, 1 | 0, 1 | 0, 1 | 0, 1 | ten (1.60) |
+| Lock on the settling run of 600 cycles | ≤ 15 ps | 1.96 | 1.81 | 4.38 | loop (1.60) |
+| Model agreement | ≤ 20% | 2.38 | 5.59 | **23.07** | loop (1.60) |
 
 The bandwidth now meets its row at every corner, because the oscillator's
 Kvco is measured at the kept code on the drawn block's load and the loop
 was set from it: Icp stays at 120 µA, R is 11.5 kΩ and C1 66.9 pF, with C2
 on vctrl holding the varactors' and the pump's load (datasheet, section
 1). The drain-source varactors still lower the swing (`doc/failures.rst`
-19.1). The analog power in lock was 31.7, 27.2 and 36.8 mW (ten bench).
+19.1). The analog power in lock was 31.7, 26.3 and 37.6 mW (ten bench,
+`doc/runs.rst` 1.60).
 
 ## 3. Use
 
