@@ -809,3 +809,16 @@ with the changes that the next commit holds.
    - loop, settling run of 600 cycles: lock error 1.96, 1.81 and 4.38 ps,
      agreement 2.38, 5.59 and 23.07% at tt, slow and fast, a window
      restart at tt and slow, 1732, 1743 and 1486 s of CPU.
+
+1.61 CI run of commit 36e9b30
+   ``bash .ci/run`` on a clean clone of commit 36e9b30 with ``../shared``
+   beside it and an empty HOME, 8 cores, started on an idle machine: rc 0
+   after 78.5 minutes of wall time (4710 s; spec rows 4410 s), SIGNOFF
+   PASS on qpll_quad and SIGNOFF OPEN on qpll, 50 of 60 rows passed and
+   every failing row on the pending list, the three faults of qpll and
+   the drawn block's fault caught. Every figure that recorded run 1.60
+   gives came out the same, among them vco_bias_high 8.259 GHz, lock
+   1.96, 1.81 and 4.38 ps and agreement 2.38, 5.59 and 23.07% at tt, slow
+   and fast. CPU time of the longest runs: loop 2057, 2130 and 1844 s,
+   ten 1581, 1810 and 1363 s, vco 852, 737 and 777 s, vco_plain 563, 501
+   and 512 s at tt, slow and fast.

@@ -264,7 +264,8 @@ block, `doc/runs.rst` 1.59) unless marked. That run took 76.8 minutes,
 and its settling runs of 300 cycles missed the lock rows at tt and slow.
 The settling run now lasts 600 cycles, and the rows marked 1.60 come from
 runs after the bias block's change of the oscillator's current
-(`doc/runs.rst` 1.60).
+(`doc/runs.rst` 1.60), which the CI run of 36e9b30 repeated figure for
+figure (`doc/runs.rst` 1.61, 78.5 minutes, rc 0).
 
 | Row | Limit | tt | slow | fast | Bench |
 |---|---|---|---|---|---|
