@@ -822,3 +822,14 @@ with the changes that the next commit holds.
    and fast. CPU time of the longest runs: loop 2057, 2130 and 1844 s,
    ten 1581, 1810 and 1363 s, vco 852, 737 and 777 s, vco_plain 563, 501
    and 512 s at tt, slow and fast.
+
+1.62 CI run of commit 0c401a5
+   ``bash .ci/run`` on a clean clone of commit 0c401a5 (1.61's commit plus
+   its record), as in 1.61: rc 0 after 70.8 minutes of wall time (4249 s;
+   spec rows 3970 s), SIGNOFF PASS on qpll_quad and SIGNOFF OPEN on qpll,
+   50 of 60 rows passed and every failing row on the pending list, 3 of 3
+   faults of qpll caught. The figures were those of 1.60 and 1.61. CPU
+   time of the command benches: loop 1821, 1856 and 1643 s, ten 1391,
+   1562 and 1237 s, vco 841, 742 and 776 s, vco_plain 560, 546 and 556 s,
+   iq 789, 575 and 1031 s and 687 to 820 s a sample, at tt, slow and fast.
+   The README's time table comes from this run.
