@@ -163,9 +163,10 @@ table gives the state of each in this revision.
      - major
      - Drift after calibration belongs in the range budget, and vfine may need
        temperature compensation.
-     - *Fails*. At tt process a code kept at 27 °C and 1.2 V needs more
-       than 0.85 V at 125 °C and 1.14 V, and at slow the bandwidth falls
-       under 2 MHz in the window's upper part.
+     - *Still open*. At slow the bandwidth falls under 2 MHz in the
+       window's upper part, where Kvco is lowest, so a lock point that drift
+       moves there misses the bandwidth row. How far a kept code's lock
+       point moves over a temperature swing has not been measured.
    * - S4
      - With the reference lost, the logic clock stops, so ``locked`` stays
        asserted and ``lol`` low while the outputs drift far from 4.0 GHz.
