@@ -833,3 +833,24 @@ with the changes that the next commit holds.
    1562 and 1237 s, vco 841, 742 and 776 s, vco_plain 560, 546 and 556 s,
    iq 789, 575 and 1031 s and 687 to 820 s a sample, at tt, slow and fast.
    The README's time table comes from this run.
+
+1.63 CI run of commit 59b818f
+   ``bash .ci/run`` on a clean clone of commit 59b818f (documents only
+   after 1.62) with ``../shared`` beside it and an empty HOME, 8 cores,
+   started on an idle machine: rc 2 after 82.7 minutes of wall time (4963
+   s; spec rows 4684 s), SIGNOFF PASS on qpll_quad and SIGNOFF FAIL on
+   qpll. 48 of 60 rows passed; ten_cycles_count and ten_cycles_sign had no
+   value at slow, because the ten bench there had not finished when its 40
+   minutes ran out. At slow the table's code, band 3 fine 7, puts the top
+   level's lock point at 0.872 V, outside the window, so the bench runs a
+   second transient at band 3 fine 6; the second had reached its third
+   preset at 83.6 ns when it was stopped. Every other failing row was on
+   the pending list, the three faults of qpll and the drawn block's fault
+   were caught, and the figures read were those of 1.60 (vco_bias_high
+   8.259 GHz, lock 1.96 ps at tt, agreement 2.38, 5.59 and 23.07%). The
+   top runs were slower than in 1.62 with the same netlists: ten 2085 and
+   1894 s of CPU at tt and fast (1391 and 1237 s in 1.62), loop's twelve
+   cycles 1426, 1202 and 1291 s and its settling 714, 661 and 633 s, 42
+   to 46 minutes of wall time; the vco benches took 697, 619 and 706 s
+   (841, 742 and 776 s in 1.62). Six top-level runs started together, and
+   load stood at 8 to 10 on the 8 cores. ten now has 90 minutes.
