@@ -854,3 +854,18 @@ with the changes that the next commit holds.
    to 46 minutes of wall time; the vco benches took 697, 619 and 706 s
    (841, 742 and 776 s in 1.62). Six top-level runs started together, and
    load stood at 8 to 10 on the 8 cores. ten now has 90 minutes.
+
+1.64 CI run of commit 093ad0b
+   ``bash .ci/run`` on a clean clone of commit 093ad0b (1.63's commit with
+   ten's 90 minutes), as in 1.63: rc 0 after 82.9 minutes of wall time
+   (4972 s; spec rows 4667 s), SIGNOFF PASS on qpll_quad and SIGNOFF OPEN
+   on qpll, 50 of 60 rows passed and every failing row on the pending
+   list, 3 of 3 faults of qpll caught. ten_cycles_count 0 and
+   ten_cycles_sign 1 at tt, slow and fast; the other figures were those of
+   1.60. ten at slow again ran two transients (band 3 fine 7, then 3/6)
+   and took 29 minutes of wall time, so the 40 minutes of 1.63 ran out
+   because that run was slow, not because the netlists changed. CPU time
+   as the command benches print it: ten 1519, 1744 and 1387 s, loop 2067,
+   2091 and 1783 s, vco 972, 853 and 953 s, vco_plain 681, 628 and 613 s,
+   iq 805, 633 and 1112 s and 842 to 920 s a sample, at tt, slow and fast.
+   The README's time table comes from this run.

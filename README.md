@@ -182,40 +182,39 @@ quadrature block drew 17.9 mW (div2 bench) and the skew sensor 0.51 mW
 The chains take 4.2 mW over their budget because the four 150 fF loads
 alone take 3.5 mW at 4 GHz.
 
-The CI run of commit 0c401a5 (`bash .ci/run` on a clean clone with
+The CI run of commit 093ad0b (`bash .ci/run` on a clean clone with
 `../shared` beside it, an empty HOME and an otherwise idle machine with 8
-cores) took 70.8 minutes of wall time, over the 60 that CI may take
-(listed in `signoff/pending` as ci_wall_time): unit tests and the layout
-first, then the rows, then the faults, each aimed at a short row at tt.
-Each run's time is shown below: CPU time as the command benches print it,
-and wall time for the decks, the logic benches and the flow (from each
-run's files), with up to eight runs sharing the machine.
+cores) took 82.9 minutes of wall time, over the 60 that CI may take
+(listed in `signoff/pending` as ci_wall_time; `doc/runs.rst` 1.64): unit
+tests and the layout first, then the rows, then the faults, each aimed at
+a short row at tt. Each run's time is shown below: CPU time as the command
+benches print it, and wall time for the decks, the logic benches and the
+flow (from each run's files), with up to eight runs sharing the machine.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| vco | 14.0 min | 12.4 min | 12.9 min | CPU |
-| vco_plain | 9.3 min | 9.1 min | 9.3 min | CPU |
-| vco_bias | | | 3.4 min, at 125 °C and 1.26 V | wall |
-| div2 | 6.2 min | 5.9 min | 6.0 min | wall |
-| div16 | 2.2 min | 2.1 min | 2.2 min | wall |
-| cp | 2.0 min | 2.0 min | 1.9 min | wall |
-| skew | 10.9 min | 10.8 min | 10.3 min | wall |
-| skew_null | 4.0 to 4.3 min a sample | | | wall |
-| spur | 2.7 min | 2.7 min | 2.9 min | CPU |
-| iq | 13.1 min, samples 11.4 to 13.7 | 9.6 min | 17.2 min | CPU |
-| ten | 23.2 min | 26.0 min | 20.6 min | CPU |
-| loop | 30.4 min | 30.9 min | 27.4 min | CPU |
-| model | 5.6 min | 5.8 min | 5.6 min | CPU |
-| model_linear | 3.1 min | | | CPU |
-| logic | 7.4 min wall, once | | | wall |
-| logic_trim | 1.6 min wall, once | | | wall |
-| flow | 6.9 min wall, once | | | wall |
+| vco | 16.2 min | 14.2 min | 15.9 min | CPU |
+| vco_plain | 11.3 min | 10.5 min | 10.2 min | CPU |
+| vco_bias | | | 4.8 min, at 125 °C and 1.26 V | wall |
+| div2 | 7.5 min | 6.5 min | 7.0 min | wall |
+| div16 | 2.0 min | 2.1 min | 2.5 min | wall |
+| cp | 2.7 min | 2.9 min | 2.5 min | wall |
+| skew | 14.3 min | 14.1 min | 14.4 min | wall |
+| skew_null | 5.1 to 6.7 min a sample | | | wall |
+| spur | 2.4 min | 2.2 min | 2.8 min | CPU |
+| iq | 13.4 min, samples 14.0 to 15.3 | 10.5 min | 18.5 min | CPU |
+| ten | 25.3 min | 29.1 min, two transients | 23.1 min | CPU |
+| loop | 34.5 min | 34.9 min | 29.7 min | CPU |
+| model | 6.8 min | 6.9 min | 6.8 min | CPU |
+| model_linear | 3.7 min | | | CPU |
+| logic | 9.3 min wall, once | | | wall |
+| logic_trim | 1.7 min wall, once | | | wall |
+| flow | 8.8 min wall, once | | | wall |
 
-The iq runs are the longest rows: the trim's 30 steps take 8.5 ns each
-(`doc/runs.rst` 1.37), and the sensor triples the block's CPU time, so a
-run takes 10 to 17 CPU minutes against the 6 of the plan (CI run of
-0c401a5) (listed in
-`signoff/pending` as iq_run_time).
+The iq runs are the longest rows after ten and loop: the trim's 30 steps
+take 8.5 ns each (`doc/runs.rst` 1.37), and the sensor triples the block's
+CPU time, so a run takes 10 to 19 CPU minutes against the 6 of the plan
+(CI run of 093ad0b) (listed in `signoff/pending` as iq_run_time).
 
 The plots in `doc/plots` are generated: `vco_tuning_tt.png` by `make plots`
 from the vco_table bench's log, `lock_settling_tt.png` by the loop bench
